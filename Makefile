@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile   views, tests and sign-off of the seawall blocks
+# ---------------------------------------------------------------------------
+
+VENV    := .venv
+PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+SEAWALL := PYTHONPATH=src $(PYTHON) -m seawall.cli
+SPEC    := specs/bandgap.py
+BLOCK   := bandgap
+
+.PHONY: all size netlist layout lef views-build views test signoff clean
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+
+all: $(VENV)/bin/python
+	$(SEAWALL) build $(SPEC)
+
+size:
+	$(SEAWALL) size $(SPEC)
+
+netlist:
+	$(SEAWALL) netlist $(BLOCK)
+
+layout:
+	$(SEAWALL) layout $(BLOCK)
+
+lef:
+	$(SEAWALL) lef $(BLOCK)
+
+# the planted faults rebuild through this target after patching the writers
+views-build: netlist layout lef
+
+# refresh the committed views after a change of sizing or layout
+views: all
+	cp build/$(BLOCK)/*.spice build/$(BLOCK)/*.lef views/$(BLOCK)/
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q
+
+signoff:
+	signoff run signoff/$(BLOCK).toml
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   findings of the design review and their coverage
+.. ---------------------------------------------------------------------------
+
+===================================
+Seawall sizer design review record
+===================================
+
+1 Scope
+=======
+
+This record is the project's account of the findings of the plan's design review (Seawall sizer design review, section 2). For each finding it gives the severity, the fix that the project carries and the test or run that covers the fix now. Where that test or run is not built yet, the record says so and names the later step that brings it. The figures of the failing cases are those of the design review itself.
+
+The bandgap is the all-MOS reference of *Design and preliminary results of a shunt voltage regulator for a HV-CMOS sensor in a 150 nm process*, section 2.2, ported to sg13_hv devices, and the shunt module is the one of section 2.3 of the same paper (Seawall sizer architecture, sections 4 and 5).
+
+2 Findings
+==========
+
+The findings DR1 to DR7 are listed in the table below, most serious first. Tests are named by their pytest node under tests/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 15 7 24 24 25
+
+   * - ID
+     - Title
+     - Severity
+     - Failing case
+     - Fix
+     - Coverage now
+   * - DR1
+     - Bandgap amplifier cannot reach the mirror gates
+     - critical
+     - A PMOS pair with an NMOS mirror load tops out near 1.3 V while the mirror gate line has to sit near 2.55 V, so the loop never closes and VREF and idd both leave their limits.
+     - A PMOS-input folded cascode drives the gate line from its PMOS cascode side, with the input pair in its own n-well. The tables reach VSB = 2.4 V, and the sizing refuses an output range that misses VDD minus VSG at ss_cold and ff_hot. The shunt device is sized 0.1 V below the error amplifier ceiling.
+     - Not built yet. The amplifier comes with the whole bandgap sizing after the gm/ID tables, and the operating-point check and the dc bench at ss_cold and ff_hot come with the benches.
+   * - DR2
+     - Shunt loop has no compensation over 10 pF to 10 uF
+     - critical
+     - As the load runs from 10 pF to 10 uF the output pole sweeps across the gate pole, and half of the fourteen load and current points fall below 45 degrees of phase margin.
+     - A Miller capacitor of about 20 pF from VOUT to the shunt gate, the error amplifier gm sized at 10 uF and 1 mA, the right-half-plane zero checked at 10 pF and 10 mA, and a loop-gain probe in series with the shunt gate terminal so that every loop is broken.
+     - Not built yet. The loop bench at all fourteen points and five corners comes with the shunt module.
+   * - DR3
+     - Shunt module has a wrong stable state at start-up
+     - critical
+     - Until the bandgap runs VREF is zero, so the error amplifier turns the shunt fully on and holds VOUT near 1.2 V, where the bandgap cannot start.
+     - A clamp of sg13_hv_nmos diodes drives the shunt gate from VOUT until the bandgap reports ready, and the error amplifier output is held low until then.
+     - Not built yet. The start-up bench, held as a goal at 10 pF and 10 uF, comes with the shunt module.
+   * - DR4
+     - VREF window is nearly filled by process spread
+     - critical
+     - The threshold spread alone moves VREF by about 20 mV each way after the divider, so the locked corners keep about 2 mV of margin and the crossings ss with res bcs and ff with res wcs fall outside 330 mV to 370 mV.
+     - The budget carries every term. The divider ratio is centred on the mid-point of the predicted corner extremes, M3 takes the length with the least corner spread, and the row stays untrimmed. The two crossings stay listed as open until a design change recovers them.
+     - Partly built. The first-cut sizing writes the predicted VBG at tt and sets the divider ratio from it, so that the predicted VREF at tt is 350 mV by construction. Predictions at each corner and the centring come with the gm/ID tables, and the dc bench at every locked corner and the crossing runs come with the benches. None of these is built yet.
+   * - DR5
+     - Output divider loads VBG and is too large at 100 nA
+     - major
+     - At 100 nA a divider that takes a tenth of the branch current needs 80 MOhm, which costs about 109,000 um2 and gives VREF a time constant of 142 us against the 50 us start-up row.
+     - The branch current rises to about 1 uA with the diodes widened to stay in weak inversion, the divider comes down to about 8 MOhm, and the node equation I = I3 + VBG / (R3 + R4) is carried in the sizing and in the symbolic model.
+     - The first-cut sizing carries the node equation with the divider load and a branch current of 1 uA, covered by tests/test_sizing.py::test_divider_load_in_node_equation. The weak inversion bound is covered by tests/test_sizing.py::test_gm_id_bound. The operating-point check on M3 and the comparison with the symbolic model are not built yet and come with the gm/ID tables and the benches.
+   * - DR6
+     - Compensation capacitor on VSS lets the core start alone and kills PSRR
+     - major
+     - With CC from the gate line to VSS, a 1 us supply ramp leaves the mirrors hard on so that the core starts without its start-up device, and the fixed gate line lets PSRR at 10 kHz fall to between 22 dB and 37 dB.
+     - CC sits between VDD and the gate line, the amplifier keeps a DC gain of at least 56 dB at every corner after extraction, and the start-up pulls the gate line down against CC. The gate line is labelled in the top cell.
+     - Not built yet. CC, the start-up and the gain bound come with the whole bandgap sizing, and the tran and ac benches come with the benches.
+   * - DR7
+     - Planted faults as planned cannot be caught
+     - major
+     - A fault written into the specification either crashes the build or is undone by the sizing, and a settle time taken against the run's own final value passes a core that never started.
+     - Each fault patches the instance writer after sizing or the layout writer, and its entry rebuilds the views in the faulted copy. The regulation bench uses the specified G = 9.4286, and the start-up bench settles against the working operating point.
+     - The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build``, covered by tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout. The fault cannot be caught until the drift bench exists, so it stays open in signoff/pending. The startup_device_open and divider_resistor_halved faults are not built yet and come with the whole bandgap sizing and the shunt module.
+
+The run ``signoff run signoff/bandgap.toml`` on this tree reports for diode_ratio_one that spec:drift fails without the fault too, since the temp bench has no deck yet. The entry bandgap:faults:diode_ratio_one therefore stays in signoff/pending.
+
+3 Second review of the plan
+===========================
+
+A second review of the plan found the two cases below. Both were found by reading the plan, neither was simulated, and both stand against the plan as written. The rule that the project now carries for each is given in the table below with its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 45 25
+
+   * - Case
+     - Row at risk
+     - Rule now carried
+     - Status
+   * - 1
+     - shunt regulation
+     - An offset budget of about 1 mV sigma for the error amplifier, and an own check that holds the regulation row over mismatch samples.
+     - Not built yet, listed in signoff/pending under shunt:spec:regulation.
+   * - 2
+     - shunt regulation and stability
+     - The module is laid out in this release with 10 mA routes and the divider sensing VOUT at its pin, and both shunt rows are held on the extracted netlist with DRC and LVS.
+     - Not built yet, listed in signoff/pending under shunt:drc.
+
+3.1 Error amplifier offset
+--------------------------
+
+The plan measures the regulation row at each corner without mismatch, so the row can pass while the offset of the error amplifier alone breaks the 1 % limit. A 1 % band is 33 mV at VOUT, and the divider gain of 9.43 brings it down to about 3.5 mV at the amplifier input. With an offset of 2.5 mV sigma that margin is only 1.4 sigma, and about one die in six would miss the row. An offset of about 1 mV sigma puts the margin near 3.5 sigma, and the own check, once built, holds the row over mismatch samples with that offset included.
+
+3.2 Metal between the output pin and the divider
+------------------------------------------------
+
+The plan sized the shunt module at netlist level only, where the wiring between the VOUT pin and the divider tap does not exist. About 4 ohm of metal on that path adds about 36 mV to VOUT between 1 mA and 10 mA, which is 1.1 % of 3.3 V and by itself more than the regulation row allows. The module is therefore to be laid out in this release, with routes that carry 10 mA and with the divider taking its sense directly at the VOUT pin, and both shunt rows are judged on the extracted netlist of a layout that passes DRC and LVS.

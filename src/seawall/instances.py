@@ -1,0 +1,197 @@
+# ---------------------------------------------------------------------------
+# instances.py   sizing to the instance list of each cell
+# ---------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+GRID = 5e-9
+
+
+class InstanceError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name:    str
+    device:  str
+    model:   str
+    w:       float
+    l:       float
+    fingers: int
+    nets:    dict
+    group:   str
+    role:    str
+    row:     int = 0
+    col:     int = 0
+
+    def as_dict(self):
+        return asdict(self)
+
+
+@dataclass
+class Cell:
+    name:      str
+    ports:     list
+    nets:      dict
+    instances: list = field(default_factory=list)
+
+    def as_dict(self):
+        return {
+            "cell":      self.name,
+            "ports":     self.ports,
+            "nets":      self.nets,
+            "instances": [item.as_dict() for item in self.instances],
+        }
+
+
+def on_grid(value):
+    return round(round(value / GRID) * GRID, 12)
+
+
+# ---------------------------------------------------------------------------
+# Reading sizing.json
+# ---------------------------------------------------------------------------
+
+def read_sizing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InstanceError(f"{path}: sizing file is missing")
+    try:
+        sizing = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise InstanceError(f"{path}: sizing file is not valid JSON ({error})") from None
+    if not isinstance(sizing, dict):
+        raise InstanceError(f"{path}: sizing file does not hold an object")
+    return sizing
+
+
+def number(sizing, *keys, positive=True):
+    value = sizing
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise InstanceError(f"sizing.json: field {'.'.join(keys)} is missing")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise InstanceError(f"sizing.json: field {'.'.join(keys)} is not a number")
+    if positive and value <= 0:
+        raise InstanceError(f"sizing.json: field {'.'.join(keys)} must be positive")
+    return value
+
+
+def count(sizing, *keys):
+    value = number(sizing, *keys)
+    if int(value) != value:
+        raise InstanceError(f"sizing.json: field {'.'.join(keys)} is not a whole number")
+    return int(value)
+
+
+# ---------------------------------------------------------------------------
+# Bandgap core
+# ---------------------------------------------------------------------------
+
+def diode(name, unit, net, group, role, row=0, col=0):
+    return Instance(
+        name=name, device="nmos", model="sg13_hv_nmos",
+        w=unit["w"], l=unit["l"], fingers=unit["fingers"],
+        nets={"d": net, "g": net, "s": "VSS", "b": "VSS"},
+        group=group, role=role, row=row, col=col)
+
+
+def segment(name, unit, plus, minus, role, col):
+    return Instance(
+        name=name, device="rppd", model="rppd",
+        w=unit["w"], l=unit["l"], fingers=1,
+        nets={"p": plus, "n": minus, "b": "VSS"},
+        group="resistors", role=role, col=col)
+
+
+def centroid_order(units):
+    """Array places of the large side, the centre left for the small side."""
+    places = [(row, col) for row in range(1, 4) for col in range(1, 4) if (row, col) != (2, 2)]
+    return places[:units]
+
+
+def resistor_chain(prefix, unit, segments, start_net, end_net, first_col, step):
+    chain = []
+    node = start_net
+    for index in range(segments):
+        last = index == segments - 1
+        following = end_net if last else f"{prefix}_{index + 1}"
+        col = first_col + index * step
+        # odd segments run top to bottom, even ones bottom to top
+        if index % 2 == 0:
+            top, bottom = node, following
+        else:
+            top, bottom = following, node
+        chain.append(segment(f"{prefix}_{index + 1}", unit, top, bottom, prefix, col))
+        node = following
+    return chain
+
+
+def bandgap_core(sizing):
+    diode_unit = {
+        "w":       on_grid(number(sizing, "devices", "diode_unit", "w")),
+        "l":       on_grid(number(sizing, "devices", "diode_unit", "l")),
+        "fingers": count(sizing, "devices", "diode_unit", "fingers"),
+    }
+    ratio = count(sizing, "devices", "M2", "units")
+    ctat_units = count(sizing, "devices", "M3", "units")
+    resistor_unit = {
+        "w": on_grid(number(sizing, "resistors", "unit", "w")),
+        "l": on_grid(number(sizing, "resistors", "unit", "l")),
+    }
+    r1 = count(sizing, "resistors", "R1", "segments")
+    r2 = count(sizing, "resistors", "R2", "segments")
+    if ratio > 8:
+        raise InstanceError(f"sizing.json: field devices.M2.units is {ratio}, the 3 x 3 array holds 8")
+    for name, segments in (("R1", r1), ("R2", r2)):
+        if segments % 2 == 0:
+            raise InstanceError(f"sizing.json: field resistors.{name}.segments is even ({segments})")
+
+    nets = {
+        "small_side": "VA",
+        "pair_node":  "NPAIR",
+        "ptat_top":   "VB",
+        "ctat_top":   "VBG",
+        "ctat_node":  "NCTAT",
+    }
+    cell = Cell("bandgap_core", ["VA", "VB", "VBG", "VSS"], nets)
+
+    # pair array with its dummy ring
+    cell.instances.append(diode("M1", diode_unit, "VA", "array", "small", row=2, col=2))
+    for index, (row, col) in enumerate(centroid_order(ratio)):
+        cell.instances.append(diode(f"M2_{index + 1}", diode_unit, "NPAIR", "array", "large", row, col))
+    ring = [(row, col) for row in range(5) for col in range(5) if row in (0, 4) or col in (0, 4)]
+    for index, (row, col) in enumerate(ring):
+        cell.instances.append(diode(f"MD_{index + 1}", diode_unit, "VSS", "array", "dummy", row, col))
+
+    # CTAT diode between two dummies
+    cell.instances.append(diode("MD3_1", diode_unit, "VSS", "ctat", "dummy", row=2, col=0))
+    for index in range(ctat_units):
+        cell.instances.append(diode(f"M3_{index + 1}", diode_unit, "NCTAT", "ctat", "ctat", row=2, col=index + 1))
+    cell.instances.append(diode("MD3_2", diode_unit, "VSS", "ctat", "dummy", row=2, col=ctat_units + 1))
+
+    # resistor columns, R1 then R2, each read from its inner end
+    cell.instances.append(segment("RD_1", resistor_unit, "VSS", "VSS", "dummy", 0))
+    cell.instances += resistor_chain("R1", resistor_unit, r1, "NPAIR", "VB", first_col=r1, step=-1)
+    cell.instances += resistor_chain("R2", resistor_unit, r2, "NCTAT", "VBG", first_col=r1 + r2, step=-1)
+    cell.instances.append(segment("RD_2", resistor_unit, "VSS", "VSS", "dummy", r1 + r2 + 1))
+    return cell
+
+
+def build_cells(sizing):
+    return [bandgap_core(sizing)]
+
+
+def write_instances(sizing_path, out_dir):
+    sizing = read_sizing(sizing_path)
+    written = []
+    for cell in build_cells(sizing):
+        path = Path(out_dir) / f"{cell.name}.instances.json"
+        path.write_text(json.dumps(cell.as_dict(), indent=1, sort_keys=True) + "\n")
+        written.append((cell, path))
+    return written

@@ -1,0 +1,510 @@
+# ---------------------------------------------------------------------------
+# layout.py   bandgap core layout from SG13_dev PCells
+# ---------------------------------------------------------------------------
+
+import json
+import sys
+
+import pya
+
+# ---------------------------------------------------------------------------
+# Layers and rules
+# ---------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":       (1, 0),
+    "GatPoly":     (5, 0),
+    "Cont":        (6, 0),
+    "Metal1":      (8, 0),
+    "Metal1.pin":  (8, 2),
+    "pSD":         (14, 0),
+    "Via1":        (19, 0),
+    "Metal2":      (10, 0),
+    "Metal2.pin":  (10, 2),
+    "Via2":        (29, 0),
+    "Metal3":      (30, 0),
+    "Metal3.pin":  (30, 2),
+    "ThickGateOx": (44, 0),
+}
+
+GRID           = 0.005
+CONTACT        = 0.16
+CONTACT_PITCH  = 0.40
+VIA            = 0.19
+VIA_PAD        = 0.45
+WIRE           = 0.40
+RAIL_HEIGHT    = 0.60
+TAP_HEIGHT     = 0.50
+TAP_DROP       = 0.75
+GATE_BAR_LOW   = 0.30
+GATE_BAR_HIGH  = 0.62
+TOP_BAR_HIGH   = 1.40
+TRACK_LOW      = 0.35
+TRACK_HIGH     = 0.65
+PAD_LOW        = 0.90
+UNIT_GAP_X     = 0.60
+ROW_GAP        = 0.50
+RESISTOR_GAP   = 1.00
+RING_ACTIV     = 0.60
+RING_METAL     = 0.80
+RING_MARGIN    = 2.00
+TGO_MARGIN     = 0.60
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def um(value):
+    return f"{snap(value * 1e6):g}u"
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1, cell=None):
+        target = cell or self.cell
+        target.shapes(self.index[layer]).insert(
+            pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+    def contacts_along_x(self, x0, x1, yc, cell=None):
+        count = max(1, int((x1 - x0 - CONTACT) / CONTACT_PITCH) + 1)
+        span = (count - 1) * CONTACT_PITCH
+        start = (x0 + x1) / 2 - span / 2
+        for k in range(count):
+            xc = start + k * CONTACT_PITCH
+            self.box("Cont", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2, cell)
+
+    def contacts_along_y(self, y0, y1, xc, cell=None):
+        count = max(1, int((y1 - y0 - CONTACT) / CONTACT_PITCH) + 1)
+        span = (count - 1) * CONTACT_PITCH
+        start = (y0 + y1) / 2 - span / 2
+        for k in range(count):
+            yc = start + k * CONTACT_PITCH
+            self.box("Cont", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2, cell)
+
+    def via(self, layer, xc, yc):
+        self.box(layer, xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
+
+    def via1_pad(self, xc, yc):
+        self.via("Via1", xc, yc)
+        self.box("Metal1", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
+        self.box("Metal2", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
+
+    def via2_pad(self, xc, yc):
+        self.via("Via2", xc, yc)
+        self.box("Metal2", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
+        self.box("Metal3", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
+
+    def ptap(self, x0, y0, x1, y1):
+        self.box("Activ", x0, y0, x1, y1)
+        self.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+        if x1 - x0 >= y1 - y0:
+            self.contacts_along_x(x0 + 0.07, x1 - 0.07, (y0 + y1) / 2)
+        else:
+            self.contacts_along_y(y0 + 0.07, y1 - 0.07, (x0 + x1) / 2)
+
+
+# ---------------------------------------------------------------------------
+# PCell geometry
+# ---------------------------------------------------------------------------
+
+def pcell(layout, name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def shapes_of(layout, cell, layer):
+    index = layout.layer(*LAYERS[layer])
+    boxes = []
+    iterator = cell.begin_shapes_rec(index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_box() or shape.is_polygon():
+            boxes.append(shape.dbbox().transformed(iterator.dtrans()))
+        iterator.next()
+    return boxes
+
+
+class MosGeometry:
+    def __init__(self, layout, cell):
+        active = max(shapes_of(layout, cell, "Activ"), key=lambda b: b.area())
+        self.width_x = active.right
+        self.height = active.top
+        self.strips = sorted((b for b in shapes_of(layout, cell, "Metal1")
+                              if b.height() > 0.5 * self.height), key=lambda b: b.left)
+        self.fingers = sorted((b for b in shapes_of(layout, cell, "GatPoly")
+                               if b.height() > self.height), key=lambda b: b.left)
+
+
+# ---------------------------------------------------------------------------
+# Diode units
+# ---------------------------------------------------------------------------
+
+def diode_unit(layout, draw, params, dummy):
+    name = "diode_dummy" if dummy else "diode_unit"
+    existing = layout.cell(name)
+    if existing is not None:
+        return existing, MosGeometry(layout, existing)
+
+    unit = layout.create_cell(name)
+    device = pcell(layout, "nmosHV", params)
+    unit.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(0, 0)))
+    geometry = MosGeometry(layout, device)
+    height = geometry.height
+
+    # gate bar
+    for finger in geometry.fingers:
+        draw.box("GatPoly", finger.left, height, finger.right, height + GATE_BAR_HIGH, unit)
+    first, last = geometry.fingers[0], geometry.fingers[-1]
+    draw.box("GatPoly", first.left, height + GATE_BAR_LOW, last.right, height + GATE_BAR_HIGH, unit)
+    for finger in geometry.fingers:
+        draw.contacts_along_x(finger.left + 0.07, finger.right - 0.07,
+                              height + (GATE_BAR_LOW + GATE_BAR_HIGH) / 2, unit)
+
+    # top bar joins gate and drains
+    left, right = geometry.strips[0].left, geometry.strips[-1].right
+    draw.box("Metal1", left, height + GATE_BAR_LOW, right, height + TOP_BAR_HIGH, unit)
+
+    for index, strip in enumerate(geometry.strips):
+        is_source = index % 2 == 0
+        if dummy or not is_source:
+            draw.box("Metal1", strip.left, height - 0.1, strip.right, height + GATE_BAR_LOW + 0.1, unit)
+        if dummy or is_source:
+            draw.box("Metal1", strip.left, -TAP_DROP, strip.right, 0.1, unit)
+
+    return unit, geometry
+
+
+# ---------------------------------------------------------------------------
+# Block
+# ---------------------------------------------------------------------------
+
+class CoreLayout:
+    def __init__(self, description):
+        self.description = description
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(description["cell"])
+        self.draw = Drawing(self.layout, self.top)
+        self.instances = description["instances"]
+        self.tgo = pya.DBox()
+        self.content = pya.DBox()
+
+    def place(self, cell, x, y):
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+        box = cell.dbbox().moved(snap(x), snap(y))
+        self.content += box
+        return box
+
+    def of_group(self, group):
+        return [item for item in self.instances if item["group"] == group]
+
+    # -----------------------------------------------------------------------
+    # Diode rows
+    # -----------------------------------------------------------------------
+
+    def diode_params(self, item):
+        return {"w": um(item["w"]), "l": um(item["l"]), "ng": str(item["fingers"])}
+
+    def row_rail(self, x0, x1, y_origin):
+        tap_top = y_origin - TAP_DROP
+        self.draw.ptap(x0, tap_top - TAP_HEIGHT, x1, tap_top)
+        rail = (tap_top - TAP_HEIGHT / 2 - RAIL_HEIGHT / 2, tap_top - TAP_HEIGHT / 2 + RAIL_HEIGHT / 2)
+        self.draw.box("Metal1", x0, rail[0], x1, rail[1])
+        self.tgo += pya.DBox(x0 - 0.1, tap_top - TAP_HEIGHT - 0.1, x1 + 0.1, tap_top)
+        return rail
+
+    def draw_array(self):
+        items = self.of_group("array")
+        params = self.diode_params(items[0])
+        active_unit, geometry = diode_unit(self.layout, self.draw, params, dummy=False)
+        dummy_unit, _ = diode_unit(self.layout, self.draw, params, dummy=True)
+
+        rows = 1 + max(item["row"] for item in items)
+        columns = 1 + max(item["col"] for item in items)
+        self.pitch_x = geometry.width_x + UNIT_GAP_X
+        self.pitch_y = geometry.height + TOP_BAR_HIGH + ROW_GAP + TAP_DROP + TAP_HEIGHT + 0.05
+        self.unit = geometry
+        self.x0, self.y0 = 0.0, 0.0
+        array_right = self.x0 + columns * self.pitch_x - UNIT_GAP_X
+
+        self.rails = []
+        for row in range(rows):
+            y = self.y0 + row * self.pitch_y
+            self.rails.append(self.row_rail(self.x0 - 0.3, array_right + 0.3, y))
+
+        self.pads = {}
+        for item in items:
+            x = self.x0 + item["col"] * self.pitch_x
+            y = self.y0 + item["row"] * self.pitch_y
+            self.place(dummy_unit if item["role"] == "dummy" else active_unit, x, y)
+            self.tgo += pya.DBox(x, y, x + geometry.width_x, y + geometry.height)
+            if item["role"] != "dummy":
+                self.pads.setdefault(item["nets"]["d"], []).append((item, x, y))
+
+        self.array_right = array_right
+
+    def draw_ctat(self):
+        items = sorted(self.of_group("ctat"), key=lambda item: item["col"])
+        params = self.diode_params(items[0])
+        active_unit, geometry = diode_unit(self.layout, self.draw, params, dummy=False)
+        dummy_unit, _ = diode_unit(self.layout, self.draw, params, dummy=True)
+
+        self.bar_x = self.array_right + 1.0
+        x_start = self.bar_x + WIRE + 1.6
+        y = self.y0 + items[0]["row"] * self.pitch_y
+        columns = 1 + max(item["col"] for item in items)
+        right = x_start + columns * self.pitch_x - UNIT_GAP_X
+        self.ctat_rail = self.row_rail(x_start - 0.3, right + 0.3, y)
+
+        for item in items:
+            x = x_start + item["col"] * self.pitch_x
+            self.place(dummy_unit if item["role"] == "dummy" else active_unit, x, y)
+            self.tgo += pya.DBox(x, y, x + geometry.width_x, y + geometry.height)
+            if item["role"] != "dummy":
+                self.pads.setdefault(item["nets"]["d"], []).append((item, x, y))
+        self.ctat_right = right
+
+    # -----------------------------------------------------------------------
+    # Resistor columns
+    # -----------------------------------------------------------------------
+
+    def draw_resistors(self):
+        items = sorted(self.of_group("resistors"), key=lambda item: item["col"])
+        width, length = items[0]["w"] * 1e6, items[0]["l"] * 1e6
+        cell = pcell(self.layout, "rppd", {"w": um(items[0]["w"]), "l": um(items[0]["l"]), "b": "0"})
+        heads = sorted(shapes_of(self.layout, cell, "Metal1"), key=lambda b: b.bottom)
+        self.head_low, self.head_high = heads[0], heads[-1]
+        extent = cell.dbbox()
+
+        self.res_pitch = width + RESISTOR_GAP
+        top_of_array = self.y0 - TAP_DROP - TAP_HEIGHT - 0.2
+        self.res_y = top_of_array - 4.0 - extent.top
+        self.res_x = self.x0
+        self.res_columns = {}
+        for item in items:
+            x = self.res_x + item["col"] * self.res_pitch
+            self.place(cell, x, self.res_y)
+            self.res_columns[item["col"]] = (item, x)
+
+    def head(self, column, end):
+        _, x = self.res_columns[column]
+        head = self.head_high if end == "top" else self.head_low
+        return pya.DBox(head.left + x, head.bottom + self.res_y, head.right + x, head.top + self.res_y)
+
+    def node_of(self, item, end):
+        return item["nets"]["p"] if end == "top" else item["nets"]["n"]
+
+    def strap_resistors(self):
+        columns = sorted(self.res_columns)
+        for left, right in zip(columns, columns[1:]):
+            for end in ("top", "bottom"):
+                left_item, _ = self.res_columns[left]
+                right_item, _ = self.res_columns[right]
+                net = self.node_of(left_item, end)
+                if left_item["role"] == "dummy" or right_item["role"] == "dummy":
+                    continue
+                if net == self.node_of(right_item, end):
+                    a, b = self.head(left, end), self.head(right, end)
+                    self.draw.box("Metal1", a.left, a.bottom, b.right, b.top)
+
+    # -----------------------------------------------------------------------
+    # Guard ring
+    # -----------------------------------------------------------------------
+
+    def draw_ring(self):
+        inner = self.content.enlarged(RING_MARGIN, RING_MARGIN)
+        inner = pya.DBox(snap(inner.left), snap(inner.bottom), snap(inner.right), snap(inner.top))
+        a = RING_ACTIV
+        m = (RING_METAL - RING_ACTIV) / 2
+        left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
+        self.draw.ptap(left - a, bottom - a, right + a, bottom)
+        self.draw.ptap(left - a, top, right + a, top + a)
+        self.draw.ptap(left - a, bottom + 0.4, left, top - 0.4)
+        self.draw.ptap(right, bottom + 0.4, right + a, top - 0.4)
+        # the side taps join the corner taps through Activ only, so their contacts stay clear
+        self.draw.box("Activ", left - a, bottom - a, left, top + a)
+        self.draw.box("Activ", right, bottom - a, right + a, top + a)
+        self.draw.box("pSD", left - a - 0.1, bottom - a - 0.1, left + 0.1, top + a + 0.1)
+        self.draw.box("pSD", right - 0.1, bottom - a - 0.1, right + a + 0.1, top + a + 0.1)
+        self.draw.box("Metal1", left - a - m, bottom - a - m, right + a + m, bottom + m)
+        self.draw.box("Metal1", left - a - m, top - m, right + a + m, top + a + m)
+        self.draw.box("Metal1", left - a - m, bottom - a - m, left + m, top + a + m)
+        self.draw.box("Metal1", right - m, bottom - a - m, right + a + m, top + a + m)
+        self.ring_inner = inner
+        self.outline = pya.DBox(left - a - m, bottom - a - m, right + a + m, top + a + m)
+
+    # -----------------------------------------------------------------------
+    # Routing
+    # -----------------------------------------------------------------------
+
+    def connect_rails(self):
+        ring_left = self.ring_inner.left
+        ring_right = self.ring_inner.right
+        for low, high in self.rails:
+            self.draw.box("Metal1", ring_left, low, self.x0, high)
+        low, high = self.ctat_rail
+        self.draw.box("Metal1", self.ctat_right, low, ring_right, high)
+
+        for column, (item, x) in self.res_columns.items():
+            if item["role"] != "dummy":
+                continue
+            for end in ("top", "bottom"):
+                head = self.head(column, end)
+                if column == min(self.res_columns):
+                    self.draw.box("Metal1", ring_left, head.bottom, head.right, head.top)
+                else:
+                    self.draw.box("Metal1", head.left, head.bottom, ring_right, head.top)
+
+    def unit_track(self, y):
+        height = self.unit.height
+        return y + height + TRACK_LOW, y + height + TRACK_HIGH
+
+    def unit_via_x(self, x):
+        drains = self.unit.strips[1::2]
+        return [x + (strip.left + strip.right) / 2 for strip in drains]
+
+    def route_pair_node(self, net):
+        rows = {}
+        for item, x, y in self.pads.get(net, []):
+            rows.setdefault(item["row"], []).append((x, y))
+        if not rows:
+            return None
+        bar_x = self.bar_x
+        top_track = None
+        for row, places in sorted(rows.items()):
+            low, high = self.unit_track(places[0][1])
+            start = min(x for x, _ in places)
+            self.draw.box("Metal2", start, low, bar_x + WIRE, high)
+            for x, _ in places:
+                for xc in self.unit_via_x(x):
+                    self.via_on_track(xc, (low + high) / 2)
+            top_track = high
+        return top_track
+
+    def via_on_track(self, xc, yc):
+        self.draw.via("Via1", xc, yc)
+        self.draw.box("Metal1", xc - 0.12, yc - VIA / 2 - 0.01, xc + 0.12, yc + VIA / 2 + 0.01)
+
+    def route(self):
+        core = self.description["nets"]
+        pair_node, ctat_node = core["pair_node"], core["ctat_node"]
+        small_side = core["small_side"]
+        top_port, bottom_ports = core["ptat_top"], core["ctat_top"]
+
+        top_head = self.head(min(self.res_columns), "top")
+        head_mid = (top_head.bottom + top_head.top) / 2
+        channel_c = head_mid + 1.2
+
+        # large side of the pair to the first R1 segment
+        top_track = self.route_pair_node(pair_node)
+        r1_land = self.landing(pair_node)
+        if top_track is not None:
+            self.draw.box("Metal2", self.bar_x, channel_c - WIRE / 2, self.bar_x + WIRE, top_track)
+            land_x = (r1_land.left + r1_land.right) / 2
+            self.draw.box("Metal2", min(land_x - WIRE / 2, self.bar_x), channel_c - WIRE / 2,
+                          max(land_x + WIRE / 2, self.bar_x + WIRE), channel_c + WIRE / 2)
+        self.drop_to_head(r1_land, channel_c)
+
+        # CTAT diode to the first R2 segment
+        places = self.pads.get(ctat_node, [])
+        r2_land = self.landing(ctat_node)
+        if places:
+            low, high = self.unit_track(places[0][2])
+            start = min(x for _, x, _ in places)
+            drop_x = self.ctat_right + 1.0
+            self.draw.box("Metal2", start, low, drop_x + WIRE, high)
+            for _, x, _ in places:
+                for xc in self.unit_via_x(x):
+                    self.via_on_track(xc, (low + high) / 2)
+            self.draw.box("Metal2", drop_x, head_mid - WIRE / 2, drop_x + WIRE, high)
+            land_x = (r2_land.left + r2_land.right) / 2
+            self.draw.box("Metal2", min(land_x - WIRE / 2, drop_x), head_mid - WIRE / 2,
+                          max(land_x + WIRE / 2, drop_x + WIRE), head_mid + WIRE / 2)
+            self.via_on_head(r2_land)
+
+        # small side of the pair up to its port
+        for item, x, y in self.pads.get(small_side, []):
+            xc = x + self.unit.width_x / 2
+            yc = y + self.unit.height + (PAD_LOW + TOP_BAR_HIGH) / 2 - 0.05
+            self.draw.via1_pad(xc, yc)
+            self.draw.via2_pad(xc, yc)
+            self.draw.box("Metal3", xc - WIRE / 2, yc, xc + WIRE / 2, self.outline.top)
+            self.port(small_side, "Metal3", xc - WIRE / 2, self.outline.top - 1.0, xc + WIRE / 2, self.outline.top)
+
+        # resistor ends down to their ports
+        for net in (top_port, bottom_ports):
+            head = self.landing(net, end="bottom")
+            xc = (head.left + head.right) / 2
+            self.via_on_head(head)
+            self.draw.box("Metal2", xc - WIRE / 2, self.outline.bottom, xc + WIRE / 2, head.top)
+            self.port(net, "Metal2", xc - WIRE / 2, self.outline.bottom, xc + WIRE / 2, self.outline.bottom + 1.0)
+
+        # ground on the ring
+        ring = self.outline
+        self.port("VSS", "Metal1", ring.left, ring.bottom, ring.left + 4.0, ring.bottom + RING_METAL)
+
+    def landing(self, net, end="top"):
+        for column, (item, _) in sorted(self.res_columns.items()):
+            if item["role"] != "dummy" and self.node_of(item, end) == net:
+                return self.head(column, end)
+        raise RuntimeError(f"no resistor segment ends on net {net}")
+
+    def drop_to_head(self, head, y_from):
+        xc = (head.left + head.right) / 2
+        self.draw.box("Metal2", xc - WIRE / 2, head.bottom, xc + WIRE / 2, y_from + WIRE / 2)
+        self.via_on_head(head)
+
+    def via_on_head(self, head):
+        xc, yc = (head.left + head.right) / 2, (head.bottom + head.top) / 2
+        self.draw.via("Via1", xc, yc)
+        self.draw.box("Metal2", xc - WIRE / 2, yc - WIRE / 2, xc + WIRE / 2, yc + WIRE / 2)
+
+    def port(self, net, layer, x0, y0, x1, y1):
+        self.draw.box(layer, x0, y0, x1, y1)
+        self.draw.box(layer + ".pin", x0, y0, x1, y1)
+        self.draw.label(layer + ".pin", net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    # -----------------------------------------------------------------------
+    # Whole cell
+    # -----------------------------------------------------------------------
+
+    def build(self):
+        self.draw_array()
+        self.draw_ctat()
+        self.draw_resistors()
+        self.strap_resistors()
+        tgo = self.tgo.enlarged(TGO_MARGIN, TGO_MARGIN)
+        self.draw.box("ThickGateOx", tgo.left, tgo.bottom, tgo.right, tgo.top)
+        self.content += tgo
+        self.content += pya.DBox(self.ctat_right + 1.0, self.content.bottom, self.ctat_right + 1.0 + WIRE, self.content.top)
+        self.draw_ring()
+        self.connect_rails()
+        self.route()
+        self.top.transform(pya.DTrans(-self.outline.left, -self.outline.bottom))
+        return self.layout
+
+
+# instances and gds arrive as KLayout's -rd variables
+def main():
+    with open(instances) as handle:
+        description = json.load(handle)
+    layout = CoreLayout(description).build()
+    layout.write(gds)
+
+
+try:
+    main()
+except Exception as error:
+    print(f"layout: {error}", file=sys.stderr)
+    raise

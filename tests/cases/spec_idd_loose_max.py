@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# spec_idd_loose_max.py   bandgap spec with supply current above the lock
+# ---------------------------------------------------------------------------
+
+from seawall.spec import BandgapSpec, Quantity, Range, Target
+
+
+# ---------------------------------------------------------------------------
+# Targets
+# ---------------------------------------------------------------------------
+
+# binding rows
+TARGETS = (
+    Target("vref",    "mV", min=330, max=370),
+    Target("drift",   "mV",          max=12),
+    Target("line",    "mV",          max=5),
+    Target("psrr",    "dB", min=50),
+    Target("idd",     "uA",          max=35),
+    Target("startup", "us",          max=50),
+)
+
+
+# ---------------------------------------------------------------------------
+# Block
+# ---------------------------------------------------------------------------
+
+SPEC = BandgapSpec(
+    name           = "bandgap",
+    kit            = "ihp-sg13g2",
+    topology       = "all_mos_bandgap",
+    supply         = Range(2.7, 3.3, 3.6, "V"),
+    temperature    = Range(-40, 27, 120, "C"),
+    targets        = TARGETS,
+
+    # core
+    diode_ratio    = 8,
+    branch_current = Quantity(1, "uA"),
+    diode_width    = Quantity(40, "um"),
+    diode_length   = Quantity(2, "um"),
+    diode_fingers  = 4,
+    ctat_units     = 1,
+
+    # output divider
+    divider_share  = 0.1,
+    vref           = Quantity(350, "mV"),
+    resistor_width = Quantity(1, "um"),
+    r1_segments    = 13,
+)

@@ -1,0 +1,98 @@
+<!--
+README.md   seawall sizer for the SG13G2 3.3 V domain
+-->
+
+# Seawall sizer
+
+## 1 Design
+
+Seawall sizes and lays out analog blocks for the 3.3 V (sg13_hv) domain of the IHP SG13G2 process kit. It reads a typed specification of a block, sizes the block from its design equations with operating points from ngspice, and writes the netlist and the layout from one instance list a cell, so that both show the same devices. The LEF abstract is then taken from the layout. The views are judged by the sign-off command `signoff`, which runs the kit's DRC and LVS, extracts parasitics and holds each row of the specification over the corners.
+
+The first block is the all-MOS bandgap reference of *Design and preliminary results of a shunt voltage regulator for a HV-CMOS sensor in a 150 nm process*, section 2.2, ported to sg13_hv devices. Two diode-connected sg13_hv_nmos at a size ratio of N = 8 set a PTAT current of about 1 uA through R1, and the same current through R2 adds a PTAT voltage to the VGS of a third diode M3. In this kit the sum VBG has zero slope near 795 mV rather than near 350 mV, so the port to sg13_hv adds a ratio divider R3, R4 that takes VREF = 350 mV from VBG (Seawall sizer architecture, section 4.1). The block is specified in specs/bandgap.py.
+
+The first-cut sizing works at tt and 27 C. It takes VGS, its temperature slope and the slope factor of sg13_hv_nmos from ngspice operating points, draws R1 = n UT ln N / I, and sets R2 for zero dVBG/dT at 27 C. The divider takes a tenth of the branch current and is carried in the node equation at VBG from the start. The gm/ID tables of a later step replace the operating points.
+
+The cell built now is the core, bandgap_core. M1 sits at the centre of a 3 x 3 common-centroid array with the eight units of M2 around it and a ring of 16 dummy diodes outside. M3 lies between two dummies, and R1 and R2 are chains of unit rppd segments with a dummy segment at each end. A ptap guard ring on VSS surrounds the whole cell. The ports of the core are labelled on metal and listed in the table below.
+
+| Port | Node |
+|---|---|
+| VA  | drain and gate of M1, held equal to VB by the amplifier |
+| VB  | top of R1, whose foot is the M2 array |
+| VBG | top of R2, whose foot is M3, the bandgap voltage before the divider |
+| VSS | ground, the guard ring and every dummy device |
+
+The amplifier, the mirrors, the start-up, the compensation and the whole bandgap cell follow in later steps, and then the shunt regulator module and the OTA.
+
+## 2 Set-up
+
+A fresh machine needs the tools of the table below on PATH and the process kit ihp-sg13g2 under $PDK_ROOT, which defaults to /opt/pdk.
+
+| Tool | Used for |
+|---|---|
+| python3 3.11 or later | the package and its tests |
+| ngspice               | operating points of the sizing, and the benches |
+| klayout               | the layout, run as `klayout -zz -r` with the kit's SG13_dev PCells |
+| make                  | the targets of section 5 |
+| patch                 | the planted faults |
+| signoff               | the sign-off runs of section 3 |
+
+Two commands then build and test the project.
+
+```
+make all
+make test
+```
+
+`make all` runs the main job. It creates .venv on first use, installs the package into it, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make test` runs the pytest suite in the same .venv. The KLayout Python module comes from PyPI as the package klayout and is installed into .venv with the package. The plan names sympy for the symbolic model and klayout-pex for the extraction (Seawall sizer architecture, section 7), and the later steps that use them add them to the package.
+
+The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, builds every view from source, runs `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
+
+## 3 Sign-off
+
+The project needs the tool `signoff` and does not ship it. The bandgap is judged by the command below.
+
+```
+signoff run signoff/bandgap.toml
+```
+
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN is not signed off, and what is still open is listed in signoff/pending with the reason for each row.
+
+The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
+
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS with 90 devices and 4 ports, extraction, the LEF checks and the rebuilt views pass for bandgap_core. The rows of the specification and both planted faults stay open, as signoff/pending lists.
+
+## 4 Repository
+
+The repository is laid out as in the table below.
+
+| Path | Holds |
+|---|---|
+| src/seawall/     | the package, with the stages spec, sizing, instances, netlist, layout and lef |
+| specs/           | one specification module a block |
+| benches/         | the ngspice benches of each block under benches/NAME/ |
+| signoff/         | the sign-off configurations, the locked limits copies and the pending list |
+| views/           | committed small views of each block, compared with the built ones at sign-off |
+| doc/             | the design review record and, later, the datasheets |
+| tests/           | the pytest tests |
+| tests/cases/     | inputs written for the tests, such as the refused specifications and a sizing case |
+| tests/fixtures/  | files taken from elsewhere, none so far |
+| tests/faults/    | the planted fault patches |
+| Makefile         | the targets of section 5 |
+| .ci/run          | the CI job |
+
+## 5 Makefile targets
+
+The Makefile offers the targets in the table below. Each writes only under build/ unless the table says otherwise.
+
+| Target | Action |
+|---|---|
+| all         | sizes the bandgap from specs/bandgap.py and writes every view, creating .venv on first use |
+| size        | writes build/bandgap/sizing.json |
+| netlist     | writes the SPICE netlist of each cell from sizing.json |
+| layout      | writes the GDS of each cell through KLayout |
+| lef         | writes the LEF abstract of each cell from its GDS |
+| views-build | runs netlist, layout and lef on an existing sizing.json, the rebuild step of the planted faults |
+| views       | runs all and copies the built SPICE and LEF into views/bandgap/ |
+| test        | runs the pytest suite |
+| signoff     | runs `signoff run signoff/bandgap.toml` |
+| clean       | removes build/ |
