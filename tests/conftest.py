@@ -15,8 +15,8 @@ CASES       = REPOSITORY / "tests" / "cases"
 SIZING_CASE = CASES / "bandgap_sizing.json"
 
 
-def seawall(*arguments, cwd=REPOSITORY, source=REPOSITORY / "src", hash_seed=None):
-    environment = dict(os.environ, PYTHONPATH=str(source))
+def seawall(*arguments, cwd=REPOSITORY, source=REPOSITORY / "src", hash_seed=None, **extra):
+    environment = dict(os.environ, PYTHONPATH=str(source), **extra)
     if hash_seed is not None:
         environment["PYTHONHASHSEED"] = str(hash_seed)
     return subprocess.run([sys.executable, "-m", "seawall.cli", *map(str, arguments)],

@@ -209,13 +209,8 @@ def test_missing_kit_file_fails(tmp_path, monkeypatch):
 
 
 def test_sizing_without_kit_fails_and_writes_nothing(tmp_path):
-    import os
-    import subprocess
-    import sys
-
-    environment = dict(os.environ, PYTHONPATH=str(REPOSITORY / "src"), PDK_ROOT=str(tmp_path / "nothing"))
-    result = subprocess.run([sys.executable, "-m", "seawall.cli", "size", REPOSITORY / "specs" / "bandgap.py",
-                             "--build", tmp_path / "build"], env=environment, capture_output=True, text=True)
+    result = seawall("size", REPOSITORY / "specs" / "bandgap.py", "--build", tmp_path / "build",
+                     PDK_ROOT=str(tmp_path / "nothing"))
 
     assert result.returncode != 0
     assert "process kit ihp-sg13g2 is missing" in result.stderr

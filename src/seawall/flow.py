@@ -24,6 +24,15 @@ def block_dir(build_dir, name):
     return Path(build_dir) / name
 
 
+def cells_of(out, stage):
+    try:
+        cells = build_cells(read_sizing(out / "sizing.json"))
+    except InstanceError as error:
+        raise FlowError(f"{stage}: {error}") from None
+    write_instances(cells, out)
+    return cells
+
+
 # ---------------------------------------------------------------------------
 # Stages
 # ---------------------------------------------------------------------------
@@ -37,21 +46,16 @@ def size(spec, build_dir):
 
 def netlist(name, build_dir):
     out = block_dir(build_dir, name)
+    cells = cells_of(out, "netlist")
     try:
-        cells = build_cells(read_sizing(out / "sizing.json"))
-        write_instances(out / "sizing.json", out)
         return write_netlists(cells, out, source=f"{name}/sizing.json")
-    except (InstanceError, NetlistError) as error:
+    except NetlistError as error:
         raise FlowError(f"netlist: {error}") from None
 
 
 def layout(name, build_dir):
     out = block_dir(build_dir, name)
-    try:
-        cells = build_cells(read_sizing(out / "sizing.json"))
-        write_instances(out / "sizing.json", out)
-    except InstanceError as error:
-        raise FlowError(f"layout: {error}") from None
+    cells = cells_of(out, "layout")
     if shutil.which("klayout") is None:
         raise FlowError("layout: klayout is not on PATH")
     try:
@@ -76,10 +80,10 @@ def layout(name, build_dir):
 
 def abstract(name, build_dir):
     out = block_dir(build_dir, name)
+    cells = cells_of(out, "lef")
     try:
-        cells = build_cells(read_sizing(out / "sizing.json"))
         return [write_lef(out / f"{cell.name}.gds", cell.name, out / f"{cell.name}.lef") for cell in cells]
-    except (InstanceError, LefError) as error:
+    except LefError as error:
         raise FlowError(f"lef: {error}") from None
 
 

@@ -187,10 +187,9 @@ def build_cells(sizing):
     return [bandgap_core(sizing)]
 
 
-def write_instances(sizing_path, out_dir):
-    sizing = read_sizing(sizing_path)
+def write_instances(cells, out_dir):
     written = []
-    for cell in build_cells(sizing):
+    for cell in cells:
         path = Path(out_dir) / f"{cell.name}.instances.json"
         path.write_text(json.dumps(cell.as_dict(), indent=1, sort_keys=True) + "\n")
         written.append((cell, path))

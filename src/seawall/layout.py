@@ -73,21 +73,13 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index[layer]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
 
-    def contacts_along_x(self, x0, x1, yc, cell=None):
-        count = max(1, int((x1 - x0 - CONTACT) / CONTACT_PITCH) + 1)
-        span = (count - 1) * CONTACT_PITCH
-        start = (x0 + x1) / 2 - span / 2
-        for k in range(count):
-            xc = start + k * CONTACT_PITCH
-            self.box("Cont", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2, cell)
-
-    def contacts_along_y(self, y0, y1, xc, cell=None):
-        count = max(1, int((y1 - y0 - CONTACT) / CONTACT_PITCH) + 1)
-        span = (count - 1) * CONTACT_PITCH
-        start = (y0 + y1) / 2 - span / 2
-        for k in range(count):
-            yc = start + k * CONTACT_PITCH
-            self.box("Cont", xc - CONTACT / 2, yc - CONTACT / 2, xc + CONTACT / 2, yc + CONTACT / 2, cell)
+    def contact_row(self, low, high, across, vertical=False, cell=None):
+        count = max(1, int((high - low - CONTACT) / CONTACT_PITCH) + 1)
+        start = (low + high) / 2 - (count - 1) * CONTACT_PITCH / 2
+        for index in range(count):
+            along = start + index * CONTACT_PITCH
+            x, y = (across, along) if vertical else (along, across)
+            self.box("Cont", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2, cell)
 
     def via(self, layer, xc, yc):
         self.box(layer, xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
@@ -106,9 +98,9 @@ class Drawing:
         self.box("Activ", x0, y0, x1, y1)
         self.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
         if x1 - x0 >= y1 - y0:
-            self.contacts_along_x(x0 + 0.07, x1 - 0.07, (y0 + y1) / 2)
+            self.contact_row(x0 + 0.07, x1 - 0.07, (y0 + y1) / 2)
         else:
-            self.contacts_along_y(y0 + 0.07, y1 - 0.07, (x0 + x1) / 2)
+            self.contact_row(y0 + 0.07, y1 - 0.07, (x0 + x1) / 2, vertical=True)
 
 
 # ---------------------------------------------------------------------------
@@ -167,8 +159,8 @@ def diode_unit(layout, draw, params, dummy):
     first, last = geometry.fingers[0], geometry.fingers[-1]
     draw.box("GatPoly", first.left, height + GATE_BAR_LOW, last.right, height + GATE_BAR_HIGH, unit)
     for finger in geometry.fingers:
-        draw.contacts_along_x(finger.left + 0.07, finger.right - 0.07,
-                              height + (GATE_BAR_LOW + GATE_BAR_HIGH) / 2, unit)
+        draw.contact_row(finger.left + 0.07, finger.right - 0.07,
+                         height + (GATE_BAR_LOW + GATE_BAR_HIGH) / 2, cell=unit)
 
     # top bar joins gate and drains
     left, right = geometry.strips[0].left, geometry.strips[-1].right
@@ -374,22 +366,22 @@ class CoreLayout:
         drains = self.unit.strips[1::2]
         return [x + (strip.left + strip.right) / 2 for strip in drains]
 
+    def track_over_units(self, places, end_x):
+        low, high = self.unit_track(places[0][1])
+        start = min(x for x, _ in places)
+        self.draw.box("Metal2", start, low, end_x + WIRE, high)
+        for x, _ in places:
+            for xc in self.unit_via_x(x):
+                self.via_on_track(xc, (low + high) / 2)
+        return high
+
     def route_pair_node(self, net):
         rows = {}
         for item, x, y in self.pads.get(net, []):
             rows.setdefault(item["row"], []).append((x, y))
-        if not rows:
-            return None
-        bar_x = self.bar_x
         top_track = None
-        for row, places in sorted(rows.items()):
-            low, high = self.unit_track(places[0][1])
-            start = min(x for x, _ in places)
-            self.draw.box("Metal2", start, low, bar_x + WIRE, high)
-            for x, _ in places:
-                for xc in self.unit_via_x(x):
-                    self.via_on_track(xc, (low + high) / 2)
-            top_track = high
+        for row in sorted(rows):
+            top_track = self.track_over_units(rows[row], self.bar_x)
         return top_track
 
     def via_on_track(self, xc, yc):
@@ -420,13 +412,8 @@ class CoreLayout:
         places = self.pads.get(ctat_node, [])
         r2_land = self.landing(ctat_node)
         if places:
-            low, high = self.unit_track(places[0][2])
-            start = min(x for _, x, _ in places)
             drop_x = self.ctat_right + 1.0
-            self.draw.box("Metal2", start, low, drop_x + WIRE, high)
-            for _, x, _ in places:
-                for xc in self.unit_via_x(x):
-                    self.via_on_track(xc, (low + high) / 2)
+            high = self.track_over_units([(x, y) for _, x, y in places], drop_x)
             self.draw.box("Metal2", drop_x, head_mid - WIRE / 2, drop_x + WIRE, high)
             land_x = (r2_land.left + r2_land.right) / 2
             self.draw.box("Metal2", min(land_x - WIRE / 2, drop_x), head_mid - WIRE / 2,
