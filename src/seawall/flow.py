@@ -29,7 +29,6 @@ def cells_of(out, stage):
         cells = build_cells(read_sizing(out / "sizing.json"))
     except InstanceError as error:
         raise FlowError(f"{stage}: {error}") from None
-    write_instances(cells, out)
     return cells
 
 
@@ -56,6 +55,7 @@ def netlist(name, build_dir):
 def layout(name, build_dir):
     out = block_dir(build_dir, name)
     cells = cells_of(out, "layout")
+    write_instances(cells, out)
     if shutil.which("klayout") is None:
         raise FlowError("layout: klayout is not on PATH")
     try:
