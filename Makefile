@@ -7,15 +7,29 @@ PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 SEAWALL := PYTHONPATH=src $(PYTHON) -m seawall.cli
 SPEC    := specs/bandgap.py
 BLOCK   := bandgap
+WORKERS := $(shell nproc)
 
-.PHONY: all size netlist layout lef views-build views test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views test signoff clean
+
+# ---------------------------------------------------------------------------
+# gm/ID tables
+# ---------------------------------------------------------------------------
+
+tables: $(VENV)/bin/python
+	$(SEAWALL) tables --workers $(WORKERS)
+
+plot-tables: tables
+	$(SEAWALL) plot-tables
+
+table-rate: $(VENV)/bin/python
+	$(SEAWALL) table-rate
 
 # ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
 
-all: $(VENV)/bin/python
-	$(SEAWALL) build $(SPEC)
+all: tables
+	$(SEAWALL) build $(SPEC) --workers $(WORKERS)
 
 size:
 	$(SEAWALL) size $(SPEC)

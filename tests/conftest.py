@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from seawall.tables import build_tables, load_tables
+
 REPOSITORY  = Path(__file__).resolve().parents[1]
 CASES       = REPOSITORY / "tests" / "cases"
 SIZING_CASE = CASES / "bandgap_sizing.json"
@@ -28,6 +30,19 @@ def block_from_case(build_dir, sizing=SIZING_CASE):
     block.mkdir(parents=True, exist_ok=True)
     shutil.copy(sizing, block / "sizing.json")
     return block
+
+
+@pytest.fixture(scope="session")
+def tables_dir(tmp_path_factory):
+    """The gm/ID tables of the full grid, swept once."""
+    directory = tmp_path_factory.mktemp("tables")
+    build_tables(directory)
+    return directory
+
+
+@pytest.fixture(scope="session")
+def tables(tables_dir):
+    return load_tables(tables_dir)
 
 
 @pytest.fixture(scope="session")

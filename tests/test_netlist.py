@@ -7,10 +7,11 @@ import re
 from conftest import REPOSITORY, seawall
 
 
-def test_byte_identical_under_hash_seeds(tmp_path):
+def test_byte_identical_under_hash_seeds(tmp_path, tables_dir):
     spec = REPOSITORY / "specs" / "bandgap.py"
     for seed in (1, 2):
-        result = seawall("build", spec, "--build", tmp_path / f"seed{seed}", hash_seed=seed)
+        result = seawall("build", spec, "--build", tmp_path / f"seed{seed}", "--tables", tables_dir,
+                         hash_seed=seed)
         assert result.returncode == 0, result.stderr
 
     for name in ("bandgap_core.spice", "bandgap_core.lef"):

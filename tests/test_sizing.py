@@ -2,7 +2,6 @@
 # test_sizing.py   first-cut sizing against hand figures and ngspice
 # ---------------------------------------------------------------------------
 
-import copy
 import json
 import math
 
@@ -10,7 +9,7 @@ import pytest
 
 from conftest import REPOSITORY, seawall
 from seawall.kit import KitError, run_ngspice, spiceinit
-from seawall.sizing import GM_ID_LEAST, SizingError, nearest_odd, size_core
+from seawall.sizing import GM_ID_LEAST, SizingError, diode_figures, nearest_odd, size_core
 from seawall.spec import load_spec
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -23,9 +22,9 @@ def spec():
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
+def sized(tmp_path_factory, tables_dir):
     build = tmp_path_factory.mktemp("sizing") / "build"
-    result = seawall("size", REPOSITORY / "specs" / "bandgap.py", "--build", build)
+    result = seawall("size", REPOSITORY / "specs" / "bandgap.py", "--build", build, "--tables", tables_dir)
     assert result.returncode == 0, result.stderr
     block = build / "bandgap"
     return block, json.loads((block / "sizing.json").read_text())
@@ -47,10 +46,10 @@ def test_r1_against_hand_calculation(sized):
 
 def test_equation_matches_the_pair_difference(sized):
     _, sizing = sized
-    point = sizing["operating_point"]
+    point = sizing["tables"]
     current = sizing["predicted"]["branch_current_a"]
 
-    assert point["delta_vgs_eq_v"] == pytest.approx(point["delta_vgs_op_v"], rel=0.01)
+    assert point["delta_vgs_eq_v"] == pytest.approx(point["delta_vgs_table_v"], rel=0.01)
     assert sizing["resistors"]["R1"]["ohms_equation"] == pytest.approx(
         point["slope_factor"] * point["thermal_voltage_v"] * math.log(8) / 1e-6, rel=1e-9)
     assert current == pytest.approx(1e-6, rel=0.01)
@@ -60,7 +59,7 @@ def test_divider_load_in_node_equation(sized):
     _, sizing = sized
     predicted = sizing["predicted"]
     resistors = sizing["resistors"]
-    point = sizing["operating_point"]
+    point = sizing["tables"]
     divider = resistors["R3"]["ohms"] + resistors["R4"]["ohms"]
 
     assert predicted["branch_current_a"] == pytest.approx(
@@ -109,47 +108,78 @@ def test_vbg_against_core_simulation(sized, tmp_path):
     assert abs(slope - sizing["predicted"]["vbg_slope_v_per_k"]) < 100e-6
 
 
+def test_diode_figures_against_operating_points(spec, tables, tmp_path):
+    figures = diode_figures(spec, tables["sg13_hv_nmos"])
+
+    # the drawn diodes, 40 um in four fingers, at PTAT currents 10 K either side
+    lines = ["* core diodes at their drawn size", ".lib cornerMOShv.lib mos_tt", ".control",
+             "set num_threads=1"]
+    circuit = []
+    for name, units, current in (("m1", 1, 1e-6), ("m3", 1, 0.9e-6)):
+        circuit += [f"I{name} 0 {name} {current:g}",
+                    f"X{name} {name} {name} 0 0 sg13_hv_nmos w={40 * units}u l=2u ng={4 * units}"]
+    for temperature in (17, 27, 37):
+        scale = (temperature + 273.15) / 300.15
+        lines += [f"option temp={temperature}",
+                  f"alter im1 dc = {1e-6 * scale:.6e}",
+                  f"alter im3 dc = {1e-6 * scale - 0.1e-6:.6e}",
+                  "op",
+                  f"let vgs1_{temperature} = v(m1)",
+                  f"let vgs3_{temperature} = v(m3)",
+                  f"let gm1_{temperature} = @n.xm1.nsg13_hv_nmos[gm]",
+                  f"print vgs1_{temperature} vgs3_{temperature} gm1_{temperature}"]
+    deck = "\n".join([lines[0], lines[1], *circuit, *lines[2:], ".endc", ".end", ""])
+    names = [f"{kind}_{temperature}" for kind in ("vgs1", "vgs3", "gm1") for temperature in (17, 27, 37)]
+    values = run_ngspice(deck, tmp_path / "diodes", names)
+
+    assert figures["vgs1"] == pytest.approx(values["vgs1_27"], abs=1e-3)
+    assert figures["vgs3"] == pytest.approx(values["vgs3_27"], abs=1e-3)
+    assert figures["gm1"] == pytest.approx(values["gm1_27"], rel=0.03)
+    assert figures["vgs1_slope"] == pytest.approx((values["vgs1_37"] - values["vgs1_17"]) / 20, rel=0.03)
+    assert figures["vgs3_slope"] == pytest.approx((values["vgs3_37"] - values["vgs3_17"]) / 20, rel=0.03)
+
+
 # ---------------------------------------------------------------------------
 # Bounds of the sizing
 # ---------------------------------------------------------------------------
 
-def synthetic_points(sizing):
-    point = sizing["operating_point"]
+RESISTORS = {"r_short": 2639.2, "r_long": 12915.9}
+
+
+def synthetic_figures(sizing):
+    point = sizing["tables"]
     current = 1e-6
-    nominal = {
+    return {
         "vgs1": point["vgs1_v"], "vgs2": point["vgs2_v"], "vgs3": point["vgs3_v"],
         "gm1": point["gm_id_per_v"]["M1"] * current,
         "gm2": point["gm_id_per_v"]["M2"] * current,
         "gm_middle": 26.0 * current / math.sqrt(8),
         "gm3": point["gm_id_per_v"]["M3"] * 0.9 * current,
-        "r_short": 2639.2, "r_long": 12915.9,
+        "vgs1_slope": -0.95e-3, "vgs3_slope": -0.95e-3,
     }
-    cold = dict(nominal, vgs3=point["vgs3_v"] + 10 * 0.95e-3)
-    hot = dict(nominal, vgs3=point["vgs3_v"] - 10 * 0.95e-3)
-    return {"nominal": nominal, "cold": cold, "hot": hot}
 
 
 @pytest.mark.parametrize("low, other", [("gm1", "gm3"), ("gm3", "gm1")])
 def test_gm_id_bound(spec, sized, low, other):
-    points = synthetic_points(sized[1])
+    figures = synthetic_figures(sized[1])
     device = {"gm1": "M1", "gm3": "M3"}[low]
     share = 0.9 if low == "gm3" else 1.0
-    points["nominal"][other] = 25.0 * 1e-6 * (0.9 if other == "gm3" else 1.0)
+    figures[other] = 25.0 * 1e-6 * (0.9 if other == "gm3" else 1.0)
 
-    points["nominal"][low] = (GM_ID_LEAST + 0.01) * 1e-6 * share
-    size_core(spec, copy.deepcopy(points))
+    figures[low] = (GM_ID_LEAST + 0.01) * 1e-6 * share
+    size_core(spec, dict(figures), RESISTORS)
 
-    points["nominal"][low] = (GM_ID_LEAST - 0.01) * 1e-6 * share
-    with pytest.raises(SizingError, match=f"^{device}: gm/ID is 20.0"):
-        size_core(spec, points)
+    figures[low] = (GM_ID_LEAST - 0.01) * 1e-6 * share
+    with pytest.raises(SizingError, match=f"^{device}: gm/ID is 20.0 per volt at mos_tt, 27 C"):
+        size_core(spec, figures, RESISTORS)
 
 
 def test_rising_ctat_term_refused(spec, sized):
-    points = synthetic_points(sized[1])
-    points["cold"]["vgs3"], points["hot"]["vgs3"] = points["hot"]["vgs3"], points["cold"]["vgs3"]
+    figures = synthetic_figures(sized[1])
+    figures["vgs3_slope"] = +0.95e-3
 
     with pytest.raises(SizingError, match="CTAT term must fall"):
-        size_core(spec, points)
+        size_core(spec, figures, RESISTORS)
 
 
 @pytest.mark.parametrize("value, odd", [(25.4, 25), (26.1, 27), (47.2, 47), (46.0, 45), (1.2, 1)])

@@ -7,14 +7,30 @@ import sys
 from pathlib import Path
 
 from seawall.spec import SpecError, load_spec
+from seawall.tables import SECTION_GRID, default_workers
 
 STAGES = ("build", "size", "check-spec")
 VIEWS  = ("netlist", "layout", "lef")
 
 
+def worker_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"workers must be a whole number, not {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"workers must be at least 1, not {value}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="seawall")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    def table_options(stage):
+        stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+        stage.add_argument("--tables", type=Path, default=None, help="table folder, BUILD/tables by default")
+        stage.add_argument("--workers", type=worker_count, default=None, help="ngspice runs at once, one a core by default")
 
     for command, text in (("build", "size a block and write all its views"),
                           ("size", "size a block and write sizing.json"),
@@ -22,12 +38,23 @@ def main(argv=None):
         stage = commands.add_parser(command, help=text)
         stage.add_argument("spec", type=Path)
         stage.add_argument("--limits", type=Path, default=None)
-        stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+        table_options(stage)
 
     for command in VIEWS:
         stage = commands.add_parser(command, help=f"write the {command} views from sizing.json")
         stage.add_argument("block")
         stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+
+    stage = commands.add_parser("tables", help="sweep the gm/ID tables unless they are current")
+    table_options(stage)
+    stage.add_argument("--force", action="store_true", help="sweep even when the tables are current")
+
+    stage = commands.add_parser("plot-tables", help="draw gm/ID and gm/gds of both devices as PNG")
+    table_options(stage)
+    stage.add_argument("--out", type=Path, default=None, help="PNG folder, TABLES/plots by default")
+
+    stage = commands.add_parser("table-rate", help="time a swept deck against one ngspice run a point")
+    stage.add_argument("--out", type=Path, default=Path("build/rate"))
 
     args = parser.parse_args(argv)
 
@@ -40,15 +67,31 @@ def main(argv=None):
             if args.command == "check-spec":
                 print(f"{spec.name}: spec is valid")
             elif args.command == "size":
-                print(flow.size(spec, args.build_dir))
+                print(flow.size(spec, args.build_dir, args.tables, args.workers))
             else:
-                flow.build_block(spec, args.build_dir)
+                flow.build_block(spec, args.build_dir, args.tables, args.workers)
         elif args.command == "netlist":
             flow.netlist(args.block, args.build_dir)
         elif args.command == "layout":
             flow.layout(args.block, args.build_dir)
-        else:
+        elif args.command == "lef":
             flow.abstract(args.block, args.build_dir)
+        elif args.command == "tables":
+            workers = args.workers or default_workers()
+            directory, seconds = flow.sweep(args.build_dir, args.tables, workers, args.force)
+            if seconds is None:
+                print(f"{directory}: current, not swept again")
+            else:
+                print(f"{directory}: {SECTION_GRID.points()} points swept in {seconds:.1f} s "
+                      f"with {workers} workers")
+        elif args.command == "plot-tables":
+            for path in flow.plot(args.build_dir, args.tables, args.out):
+                print(path)
+        else:
+            result = flow.rate(args.out)
+            for label, key in (("swept deck", "swept"), ("single runs", "single")):
+                print(f"{label:12} {result[key + '_points']:4d} points in {result[key + '_s']:6.2f} s, "
+                      f"{result[key + '_rate']:8.1f} points/s")
     except SpecError as error:
         print(f"seawall: {error}", file=sys.stderr)
         return 2

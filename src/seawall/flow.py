@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 from seawall.instances import InstanceError, build_cells, read_sizing, write_instances
@@ -12,6 +13,7 @@ from seawall.kit import KitError, klayout_path
 from seawall.lef import LefError, write_lef
 from seawall.netlist import NetlistError, write_netlists
 from seawall.sizing import SizingError, write_sizing
+from seawall.tables import TableError, build_tables, load_tables, point_rate
 
 LAYOUT_SCRIPT = Path(__file__).with_name("layout.py")
 
@@ -36,10 +38,44 @@ def cells_of(out, stage):
 # Stages
 # ---------------------------------------------------------------------------
 
-def size(spec, build_dir):
+def tables_dir(build_dir, tables=None):
+    return Path(tables) if tables is not None else Path(build_dir) / "tables"
+
+
+def sweep(build_dir, tables=None, workers=None, force=False):
+    """Builds the tables unless current; returns the folder and the sweep time."""
+    directory = tables_dir(build_dir, tables)
+    start = time.perf_counter()
     try:
-        return write_sizing(spec, block_dir(build_dir, spec.name))
-    except (SizingError, KitError) as error:
+        swept = build_tables(directory, workers=workers, force=force)
+    except TableError as error:
+        raise FlowError(f"tables: {error}") from None
+    return directory, (time.perf_counter() - start if swept else None)
+
+
+def plot(build_dir, tables=None, out=None):
+    # matplotlib loads only for this stage
+    from seawall.plot import write_plots
+
+    directory = tables_dir(build_dir, tables)
+    try:
+        return write_plots(directory, Path(out) if out is not None else directory / "plots")
+    except (TableError, OSError) as error:
+        raise FlowError(f"plot-tables: {error}") from None
+
+
+def rate(out):
+    try:
+        return point_rate(out)
+    except (TableError, KitError) as error:
+        raise FlowError(f"table-rate: {error}") from None
+
+
+def size(spec, build_dir, tables=None, workers=None):
+    directory, _ = sweep(build_dir, tables, workers)
+    try:
+        return write_sizing(spec, block_dir(build_dir, spec.name), load_tables(directory))
+    except (SizingError, KitError, TableError) as error:
         raise FlowError(f"sizing: {error}") from None
 
 
@@ -87,8 +123,8 @@ def abstract(name, build_dir):
         raise FlowError(f"lef: {error}") from None
 
 
-def build_block(spec, build_dir):
-    size(spec, build_dir)
+def build_block(spec, build_dir, tables=None, workers=None):
+    size(spec, build_dir, tables, workers)
     netlist(spec.name, build_dir)
     layout(spec.name, build_dir)
     abstract(spec.name, build_dir)

@@ -48,6 +48,69 @@ def klayout_path():
 
 
 # ---------------------------------------------------------------------------
+# Kit identity
+# ---------------------------------------------------------------------------
+
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+['\"]?([^'\"\s]+)['\"]?(\s+\S+)?", re.IGNORECASE)
+OSDI    = re.compile(r"^\s*osdi\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
+
+
+def kit_version():
+    """The kit's own release heading, the first one of its change log."""
+    path = kit_dir() / "CHANGELOG.md"
+    if not path.is_file():
+        raise KitError(f"{path}: the kit's change log is missing, so its version cannot be recorded")
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("## "):
+            return line[3:].strip()
+    raise KitError(f"{path}: no release heading in the kit's change log")
+
+
+def model_files(library):
+    """Every file that ngspice reads for a corner library, the library first."""
+    models = kit_dir() / "libs.tech" / "ngspice" / "models"
+    found, queue = [], [library]
+    while queue:
+        name = queue.pop(0)
+        path = models / name
+        if path in found:
+            continue
+        if not path.is_file():
+            raise KitError(f"{path}: model file is missing")
+        found.append(path)
+        for line in path.read_text(errors="replace").splitlines():
+            # a .lib line without a section name opens a section and names no file
+            match = INCLUDE.match(line)
+            if match and (match.group(1).lower() != "lib" or match.group(3)):
+                queue.append(match.group(2))
+    return found
+
+
+def osdi_files():
+    """The compiled models that the kit's .spiceinit loads."""
+    found = []
+    for line in spiceinit().read_text().splitlines():
+        match = OSDI.match(line)
+        if match:
+            name = match.group(1).replace("$PDK_ROOT", str(pdk_root())).replace("$PDK", KIT)
+            path = Path(name)
+            if not path.is_file():
+                raise KitError(f"{path}: compiled model named in .spiceinit is missing")
+            found.append(path)
+    return found
+
+
+def ngspice_version():
+    if shutil.which("ngspice") is None:
+        raise KitError("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-\S+", result.stdout)
+    if match is None:
+        raise KitError(f"ngspice -v printed no version: {result.stdout.strip()!r}")
+    return match.group(0)
+
+
+# ---------------------------------------------------------------------------
 # ngspice
 # ---------------------------------------------------------------------------
 

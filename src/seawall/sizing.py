@@ -8,11 +8,15 @@ import os
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 from seawall.kit import KitError, run_ngspice
+from seawall.tables import TableError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN           = 273.15
-SLOPE_STEP_K     = 10.0
+CORNER           = "mos_tt"
+DIODE_MODEL      = "sg13_hv_nmos"
 GM_ID_LEAST      = 20.0
 RESISTOR_GRID    = 0.01e-6
 CALIBRATION      = (10e-6, 50e-6)
@@ -23,82 +27,94 @@ class SizingError(Exception):
 
 
 # ---------------------------------------------------------------------------
-# Operating points
+# Diodes from the tables
+# ---------------------------------------------------------------------------
+
+def diode_figures(spec, table, corner=CORNER):
+    """VGS, gm and the VGS slopes of the core diodes from the gm/ID table."""
+    current = spec.branch_current.si
+    share = spec.divider_share
+    ratio = spec.diode_ratio
+    width_um = spec.diode_width.si * 1e6
+    length = spec.diode_length.si
+    nominal = spec.temperature.typ
+    t0 = nominal + KELVIN
+
+    # PTAT branch current, divider current held at its value at 27 C
+    def diodes(temperature):
+        branch = current * (temperature + KELVIN) / t0
+        ctat = branch - share * current
+        densities = {"M1": branch / width_um, "M2": branch / (ratio * width_um),
+                     "middle": branch / (math.sqrt(ratio) * width_um),
+                     "M3": ctat / (spec.ctat_units * width_um)}
+        try:
+            return {name: table.diode(corner, temperature, length, density)
+                    for name, density in densities.items()}
+        except TableError as error:
+            raise SizingError(str(error)) from None
+
+    point = diodes(nominal)
+    temperatures = table.grid.temperatures
+    over_temperature = [diodes(temperature) for temperature in temperatures]
+
+    def slope(name):
+        degree = min(2, len(temperatures) - 1)
+        if degree < 1:
+            raise SizingError(f"{name}: the tables hold one temperature, so no VGS slope can be taken")
+        fit = np.polyfit(temperatures, [figures[name]["vgs"] for figures in over_temperature], degree)
+        return float(np.polyval(np.polyder(fit), nominal))
+
+    return {
+        "vgs1":       point["M1"]["vgs"],
+        "vgs2":       point["M2"]["vgs"],
+        "vgs3":       point["M3"]["vgs"],
+        "gm1":        point["M1"]["gm"] * width_um,
+        "gm2":        point["M2"]["gm"] * width_um * ratio,
+        "gm_middle":  point["middle"]["gm"] * width_um,
+        "gm3":        point["M3"]["gm"] * width_um * spec.ctat_units,
+        "vgs1_slope": slope("M1"),
+        "vgs3_slope": slope("M3"),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Unit resistor
 # ---------------------------------------------------------------------------
 
 def micron(value):
     return f"{value * 1e6:.4f}u"
 
 
-def operating_point_deck(spec, temperature, currents):
-    width, length = spec.diode_width.si, spec.diode_length.si
-    fingers, ratio, ctat = spec.diode_fingers, spec.diode_ratio, spec.ctat_units
-    resistor_width = spec.resistor_width.si
-
-    def diode(name, node, units):
-        return (f"X{name} {node} {node} 0 0 sg13_hv_nmos "
-                f"w={micron(units * width)} l={micron(length)} ng={units * fingers}")
-
+def resistor_deck(spec, temperature):
+    width = micron(spec.resistor_width.si)
     return "\n".join([
-        "* seawall first-cut operating points",
-        ".lib cornerMOShv.lib mos_tt",
+        "* seawall rppd calibration",
         ".lib cornerRES.lib res_typ",
         f".temp {temperature:g}",
         "",
-        f"I1 0 small {currents['branch']:.6e}",
-        diode("M1", "small", 1),
-        f"I2 0 large {currents['branch']:.6e}",
-        diode("M2", "large", ratio),
-        f"IM 0 middle {currents['branch'] / math.sqrt(ratio):.6e}",
-        diode("MM", "middle", 1),
-        f"I3 0 ctat {currents['ctat']:.6e}",
-        diode("M3", "ctat", ctat),
-        "",
-        f"IRA 0 short 1e-6",
-        f"XRA short 0 0 rppd w={micron(resistor_width)} l={micron(CALIBRATION[0])} b=0",
-        f"IRB 0 long 1e-6",
-        f"XRB long 0 0 rppd w={micron(resistor_width)} l={micron(CALIBRATION[1])} b=0",
+        "IRA 0 short 1e-6",
+        f"XRA short 0 0 rppd w={width} l={micron(CALIBRATION[0])} b=0",
+        "IRB 0 long 1e-6",
+        f"XRB long 0 0 rppd w={width} l={micron(CALIBRATION[1])} b=0",
         "",
         ".control",
+        "set num_threads=1",
         "op",
-        "let vgs1 = v(small)",
-        "let vgs2 = v(large)",
-        "let vgs3 = v(ctat)",
-        "let gm1 = @n.xm1.nsg13_hv_nmos[gm]",
-        "let gm2 = @n.xm2.nsg13_hv_nmos[gm]",
-        "let gm_middle = @n.xmm.nsg13_hv_nmos[gm]",
-        "let gm3 = @n.xm3.nsg13_hv_nmos[gm]",
         "let r_short = v(short) / 1e-6",
         "let r_long = v(long) / 1e-6",
-        "print vgs1 vgs2 vgs3 gm1 gm2 gm_middle gm3 r_short r_long",
+        "print r_short r_long",
         ".endc",
         ".end",
         "",
     ])
 
 
-OP_NAMES = ("vgs1", "vgs2", "vgs3", "gm1", "gm2", "gm_middle", "gm3", "r_short", "r_long")
-
-
-def operating_points(spec, run_dir):
-    current = spec.branch_current.si
-    share = spec.divider_share
-    nominal = spec.temperature.typ
-    t0 = nominal + KELVIN
-
-    points = {}
-    for label, temperature in (("nominal", nominal),
-                               ("cold", nominal - SLOPE_STEP_K),
-                               ("hot", nominal + SLOPE_STEP_K)):
-        # PTAT branch current, divider current held at its value at 27 C
-        branch = current * (temperature + KELVIN) / t0
-        currents = {"branch": branch, "ctat": branch - share * current}
-        deck = operating_point_deck(spec, temperature, currents)
-        try:
-            points[label] = run_ngspice(deck, Path(run_dir) / f"op_{label}", OP_NAMES)
-        except KitError as error:
-            raise SizingError(str(error)) from None
-    return points
+def resistor_figures(spec, run_dir):
+    try:
+        return run_ngspice(resistor_deck(spec, spec.temperature.typ), Path(run_dir) / "rppd",
+                           ("r_short", "r_long"))
+    except KitError as error:
+        raise SizingError(str(error)) from None
 
 
 # ---------------------------------------------------------------------------
@@ -114,21 +130,20 @@ def nearest_odd(value):
     return lower if value - lower <= lower + 2 - value else lower + 2
 
 
-def size_core(spec, points):
+def size_core(spec, op, resistors):
     current = spec.branch_current.si
     ratio = spec.diode_ratio
     share = spec.divider_share
     nominal = spec.temperature.typ
     t0 = nominal + KELVIN
     ut = thermal_voltage(nominal)
-    op = points["nominal"]
 
     # weak inversion of every diode
     gm_id = {"M1": op["gm1"] / current, "M2": op["gm2"] / current,
              "M3": op["gm3"] / (current * (1 - share))}
     for device, value in gm_id.items():
         if value < GM_ID_LEAST:
-            raise SizingError(f"{device}: gm/ID is {value:.1f} per volt at tt, 27 C, "
+            raise SizingError(f"{device}: gm/ID is {value:.1f} per volt at {CORNER}, {nominal:g} C, "
                               f"below the bound of {GM_ID_LEAST:g}")
 
     # PTAT term from the diode ratio
@@ -139,14 +154,14 @@ def size_core(spec, points):
 
     # CTAT term and zero slope at 27 C
     vgs3 = op["vgs3"]
-    ctat_slope = (points["hot"]["vgs3"] - points["cold"]["vgs3"]) / (2 * SLOPE_STEP_K)
-    vgs1_slope = (points["hot"]["vgs1"] - points["cold"]["vgs1"]) / (2 * SLOPE_STEP_K)
+    ctat_slope = op["vgs3_slope"]
+    vgs1_slope = op["vgs1_slope"]
     if ctat_slope >= 0:
         raise SizingError(f"M3: VGS slope is {ctat_slope * 1e3:+.3f} mV/K, a CTAT term must fall with temperature")
     r2 = -ctat_slope * t0 / current
 
     # unit resistor from two rppd runs
-    r_short, r_long = op["r_short"], op["r_long"]
+    r_short, r_long = resistors["r_short"], resistors["r_long"]
     per_metre = (r_long - r_short) / (CALIBRATION[1] - CALIBRATION[0])
     heads = r_short - per_metre * CALIBRATION[0]
     segments_r1 = spec.r1_segments
@@ -171,8 +186,8 @@ def size_core(spec, points):
     residual_slope = (ctat_slope + r2_drawn * branch / t0) / (1 + r2_drawn / divider)
 
     return {
-        "operating_point": {
-            "corner":            "tt",
+        "tables": {
+            "corner":            CORNER,
             "temperature_c":     nominal,
             "vgs1_v":            op["vgs1"],
             "vgs2_v":            op["vgs2"],
@@ -182,11 +197,11 @@ def size_core(spec, points):
             "gm_id_per_v":       gm_id,
             "slope_factor":      slope_factor,
             "thermal_voltage_v": ut,
-            "delta_vgs_op_v":    op["vgs1"] - op["vgs2"],
+            "delta_vgs_table_v": op["vgs1"] - op["vgs2"],
             "delta_vgs_eq_v":    ptat,
         },
         "devices": {
-            "diode_unit": {"model": "sg13_hv_nmos", "w": spec.diode_width.si,
+            "diode_unit": {"model": DIODE_MODEL, "w": spec.diode_width.si,
                            "l": spec.diode_length.si, "fingers": spec.diode_fingers},
             "M1": {"units": 1},
             "M2": {"units": ratio},
@@ -217,13 +232,18 @@ def size_core(spec, points):
 # sizing.json
 # ---------------------------------------------------------------------------
 
-def write_sizing(spec, out_dir):
+def write_sizing(spec, out_dir, tables):
     out_dir = Path(out_dir)
+    table = tables.get(DIODE_MODEL)
+    if table is None:
+        raise SizingError(f"the tables hold no {DIODE_MODEL}")
+    figures = diode_figures(spec, table)
+
     out_dir.mkdir(parents=True, exist_ok=True)
-    points = operating_points(spec, out_dir / "runs")
+    resistors = resistor_figures(spec, out_dir / "runs")
     result = {"block": spec.name, "kit": spec.kit, "topology": spec.topology,
-              "generator": "seawall.sizing, first cut from ngspice operating points at tt"}
-    result.update(size_core(spec, points))
+              "generator": f"seawall.sizing, first cut from the gm/ID tables at {CORNER}"}
+    result.update(size_core(spec, figures, resistors))
 
     path = out_dir / "sizing.json"
     handle, temporary = tempfile.mkstemp(dir=out_dir, prefix=".sizing.")
