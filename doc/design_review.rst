@@ -33,7 +33,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. Tests
      - critical
      - A PMOS pair with an NMOS mirror load tops out near 1.3 V while the mirror gate line has to sit near 2.55 V, so the loop never closes and VREF and idd both leave their limits.
      - A PMOS-input folded cascode drives the gate line from its PMOS cascode side, with the input pair in its own n-well. The tables reach VSB = 2.4 V, and the sizing refuses an output range that misses VDD minus VSG at ss_cold and ff_hot. The shunt device is sized 0.1 V below the error amplifier ceiling.
-     - Not built yet. The amplifier comes with the whole bandgap sizing after the gm/ID tables, and the operating-point check and the dc bench at ss_cold and ff_hot come with the benches.
+     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value, covered by tests/test_tables.py::test_lookup_just_outside_raises and test_gm_id_above_the_curve_raises. The amplifier and the refusal of its output range come with the whole bandgap sizing, and the operating-point check and the dc bench at ss_cold and ff_hot come with the benches.
    * - DR2
      - Shunt loop has no compensation over 10 pF to 10 uF
      - critical
@@ -51,7 +51,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. Tests
      - critical
      - The threshold spread alone moves VREF by about 20 mV each way after the divider, so the locked corners keep about 2 mV of margin and the crossings ss with res bcs and ff with res wcs fall outside 330 mV to 370 mV.
      - The budget carries every term. The divider ratio is centred on the mid-point of the predicted corner extremes, M3 takes the length with the least corner spread, and the row stays untrimmed. The two crossings stay listed as open until a design change recovers them.
-     - Partly built. The first-cut sizing writes the predicted VBG at tt and sets the divider ratio from it, so that the predicted VREF at tt is 350 mV by construction. Predictions at each corner and the centring come with the gm/ID tables, and the dc bench at every locked corner and the crossing runs come with the benches. None of these is built yet.
+     - Partly built. The gm/ID tables now hold every process section at -40 C, 27 C and 120 C, and the first-cut sizing reads its diode figures from them at mos_tt, covered by tests/test_sizing.py::test_diode_figures_against_operating_points. It writes the predicted VBG at mos_tt and sets the divider ratio from it, so that the predicted VREF there is 350 mV by construction. Predictions at each corner, the centring and the choice of the M3 length come with the whole bandgap sizing, and the dc bench at every locked corner and the crossing runs come with the benches. None of these is built yet.
    * - DR5
      - Output divider loads VBG and is too large at 100 nA
      - major

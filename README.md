@@ -6,11 +6,13 @@ README.md   seawall sizer for the SG13G2 3.3 V domain
 
 ## 1 Design
 
-Seawall sizes and lays out analog blocks for the 3.3 V (sg13_hv) domain of the IHP SG13G2 process kit. It reads a typed specification of a block, sizes the block from its design equations with operating points from ngspice, and writes the netlist and the layout from one instance list a cell, so that both show the same devices. The LEF abstract is then taken from the layout. The views are judged by the sign-off command `signoff`, which runs the kit's DRC and LVS, extracts parasitics and holds each row of the specification over the corners.
+Seawall sizes and lays out analog blocks for the 3.3 V (sg13_hv) domain of the IHP SG13G2 process kit. It reads a typed specification of a block, sizes the block from its design equations with device figures from gm/ID tables that it sweeps itself in ngspice, and writes the netlist and the layout from one instance list a cell, so that both show the same devices. The LEF abstract is then taken from the layout. The views are judged by the sign-off command `signoff`, which runs the kit's DRC and LVS, extracts parasitics and holds each row of the specification over the corners.
 
 The first block is the all-MOS bandgap reference of *Design and preliminary results of a shunt voltage regulator for a HV-CMOS sensor in a 150 nm process*, section 2.2, ported to sg13_hv devices. Two diode-connected sg13_hv_nmos at a size ratio of N = 8 set a PTAT current of about 1 uA through R1, and the same current through R2 adds a PTAT voltage to the VGS of a third diode M3. In this kit the sum VBG has zero slope near 795 mV rather than near 350 mV, so the port to sg13_hv adds a ratio divider R3, R4 that takes VREF = 350 mV from VBG (Seawall sizer architecture, section 4.1). The block is specified in specs/bandgap.py.
 
-The first-cut sizing works at tt and 27 C. It takes VGS, its temperature slope and the slope factor of sg13_hv_nmos from ngspice operating points, draws R1 = n UT ln N / I, and sets R2 for zero dVBG/dT at 27 C. The divider takes a tenth of the branch current and is carried in the node equation at VBG from the start. The gm/ID tables of a later step replace the operating points.
+The gm/ID tables hold ID, gm, gds, cgg and VTH per um of width of sg13_hv_nmos and sg13_hv_pmos at every process section of cornerMOShv.lib, at -40 C, 27 C and 120 C, over the grid of the plan (Seawall sizer architecture, section 3). They are swept into build/tables/ before every build, rebuilt whenever the kit, its model files or the grid change, and never committed. Their grid, lookup, accuracy and run time are described in doc/tables.rst.
+
+The first-cut sizing works at mos_tt and 27 C. It takes VGS, its temperature slope and the slope factor of the core diodes from the tables, draws R1 = n UT ln N / I, and sets R2 for zero dVBG/dT at 27 C. The unit rppd segment is calibrated by a short ngspice run, because the tables hold only the MOS devices. The divider takes a tenth of the branch current and is carried in the node equation at VBG from the start.
 
 The cell built now is the core, bandgap_core. M1 sits at the centre of a 3 x 3 common-centroid array with the eight units of M2 around it and a ring of 16 dummy diodes outside. M3 lies between two dummies, and R1 and R2 are chains of unit rppd segments with a dummy segment at each end. A ptap guard ring on VSS surrounds the whole cell. The ports of the core are labelled on metal and listed in the table below.
 
@@ -43,7 +45,7 @@ make all
 make test
 ```
 
-`make all` runs the main job. It creates .venv on first use, installs the package into it, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make test` runs the pytest suite in the same .venv. The KLayout Python module comes from PyPI as the package klayout and is installed into .venv with the package. The plan names sympy for the symbolic model and klayout-pex for the extraction (Seawall sizer architecture, section 7), and the later steps that use them add them to the package.
+`make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv. The Python packages klayout, numpy and matplotlib come from PyPI and are installed into .venv with the package. The plan names sympy for the symbolic model and klayout-pex for the extraction (Seawall sizer architecture, section 7), and the later steps that use them add them to the package.
 
 The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, builds every view from source, runs `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
 
@@ -67,12 +69,12 @@ The repository is laid out as in the table below.
 
 | Path | Holds |
 |---|---|
-| src/seawall/     | the package, with the stages spec, sizing, instances, netlist, layout and lef |
+| src/seawall/     | the package, with the stages spec, tables, sizing, instances, netlist, layout and lef, and the charts of plot |
 | specs/           | one specification module a block |
 | benches/         | the ngspice benches of each block under benches/NAME/ |
 | signoff/         | the sign-off configurations, the locked limits copies and the pending list |
 | views/           | committed small views of each block, compared with the built ones at sign-off |
-| doc/             | the design review record and, later, the datasheets |
+| doc/             | the design review record, the description of the gm/ID tables with one of their charts, and later the datasheets |
 | tests/           | the pytest tests |
 | tests/cases/     | inputs written for the tests, such as the refused specifications and a sizing case |
 | tests/fixtures/  | files taken from elsewhere, none so far |
@@ -86,8 +88,11 @@ The Makefile offers the targets in the table below. Each writes only under build
 
 | Target | Action |
 |---|---|
-| all         | sizes the bandgap from specs/bandgap.py and writes every view, creating .venv on first use |
-| size        | writes build/bandgap/sizing.json |
+| all         | sweeps the tables unless current, sizes the bandgap from specs/bandgap.py and writes every view, creating .venv on first use |
+| tables      | sweeps the gm/ID tables into build/tables/ unless they are current |
+| plot-tables | draws gm/ID and gm/gds of both devices against ID/W into build/tables/plots/ |
+| table-rate  | times one swept deck against one ngspice run a point on a small subset |
+| size        | writes build/bandgap/sizing.json, sweeping the tables first unless they are current |
 | netlist     | writes the SPICE netlist of each cell from sizing.json |
 | layout      | writes the GDS of each cell through KLayout |
 | lef         | writes the LEF abstract of each cell from its GDS |
