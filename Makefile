@@ -9,7 +9,7 @@ SPEC    := specs/bandgap.py
 BLOCK   := bandgap
 WORKERS := $(shell nproc)
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check test signoff clean
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -53,6 +53,9 @@ views: all
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
+
+check:
+	$(SEAWALL) check $(BLOCK)
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q

@@ -76,6 +76,87 @@ def test_resistor_chains_run_between_their_ports():
 
 
 # ---------------------------------------------------------------------------
+# Whole bandgap
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def block():
+    cells = build_cells(read_sizing(SIZING_CASE))
+    return {cell.name: cell for cell in cells}
+
+
+def terminals(cell):
+    joined = Counter()
+    for item in cell.instances:
+        for net in item.nets.values():
+            joined[net] += 1
+    return joined
+
+
+def test_bandgap_holds_the_core_and_its_surroundings(block):
+    core = {item.name for item in block["bandgap_core"].instances}
+    whole = block["bandgap"]
+    names = [item.name for item in whole.instances]
+    models = Counter(item.model for item in whole.instances)
+    sizing = json.loads(SIZING_CASE.read_text())
+    resistors = sizing["resistors"]
+
+    assert whole.ports == ["VDD", "VSS", "VREF"]
+    assert not whole.drawn
+    assert core <= set(names)
+    assert len(names) == len(set(names))
+    # mirrors, tail, pair, load and biases; core, sinks, cascodes, biases and start-up
+    assert models["sg13_hv_pmos"] == 6 + 4 + 2 + 4 + 4
+    assert models["sg13_hv_nmos"] == 28 + 4 + 2 + 4 + 2
+    assert models["rhigh"] == resistors["RSU"]["segments"]
+    assert models["cap_cmim"] == sizing["capacitors"]["CC"]["units"]
+    assert models["rppd"] == (resistors["R1"]["segments"] + resistors["R2"]["segments"] + 2
+                              + resistors["R3"]["segments"] + resistors["R4"]["segments"] + 2)
+
+
+def test_no_net_of_the_bandgap_floats(block):
+    joined = terminals(block["bandgap"])
+    single = sorted(net for net, seen in joined.items() if seen < 2)
+
+    assert single == []
+    assert {"VDD", "VSS", "VREF", "GATE", "VBG"} <= set(joined)
+
+
+def test_gate_line_reaches_every_mirror_gate(block):
+    whole = block["bandgap"]
+    gates = {item.name for item in whole.instances if item.nets.get("g") == "GATE"}
+    drains = {item.name for item in whole.instances if item.nets.get("d") == "GATE"}
+    plates = {item.name for item in whole.instances if item.device == "cmim"}
+
+    assert gates == {"MP1", "MP2", "MP3", "MPT_1", "MPT_2", "MPB1", "MPB2"}
+    assert drains == {"MNC1", "MPC1", "MSU"}
+    assert all(item.nets == {"p": "GATE", "n": "VDD"} for item in whole.instances if item.name in plates)
+
+
+def test_input_pair_sits_in_its_own_well(block):
+    pair = {item.name: item.nets for item in block["bandgap"].instances if item.role == "pair"}
+
+    assert pair["MI1"]["g"] == "VA" and pair["MI2"]["g"] == "VB"
+    assert all(nets["b"] == nets["s"] == "TAIL" for nets in pair.values())
+
+
+def test_divider_runs_from_vbg_through_vref_to_ground(block):
+    whole = block["bandgap"]
+    for prefix, start, end in (("R3", "VBG", "VREF"), ("R4", "VREF", "VSS"), ("RSU", "VDD", "K")):
+        chain = [item for item in whole.instances if item.role == prefix]
+        ends = Counter(net for item in chain for net in (item.nets["p"], item.nets["n"]))
+        assert [net for net, seen in ends.items() if seen == 1] == [start, end]
+
+
+def test_bandgap_is_netlisted_but_not_laid_out(built_case):
+    text = (built_case / "bandgap.spice").read_text()
+
+    assert ".subckt bandgap VDD VSS VREF" in text
+    assert not (built_case / "bandgap.gds").exists()
+    assert not (built_case / "bandgap.lef").exists()
+
+
+# ---------------------------------------------------------------------------
 # Bad sizing files
 # ---------------------------------------------------------------------------
 
@@ -117,6 +198,8 @@ def test_truncated_sizing_names_the_field(tmp_path):
     (("devices", "M2", "units"),      9,    "holds 8"),
     (("devices", "diode_unit", "l"),  "2u", "not a number"),
     (("devices", "diode_unit", "w"),  -4e-5, "must be positive"),
+    (("resistors", "pull_up_unit", "model"), "rsil", "not rppd or rhigh"),
+    (("capacitors", "CC", "units"),   1.5,  "not a whole number"),
 ])
 def test_bad_sizing_value_refused(field, value, words):
     sizing = json.loads(SIZING_CASE.read_text())

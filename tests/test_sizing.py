@@ -1,30 +1,55 @@
 # ---------------------------------------------------------------------------
-# test_sizing.py   first-cut sizing against hand figures and ngspice
+# test_sizing.py   bandgap sizing against hand figures and ngspice
 # ---------------------------------------------------------------------------
 
 import json
 import math
+from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from conftest import REPOSITORY, seawall
 from seawall.kit import KitError, run_ngspice, spiceinit
-from seawall.sizing import GM_ID_LEAST, SizingError, diode_figures, nearest_odd, size_core
-from seawall.spec import load_spec
+from seawall.sizing import (
+    GM_ID_LEAST,
+    SATURATION_SPARE,
+    SizingError,
+    calibrate_sheets,
+    check_gain,
+    check_output_range,
+    check_release,
+    check_saturation,
+    check_weak_inversion,
+    middle_of,
+    nearest_odd,
+    size_block,
+)
+from seawall.spec import Quantity, load_corners, load_limits, load_spec
 
 BOLTZMANN_OVER_Q = 8.617333e-5
+LIMITS           = REPOSITORY / "signoff" / "bandgap.limits.toml"
 
 
 @pytest.fixture(scope="module")
 def spec():
-    return load_spec(REPOSITORY / "specs" / "bandgap.py",
-                     limits=REPOSITORY / "signoff" / "bandgap.limits.toml")
+    return load_spec(REPOSITORY / "specs" / "bandgap.py", limits=LIMITS)
+
+
+@pytest.fixture(scope="module")
+def corners():
+    return load_corners(load_limits(LIMITS))
+
+
+@pytest.fixture(scope="module")
+def sheets(spec, tmp_path_factory):
+    return calibrate_sheets(spec, tmp_path_factory.mktemp("calibration"))
 
 
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory, tables_dir):
     build = tmp_path_factory.mktemp("sizing") / "build"
-    result = seawall("size", REPOSITORY / "specs" / "bandgap.py", "--build", build, "--tables", tables_dir)
+    result = seawall("build", REPOSITORY / "specs" / "bandgap.py", "--build", build, "--tables", tables_dir)
     assert result.returncode == 0, result.stderr
     block = build / "bandgap"
     return block, json.loads((block / "sizing.json").read_text())
@@ -36,48 +61,63 @@ def sized(tmp_path_factory, tables_dir):
 
 def test_r1_against_hand_calculation(sized):
     _, sizing = sized
-    # slope factor 1.45 of a long thick-oxide device in weak inversion,
+    # slope factor 1.35 of a 1 um thick-oxide diode in weak inversion,
     # kT/q at 27 C, ln 8 for the pair, 1 uA of branch current
-    hand = 1.45 * BOLTZMANN_OVER_Q * 300.15 * math.log(8) / 1e-6
+    hand = 1.35 * BOLTZMANN_OVER_Q * 300.15 * math.log(8) / 1e-6
 
-    assert hand == pytest.approx(78.1e3, rel=0.005)
+    assert hand == pytest.approx(72.6e3, rel=0.005)
     assert sizing["resistors"]["R1"]["ohms"] == pytest.approx(hand, rel=0.05)
-
-
-def test_equation_matches_the_pair_difference(sized):
-    _, sizing = sized
-    point = sizing["tables"]
-    current = sizing["predicted"]["branch_current_a"]
-
-    assert point["delta_vgs_eq_v"] == pytest.approx(point["delta_vgs_table_v"], rel=0.01)
-    assert sizing["resistors"]["R1"]["ohms_equation"] == pytest.approx(
-        point["slope_factor"] * point["thermal_voltage_v"] * math.log(8) / 1e-6, rel=1e-9)
-    assert current == pytest.approx(1e-6, rel=0.01)
+    assert sizing["resistors"]["R1"]["ohms"] == pytest.approx(sizing["resistors"]["R1"]["ohms_equation"], rel=0.005)
 
 
 def test_divider_load_in_node_equation(sized):
     _, sizing = sized
     predicted = sizing["predicted"]
     resistors = sizing["resistors"]
-    point = sizing["tables"]
     divider = resistors["R3"]["ohms"] + resistors["R4"]["ohms"]
 
     assert predicted["branch_current_a"] == pytest.approx(
-        predicted["ctat_current_a"] + predicted["vbg_v"] / divider, rel=1e-9)
+        predicted["ctat_current_a"] + predicted["vbg_v"] / divider, rel=1e-6)
     assert predicted["vbg_v"] == pytest.approx(
-        point["vgs3_v"] + resistors["R2"]["ohms"] * predicted["ctat_current_a"], rel=1e-9)
-    assert predicted["divider_current_a"] / predicted["branch_current_a"] == pytest.approx(0.1, rel=0.02)
+        sizing["core"]["vctat_v"] + resistors["R2"]["ohms"] * predicted["ctat_current_a"], rel=1e-6)
+    assert predicted["divider_current_a"] / predicted["branch_current_a"] == pytest.approx(0.1, rel=0.05)
     assert 7e6 < divider < 9e6
-    assert predicted["divider_ratio"] * predicted["vbg_v"] == pytest.approx(0.350, abs=1e-9)
+    assert predicted["vref_v"] == pytest.approx(predicted["divider_ratio"] * predicted["vbg_v"], rel=1e-6)
 
+
+def test_gm_of_m1_by_hand_from_its_table_rows(sized, tables_dir):
+    _, sizing = sized
+    m1 = sizing["operating_point"]["devices"]["M1"]
+    unit = sizing["devices"]["diode_unit"]
+    stored = np.load(tables_dir / "sg13_hv_nmos.npz")
+
+    # mos_tt, 27 C, L = 1 um and VSB = 0 are grid rows; VDS = VGS lies between the 0.4 V and 0.8 V rows
+    vgs = m1["vgs_v"]
+    grid_vgs = np.arange(133) * 0.025
+    below = int(vgs // 0.025)
+    fraction = (vgs - grid_vgs[below]) / 0.025
+    rows = {}
+    for vds_index, vds in ((2, 0.4), (3, 0.8)):
+        gm = stored["gm"][0, 1, 2, 0, vds_index]
+        current = stored["id"][0, 1, 2, 0, vds_index]
+        ratio = gm / current
+        rows[vds] = ratio[below] + fraction * (ratio[below + 1] - ratio[below])
+    gm_id = rows[0.4] + (vgs - 0.4) / 0.4 * (rows[0.8] - rows[0.4])
+    hand = gm_id * m1["id_a"]
+
+    assert unit["l"] == pytest.approx(1e-6)
+    assert m1["gm_s"] == pytest.approx(hand, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# Figures against ngspice
+# ---------------------------------------------------------------------------
 
 def test_vbg_against_core_simulation(sized, tmp_path):
     block, sizing = sized
-    result = seawall("netlist", "bandgap", "--build", block.parent)
-    assert result.returncode == 0, result.stderr
     divider = sizing["resistors"]["R3"]["ohms"] + sizing["resistors"]["R4"]["ohms"]
 
-    # ideal mirrors and amplifier around the emitted core, a bench element only
+    # ideal mirrors and amplifier around the emitted core and a drawn divider, bench elements only
     deck = "\n".join([
         "* core with ideal mirrors",
         ".lib cornerMOShv.lib mos_tt",
@@ -88,98 +128,173 @@ def test_vbg_against_core_simulation(sized, tmp_path):
         "B1 0 VA I = 1e-6*(1 + v(gate))",
         "B2 0 VB I = 1e-6*(1 + v(gate))",
         "B3 0 VBG I = 1e-6*(1 + v(gate))",
-        f"RDIV VBG 0 {divider:.6e}",
+        *divider_chain(sizing),
         ".nodeset v(VA)=0.55 v(VB)=0.55 v(VBG)=0.8 v(gate)=0",
         ".control",
-        "foreach t 17 27 37",
-        "  option temp=$t",
-        "  op",
-        "  let vbg_$t = v(VBG)",
-        "  print vbg_$t",
-        "end",
+        "set num_threads=1",
+        "* sweeps out from 27 C, so that each point starts from the working one before it",
+        "dc temp 27 -40 -1",
+        "let vbg_room = v(VBG)[0]",
+        "let vbg_cold = v(VBG)[67]",
+        "print vbg_room vbg_cold",
+        "dc temp 27 120 1",
+        "let vbg_hot = v(VBG)[93]",
+        "print vbg_hot",
         ".endc",
         ".end",
         "",
     ])
-    values = run_ngspice(deck, tmp_path / "core", ("vbg_17", "vbg_27", "vbg_37"))
-    slope = (values["vbg_37"] - values["vbg_17"]) / 20
+    values = run_ngspice(deck, tmp_path / "core", ("vbg_room", "vbg_cold", "vbg_hot"))
+    over = sizing["core"]["vbg_over_temperature_v"]
 
-    assert values["vbg_27"] == pytest.approx(sizing["predicted"]["vbg_v"], abs=2e-3)
-    assert abs(slope - sizing["predicted"]["vbg_slope_v_per_k"]) < 100e-6
+    assert values["vbg_room"] == pytest.approx(sizing["predicted"]["vbg_v"], abs=2e-3)
+    assert values["vbg_cold"] == pytest.approx(over["-40"], abs=2e-3)
+    assert values["vbg_hot"] == pytest.approx(over["120"], abs=2e-3)
 
 
-def test_diode_figures_against_operating_points(spec, tables, tmp_path):
-    figures = diode_figures(spec, tables["sg13_hv_nmos"])
+def divider_chain(sizing):
+    unit = sizing["resistors"]["divider_unit"]
+    segments = sizing["resistors"]["R3"]["segments"] + sizing["resistors"]["R4"]["segments"]
+    nodes = ["VBG", *[f"d{index}" for index in range(1, segments)], "0"]
+    return [f"XRD{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={unit['w'] * 1e6:g}u "
+            f"l={unit['l'] * 1e6:.4f}u b=0" for index in range(segments)]
 
-    # the drawn diodes, 40 um in four fingers, at PTAT currents 10 K either side
-    lines = ["* core diodes at their drawn size", ".lib cornerMOShv.lib mos_tt", ".control",
-             "set num_threads=1"]
+
+def test_diode_vgs_and_slope_against_operating_points(sized, tables, tmp_path):
+    _, sizing = sized
+    unit, ctat = sizing["devices"]["diode_unit"], sizing["devices"]["ctat_unit"]
+    predicted = sizing["predicted"]
+    currents = {"m1": predicted["branch_current_a"], "m3": predicted["ctat_current_a"]}
+    sizes = {"m1": unit, "m3": ctat}
+
+    # the drawn diodes at their currents, held fixed over 17 C to 37 C
     circuit = []
-    for name, units, current in (("m1", 1, 1e-6), ("m3", 1, 0.9e-6)):
-        circuit += [f"I{name} 0 {name} {current:g}",
-                    f"X{name} {name} {name} 0 0 sg13_hv_nmos w={40 * units}u l=2u ng={4 * units}"]
+    for name in ("m1", "m3"):
+        size = sizes[name]
+        circuit += [f"I{name} 0 {name} {currents[name]:.6e}",
+                    f"X{name} {name} {name} 0 0 sg13_hv_nmos w={size['w'] * 1e6:g}u l={size['l'] * 1e6:g}u "
+                    f"ng={size['fingers']}"]
+    control = ["set num_threads=1"]
     for temperature in (17, 27, 37):
-        scale = (temperature + 273.15) / 300.15
-        lines += [f"option temp={temperature}",
-                  f"alter im1 dc = {1e-6 * scale:.6e}",
-                  f"alter im3 dc = {1e-6 * scale - 0.1e-6:.6e}",
-                  "op",
-                  f"let vgs1_{temperature} = v(m1)",
-                  f"let vgs3_{temperature} = v(m3)",
-                  f"let gm1_{temperature} = @n.xm1.nsg13_hv_nmos[gm]",
-                  f"print vgs1_{temperature} vgs3_{temperature} gm1_{temperature}"]
-    deck = "\n".join([lines[0], lines[1], *circuit, *lines[2:], ".endc", ".end", ""])
-    names = [f"{kind}_{temperature}" for kind in ("vgs1", "vgs3", "gm1") for temperature in (17, 27, 37)]
+        control += [f"option temp={temperature}", "op", f"let vgs1_{temperature} = v(m1)",
+                    f"let vgs3_{temperature} = v(m3)", f"print vgs1_{temperature} vgs3_{temperature}"]
+    deck = "\n".join(["* core diodes at their drawn size", ".lib cornerMOShv.lib mos_tt", *circuit,
+                      ".control", *control, ".endc", ".end", ""])
+    names = [f"vgs{index}_{temperature}" for index in (1, 3) for temperature in (17, 27, 37)]
     values = run_ngspice(deck, tmp_path / "diodes", names)
 
-    assert figures["vgs1"] == pytest.approx(values["vgs1_27"], abs=1e-3)
-    assert figures["vgs3"] == pytest.approx(values["vgs3_27"], abs=1e-3)
-    assert figures["gm1"] == pytest.approx(values["gm1_27"], rel=0.03)
-    assert figures["vgs1_slope"] == pytest.approx((values["vgs1_37"] - values["vgs1_17"]) / 20, rel=0.03)
-    assert figures["vgs3_slope"] == pytest.approx((values["vgs3_37"] - values["vgs3_17"]) / 20, rel=0.03)
+    table = tables["sg13_hv_nmos"]
+    assert sizing["core"]["va_v"] == pytest.approx(values["vgs1_27"], abs=1e-3)
+    assert sizing["core"]["vctat_v"] == pytest.approx(values["vgs3_27"], abs=1e-3)
+    for index, size in ((1, unit), (3, ctat)):
+        current = currents["m1" if index == 1 else "m3"]
+        density = current / (size["w"] * 1e6)
+        vgs = [table.diode("mos_tt", temperature, size["l"], density)["vgs"] for temperature in (-40, 27, 120)]
+        slope = np.polyval(np.polyder(np.polyfit([-40, 27, 120], vgs, 2)), 27)
+        simulated = (values[f"vgs{index}_37"] - values[f"vgs{index}_17"]) / 20
+        assert slope == pytest.approx(simulated, rel=0.03)
 
 
 # ---------------------------------------------------------------------------
-# Bounds of the sizing
+# Choices of the sizing
 # ---------------------------------------------------------------------------
 
-RESISTORS = {"r_short": 2639.2, "r_long": 12915.9}
+def test_m3_takes_the_length_of_least_spread(sized):
+    _, sizing = sized
+    candidates = sizing["core"]["ctat_candidates"]
+    chosen = min(candidates, key=lambda candidate: candidate["spread_v"])
+
+    assert sizing["devices"]["ctat_unit"]["l"] == pytest.approx(chosen["l"])
+    assert sizing["devices"]["ctat_unit"]["fingers"] == chosen["fingers"]
+    assert all(candidate["least_gm_id_per_v"] > GM_ID_LEAST for candidate in candidates)
 
 
-def synthetic_figures(sizing):
-    point = sizing["tables"]
-    current = 1e-6
-    return {
-        "vgs1": point["vgs1_v"], "vgs2": point["vgs2_v"], "vgs3": point["vgs3_v"],
-        "gm1": point["gm_id_per_v"]["M1"] * current,
-        "gm2": point["gm_id_per_v"]["M2"] * current,
-        "gm_middle": 26.0 * current / math.sqrt(8),
-        "gm3": point["gm_id_per_v"]["M3"] * 0.9 * current,
-        "vgs1_slope": -0.95e-3, "vgs3_slope": -0.95e-3,
-    }
+def test_vref_is_centred_on_the_locked_corners(sized):
+    _, sizing = sized
+    corners = sizing["corners"]
+    values = [corner["vref_27c_v"] for corner in corners.values()]
+    step = sizing["predicted"]["vbg_v"] / (sizing["resistors"]["R3"]["segments"]
+                                           + sizing["resistors"]["R4"]["segments"])
+
+    assert sorted(corners) == ["ff_hot", "fs", "sf", "ss_cold", "tt"]
+    assert (max(values) + min(values)) / 2 == pytest.approx(0.350, abs=step / 2)
+    assert sorted(sizing["crossings"]) == ["ff_res_wcs", "ss_res_bcs"]
 
 
-@pytest.mark.parametrize("low, other", [("gm1", "gm3"), ("gm3", "gm1")])
-def test_gm_id_bound(spec, sized, low, other):
-    figures = synthetic_figures(sized[1])
-    device = {"gm1": "M1", "gm3": "M3"}[low]
-    share = 0.9 if low == "gm3" else 1.0
-    figures[other] = 25.0 * 1e-6 * (0.9 if other == "gm3" else 1.0)
-
-    figures[low] = (GM_ID_LEAST + 0.01) * 1e-6 * share
-    size_core(spec, dict(figures), RESISTORS)
-
-    figures[low] = (GM_ID_LEAST - 0.01) * 1e-6 * share
-    with pytest.raises(SizingError, match=f"^{device}: gm/ID is 20.0 per volt at mos_tt, 27 C"):
-        size_core(spec, figures, RESISTORS)
+@pytest.mark.parametrize("values", [[0.33, 0.37, 0.35], [0.37, 0.35, 0.33], [0.35, 0.33, 0.37]])
+def test_middle_takes_both_extremes_in_any_order(values):
+    assert middle_of(dict(zip("abc", values))) == pytest.approx(0.35)
 
 
-def test_rising_ctat_term_refused(spec, sized):
-    figures = synthetic_figures(sized[1])
-    figures["vgs3_slope"] = +0.95e-3
+def test_every_corner_holds_its_bounds(sized, spec):
+    _, sizing = sized
+    for name, corner in sizing["corners"].items():
+        low, high = corner["output_range_v"]
+        assert low <= corner["gate_v"] <= high, name
+        assert corner["gain_db"] >= spec.amplifier_gain.si, name
+        assert min(corner["gm_id_per_v"].values()) > GM_ID_LEAST, name
+        assert corner["release_fraction"] < 0.8, name
 
-    with pytest.raises(SizingError, match="CTAT term must fall"):
-        size_core(spec, figures, RESISTORS)
+
+# ---------------------------------------------------------------------------
+# Bounds, each just past its limit
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high", [("M1", "M3"), ("M3", "M1")])
+def test_weak_inversion_bound(low, high):
+    check_weak_inversion({"ff_hot": {low: GM_ID_LEAST + 0.001, high: 21.0}})
+
+    with pytest.raises(SizingError, match=f"^{low}: gm/ID is 20.00 per volt at ff_hot, not above"):
+        check_weak_inversion({"tt": {"M1": 25.0, "M3": 25.0}, "ff_hot": {low: GM_ID_LEAST, high: 21.0}})
+
+
+@pytest.mark.parametrize("gains, corner", [({"tt": 56.0, "ff_hot": 55.99}, "ff_hot"),
+                                           ({"tt": 55.99, "ff_hot": 56.0}, "tt")])
+def test_gain_bound(gains, corner):
+    check_gain({name: 56.0 for name in gains}, 56)
+
+    with pytest.raises(SizingError, match=f"DC gain is 55.99 dB at {corner}, below the bound of 56 dB"):
+        check_gain(gains, 56)
+
+
+@pytest.mark.parametrize("gate", [0.8999, 3.0301])
+def test_output_range_bound(gate):
+    check_output_range({"ss_cold": (0.9, 1.85, 3.03), "ff_hot": (0.9, 2.96, 3.03)})
+
+    with pytest.raises(SizingError, match="misses the gate line .* at ff_hot"):
+        check_output_range({"ss_cold": (0.9, 1.85, 3.03), "ff_hot": (0.9, gate, 3.03)})
+
+
+def test_saturation_bound():
+    check_saturation("MP1", "tt", 0.25 + SATURATION_SPARE + 1e-6, 0.25)
+
+    with pytest.raises(SizingError, match="^MP1: VDS of .* at tt is below its saturation voltage"):
+        check_saturation("MP1", "tt", 0.25 + SATURATION_SPARE - 1e-6, 0.25)
+
+
+@pytest.mark.parametrize("fractions, corner", [({"tt": 0.5, "ff_hot": 0.8}, "ff_hot"),
+                                               ({"tt": 0.8, "ff_hot": 0.5}, "tt")])
+def test_release_bound(fractions, corner):
+    check_release({name: 0.7999 for name in fractions})
+
+    with pytest.raises(SizingError, match=f"releases at 0.80 of the core current at {corner}"):
+        check_release(fractions)
+
+
+def test_sizing_refuses_a_gain_bound_just_past_its_least_corner(spec, tables, corners, sheets, sized):
+    _, sizing = sized
+    gains = {name: corner["gain_db"] for name, corner in sizing["corners"].items()}
+    corner, least = min(gains.items(), key=lambda item: item[1])
+
+    size_block(replace(spec, amplifier_gain=Quantity(least - 0.01, "dB")), tables, corners, sheets)
+    with pytest.raises(SizingError, match=f"DC gain is .* dB at {corner}, below the bound"):
+        size_block(replace(spec, amplifier_gain=Quantity(least + 0.01, "dB")), tables, corners, sheets)
+
+
+def test_sizing_refuses_a_mirror_that_cannot_stay_saturated(spec, tables, corners, sheets):
+    # at gm/ID 8 the mirror needs more drop than the load cascode leaves at ff_hot
+    with pytest.raises(SizingError, match="no cascode bias keeps the cascoded devices saturated"):
+        size_block(replace(spec, mirror_gm_id=Quantity(8, "1/V")), tables, corners, sheets)
 
 
 @pytest.mark.parametrize("value, odd", [(25.4, 25), (26.1, 27), (47.2, 47), (46.0, 45), (1.2, 1)])

@@ -9,13 +9,17 @@ from pathlib import Path
 
 import pytest
 
+from seawall.core import Condition
 from seawall.spec import (
     BandgapSpec,
     Quantity,
     Range,
     SpecError,
     Target,
+    check_corners,
     check_targets,
+    load_corners,
+    load_design,
     load_limits,
     load_spec,
 )
@@ -24,6 +28,8 @@ ROOT   = Path(__file__).resolve().parents[1]
 SPEC   = ROOT / "specs" / "bandgap.py"
 LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 CASES  = Path(__file__).resolve().parent / "cases"
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
 
 
 def run_seawall(*arguments, cwd):
@@ -134,6 +140,9 @@ def test_garbled_limits_are_refused(tmp_path):
         (27,  "C",    27),
         (50,  "dB",   50),
         (900, "um2",  900),
+        (12,  "1/V",  12),
+        (5,   "pF",   5e-12),
+        (30,  "fF",   30e-15),
     ],
 )
 def test_quantity_gives_base_units(value, unit, si):
@@ -144,6 +153,8 @@ def test_quantity_knows_its_dimension():
     assert Quantity(1, "nA").dimension == "current"
     assert Quantity(1, "uV").dimension == "voltage"
     assert Quantity(1, "ohm").dimension == "resistance"
+    assert Quantity(1, "1/V").dimension == "efficiency"
+    assert Quantity(1, "fF").dimension == "capacitance"
 
 
 def test_quantity_refuses_an_unknown_unit():
@@ -168,24 +179,33 @@ def test_missing_field_is_a_spec_error():
 @pytest.mark.parametrize(
     "field, value",
     [
-        ("name",           "../bandgap"),
-        ("topology",       "folded_cascode"),
-        ("temperature",    Range(-40, 150, 120, "C")),
-        ("temperature",    Range(-40, 27, 120, "V")),
-        ("supply",         (2.7, 3.3, 3.6)),
-        ("targets",        [Target("vref", "mV", min=330, max=370)]),
-        ("diode_ratio",    1),
-        ("diode_ratio",    8.0),
-        ("branch_current", Quantity(-1, "uA")),
-        ("branch_current", 1e-6),
-        ("diode_width",    Quantity("40", "um")),
-        ("diode_fingers",  0),
-        ("ctat_units",     True),
-        ("divider_share",  0.5),
-        ("divider_share",  0),
-        ("vref",           Quantity(350, "mA")),
-        ("resistor_width", Quantity(1, "ohm")),
-        ("r1_segments",    6),
+        ("name",             "../bandgap"),
+        ("topology",         "folded_cascode"),
+        ("temperature",      Range(-40, 150, 120, "C")),
+        ("temperature",      Range(-40, 27, 120, "V")),
+        ("supply",           (2.7, 3.3, 3.6)),
+        ("targets",          [Target("vref", "mV", min=330, max=370)]),
+        ("diode_ratio",      1),
+        ("diode_ratio",      8.0),
+        ("branch_current",   Quantity(-1, "uA")),
+        ("branch_current",   1e-6),
+        ("diode_width",      Quantity("40", "um")),
+        ("diode_fingers",    0),
+        ("ctat_units",       True),
+        ("divider_share",    0.5),
+        ("divider_share",    0),
+        ("vref",             Quantity(350, "mA")),
+        ("resistor_width",   Quantity(1, "ohm")),
+        ("r1_segments",      6),
+        ("divider_width",    Quantity(0.5, "uA")),
+        ("mirror_gm_id",     Quantity(12, "um")),
+        ("pair_gm_id",       Quantity(-1, "1/V")),
+        ("amplifier_gain",   56),
+        ("compensation",     Quantity(5, "uA")),
+        ("startup_current",  Quantity(0, "uA")),
+        ("release_fraction", 1.0),
+        ("release_fraction", 0),
+        ("release_fraction", "0.4"),
     ],
 )
 def test_bad_field_is_refused(good, field, value):
@@ -259,6 +279,65 @@ def test_kit_must_match_the_lock(good, limits):
 
 
 # ---------------------------------------------------------------------------
+# Locked corners
+# ---------------------------------------------------------------------------
+
+def with_cold_corner(limits, **changes):
+    rows = [dict(row) for row in limits["corner"]]
+    rows[1].update(changes)
+    return {**limits, "corner": rows}
+
+
+def test_locked_corners_load(limits):
+    corners = load_corners(limits)
+
+    assert [corner.name for corner in corners] == CORNERS
+    assert corners[1] == Condition("ss_cold", "ss", -40.0, 2.7, res="wcs", cap="wcs")
+    assert corners[0].res == "typ"
+
+
+def test_limits_without_corners_are_refused(limits):
+    document = {key: value for key, value in limits.items() if key != "corner"}
+    with pytest.raises(SpecError, match=r"no \[\[corner\]\] rows") as caught:
+        load_corners(document)
+    assert caught.value.field == "limits"
+
+
+@pytest.mark.parametrize(
+    "changes, wording",
+    [
+        ({"process": "xx"},   "(ss_cold) has process 'xx'"),
+        ({"res": "nominal"},  "(ss_cold) has res 'nominal'"),
+        ({"vdd": "2.7"},      "(ss_cold) vdd must be a finite number"),
+        ({"name": "tt"},      "(tt) repeats the name of an earlier corner"),
+        ({"resistor": "wcs"}, "(ss_cold) has unknown keys resistor"),
+    ],
+)
+def test_bad_corner_is_refused(limits, changes, wording):
+    with pytest.raises(SpecError) as caught:
+        load_corners(with_cold_corner(limits, **changes))
+    assert caught.value.field == "limits"
+    assert wording in caught.value.message
+
+
+@pytest.mark.parametrize(
+    "changes, field, wording",
+    [
+        ({"vdd": 2.69},  "supply",      "corner ss_cold runs at 2.69 V, outside 2.7 V to 3.6 V"),
+        ({"temp": -41},  "temperature", "corner ss_cold runs at -41 C, outside -40 C to 120 C"),
+    ],
+)
+def test_corner_outside_the_spec_is_refused(good, limits, changes, field, wording):
+    corners = load_corners(with_cold_corner(limits, **changes))
+    check_corners(good, load_corners(limits))
+
+    with pytest.raises(SpecError) as caught:
+        check_corners(good, corners)
+    assert caught.value.field == field
+    assert wording in caught.value.message
+
+
+# ---------------------------------------------------------------------------
 # Loading
 # ---------------------------------------------------------------------------
 
@@ -321,3 +400,10 @@ def test_limits_without_rows_are_refused(tmp_path):
     with pytest.raises(SpecError, match="no \\[\\[spec\\]\\] rows") as caught:
         load_spec(SPEC, limits=limits)
     assert caught.value.field == "limits"
+
+
+def test_design_loads_with_its_corners(good):
+    spec, corners = load_design(SPEC, LIMITS)
+
+    assert spec == good
+    assert [corner.name for corner in corners] == CORNERS

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from seawall.spec import SpecError, load_spec
+from seawall.spec import SpecError, load_design
 from seawall.tables import SECTION_GRID, default_workers
 
 STAGES = ("build", "size", "check-spec")
@@ -21,6 +21,22 @@ def worker_count(text):
     if value < 1:
         raise argparse.ArgumentTypeError(f"workers must be at least 1, not {value}")
     return value
+
+
+def summary(result):
+    point = result["operating_point"]
+    missed = [row["device"] for row in point["devices"] if not row["passed"]]
+    lines = [f"operating point: {len(point['devices']) - len(missed)} of {len(point['devices'])} devices "
+             f"within {point['tolerance']:.0%}" + (f", missed by {' '.join(missed)}" if missed else "")]
+    for name, row in result["corners"].items():
+        lines.append(f"{name:8} VREF at 27 C predicted {row['predicted_vref_27c_v'] * 1e3:7.2f} mV, "
+                     f"simulated {row['simulated_vref_27c_v'] * 1e3:7.2f} mV")
+    for name, row in result["symbolic_model"]["corners"].items():
+        verdict = "holds" if row["passed"] else "misses"
+        lines.append(f"symbolic model at {name}: {row['symbolic_vref_v'] * 1e3:.2f} mV against "
+                     f"{row['simulated_vref_v'] * 1e3:.2f} mV, {verdict}")
+    lines.append("checks passed" if result["passed"] else "checks failed")
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -45,6 +61,10 @@ def main(argv=None):
         stage.add_argument("block")
         stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
 
+    stage = commands.add_parser("check", help="hold the sized block against ngspice and write checks.json")
+    stage.add_argument("block")
+    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+
     stage = commands.add_parser("tables", help="sweep the gm/ID tables unless they are current")
     table_options(stage)
     stage.add_argument("--force", action="store_true", help="sweep even when the tables are current")
@@ -63,19 +83,24 @@ def main(argv=None):
     try:
         if args.command in STAGES:
             # the spec is read whole before anything is written
-            spec = load_spec(args.spec, limits=args.limits)
+            spec, corners = load_design(args.spec, limits=args.limits)
             if args.command == "check-spec":
                 print(f"{spec.name}: spec is valid")
             elif args.command == "size":
-                print(flow.size(spec, args.build_dir, args.tables, args.workers))
+                print(flow.size(spec, corners, args.build_dir, args.tables, args.workers))
             else:
-                flow.build_block(spec, args.build_dir, args.tables, args.workers)
+                flow.build_block(spec, corners, args.build_dir, args.tables, args.workers)
         elif args.command == "netlist":
             flow.netlist(args.block, args.build_dir)
         elif args.command == "layout":
             flow.layout(args.block, args.build_dir)
         elif args.command == "lef":
             flow.abstract(args.block, args.build_dir)
+        elif args.command == "check":
+            result = flow.check(args.block, args.build_dir)
+            print(summary(result))
+            if not result["passed"]:
+                return 1
         elif args.command == "tables":
             workers = args.workers or default_workers()
             directory, seconds = flow.sweep(args.build_dir, args.tables, workers, args.force)

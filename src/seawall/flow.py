@@ -8,6 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
+from seawall.checks import CheckError, run_checks
 from seawall.instances import InstanceError, build_cells, read_sizing, write_instances
 from seawall.kit import KitError, klayout_path
 from seawall.lef import LefError, write_lef
@@ -71,10 +72,10 @@ def rate(out):
         raise FlowError(f"table-rate: {error}") from None
 
 
-def size(spec, build_dir, tables=None, workers=None):
+def size(spec, corners, build_dir, tables=None, workers=None):
     directory, _ = sweep(build_dir, tables, workers)
     try:
-        return write_sizing(spec, block_dir(build_dir, spec.name), load_tables(directory))
+        return write_sizing(spec, corners, block_dir(build_dir, spec.name), load_tables(directory))
     except (SizingError, KitError, TableError) as error:
         raise FlowError(f"sizing: {error}") from None
 
@@ -100,7 +101,7 @@ def layout(name, build_dir):
         raise FlowError(f"layout: {error}") from None
 
     written = []
-    for cell in cells:
+    for cell in (cell for cell in cells if cell.drawn):
         instances = out / f"{cell.name}.instances.json"
         gds = out / f"{cell.name}.gds"
         gds.unlink(missing_ok=True)
@@ -118,13 +119,21 @@ def abstract(name, build_dir):
     out = block_dir(build_dir, name)
     cells = cells_of(out, "lef")
     try:
-        return [write_lef(out / f"{cell.name}.gds", cell.name, out / f"{cell.name}.lef") for cell in cells]
+        return [write_lef(out / f"{cell.name}.gds", cell.name, out / f"{cell.name}.lef")
+                for cell in cells if cell.drawn]
     except LefError as error:
         raise FlowError(f"lef: {error}") from None
 
 
-def build_block(spec, build_dir, tables=None, workers=None):
-    size(spec, build_dir, tables, workers)
+def check(name, build_dir):
+    try:
+        return run_checks(block_dir(build_dir, name))
+    except CheckError as error:
+        raise FlowError(f"check: {error}") from None
+
+
+def build_block(spec, corners, build_dir, tables=None, workers=None):
+    size(spec, corners, build_dir, tables, workers)
     netlist(spec.name, build_dir)
     layout(spec.name, build_dir)
     abstract(spec.name, build_dir)

@@ -38,6 +38,7 @@ class Cell:
     ports:     list
     nets:      dict
     instances: list = field(default_factory=list)
+    drawn:     bool = True
 
     def as_dict(self):
         return {
@@ -132,12 +133,17 @@ def resistor_chain(prefix, unit, segments, start_net, end_net, first_col, step):
     return chain
 
 
-def bandgap_core(sizing):
-    diode_unit = {
-        "w":       on_grid(number(sizing, "devices", "diode_unit", "w")),
-        "l":       on_grid(number(sizing, "devices", "diode_unit", "l")),
-        "fingers": count(sizing, "devices", "diode_unit", "fingers"),
+def unit_of(sizing, name):
+    return {
+        "w":       on_grid(number(sizing, "devices", name, "w")),
+        "l":       on_grid(number(sizing, "devices", name, "l")),
+        "fingers": count(sizing, "devices", name, "fingers"),
     }
+
+
+def bandgap_core(sizing):
+    diode_unit = unit_of(sizing, "diode_unit")
+    ctat_unit = unit_of(sizing, "ctat_unit")
     ratio = count(sizing, "devices", "M2", "units")
     ctat_units = count(sizing, "devices", "M3", "units")
     resistor_unit = {
@@ -170,10 +176,10 @@ def bandgap_core(sizing):
         cell.instances.append(diode(f"MD_{index + 1}", diode_unit, "VSS", "array", "dummy", row, col))
 
     # CTAT diode between two dummies
-    cell.instances.append(diode("MD3_1", diode_unit, "VSS", "ctat", "dummy", row=2, col=0))
+    cell.instances.append(diode("MD3_1", ctat_unit, "VSS", "ctat", "dummy", row=2, col=0))
     for index in range(ctat_units):
-        cell.instances.append(diode(f"M3_{index + 1}", diode_unit, "NCTAT", "ctat", "ctat", row=2, col=index + 1))
-    cell.instances.append(diode("MD3_2", diode_unit, "VSS", "ctat", "dummy", row=2, col=ctat_units + 1))
+        cell.instances.append(diode(f"M3_{index + 1}", ctat_unit, "NCTAT", "ctat", "ctat", row=2, col=index + 1))
+    cell.instances.append(diode("MD3_2", ctat_unit, "VSS", "ctat", "dummy", row=2, col=ctat_units + 1))
 
     # resistor columns, R1 then R2, each read from its inner end
     cell.instances.append(segment("RD_1", resistor_unit, "VSS", "VSS", "dummy", 0))
@@ -183,8 +189,118 @@ def bandgap_core(sizing):
     return cell
 
 
+# ---------------------------------------------------------------------------
+# Whole bandgap
+# ---------------------------------------------------------------------------
+
+def mos(name, kind, unit, drain, gate, source, bulk, group, role):
+    return Instance(
+        name=name, device=kind, model=f"sg13_hv_{kind}",
+        w=unit["w"], l=unit["l"], fingers=unit["fingers"],
+        nets={"d": drain, "g": gate, "s": source, "b": bulk},
+        group=group, role=role)
+
+
+def chain(prefix, unit, segments, start_net, end_net, group):
+    """Segments in series from one net to another, with a dummy at each end."""
+    links = []
+    node = start_net
+    for index in range(segments):
+        following = end_net if index == segments - 1 else f"{prefix}_{index + 1}"
+        links.append(Instance(name=f"{prefix}_{index + 1}", device=unit["device"], model=unit["device"],
+                              w=unit["w"], l=unit["l"], fingers=1,
+                              nets={"p": node, "n": following, "b": "VSS"}, group=group, role=prefix))
+        node = following
+    return links
+
+
+def resistor_unit(sizing, name):
+    unit = {"w": on_grid(number(sizing, "resistors", name, "w")),
+            "l": on_grid(number(sizing, "resistors", name, "l"))}
+    model = sizing["resistors"][name].get("model")
+    if model not in ("rppd", "rhigh"):
+        raise InstanceError(f"sizing.json: field resistors.{name}.model is {model!r}, not rppd or rhigh")
+    unit["device"] = model
+    return unit
+
+
+def bandgap_block(sizing):
+    mirror = unit_of(sizing, "mirror_unit")
+    sink = unit_of(sizing, "sink_unit")
+    pair = unit_of(sizing, "pair")
+    cascode_p = unit_of(sizing, "cascode_p")
+    stack = unit_of(sizing, "stack")
+    sense = unit_of(sizing, "sense")
+    switch = unit_of(sizing, "switch")
+
+    nets = {"supply": "VDD", "ground": "VSS", "output": "VREF", "gate_line": "GATE", "bandgap": "VBG"}
+    cell = Cell("bandgap", ["VDD", "VSS", "VREF"], nets, drawn=False)
+
+    # core, as drawn in bandgap_core
+    cell.instances += bandgap_core(sizing).instances
+
+    # cascoded mirrors into VA, VB and VBG
+    for index, drain in ((1, "VA"), (2, "VB"), (3, "VBG")):
+        cell.instances += [mos(f"MP{index}", "pmos", mirror, f"D{index}", "GATE", "VDD", "VDD", "mirrors", "mirror"),
+                           mos(f"MC{index}", "pmos", mirror, drain, "VCP", f"D{index}", "VDD", "mirrors", "cascode")]
+
+    # folded cascode amplifier, output on the PMOS cascode side at GATE
+    for index in (1, 2):
+        cell.instances += [mos(f"MPT_{index}", "pmos", mirror, "DT", "GATE", "VDD", "VDD", "amplifier", "tail"),
+                           mos(f"MCT_{index}", "pmos", mirror, "TAIL", "VCP", "DT", "VDD", "amplifier", "tail")]
+    cell.instances += [mos("MI1", "pmos", pair, "F1", "VA", "TAIL", "TAIL", "amplifier", "pair"),
+                       mos("MI2", "pmos", pair, "F2", "VB", "TAIL", "TAIL", "amplifier", "pair")]
+    for side in (1, 2):
+        for index in (1, 2):
+            cell.instances.append(mos(f"MN{side}_{index}", "nmos", sink, f"F{side}", "VBN", "VSS", "VSS",
+                                      "amplifier", "sink"))
+    cell.instances += [mos("MNC1", "nmos", sink, "GATE", "VCN", "F1", "VSS", "amplifier", "cascode"),
+                       mos("MNC2", "nmos", sink, "X2", "VCN", "F2", "VSS", "amplifier", "cascode"),
+                       mos("MPL1", "pmos", mirror, "PL1", "X2", "VDD", "VDD", "amplifier", "load"),
+                       mos("MPC1", "pmos", mirror, "GATE", "VCP", "PL1", "VDD", "amplifier", "cascode"),
+                       mos("MPL2", "pmos", mirror, "PL2", "X2", "VDD", "VDD", "amplifier", "load"),
+                       mos("MPC2", "pmos", mirror, "X2", "VCP", "PL2", "VDD", "amplifier", "cascode")]
+
+    # bias legs
+    cell.instances += [mos("MPB1", "pmos", mirror, "VBN", "GATE", "VDD", "VDD", "bias", "leg"),
+                       mos("MNB", "nmos", sink, "VBN", "VBN", "VSS", "VSS", "bias", "diode"),
+                       mos("MPB2", "pmos", mirror, "DB2", "GATE", "VDD", "VDD", "bias", "leg"),
+                       mos("MCB2", "pmos", mirror, "VCN", "VCP", "DB2", "VDD", "bias", "cascode"),
+                       mos("MNCB1", "nmos", stack, "VCN", "VCN", "NCM", "VSS", "bias", "diode"),
+                       mos("MNCB2", "nmos", sink, "NCM", "NCM", "VSS", "VSS", "bias", "diode"),
+                       mos("MNS", "nmos", sink, "VCP", "VBN", "VSS", "VSS", "bias", "leg"),
+                       mos("MBP", "pmos", cascode_p, "VCP", "VCP", "VDD", "VDD", "bias", "diode")]
+
+    # start-up: pull-up, sense copy of M3 and the switch on the gate line
+    pull_up = resistor_unit(sizing, "pull_up_unit")
+    cell.instances += chain("RSU", pull_up, count(sizing, "resistors", "RSU", "segments"), "VDD", "K", "startup")
+    cell.instances += [mos("MSD", "nmos", sense, "K", "NCTAT", "VSS", "VSS", "startup", "sense"),
+                       mos("MSU", "nmos", switch, "GATE", "K", "VSS", "VSS", "startup", "switch")]
+
+    # compensation from the gate line to VDD, top plate on the gate line
+    capacitor = sizing.get("capacitors", {}).get("CC")
+    if not isinstance(capacitor, dict):
+        raise InstanceError("sizing.json: field capacitors.CC is missing")
+    side_w = on_grid(number(sizing, "capacitors", "CC", "w"))
+    side_l = on_grid(number(sizing, "capacitors", "CC", "l"))
+    for index in range(count(sizing, "capacitors", "CC", "units")):
+        cell.instances.append(Instance(name=f"CC_{index + 1}", device="cmim", model="cap_cmim",
+                                       w=side_w, l=side_l, fingers=1, nets={"p": "GATE", "n": "VDD"},
+                                       group="compensation", role="cc"))
+
+    # output divider
+    divider = resistor_unit(sizing, "divider_unit")
+    cell.instances += chain("R3", divider, count(sizing, "resistors", "R3", "segments"), "VBG", "VREF", "divider")
+    cell.instances += chain("R4", divider, count(sizing, "resistors", "R4", "segments"), "VREF", "VSS", "divider")
+    for index in (1, 2):
+        cell.instances.append(Instance(name=f"RD4_{index}", device="rppd", model="rppd", w=divider["w"],
+                                       l=divider["l"], fingers=1, nets={"p": "VSS", "n": "VSS", "b": "VSS"},
+                                       group="divider", role="dummy"))
+    return cell
+
+
 def build_cells(sizing):
-    return [bandgap_core(sizing)]
+    return [bandgap_core(sizing), bandgap_block(sizing)]
 
 
 def write_instances(cells, out_dir):

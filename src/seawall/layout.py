@@ -39,6 +39,7 @@ TAP_DROP       = 0.75
 GATE_BAR_LOW   = 0.30
 GATE_BAR_HIGH  = 0.62
 TOP_BAR_HIGH   = 1.40
+BAR_OVERHANG   = 0.10
 TRACK_LOW      = 0.35
 TRACK_HIGH     = 0.65
 PAD_LOW        = 0.90
@@ -142,7 +143,9 @@ class MosGeometry:
 # ---------------------------------------------------------------------------
 
 def diode_unit(layout, draw, params, dummy):
-    name = "diode_dummy" if dummy else "diode_unit"
+    # one cell a size, so that units of the pair and of M3 may differ
+    size = "_".join(params[key].replace(".", "p") for key in ("w", "l", "ng"))
+    name = f"{'diode_dummy' if dummy else 'diode_unit'}_{size}"
     existing = layout.cell(name)
     if existing is not None:
         return existing, MosGeometry(layout, existing)
@@ -162,8 +165,9 @@ def diode_unit(layout, draw, params, dummy):
         draw.contact_row(finger.left + 0.07, finger.right - 0.07,
                          height + (GATE_BAR_LOW + GATE_BAR_HIGH) / 2, cell=unit)
 
-    # top bar joins gate and drains
-    left, right = geometry.strips[0].left, geometry.strips[-1].right
+    # top bar joins gate and drains, overhanging the end strips so that a via
+    # on a drain strip at the edge of an odd finger count keeps its end cap
+    left, right = geometry.strips[0].left - BAR_OVERHANG, geometry.strips[-1].right + BAR_OVERHANG
     draw.box("Metal1", left, height + GATE_BAR_LOW, right, height + TOP_BAR_HIGH, unit)
 
     for index, strip in enumerate(geometry.strips):
@@ -256,16 +260,18 @@ class CoreLayout:
         x_start = self.bar_x + WIRE + 1.6
         y = self.y0 + items[0]["row"] * self.pitch_y
         columns = 1 + max(item["col"] for item in items)
-        right = x_start + columns * self.pitch_x - UNIT_GAP_X
+        pitch = geometry.width_x + UNIT_GAP_X
+        right = x_start + columns * pitch - UNIT_GAP_X
         self.ctat_rail = self.row_rail(x_start - 0.3, right + 0.3, y)
 
         for item in items:
-            x = x_start + item["col"] * self.pitch_x
+            x = x_start + item["col"] * pitch
             self.place(dummy_unit if item["role"] == "dummy" else active_unit, x, y)
             self.tgo += pya.DBox(x, y, x + geometry.width_x, y + geometry.height)
             if item["role"] != "dummy":
                 self.pads.setdefault(item["nets"]["d"], []).append((item, x, y))
         self.ctat_right = right
+        self.ctat_unit = geometry
 
     # -----------------------------------------------------------------------
     # Resistor columns
@@ -358,20 +364,19 @@ class CoreLayout:
                 else:
                     self.draw.box("Metal1", head.left, head.bottom, ring_right, head.top)
 
-    def unit_track(self, y):
-        height = self.unit.height
-        return y + height + TRACK_LOW, y + height + TRACK_HIGH
+    def unit_track(self, y, geometry):
+        return y + geometry.height + TRACK_LOW, y + geometry.height + TRACK_HIGH
 
-    def unit_via_x(self, x):
-        drains = self.unit.strips[1::2]
+    def unit_via_x(self, x, geometry):
+        drains = geometry.strips[1::2]
         return [x + (strip.left + strip.right) / 2 for strip in drains]
 
-    def track_over_units(self, places, end_x):
-        low, high = self.unit_track(places[0][1])
+    def track_over_units(self, places, end_x, geometry):
+        low, high = self.unit_track(places[0][1], geometry)
         start = min(x for x, _ in places)
         self.draw.box("Metal2", start, low, end_x + WIRE, high)
         for x, _ in places:
-            for xc in self.unit_via_x(x):
+            for xc in self.unit_via_x(x, geometry):
                 self.via_on_track(xc, (low + high) / 2)
         return high
 
@@ -381,7 +386,7 @@ class CoreLayout:
             rows.setdefault(item["row"], []).append((x, y))
         top_track = None
         for row in sorted(rows):
-            top_track = self.track_over_units(rows[row], self.bar_x)
+            top_track = self.track_over_units(rows[row], self.bar_x, self.unit)
         return top_track
 
     def via_on_track(self, xc, yc):
@@ -413,7 +418,7 @@ class CoreLayout:
         r2_land = self.landing(ctat_node)
         if places:
             drop_x = self.ctat_right + 1.0
-            high = self.track_over_units([(x, y) for _, x, y in places], drop_x)
+            high = self.track_over_units([(x, y) for _, x, y in places], drop_x, self.ctat_unit)
             self.draw.box("Metal2", drop_x, head_mid - WIRE / 2, drop_x + WIRE, high)
             land_x = (r2_land.left + r2_land.right) / 2
             self.draw.box("Metal2", min(land_x - WIRE / 2, drop_x), head_mid - WIRE / 2,

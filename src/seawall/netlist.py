@@ -8,6 +8,8 @@ TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
     "pmos": ("d", "g", "s", "b"),
     "rppd": ("p", "n", "b"),
+    "rhigh": ("p", "n", "b"),
+    "cmim": ("p", "n"),
 }
 
 
@@ -23,8 +25,10 @@ def device_line(item):
     if item.device not in TERMINALS:
         raise NetlistError(f"instance {item.name}: no netlist form for device {item.device}")
     nets = " ".join(item.nets[terminal] for terminal in TERMINALS[item.device])
-    if item.device == "rppd":
+    if item.device in ("rppd", "rhigh"):
         return f"X{item.name} {nets} {item.model} w={micron(item.w)} l={micron(item.l)} b=0"
+    if item.device == "cmim":
+        return f"X{item.name} {nets} {item.model} w={micron(item.w)} l={micron(item.l)}"
     return f"X{item.name} {nets} {item.model} w={micron(item.w)} l={micron(item.l)} ng={item.fingers}"
 
 

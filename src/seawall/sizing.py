@@ -1,125 +1,65 @@
 # ---------------------------------------------------------------------------
-# sizing.py   first-cut sizing of the bandgap core
+# sizing.py   bandgap sized from its equations and the tables
 # ---------------------------------------------------------------------------
 
 import json
 import math
 import os
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from seawall.kit import KitError, run_ngspice
+from seawall.calibration import CalibrationError, calibrate
+from seawall.core import KELVIN, Condition, CoreError, Diodes, slope_at, solve
+from seawall.symbolic import SymbolicError, evaluate
 from seawall.tables import TableError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
-KELVIN           = 273.15
-CORNER           = "mos_tt"
-DIODE_MODEL      = "sg13_hv_nmos"
+NMOS             = "sg13_hv_nmos"
+PMOS             = "sg13_hv_pmos"
+TYPICAL          = "tt"
+TYPICAL_SECTION  = "mos_tt"
 GM_ID_LEAST      = 20.0
-RESISTOR_GRID    = 0.01e-6
-CALIBRATION      = (10e-6, 50e-6)
+FINGER_WIDTH     = 10e-6
+MOST_FINGERS     = 48
+WIDTH_GRID       = 0.05e-6
+
+# narrowest device, so that the 10 um tables still describe it
+NARROWEST        = 1e-6
+SATURATION_SPARE = 0.05
+CASCODE_RATIOS   = tuple(range(2, 17))
+STACK_UNITS      = tuple(range(1, 9))
+RELEASE_MOST     = 0.8
+NOMINAL_VDS      = 0.8
+SLOPE_STEPS      = 40
+DIODE_PASSES     = 4
+DIVIDER_SEARCH   = 8
+
+# start-up switch and pull-up segment
+SWITCH_WIDTH     = 1e-6
+SWITCH_LENGTH    = 1e-6
+PULL_UP_WIDTH    = 0.5e-6
+PULL_UP_LENGTH   = 50e-6
+
+# MIM density of the kit's cap_typ section, in F per square metre
+MIM_DENSITY      = 1.5e-3
+MIM_SIDE_MOST    = 40e-6
+
+# corners at which the symbolic model is written and held against ngspice
+SYMBOLIC_CORNERS = ("tt", "ff_hot")
+
+# crossings of process and resistor sections beyond the locked corners
+CROSSINGS = (
+    Condition("ss_res_bcs", "ss", 27.0, 3.3, "bcs"),
+    Condition("ff_res_wcs", "ff", 27.0, 3.3, "wcs"),
+)
 
 
 class SizingError(Exception):
     pass
 
-
-# ---------------------------------------------------------------------------
-# Diodes from the tables
-# ---------------------------------------------------------------------------
-
-def diode_figures(spec, table, corner=CORNER):
-    """VGS, gm and the VGS slopes of the core diodes from the gm/ID table."""
-    current = spec.branch_current.si
-    share = spec.divider_share
-    ratio = spec.diode_ratio
-    width_um = spec.diode_width.si * 1e6
-    length = spec.diode_length.si
-    nominal = spec.temperature.typ
-    t0 = nominal + KELVIN
-
-    # PTAT branch current, divider current held at its value at 27 C
-    def diodes(temperature):
-        branch = current * (temperature + KELVIN) / t0
-        ctat = branch - share * current
-        densities = {"M1": branch / width_um, "M2": branch / (ratio * width_um),
-                     "middle": branch / (math.sqrt(ratio) * width_um),
-                     "M3": ctat / (spec.ctat_units * width_um)}
-        try:
-            return {name: table.diode(corner, temperature, length, density)
-                    for name, density in densities.items()}
-        except TableError as error:
-            raise SizingError(str(error)) from None
-
-    point = diodes(nominal)
-    temperatures = table.grid.temperatures
-    over_temperature = [diodes(temperature) for temperature in temperatures]
-
-    def slope(name):
-        degree = min(2, len(temperatures) - 1)
-        if degree < 1:
-            raise SizingError(f"{name}: the tables hold one temperature, so no VGS slope can be taken")
-        fit = np.polyfit(temperatures, [figures[name]["vgs"] for figures in over_temperature], degree)
-        return float(np.polyval(np.polyder(fit), nominal))
-
-    return {
-        "vgs1":       point["M1"]["vgs"],
-        "vgs2":       point["M2"]["vgs"],
-        "vgs3":       point["M3"]["vgs"],
-        "gm1":        point["M1"]["gm"] * width_um,
-        "gm2":        point["M2"]["gm"] * width_um * ratio,
-        "gm_middle":  point["middle"]["gm"] * width_um,
-        "gm3":        point["M3"]["gm"] * width_um * spec.ctat_units,
-        "vgs1_slope": slope("M1"),
-        "vgs3_slope": slope("M3"),
-    }
-
-
-# ---------------------------------------------------------------------------
-# Unit resistor
-# ---------------------------------------------------------------------------
-
-def micron(value):
-    return f"{value * 1e6:.4f}u"
-
-
-def resistor_deck(spec, temperature):
-    width = micron(spec.resistor_width.si)
-    return "\n".join([
-        "* seawall rppd calibration",
-        ".lib cornerRES.lib res_typ",
-        f".temp {temperature:g}",
-        "",
-        "IRA 0 short 1e-6",
-        f"XRA short 0 0 rppd w={width} l={micron(CALIBRATION[0])} b=0",
-        "IRB 0 long 1e-6",
-        f"XRB long 0 0 rppd w={width} l={micron(CALIBRATION[1])} b=0",
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let r_short = v(short) / 1e-6",
-        "let r_long = v(long) / 1e-6",
-        "print r_short r_long",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def resistor_figures(spec, run_dir):
-    try:
-        return run_ngspice(resistor_deck(spec, spec.temperature.typ), Path(run_dir) / "rppd",
-                           ("r_short", "r_long"))
-    except KitError as error:
-        raise SizingError(str(error)) from None
-
-
-# ---------------------------------------------------------------------------
-# Equations
-# ---------------------------------------------------------------------------
 
 def thermal_voltage(celsius):
     return BOLTZMANN_OVER_Q * (celsius + KELVIN)
@@ -130,125 +70,788 @@ def nearest_odd(value):
     return lower if value - lower <= lower + 2 - value else lower + 2
 
 
-def size_core(spec, op, resistors):
-    current = spec.branch_current.si
-    ratio = spec.diode_ratio
-    share = spec.divider_share
-    nominal = spec.temperature.typ
-    t0 = nominal + KELVIN
-    ut = thermal_voltage(nominal)
+def on_grid(width):
+    return round(max(WIDTH_GRID, round(width / WIDTH_GRID) * WIDTH_GRID), 12)
 
-    # weak inversion of every diode
-    gm_id = {"M1": op["gm1"] / current, "M2": op["gm2"] / current,
-             "M3": op["gm3"] / (current * (1 - share))}
-    for device, value in gm_id.items():
-        if value < GM_ID_LEAST:
-            raise SizingError(f"{device}: gm/ID is {value:.1f} per volt at {CORNER}, {nominal:g} C, "
-                              f"below the bound of {GM_ID_LEAST:g}")
 
-    # PTAT term from the diode ratio
-    inverse = (1 / gm_id["M1"] + 4 * current / op["gm_middle"] / math.sqrt(ratio) + 1 / gm_id["M2"]) / 6
-    slope_factor = inverse / ut
-    ptat = slope_factor * ut * math.log(ratio)
-    r1 = ptat / current
+def fingers_for(width):
+    return max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
 
-    # CTAT term and zero slope at 27 C
-    vgs3 = op["vgs3"]
-    ctat_slope = op["vgs3_slope"]
-    vgs1_slope = op["vgs1_slope"]
-    if ctat_slope >= 0:
-        raise SizingError(f"M3: VGS slope is {ctat_slope * 1e3:+.3f} mV/K, a CTAT term must fall with temperature")
-    r2 = -ctat_slope * t0 / current
 
-    # unit resistor from two rppd runs
-    r_short, r_long = resistors["r_short"], resistors["r_long"]
-    per_metre = (r_long - r_short) / (CALIBRATION[1] - CALIBRATION[0])
-    heads = r_short - per_metre * CALIBRATION[0]
-    segments_r1 = spec.r1_segments
-    unit_target = r1 / segments_r1
-    unit_length = round((unit_target - heads) / per_metre / RESISTOR_GRID) * RESISTOR_GRID
-    if unit_length < 0.5e-6:
-        raise SizingError(f"R1: unit segment of {unit_length * 1e6:.2f} um is below the rppd minimum of 0.5 um")
-    unit_ohms = heads + per_metre * unit_length
-    segments_r2 = nearest_odd(r2 / unit_ohms)
-    r1_drawn = segments_r1 * unit_ohms
-    r2_drawn = segments_r2 * unit_ohms
+def device(model, width, length, fingers=None):
+    width = on_grid(width)
+    return {"model": model, "w": width, "l": length, "fingers": fingers or fingers_for(width)}
 
-    # node equation at VBG with the divider load
-    vbg_ideal = vgs3 + r2 * current * (1 - share)
-    divider = vbg_ideal / (share * current)
-    branch = ptat / r1_drawn
-    vbg = (vgs3 + r2_drawn * branch) / (1 + r2_drawn / divider)
-    ctat_current = branch - vbg / divider
-    k = spec.vref.si / vbg
-    r4 = k * divider
-    r3 = divider - r4
-    residual_slope = (ctat_slope + r2_drawn * branch / t0) / (1 + r2_drawn / divider)
 
-    return {
-        "tables": {
-            "corner":            CORNER,
-            "temperature_c":     nominal,
-            "vgs1_v":            op["vgs1"],
-            "vgs2_v":            op["vgs2"],
-            "vgs3_v":            vgs3,
-            "vgs1_slope_v_per_k": vgs1_slope,
-            "vgs3_slope_v_per_k": ctat_slope,
-            "gm_id_per_v":       gm_id,
-            "slope_factor":      slope_factor,
-            "thermal_voltage_v": ut,
-            "delta_vgs_table_v": op["vgs1"] - op["vgs2"],
-            "delta_vgs_eq_v":    ptat,
-        },
-        "devices": {
-            "diode_unit": {"model": DIODE_MODEL, "w": spec.diode_width.si,
-                           "l": spec.diode_length.si, "fingers": spec.diode_fingers},
-            "M1": {"units": 1},
-            "M2": {"units": ratio},
-            "M3": {"units": spec.ctat_units},
-        },
-        "resistors": {
-            "unit": {"model": "rppd", "w": spec.resistor_width.si, "l": unit_length, "ohms": unit_ohms,
-                     "ohms_per_metre": per_metre, "head_ohms": heads},
-            "R1": {"segments": segments_r1, "ohms": r1_drawn, "ohms_equation": r1},
-            "R2": {"segments": segments_r2, "ohms": r2_drawn, "ohms_equation": r2},
-            "R3": {"ohms": r3},
-            "R4": {"ohms": r4},
-        },
-        "predicted": {
-            "branch_current_a":   branch,
-            "ctat_current_a":     ctat_current,
-            "divider_current_a":  vbg / divider,
-            "r2_over_r1":         r2_drawn / r1_drawn,
-            "vbg_v":              vbg,
-            "vbg_slope_v_per_k":  residual_slope,
-            "divider_ratio":      k,
-            "vref_v":             k * vbg,
-        },
-    }
+def quoted(error):
+    return SizingError(str(error))
+
+
+# ---------------------------------------------------------------------------
+# Bounds
+# ---------------------------------------------------------------------------
+
+def least_of(values):
+    """Worst (least) entry of a mapping, the first of equals."""
+    return min(values.items(), key=lambda item: item[1])
+
+
+def check_weak_inversion(gm_id):
+    """gm_id maps corner to device to gm/ID in per volt."""
+    for corner, devices in gm_id.items():
+        name, value = least_of(devices)
+        if value <= GM_ID_LEAST:
+            raise SizingError(f"{name}: gm/ID is {value:.2f} per volt at {corner}, "
+                              f"not above the bound of {GM_ID_LEAST:g}")
+
+
+def check_gain(gains, bound):
+    corner, value = least_of(gains)
+    if value < bound:
+        raise SizingError(f"amplifier: DC gain is {value:.2f} dB at {corner}, below the bound of {bound:g} dB")
+
+
+def check_output_range(ranges):
+    """ranges maps corner to (least output, gate line, greatest output) in volts."""
+    for corner, (low, gate, high) in ranges.items():
+        if not low <= gate <= high:
+            raise SizingError(f"amplifier: output range {low:.3f} V to {high:.3f} V misses the gate line "
+                              f"at {gate:.3f} V at {corner}")
+
+
+def check_saturation(name, corner, vds, vdsat):
+    if vds < vdsat + SATURATION_SPARE:
+        raise SizingError(f"{name}: VDS of {vds:.3f} V at {corner} is below its saturation voltage "
+                          f"{vdsat:.3f} V plus {SATURATION_SPARE:g} V")
+
+
+def check_release(fractions):
+    corner, value = max(fractions.items(), key=lambda item: item[1])
+    if value >= RELEASE_MOST:
+        raise SizingError(f"start-up: releases at {value:.2f} of the core current at {corner}, "
+                          f"not below the bound of {RELEASE_MOST:g}")
+
+
+def middle_of(values):
+    """Middle of the greatest and least entries of a mapping."""
+    return (max(values.values()) + min(values.values())) / 2
+
+
+def saturation_voltage(gm_id):
+    return 2.0 / gm_id
+
+
+# ---------------------------------------------------------------------------
+# Core
+# ---------------------------------------------------------------------------
+
+def diode_gm_id(table, condition, length, width, current):
+    return table.diode(condition.section, condition.temperature, length, current / (width * 1e6))["gm_id"]
+
+
+class CoreSizing:
+    """Diodes, R1, R2 and the divider, solved at every corner on the tables."""
+
+    def __init__(self, spec, table, corners, unit_sheet, divider_sheet):
+        self.spec = spec
+        self.table = table
+        self.corners = corners
+        self.unit_sheet = unit_sheet
+        self.divider_sheet = divider_sheet
+        self.typical = next(corner for corner in corners if corner.name == TYPICAL)
+        self.nominal = spec.temperature.typ
+
+    def ptat(self, condition):
+        return self.spec.branch_current.si * (condition.temperature + KELVIN) / (self.nominal + KELVIN)
+
+    def at_temperature(self, condition, temperature):
+        return replace(condition, name=f"{condition.name}_{temperature:g}", temperature=temperature)
+
+    # -----------------------------------------------------------------------
+    # Diodes
+    # -----------------------------------------------------------------------
+
+    def least_fingers(self, length, current_of, units, start):
+        """Fewest fingers that keep a diode above the gm/ID bound at every corner."""
+        for fingers in range(start, MOST_FINGERS + 1):
+            width = fingers * FINGER_WIDTH * units
+            try:
+                least = min(diode_gm_id(self.table, corner, length, width, current_of(corner))
+                            for corner in self.corners)
+            except TableError:
+                continue
+            if least > GM_ID_LEAST:
+                return fingers, least
+        return None, None
+
+    def size_diodes(self, solved=None):
+        """Diode widths at PTAT estimates of the currents, or at the currents of a solution."""
+        spec = self.spec
+        length = spec.diode_length.si
+        share = spec.divider_share
+        branch = (lambda corner: solved[corner.name]["branch_current_a"]) if solved else self.ptat
+        ctat_current = ((lambda corner: solved[corner.name]["ctat_current_a"]) if solved else
+                        (lambda corner: self.ptat(corner) - share * spec.branch_current.si))
+
+        # pair unit, held for M1 alone and for the eight units of M2
+        large, _ = self.least_fingers(length, branch, spec.diode_ratio, spec.diode_fingers)
+        small, _ = self.least_fingers(length, branch, 1, spec.diode_fingers)
+        if large is None or small is None:
+            raise SizingError(f"M1: no width up to {MOST_FINGERS} fingers keeps gm/ID above {GM_ID_LEAST:g} "
+                              f"per volt at every corner")
+        self.unit_fingers = max(large, small)
+
+        # CTAT diode at the length whose VGS moves least over the process sections
+        current = (1 - share) * spec.branch_current.si
+        candidates = []
+        for length_option in self.table.grid.lengths[NMOS]:
+            fingers, least = self.least_fingers(length_option, ctat_current, 1, 1)
+            if fingers is None:
+                continue
+            width_um = fingers * FINGER_WIDTH * 1e6
+            values = [self.table.diode(section, self.nominal, length_option, current / width_um)["vgs"]
+                      for section in self.table.grid.corners]
+            candidates.append({"l": length_option, "fingers": fingers, "least_gm_id_per_v": least,
+                               "spread_v": max(values) - min(values)})
+        if not candidates:
+            raise SizingError(f"M3: no length keeps gm/ID above {GM_ID_LEAST:g} per volt at every corner")
+        chosen = min(candidates, key=lambda candidate: candidate["spread_v"])
+        self.ctat_candidates = candidates
+        self.diodes = Diodes(unit_width=self.unit_fingers * FINGER_WIDTH * 1e6, unit_length=length,
+                             ratio=spec.diode_ratio, ctat_width=chosen["fingers"] * FINGER_WIDTH * 1e6,
+                             ctat_length=chosen["l"])
+        self.ctat_fingers = chosen["fingers"]
+
+    # -----------------------------------------------------------------------
+    # Resistors
+    # -----------------------------------------------------------------------
+
+    def resistances(self, condition, r2_units, divider_units):
+        unit = self.unit.at(condition.res, condition.temperature)
+        return (self.spec.r1_segments * unit, r2_units * unit,
+                divider_units * self.divider.at(condition.res, condition.temperature))
+
+    def solve(self, condition, r2_units=None, divider_units=None):
+        r2_units = self.r2_segments if r2_units is None else r2_units
+        divider_units = self.divider_segments if divider_units is None else divider_units
+        try:
+            return solve(self.table, self.diodes, condition, *self.resistances(condition, r2_units, divider_units))
+        except (CoreError, CalibrationError) as error:
+            raise quoted(error) from None
+
+    def over_temperature(self, condition, r2_units=None, divider_units=None):
+        temperatures = self.table.grid.temperatures
+        values = [self.solve(self.at_temperature(condition, temperature), r2_units, divider_units)["vbg_v"]
+                  for temperature in temperatures]
+        return slope_at(temperatures, values, self.nominal), dict(zip(temperatures, values))
+
+    def size_r1(self):
+        spec = self.spec
+        current = spec.branch_current.si
+        small = self.table.diode(self.typical.section, self.nominal, self.diodes.unit_length,
+                                 current / self.diodes.unit_width)
+        large = self.table.diode(self.typical.section, self.nominal, self.diodes.unit_length,
+                                 current / (spec.diode_ratio * self.diodes.unit_width))
+        self.delta_vgs = small["vgs"] - large["vgs"]
+        self.r1_equation = self.delta_vgs / current
+        length = self.unit_sheet.length_for(self.r1_equation / spec.r1_segments, "typ", self.nominal)
+        length = round(length / 0.01e-6) * 0.01e-6
+        if length < 0.5e-6:
+            raise SizingError(f"R1: unit segment of {length * 1e6:.2f} um is below the rppd minimum of 0.5 um")
+        self.unit = self.unit_sheet.segment(length)
+
+    def size_r2_and_divider(self):
+        """R2 for zero dVBG/dT at 27 C with the divider load, the divider at its share of the current."""
+        spec = self.spec
+        self.divider = self.divider_sheet.segment(spec.divider_length.si)
+        per_divider = self.divider.at("typ", self.nominal)
+
+        # R2 is searched as a real count of units, then drawn as the nearest odd count
+        vbg, r2_units = 0.8, 3.6 * spec.r1_segments
+        for _ in range(4):
+            divider_units = max(2, round(vbg / (spec.divider_share * spec.branch_current.si) / per_divider))
+            slope = lambda units: self.over_temperature(self.typical, units, divider_units)[0]
+            low, high = 0.5 * r2_units, 2.0 * r2_units
+            f_low, f_high = slope(low), slope(high)
+            for _ in range(SLOPE_STEPS):
+                if f_high == f_low or abs(f_high) < 1e-9:
+                    break
+                low, high, f_low = high, high - f_high * (high - low) / (f_high - f_low), f_high
+                f_high = slope(high)
+            r2_units = high
+            vbg = self.solve(self.typical, nearest_odd(r2_units), divider_units)["vbg_v"]
+
+        self.r2_units_equation = r2_units
+        self.r2_segments = nearest_odd(r2_units)
+        self.divider_segments = divider_units
+
+    # -----------------------------------------------------------------------
+    # Divider ratio
+    # -----------------------------------------------------------------------
+
+    def centre_divider(self):
+        """R3 and R4 counts that centre VREF on the middle of the corner extremes.
+
+        One segment of a 300-segment divider moves VREF by about 2.5 mV, so
+        totals a few segments either side are tried for the closest centre.
+        """
+        at_row = [replace(corner, temperature=self.nominal) for corner in self.corners]
+        best = None
+        for total in range(self.divider_segments - DIVIDER_SEARCH, self.divider_segments + DIVIDER_SEARCH + 1):
+            vbg = {condition.name: self.solve(condition, divider_units=total)["vbg_v"] for condition in at_row}
+            middle = middle_of(vbg)
+            lower = self.spec.vref.si / middle * total
+            for r4 in (math.floor(lower), math.ceil(lower)):
+                miss = abs(r4 / total * middle - self.spec.vref.si)
+                if best is None or miss < best[0] - 1e-12:
+                    best = (miss, total, r4, vbg)
+        _, self.divider_segments, self.r4_segments, self.vbg_at = best
+        self.r3_segments = self.divider_segments - self.r4_segments
+        self.ratio = self.r4_segments / self.divider_segments
+        self.vref_at = {name: self.ratio * value for name, value in self.vbg_at.items()}
+        self.vref_crossings = {condition.name: self.ratio * self.solve(condition)["vbg_v"]
+                               for condition in CROSSINGS}
+
+    # -----------------------------------------------------------------------
+    # Symbolic model
+    # -----------------------------------------------------------------------
+
+    def symbolic_parameters(self, condition):
+        """Figures of the sympy model, expanded at the temperature of a corner."""
+        temperatures = list(self.table.grid.temperatures)
+        centre = condition.temperature
+
+        def law(segment):
+            values = [segment.at(condition.res, temperature) for temperature in temperatures]
+            fit = np.polyfit(np.array(temperatures) - centre, values, 2)
+            return fit[2], fit[1] / fit[2], fit[0] / fit[2]
+
+        unit, r_tc1, r_tc2 = law(self.unit)
+        per_divider, d_tc1, d_tc2 = law(self.divider)
+        solved = self.solve(condition)
+        diodes = self.diodes
+
+        # slope factor over temperature, each at its own branch current
+        factors = []
+        for temperature in temperatures:
+            other = self.solve(self.at_temperature(condition, temperature))
+            current = other["branch_current_a"]
+            small = self.table.diode(condition.section, temperature, diodes.unit_length, current / diodes.unit_width)
+            large = self.table.diode(condition.section, temperature, diodes.unit_length,
+                                     current / (diodes.ratio * diodes.unit_width))
+            factors.append((small["vgs"] - large["vgs"]) / (thermal_voltage(temperature) * math.log(diodes.ratio)))
+        n0 = float(np.polyval(np.polyfit(np.array(temperatures) - centre, factors, 2), 0.0))
+        n1 = slope_at(np.array(temperatures) - centre, factors, 0.0)
+
+        # VGS3 at a fixed current over temperature, and its inverse conductance
+        i3 = solved["ctat_current_a"]
+        density = i3 / diodes.ctat_width
+        vgs3 = [self.table.diode(condition.section, temperature, diodes.ctat_length, density)["vgs"]
+                for temperature in temperatures]
+        point = self.table.diode(condition.section, centre, diodes.ctat_length, density)
+        conductance = (point["gm"] + point["gds"]) * diodes.ctat_width
+
+        return {"ratio": diodes.ratio, "t0": centre,
+                "r1": self.spec.r1_segments * unit, "r2": self.r2_segments * unit,
+                "divider": self.divider_segments * per_divider,
+                "r_tc1": r_tc1, "r_tc2": r_tc2, "d_tc1": d_tc1, "d_tc2": d_tc2,
+                "n0": n0, "n1": n1, "v3": solved["vctat_v"], "s3": slope_at(temperatures, vgs3, centre),
+                "g3": 1 / conductance, "i3": i3, "k": self.ratio}
+
+    def run(self):
+        # The currents at the corners follow from R1 and R2, which follow from
+        # the diodes, so the widths are sized again at the solved currents.
+        solved = None
+        for _ in range(DIODE_PASSES):
+            self.size_diodes(solved)
+            self.size_r1()
+            self.size_r2_and_divider()
+            self.centre_divider()
+            solved = {corner.name: self.solve(corner) for corner in self.corners}
+            if all(min(item["gm_id_per_v"].values()) > GM_ID_LEAST for item in solved.values()):
+                break
+        self.solutions = solved
+        check_weak_inversion({name: item["gm_id_per_v"] for name, item in solved.items()})
+        self.residual_slope, self.vbg_over_temperature = self.over_temperature(self.typical)
+        return self
+
+
+# ---------------------------------------------------------------------------
+# Mirrors, amplifier, biases and start-up
+# ---------------------------------------------------------------------------
+
+class BlockSizing:
+    """Every device around the core, biased at each corner from the tables."""
+
+    def __init__(self, spec, tables, corners, core, pull_up_sheet):
+        self.spec = spec
+        self.nmos = tables[NMOS]
+        self.pmos = tables[PMOS]
+        self.corners = corners
+        self.core = core
+        self.pull_up_sheet = pull_up_sheet
+        self.typical = core.typical
+
+    # -----------------------------------------------------------------------
+    # Lookups
+    # -----------------------------------------------------------------------
+
+    def figures(self, table, corner, item, vgs, vds, vsb=0.0, units=1):
+        """Totals of one device at a bias, from the per-um table."""
+        try:
+            point = table.at(corner.section, corner.temperature, item["l"], vgs, vds, vsb)
+        except TableError as error:
+            raise quoted(error) from None
+        width_um = item["w"] * 1e6 * units
+        return {"vgs": vgs, "vds": vds, "vsb": vsb, "id": point["id"] * width_um,
+                "gm": point["gm"] * width_um, "gds": point["gds"] * width_um, "gm_id": point["gm_id"]}
+
+    def gate_for(self, table, corner, item, current, vds, vsb=0.0):
+        density = current / (item["w"] * 1e6)
+        try:
+            return table.vgs_at(corner.section, corner.temperature, item["l"], density, vds, vsb)
+        except TableError as error:
+            raise quoted(error) from None
+
+    def diode_gate(self, table, corner, item, current):
+        try:
+            return table.diode(corner.section, corner.temperature, item["l"], current / (item["w"] * 1e6))["vgs"]
+        except TableError as error:
+            raise quoted(error) from None
+
+    def width_at(self, table, gm_id, length, current):
+        try:
+            density = table.density_at(TYPICAL_SECTION, self.core.nominal, length, gm_id, NOMINAL_VDS)
+        except TableError as error:
+            raise quoted(error) from None
+        return current / density * 1e-6
+
+    # -----------------------------------------------------------------------
+    # Units
+    # -----------------------------------------------------------------------
+
+    def size_units(self):
+        spec = self.spec
+        current = spec.branch_current.si
+        self.mirror = device(PMOS, self.width_at(self.pmos, spec.mirror_gm_id.si, spec.mirror_length.si, current),
+                             spec.mirror_length.si)
+        self.sink = device(NMOS, self.width_at(self.nmos, spec.sink_gm_id.si, spec.sink_length.si, current),
+                           spec.sink_length.si)
+        self.pair = device(PMOS, self.width_at(self.pmos, spec.pair_gm_id.si, spec.pair_length.si, current),
+                           spec.pair_length.si)
+        self.switch = device(NMOS, SWITCH_WIDTH, SWITCH_LENGTH)
+
+    def size_cascode_biases(self):
+        """Cascode gate diodes that keep every device saturated at every corner.
+
+        The PMOS gate comes from a narrow diode of the mirror unit, the NMOS
+        gate from a sink unit under a diode of several sink units, whose
+        lower VGS brings the folding nodes down from one full VGS.
+        """
+        last = None
+        for units in STACK_UNITS:
+            self.stack = device(NMOS, units * self.sink["w"], self.sink["l"], units * self.sink["fingers"])
+            for ratio in CASCODE_RATIOS:
+                if self.mirror["w"] / ratio < NARROWEST:
+                    break
+                self.cascode_p = device(PMOS, self.mirror["w"] / ratio, self.mirror["l"], 1)
+                try:
+                    for corner in self.corners:
+                        self.bias(corner)
+                except SizingError as error:
+                    last = error
+                    continue
+                self.cascode_ratio, self.stack_units = ratio, units
+                return
+        raise SizingError(f"MBP, MNCB1: no cascode bias keeps the cascoded devices saturated at every corner, "
+                          f"the last miss being {last}")
+
+    # -----------------------------------------------------------------------
+    # Bias at one corner
+    # -----------------------------------------------------------------------
+
+    def bias(self, corner, checked=True):
+        """Node voltages and device figures at a corner, with the saturation checks."""
+        solved = self.core.solutions[corner.name]
+        current = solved["branch_current_a"]
+        vdd = corner.vdd
+        va, vbg = solved["va_v"], solved["vbg_v"]
+        nodes = {"VA": va, "VB": va, "VBG": vbg, "NPAIR": solved["vpair_v"], "NCTAT": solved["vctat_v"]}
+        devices = {}
+
+        # PMOS cascode gate and the drop across the mirror devices
+        vsd = 0.3
+        for _ in range(6):
+            vbn = self.diode_gate(self.nmos, corner, self.sink, current)
+            vcp_drop = self.diode_gate(self.pmos, corner, self.cascode_p, current)
+            vcp = vdd - vcp_drop
+            vsg_cascode = self.gate_for(self.pmos, corner, self.mirror, current, vdd - vsd - va, vsd)
+            vsd = vcp_drop - vsg_cascode
+            if vsd <= 0.02:
+                raise SizingError(f"MBP: leaves no drop across the mirror devices at {corner.name}")
+        vsg = self.gate_for(self.pmos, corner, self.mirror, current, vsd)
+        gate = vdd - vsg
+        nodes.update({"GATE": gate, "VCP": vcp, "VBN": vbn})
+
+        # NMOS cascode gate from two stacked sink units, so the sinks keep one VGS
+        stack_low = self.diode_gate(self.nmos, corner, self.sink, current)
+        try:
+            stack_high = self.nmos.diode(corner.section, corner.temperature, self.stack["l"],
+                                         current / (self.stack["w"] * 1e6), stack_low)["vgs"]
+        except TableError as error:
+            raise quoted(error) from None
+        vcn = stack_low + stack_high
+        fold = 0.3
+        for _ in range(6):
+            vgs_cascode = self.gate_for(self.nmos, corner, self.sink, current, max(gate - fold, 0.1), fold)
+            fold = vcn - vgs_cascode
+            if fold <= 0.02:
+                raise SizingError(f"MNCB: leaves no drop across the current sinks at {corner.name}")
+        nodes.update({"VCN": vcn, "F1": fold, "F2": fold})
+
+        # input pair, each side at the branch current
+        vsg_pair = self.gate_for(self.pmos, corner, self.pair, current, 1.0)
+        tail = va + vsg_pair
+        vsg_pair = self.gate_for(self.pmos, corner, self.pair, current, max(tail - fold, 0.1))
+        tail = va + vsg_pair
+        nodes["TAIL"] = tail
+
+        # load mirror, diode side at X2
+        vsg_load = self.gate_for(self.pmos, corner, self.mirror, current, vsd)
+        x2 = vdd - vsg_load
+        nodes["X2"] = x2
+
+        mirror, cascode = self.mirror, self.mirror
+        devices["MP"] = self.figures(self.pmos, corner, mirror, vsg, vsd)
+        devices["MPB1"] = self.figures(self.pmos, corner, mirror, vsg, vdd - vbn)
+        for name, drain in (("MC1", va), ("MC2", va), ("MC3", vbg), ("MCT", tail), ("MPC1", gate),
+                            ("MPC2", x2), ("MCB2", vcn)):
+            devices[name] = self.figures(self.pmos, corner, cascode, vsg_cascode, vdd - vsd - drain, vsd)
+        devices["MPL"] = self.figures(self.pmos, corner, mirror, vsg_load, vsd)
+        devices["MBP"] = self.figures(self.pmos, corner, self.cascode_p, vcp_drop, vcp_drop)
+        devices["MI"] = self.figures(self.pmos, corner, self.pair, vsg_pair, tail - fold)
+        devices["MN"] = self.figures(self.nmos, corner, self.sink, vbn, fold)
+        devices["MNB"] = self.figures(self.nmos, corner, self.sink, vbn, vbn)
+        devices["MNS"] = self.figures(self.nmos, corner, self.sink, vbn, vcp)
+        devices["MNC1"] = self.figures(self.nmos, corner, self.sink, vgs_cascode, gate - fold, fold)
+        devices["MNC2"] = self.figures(self.nmos, corner, self.sink, vgs_cascode, x2 - fold, fold)
+        devices["MNCB1"] = self.figures(self.nmos, corner, self.stack, stack_high, stack_high, stack_low)
+        devices["MNCB2"] = self.figures(self.nmos, corner, self.sink, stack_low, stack_low)
+        nodes["NCM"] = stack_low
+
+        if checked:
+            for name in ("MP", "MC1", "MC3", "MCT", "MPC2", "MCB2", "MI", "MN", "MNC2"):
+                item = devices[name]
+                check_saturation(name, corner.name, item["vds"], saturation_voltage(item["gm_id"]))
+        return {"nodes": nodes, "devices": devices}
+
+    # -----------------------------------------------------------------------
+    # Amplifier figures
+    # -----------------------------------------------------------------------
+
+    def gain(self, biased):
+        """DC gain of the folded cascode from its small-signal figures."""
+        devices = biased["devices"]
+        load, up = devices["MPL"], devices["MPC1"]
+        sink, down, pair = devices["MN"], devices["MNC1"], devices["MI"]
+
+        # the sinks are two units each
+        upward = (1 + up["gm"] / up["gds"]) / load["gds"] + 1 / up["gds"]
+        below = 1 / (2 * sink["gds"] + pair["gds"])
+        downward = (1 + down["gm"] / down["gds"]) * below + 1 / down["gds"]
+        output = upward * downward / (upward + downward)
+        return 20 * math.log10(pair["gm"] * output), output
+
+    def output_range(self, biased, corner):
+        devices, nodes = biased["devices"], biased["nodes"]
+        low = nodes["F1"] + saturation_voltage(devices["MNC1"]["gm_id"])
+        high = corner.vdd - devices["MPL"]["vds"] - saturation_voltage(devices["MPC1"]["gm_id"])
+        return low, nodes["GATE"], high
+
+    # -----------------------------------------------------------------------
+    # Start-up and compensation
+    # -----------------------------------------------------------------------
+
+    def size_startup(self):
+        spec = self.spec
+        pull_up = spec.startup_current.si
+        typical = self.core.solutions[TYPICAL]
+        self.pull_up = self.pull_up_sheet.segment(PULL_UP_LENGTH)
+        self.pull_up_segments = max(1, round(self.typical.vdd / pull_up / self.pull_up.at("typ", self.core.nominal)))
+
+        # sense device: fingers of the M3 unit, so that it copies the M3 current
+        per_finger = typical["ctat_current_a"] / self.core.ctat_fingers
+        self.sense_fingers = max(1, round(pull_up / (spec.release_fraction * per_finger)))
+        ctat_length = self.core.diodes.ctat_length
+        self.sense = device(NMOS, self.sense_fingers * FINGER_WIDTH, ctat_length, self.sense_fingers)
+
+        fractions = {}
+        for corner in self.corners:
+            solved = self.core.solutions[corner.name]
+            threshold = self.nmos.at(corner.section, corner.temperature, SWITCH_LENGTH, 0.5, 1.0)["vth"]
+            resistance = self.pull_up_segments * self.pull_up.at(corner.res, corner.temperature)
+            sensed = solved["ctat_current_a"] * self.sense_fingers / self.core.ctat_fingers
+            fractions[corner.name] = (corner.vdd - threshold) / resistance / sensed
+        self.release = fractions
+        check_release(fractions)
+
+    def size_compensation(self):
+        target = self.spec.compensation.si
+        units = max(1, math.ceil(target / (MIM_DENSITY * MIM_SIDE_MOST ** 2) - 1e-9))
+        side = on_grid(math.sqrt(target / (units * MIM_DENSITY)))
+        self.compensation = {"model": "cap_cmim", "w": side, "l": side, "units": units,
+                             "farads": units * MIM_DENSITY * side * side}
+
+    # -----------------------------------------------------------------------
+    # All corners
+    # -----------------------------------------------------------------------
+
+    def run(self):
+        self.size_units()
+        self.size_cascode_biases()
+
+        self.at_corner, gains, ranges = {}, {}, {}
+        for corner in self.corners:
+            biased = self.bias(corner)
+            gains[corner.name], output = self.gain(biased)
+            ranges[corner.name] = self.output_range(biased, corner)
+            self.at_corner[corner.name] = {"biased": biased, "gain_db": gains[corner.name],
+                                           "output_ohms": output, "output_range_v": ranges[corner.name]}
+        check_output_range(ranges)
+        check_gain(gains, self.spec.amplifier_gain.si)
+
+        self.size_startup()
+        self.size_compensation()
+        return self
+
+
+# ---------------------------------------------------------------------------
+# Predictions at the typical corner
+# ---------------------------------------------------------------------------
+
+# instance names of the whole block against the bias entry that describes them
+SATURATED = (
+    ("MP1", "MP"), ("MP2", "MP"), ("MP3", "MP"), ("MPT_1", "MP"), ("MPT_2", "MP"), ("MPB2", "MP"),
+    ("MPB1", "MPB1"), ("MPL1", "MPL"), ("MPL2", "MPL"),
+    ("MC1", "MC1"), ("MC2", "MC2"), ("MC3", "MC3"), ("MCT_1", "MCT"), ("MCT_2", "MCT"),
+    ("MPC1", "MPC1"), ("MPC2", "MPC2"), ("MCB2", "MCB2"), ("MBP", "MBP"),
+    ("MI1", "MI"), ("MI2", "MI"),
+    ("MN1_1", "MN"), ("MN1_2", "MN"), ("MN2_1", "MN"), ("MN2_2", "MN"),
+    ("MNC1", "MNC1"), ("MNC2", "MNC2"), ("MNB", "MNB"), ("MNS", "MNS"),
+    ("MNCB1", "MNCB1"), ("MNCB2", "MNCB2"),
+)
+
+
+def predictions(core, block):
+    """ID, gm and bias of every device at the typical corner."""
+    corner = core.typical
+    solved = core.solutions[TYPICAL]
+    biased = block.at_corner[TYPICAL]["biased"]
+    table = core.table
+    nominal = corner.temperature
+    entries = {}
+
+    def entry(model, figures, region="saturation"):
+        return {"model": model, "region": region, "id_a": figures["id"], "gm_s": figures["gm"],
+                "vgs_v": figures["vgs"], "vds_v": figures["vds"], "vsb_v": figures.get("vsb", 0.0)}
+
+    def diode(name, length, width_um, current):
+        point = table.diode(corner.section, nominal, length, current / width_um)
+        entries[name] = entry(NMOS, {"id": current, "gm": point["gm"] * width_um, "vgs": point["vgs"],
+                                     "vds": point["vgs"]})
+
+    diodes = core.diodes
+    diode("M1", diodes.unit_length, diodes.unit_width, solved["branch_current_a"])
+    for index in range(diodes.ratio):
+        diode(f"M2_{index + 1}", diodes.unit_length, diodes.unit_width, solved["branch_current_a"] / diodes.ratio)
+    diode("M3_1", diodes.ctat_length, diodes.ctat_width, solved["ctat_current_a"])
+
+    for name, key in SATURATED:
+        figures = biased["devices"][key]
+        entries[name] = entry(figures_model(key), figures)
+
+    # the start-up sense device sits in triode and its switch is off
+    pull_up = block.pull_up_segments * block.pull_up.at("typ", nominal)
+    entries["MSD"] = {"model": NMOS, "region": "triode", "id_a": corner.vdd / pull_up,
+                      "vgs_v": solved["vctat_v"]}
+    entries["MSU"] = {"model": NMOS, "region": "off", "id_a": 0.0}
+    return entries
+
+
+def figures_model(key):
+    return NMOS if key.startswith("MN") else PMOS
 
 
 # ---------------------------------------------------------------------------
 # sizing.json
 # ---------------------------------------------------------------------------
 
-def write_sizing(spec, out_dir, tables):
+def rounded(value):
+    if isinstance(value, float):
+        return float(f"{value:.9g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    return value
+
+
+def size_block(spec, tables, corners, sheets):
+    """Every device of the bandgap, with its predictions."""
+    core = CoreSizing(spec, tables[NMOS], corners, sheets["unit"], sheets["divider"]).run()
+    block = BlockSizing(spec, tables, corners, core, sheets["pull_up"]).run()
+    typical = core.solutions[TYPICAL]
+    nominal = core.nominal
+    unit_ohms = core.unit.at("typ", nominal)
+    divider_ohms = core.divider.at("typ", nominal)
+    ut = thermal_voltage(nominal)
+    current = spec.branch_current.si
+
+    def unit(item):
+        return {"model": item["model"], "w": item["w"], "l": item["l"], "fingers": item["fingers"]}
+
+    corners_out = {}
+    for corner in corners:
+        solved = core.solutions[corner.name]
+        biased = block.at_corner[corner.name]
+        low, gate, high = biased["output_range_v"]
+        idd = 10 * solved["branch_current_a"] + (corner.vdd / (block.pull_up_segments *
+                                                              block.pull_up.at(corner.res, corner.temperature)))
+        corners_out[corner.name] = {
+            "process":           corner.process,
+            "temperature_c":     corner.temperature,
+            "vdd_v":             corner.vdd,
+            "res":               corner.res,
+            "vref_27c_v":        core.vref_at[corner.name],
+            "vbg_v":             solved["vbg_v"],
+            "vref_v":            core.ratio * solved["vbg_v"],
+            "branch_current_a":  solved["branch_current_a"],
+            "ctat_current_a":    solved["ctat_current_a"],
+            "gm_id_per_v":       solved["gm_id_per_v"],
+            "gate_v":            gate,
+            "output_range_v":    [low, high],
+            "gain_db":           biased["gain_db"],
+            "release_fraction":  block.release[corner.name],
+            "idd_a":             idd,
+            "nodes_v":           biased["biased"]["nodes"],
+        }
+
+    return {
+        "core": {
+            "corner":             TYPICAL,
+            "temperature_c":      nominal,
+            "va_v":               typical["va_v"],
+            "vpair_v":            typical["vpair_v"],
+            "vctat_v":            typical["vctat_v"],
+            "delta_vgs_v":        core.delta_vgs,
+            "slope_factor":       core.delta_vgs / (ut * math.log(spec.diode_ratio)),
+            "thermal_voltage_v":  ut,
+            "r1_ohms_equation":   core.r1_equation,
+            "r2_units_equation":  core.r2_units_equation,
+            "ctat_candidates":    core.ctat_candidates,
+            "vbg_over_temperature_v": {f"{key:g}": value for key, value in core.vbg_over_temperature.items()},
+            "vbg_slope_v_per_k":  core.residual_slope,
+        },
+        "devices": {
+            "diode_unit":  {"model": NMOS, "w": core.unit_fingers * FINGER_WIDTH, "l": spec.diode_length.si,
+                            "fingers": core.unit_fingers},
+            "ctat_unit":   {"model": NMOS, "w": core.ctat_fingers * FINGER_WIDTH, "l": core.diodes.ctat_length,
+                            "fingers": core.ctat_fingers},
+            "M1":          {"units": 1},
+            "M2":          {"units": spec.diode_ratio},
+            "M3":          {"units": 1},
+            "mirror_unit": unit(block.mirror),
+            "sink_unit":   unit(block.sink),
+            "pair":        unit(block.pair),
+            "cascode_p":   unit(block.cascode_p),
+            "stack":       unit(block.stack),
+            "sense":       unit(block.sense),
+            "switch":      unit(block.switch),
+        },
+        "resistors": {
+            "unit":         {"model": "rppd", "w": spec.resistor_width.si, "l": core.unit.length, "ohms": unit_ohms},
+            "R1":           {"segments": spec.r1_segments, "ohms": spec.r1_segments * unit_ohms,
+                             "ohms_equation": core.r1_equation},
+            "R2":           {"segments": core.r2_segments, "ohms": core.r2_segments * unit_ohms,
+                             "ohms_equation": core.r2_units_equation * unit_ohms},
+            "divider_unit": {"model": "rppd", "w": spec.divider_width.si, "l": core.divider.length,
+                             "ohms": divider_ohms},
+            "R3":           {"segments": core.r3_segments, "ohms": core.r3_segments * divider_ohms},
+            "R4":           {"segments": core.r4_segments, "ohms": core.r4_segments * divider_ohms},
+            "pull_up_unit": {"model": "rhigh", "w": PULL_UP_WIDTH, "l": PULL_UP_LENGTH,
+                             "ohms": block.pull_up.at("typ", nominal)},
+            "RSU":          {"segments": block.pull_up_segments,
+                             "ohms": block.pull_up_segments * block.pull_up.at("typ", nominal)},
+        },
+        "capacitors": {"CC": block.compensation},
+        "predicted": {
+            "branch_current_a":  typical["branch_current_a"],
+            "ctat_current_a":    typical["ctat_current_a"],
+            "divider_current_a": typical["divider_current_a"],
+            "r2_over_r1":        core.r2_segments / spec.r1_segments,
+            "vbg_v":             typical["vbg_v"],
+            "divider_ratio":     core.ratio,
+            "vref_v":            core.ratio * typical["vbg_v"],
+            "vref_span_v":       max(core.vref_at.values()) - min(core.vref_at.values()),
+            "vref_centre_v":     (max(core.vref_at.values()) + min(core.vref_at.values())) / 2,
+            "loop_unity_hz":     (block.at_corner[TYPICAL]["biased"]["devices"]["MI"]["gm"]
+                                  * block.at_corner[TYPICAL]["biased"]["devices"]["MP"]["gm"]
+                                  * spec.r1_segments * unit_ohms / (2 * math.pi * block.compensation["farads"])),
+            "cascode_ratio":     block.cascode_ratio,
+            "sense_fingers":     block.sense_fingers,
+        },
+        "corners": corners_out,
+        "crossings": {condition.name: {"process": condition.process, "res": condition.res,
+                                       "temperature_c": condition.temperature, "vref_v": value}
+                      for condition, value in zip(CROSSINGS, core.vref_crossings.values())},
+        "symbolic": {name: symbolic_entry(core.symbolic_parameters(condition))
+                     for name, condition in ((corner.name, corner) for corner in corners)
+                     if name in SYMBOLIC_CORNERS},
+        "operating_point": {
+            "corner":        TYPICAL,
+            "temperature_c": nominal,
+            "vdd_v":         core.typical.vdd,
+            "gate_v":        block.at_corner[TYPICAL]["biased"]["nodes"]["GATE"],
+            "devices":       predictions(core, block),
+        },
+    }
+
+
+def symbolic_entry(parameters):
+    try:
+        model = evaluate(parameters)
+    except SymbolicError as error:
+        raise quoted(error) from None
+    return {"parameters": parameters, **model}
+
+
+def calibrate_sheets(spec, run_dir):
+    try:
+        return {"unit":    calibrate("rppd", spec.resistor_width.si, run_dir),
+                "divider": calibrate("rppd", spec.divider_width.si, run_dir),
+                "pull_up": calibrate("rhigh", PULL_UP_WIDTH, run_dir)}
+    except CalibrationError as error:
+        raise quoted(error) from None
+
+
+def write_sizing(spec, corners, out_dir, tables):
     out_dir = Path(out_dir)
-    table = tables.get(DIODE_MODEL)
-    if table is None:
-        raise SizingError(f"the tables hold no {DIODE_MODEL}")
-    figures = diode_figures(spec, table)
+    missing = [device for device in (NMOS, PMOS) if device not in tables]
+    if missing:
+        raise SizingError(f"the tables hold no {', '.join(missing)}")
+    if not any(corner.name == TYPICAL for corner in corners):
+        raise SizingError(f"the corners hold no {TYPICAL}")
+
+    sheets = calibrate_sheets(spec, out_dir / "runs")
+    result = {"block": spec.name, "kit": spec.kit, "topology": spec.topology,
+              "generator": "seawall.sizing from the gm/ID tables at the locked corners"}
+    result.update(size_block(spec, tables, corners, sheets))
 
     out_dir.mkdir(parents=True, exist_ok=True)
-    resistors = resistor_figures(spec, out_dir / "runs")
-    result = {"block": spec.name, "kit": spec.kit, "topology": spec.topology,
-              "generator": f"seawall.sizing, first cut from the gm/ID tables at {CORNER}"}
-    result.update(size_core(spec, figures, resistors))
-
     path = out_dir / "sizing.json"
     handle, temporary = tempfile.mkstemp(dir=out_dir, prefix=".sizing.")
     with os.fdopen(handle, "w") as stream:
-        json.dump(result, stream, indent=1, sort_keys=True)
+        json.dump(rounded(result), stream, indent=1, sort_keys=True)
         stream.write("\n")
     os.chmod(temporary, 0o644)
     os.replace(temporary, path)

@@ -68,6 +68,9 @@ UNITS = {
     "ns":   ("time",       -9),
     "dB":   ("ratio",       0),
     "um2":  ("area",        0),
+    "1/V":  ("efficiency",  0),
+    "pF":   ("capacitance", -12),
+    "fF":   ("capacitance", -15),
 }
 
 
@@ -247,22 +250,34 @@ _UNSET = _Unset()
 class BandgapSpec:
     """Specification of an all-MOS bandgap reference."""
 
-    name:           str      = _UNSET
-    kit:            str      = _UNSET
-    topology:       str      = _UNSET
-    supply:         Range    = _UNSET
-    temperature:    Range    = _UNSET
-    targets:        tuple    = _UNSET
-    diode_ratio:    int      = _UNSET
-    branch_current: Quantity = _UNSET
-    diode_width:    Quantity = _UNSET
-    diode_length:   Quantity = _UNSET
-    diode_fingers:  int      = _UNSET
-    ctat_units:     int      = _UNSET
-    divider_share:  float    = _UNSET
-    vref:           Quantity = _UNSET
-    resistor_width: Quantity = _UNSET
-    r1_segments:    int      = _UNSET
+    name:             str      = _UNSET
+    kit:              str      = _UNSET
+    topology:         str      = _UNSET
+    supply:           Range    = _UNSET
+    temperature:      Range    = _UNSET
+    targets:          tuple    = _UNSET
+    diode_ratio:      int      = _UNSET
+    branch_current:   Quantity = _UNSET
+    diode_width:      Quantity = _UNSET
+    diode_length:     Quantity = _UNSET
+    diode_fingers:    int      = _UNSET
+    ctat_units:       int      = _UNSET
+    divider_share:    float    = _UNSET
+    vref:             Quantity = _UNSET
+    resistor_width:   Quantity = _UNSET
+    r1_segments:      int      = _UNSET
+    divider_width:    Quantity = _UNSET
+    divider_length:   Quantity = _UNSET
+    mirror_length:    Quantity = _UNSET
+    mirror_gm_id:     Quantity = _UNSET
+    sink_length:      Quantity = _UNSET
+    sink_gm_id:       Quantity = _UNSET
+    pair_length:      Quantity = _UNSET
+    pair_gm_id:       Quantity = _UNSET
+    amplifier_gain:   Quantity = _UNSET
+    compensation:     Quantity = _UNSET
+    startup_current:  Quantity = _UNSET
+    release_fraction: float    = _UNSET
 
     def __post_init__(self):
         for item in fields(self):
@@ -303,6 +318,22 @@ class BandgapSpec:
         _check_count(self.r1_segments, "r1_segments", 1)
         if self.r1_segments % 2 == 0:
             raise SpecError("r1_segments", f"must be odd, not {self.r1_segments}")
+        _check_positive(self.divider_width, "divider_width", "length")
+        _check_positive(self.divider_length, "divider_length", "length")
+
+        # mirrors and amplifier
+        for name in ("mirror", "sink", "pair"):
+            _check_positive(getattr(self, f"{name}_length"), f"{name}_length", "length")
+            _check_positive(getattr(self, f"{name}_gm_id"), f"{name}_gm_id", "efficiency")
+        _check_positive(self.amplifier_gain, "amplifier_gain", "ratio")
+        _check_positive(self.compensation, "compensation", "capacitance")
+
+        # start-up
+        _check_positive(self.startup_current, "startup_current", "current")
+        _check_number(self.release_fraction, "release_fraction", "value")
+        if not 0 < self.release_fraction < 1:
+            fraction = self.release_fraction
+            raise SpecError("release_fraction", f"must lie between 0 and 1, not {fraction}")
 
 
 # ---------------------------------------------------------------------------
@@ -349,6 +380,61 @@ def load_limits(path):
                 _check_number(value, "limits", f"{where} ({name}) {bound}")
 
     return document
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SECTIONS  = ("typ", "bcs", "wcs")
+
+
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "params"}
+
+
+def load_corners(limits):
+    """The locked corners of a loaded limits document, as sizing conditions."""
+    from seawall.core import Condition
+
+    rows = limits.get("corner") if isinstance(limits, dict) else None
+    if not isinstance(rows, list) or not rows:
+        raise SpecError("limits", "has no [[corner]] rows")
+    corners, seen = [], set()
+    for index, row in enumerate(rows):
+        where = f"corner {index + 1}"
+        if not isinstance(row, dict):
+            raise SpecError("limits", f"{where} is not a table")
+        name = row.get("name")
+        if not isinstance(name, str) or not name:
+            raise SpecError("limits", f"{where} has no name")
+        where = f"{where} ({name})"
+        if name in seen:
+            raise SpecError("limits", f"{where} repeats the name of an earlier corner")
+        seen.add(name)
+        unknown = sorted(set(row) - CORNER_KEYS)
+        if unknown:
+            raise SpecError("limits", f"{where} has unknown keys {' '.join(unknown)}")
+        if row.get("process") not in PROCESSES:
+            raise SpecError("limits", f"{where} has process {row.get('process')!r}, not one of {' '.join(PROCESSES)}")
+        for key in ("vdd", "temp"):
+            _check_number(row.get(key), "limits", f"{where} {key}")
+        sections = {}
+        for key in ("res", "cap"):
+            sections[key] = row.get(key, "typ")
+            if sections[key] not in SECTIONS:
+                raise SpecError("limits", f"{where} has {key} {sections[key]!r}, not one of {' '.join(SECTIONS)}")
+        corners.append(Condition(name, row["process"], float(row["temp"]), float(row["vdd"]), **sections))
+    return corners
+
+
+def check_corners(spec, corners):
+    """Every corner inside the supply and temperature ranges of the spec."""
+    low_v, _, high_v = spec.supply.si
+    low_t, _, high_t = spec.temperature.si
+    for corner in corners:
+        if not low_v <= corner.vdd <= high_v:
+            raise SpecError("supply", f"corner {corner.name} runs at {corner.vdd:g} V, outside {spec.supply.min:g} V "
+                                      f"to {spec.supply.max:g} V")
+        if not low_t <= corner.temperature <= high_t:
+            raise SpecError("temperature", f"corner {corner.name} runs at {corner.temperature:g} C, outside "
+                                           f"{spec.temperature.min:g} C to {spec.temperature.max:g} C")
 
 
 # bound, wording, test for a target past the locked value
@@ -422,8 +508,24 @@ def _run_module(path):
     return module
 
 
+def load_design(path, limits=None):
+    """The spec of a module and the locked corners it is sized for."""
+    spec, document, limits = _load(path, limits)
+    try:
+        corners = load_corners(document)
+        check_corners(spec, corners)
+    except SpecError as error:
+        error.source = limits
+        raise
+    return spec, corners
+
+
 def load_spec(path, limits=None):
     """Import a spec module, take its SPEC and hold it against the locked limits."""
+    return _load(path, limits)[0]
+
+
+def _load(path, limits):
     path = Path(path)
     if not path.is_file():
         raise SpecError("spec", f"{path} is not a file")
@@ -444,4 +546,4 @@ def load_spec(path, limits=None):
     except SpecError as error:
         error.source = path
         raise
-    return spec
+    return spec, document, limits

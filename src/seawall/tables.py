@@ -416,6 +416,7 @@ class DeviceTable:
         self.device = device
         self.grid   = grid
         self.vgs    = grid.vgs
+        self.diodes = {}
         self.space  = {
             "log_id": np.log(arrays["id"]),
             "gm_id":  arrays["gm"] / arrays["id"],
@@ -484,15 +485,22 @@ class DeviceTable:
         """ID, gm, gds and cgg per um, gm/ID and vth at one bias point."""
         return self.figures(self.curves(corner, temperature, length, vsb, vds), vgs)
 
+    def diode_curve(self, corner, temperature, length, vsb=0.0):
+        """Curves along VDS = VGS, kept for the next lookup at the same bias."""
+        key = (corner, float(temperature), float(length), float(vsb))
+        if key not in self.diodes:
+            per_vds = self.curves(corner, temperature, length, vsb)
+            vds = np.asarray(self.grid.vds)
+            inside = (self.vgs >= vds[0]) & (self.vgs <= vds[-1])
+            columns = np.flatnonzero(inside)
+            diagonal = {name: np.array([np.interp(self.vgs[g], vds, curve[:, g]) for g in columns])
+                        for name, curve in per_vds.items()}
+            self.diodes[key] = (self.vgs[inside], diagonal)
+        return self.diodes[key]
+
     def diode(self, corner, temperature, length, density, vsb=0.0):
         """Bias point of a diode-connected device (VDS = VGS) at a current per um."""
-        per_vds = self.curves(corner, temperature, length, vsb)
-        vds = np.asarray(self.grid.vds)
-        inside = (self.vgs >= vds[0]) & (self.vgs <= vds[-1])
-        vgs = self.vgs[inside]
-        diagonal = {name: np.array([np.interp(v, vds, curve[:, g])
-                                    for v, g in zip(vgs, np.flatnonzero(inside))])
-                    for name, curve in per_vds.items()}
+        vgs, diagonal = self.diode_curve(corner, temperature, length, vsb)
         gate = self.invert(diagonal["log_id"], vgs, density)
         point = {name: float(np.interp(gate, vgs, curve)) for name, curve in diagonal.items()}
         current = math.exp(point["log_id"])
@@ -520,7 +528,11 @@ class DeviceTable:
         return math.exp(float(np.interp(gate, self.vgs, curves["log_id"])))
 
     def invert(self, log_id, vgs, density):
-        if not np.all(np.diff(log_id) > 0):
+        # gate leakage near VGS = 0 can make ID fall, so the rising part is taken back from the top
+        falling = np.flatnonzero(np.diff(log_id) <= 0)
+        start = int(falling[-1]) + 1 if falling.size else 0
+        log_id, vgs = log_id[start:], vgs[start:]
+        if len(log_id) < 2:
             raise TableError(f"{self.device}: drain current does not rise with VGS, so it cannot be inverted")
         if not density > 0:
             raise GridError(self.device, "density", density, math.exp(log_id[0]), math.exp(log_id[-1]), "A/um")

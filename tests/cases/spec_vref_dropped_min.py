@@ -36,7 +36,7 @@ SPEC = BandgapSpec(
     diode_ratio    = 8,
     branch_current = Quantity(1, "uA"),
     diode_width    = Quantity(40, "um"),
-    diode_length   = Quantity(2, "um"),
+    diode_length   = Quantity(1, "um"),
     diode_fingers  = 4,
     ctat_units     = 1,
 
@@ -45,4 +45,22 @@ SPEC = BandgapSpec(
     vref           = Quantity(350, "mV"),
     resistor_width = Quantity(1, "um"),
     r1_segments    = 13,
+
+    # divider segments
+    divider_width  = Quantity(0.5, "um"),
+    divider_length = Quantity(50, "um"),
+
+    # mirrors and amplifier
+    mirror_length  = Quantity(4, "um"),
+    mirror_gm_id   = Quantity(12, "1/V"),
+    sink_length    = Quantity(4, "um"),
+    sink_gm_id     = Quantity(8, "1/V"),
+    pair_length    = Quantity(2, "um"),
+    pair_gm_id     = Quantity(16, "1/V"),
+    amplifier_gain = Quantity(56, "dB"),
+    compensation   = Quantity(5, "pF"),
+
+    # start-up
+    startup_current  = Quantity(0.5, "uA"),
+    release_fraction = 0.4,
 )

@@ -1,0 +1,257 @@
+# ---------------------------------------------------------------------------
+# checks.py   sized bandgap held against ngspice
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import os
+import re
+import tempfile
+from pathlib import Path
+
+from seawall.kit import KitError, run_ngspice
+from seawall.symbolic import SymbolicError, evaluate
+
+TOLERANCE          = 0.10
+OFF_CURRENT        = 1e-9
+SYMBOLIC_TOLERANCE = 2e-3
+ROW_TEMPERATURE    = 27.0
+RESULTS            = "results.txt"
+CORNER_TOLERANCE   = 2e-3
+LINE               = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+class CheckError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: {what} is missing")
+    try:
+        document = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: {what} cannot be read ({error})") from None
+    if not isinstance(document, dict):
+        raise CheckError(f"{path}: {what} does not hold an object")
+    return document
+
+
+def cell_body(path, cell):
+    """Device lines of one subcircuit, to be placed at the top level of a deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: netlist is missing")
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", cell]]
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".ends", cell]]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise CheckError(f"{path}: no single subcircuit {cell}")
+    ports = lines[starts[0]].split()[2:]
+    if ports != ["VDD", "VSS", "VREF"]:
+        raise CheckError(f"{path}: {cell} has ports {' '.join(ports)}, not VDD VSS VREF")
+    return lines[starts[0] + 1:ends[0]]
+
+
+def read_results(path, names):
+    """Every line of a results file as `name = number`, each expected name once."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: results file is missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = LINE.match(line.strip())
+        try:
+            name, value = match.group(1), float(match.group(2))
+        except (AttributeError, ValueError):
+            raise CheckError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+        if name in values:
+            raise CheckError(f"{path}:{number}: {name} is given twice")
+        if not math.isfinite(value):
+            raise CheckError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CheckError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def corner_libraries(corner):
+    return [f".lib cornerMOShv.lib mos_{corner['process']}",
+            f".lib cornerRES.lib res_{corner['res']}",
+            f".lib cornerCAP.lib cap_{corner.get('cap', corner['res'])}"]
+
+
+def run_deck(deck, run_dir, names):
+    """Runs a deck that writes its figures to the results file, and reads them."""
+    try:
+        run_ngspice(deck, run_dir, ())
+    except KitError as error:
+        raise CheckError(str(error)) from None
+    return read_results(Path(run_dir) / RESULTS, names)
+
+
+def echo(name, vector):
+    return f"echo \"{name} = $&{vector}\" >> {RESULTS}"
+
+
+# ---------------------------------------------------------------------------
+# Operating point at the typical corner
+# ---------------------------------------------------------------------------
+
+def key(name):
+    return name.lower()
+
+
+def operating_point_deck(body, point):
+    lines = ["* seawall operating-point check of the bandgap",
+             ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+             f".temp {point['temperature_c']:g}", "", *body, "",
+             f"VDD VDD 0 {point['vdd_v']:g}",
+             "VGROUND VSS 0 0",
+             "* the gate line is held where the sizing puts it, in place of the amplifier",
+             f"VGATE GATE 0 {point['gate_v']:.6f}",
+             "", ".control", "set num_threads=1", "op", f"shell rm -f {RESULTS}"]
+    for name, device in sorted(point["devices"].items()):
+        path = f"@n.x{key(name)}.n{device['model']}"
+        lines += [f"let {key(name)}_id = abs({path}[ids])", f"let {key(name)}_gm = {path}[gm]",
+                  echo(f"{key(name)}_id", f"{key(name)}_id"), echo(f"{key(name)}_gm", f"{key(name)}_gm")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def within(predicted, simulated):
+    return abs(predicted - simulated) <= TOLERANCE * abs(simulated)
+
+
+def compare_operating_point(devices, simulated):
+    """Each predicted figure against ngspice: ID and gm in saturation, ID in triode, off below 1 nA."""
+    rows = []
+    for name, device in sorted(devices.items()):
+        region = device.get("region")
+        current = simulated[f"{key(name)}_id"]
+        if region == "saturation":
+            gm = simulated[f"{key(name)}_gm"]
+            row = {"device": name, "region": region, "id_a": [device["id_a"], current],
+                   "gm_s": [device["gm_s"], gm],
+                   "passed": within(device["id_a"], current) and within(device["gm_s"], gm)}
+        elif region == "triode":
+            row = {"device": name, "region": region, "id_a": [device["id_a"], current],
+                   "passed": within(device["id_a"], current)}
+        elif region == "off":
+            row = {"device": name, "region": region, "id_a": [0.0, current], "passed": current < OFF_CURRENT}
+        else:
+            raise CheckError(f"operating point of {name}: region {region!r} is not saturation, triode or off")
+        rows.append(row)
+    return rows
+
+
+def check_operating_point(sizing, body, run_dir):
+    point = sizing.get("operating_point")
+    if not isinstance(point, dict) or not isinstance(point.get("devices"), dict) or not point["devices"]:
+        raise CheckError("sizing.json: operating_point.devices is missing")
+    names = [f"{key(name)}_{kind}" for name in point["devices"] for kind in ("id", "gm")]
+    simulated = run_deck(operating_point_deck(body, point), run_dir, names)
+    rows = compare_operating_point(point["devices"], simulated)
+    return {"deck": str(Path(run_dir) / "deck.sp"), "tolerance": TOLERANCE, "devices": rows,
+            "passed": all(row["passed"] for row in rows)}
+
+
+# ---------------------------------------------------------------------------
+# Closed loop at the corners
+# ---------------------------------------------------------------------------
+
+def closed_loop_deck(body, corner):
+    """VREF at 27 C and at the corner's own temperature, the block starting itself."""
+    return "\n".join([
+        "* seawall closed-loop check of the bandgap",
+        *corner_libraries(corner), "", *body, "",
+        f"VDD VDD 0 {corner['vdd_v']:g}",
+        "VGROUND VSS 0 0",
+        f".nodeset v(GATE)={corner['gate_v']:.4f}",
+        "", ".control", "set num_threads=1", f"shell rm -f {RESULTS}",
+        f"option temp={ROW_TEMPERATURE:g}", "op", "let vref_row = v(VREF)", echo("vref_row_v", "vref_row"),
+        f"option temp={corner['temperature_c']:g}", "op", "let vref_own = v(VREF)",
+        "let supply = -i(VDD)", echo("vref_v", "vref_own"), echo("idd_a", "supply"),
+        ".endc", ".end", ""])
+
+
+def check_corners(sizing, body, run_dir):
+    corners = sizing.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise CheckError("sizing.json: corners are missing")
+    rows = {}
+    for name, corner in corners.items():
+        values = run_deck(closed_loop_deck(body, corner), Path(run_dir) / name, ("vref_row_v", "vref_v", "idd_a"))
+        rows[name] = {"predicted_vref_27c_v": corner["vref_27c_v"], "simulated_vref_27c_v": values["vref_row_v"],
+                      "predicted_vref_v": corner["vref_v"], "simulated_vref_v": values["vref_v"],
+                      "predicted_idd_a": corner["idd_a"], "simulated_idd_a": values["idd_a"]}
+        rows[name]["passed"] = corner_holds(rows[name])
+    return rows
+
+
+def corner_holds(row):
+    """Predicted VREF within 2 mV of the closed loop at 27 C and at the corner, IDD within 10 %."""
+    return (abs(row["predicted_vref_27c_v"] - row["simulated_vref_27c_v"]) <= CORNER_TOLERANCE
+            and abs(row["predicted_vref_v"] - row["simulated_vref_v"]) <= CORNER_TOLERANCE
+            and within(row["predicted_idd_a"], row["simulated_idd_a"]))
+
+
+def check_symbolic(sizing, corner_rows):
+    entries = sizing.get("symbolic")
+    if not isinstance(entries, dict) or not entries:
+        raise CheckError("sizing.json: symbolic model is missing")
+    rows = {}
+    for name, entry in entries.items():
+        if name not in corner_rows:
+            raise CheckError(f"symbolic model at {name}: no closed-loop run at that corner")
+        try:
+            model = evaluate(entry.get("parameters", {}))
+        except SymbolicError as error:
+            raise CheckError(f"symbolic model at {name}: {error}") from None
+        simulated = corner_rows[name]["simulated_vref_v"]
+        rows[name] = {"symbolic_vref_v": model["vref_v"], "simulated_vref_v": simulated,
+                      "slope_v_per_k": model["slope_v_per_k"],
+                      "passed": abs(model["vref_v"] - simulated) <= SYMBOLIC_TOLERANCE}
+    return {"tolerance_v": SYMBOLIC_TOLERANCE, "corners": rows,
+            "passed": all(row["passed"] for row in rows.values())}
+
+
+# ---------------------------------------------------------------------------
+# checks.json
+# ---------------------------------------------------------------------------
+
+def run_checks(block_dir, cell="bandgap"):
+    block_dir = Path(block_dir)
+
+    # a failed run leaves no verdict behind, not even an earlier one
+    (block_dir / "checks.json").unlink(missing_ok=True)
+    sizing = read_json(block_dir / "sizing.json", "sizing file")
+    body = cell_body(block_dir / f"{cell}.spice", cell)
+    runs = block_dir / "checks"
+
+    try:
+        operating_point = check_operating_point(sizing, body, runs / "operating_point")
+        corners = check_corners(sizing, body, runs / "corners")
+        symbolic = check_symbolic(sizing, corners)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise CheckError(f"{block_dir / 'sizing.json'}: a figure is missing or malformed ({error!r})") from None
+    result = {"cell": cell, "generator": "seawall.checks against ngspice",
+              "operating_point": operating_point, "corners": corners, "symbolic_model": symbolic,
+              "passed": (operating_point["passed"] and symbolic["passed"]
+                         and all(row["passed"] for row in corners.values()))}
+
+    handle, temporary = tempfile.mkstemp(dir=block_dir, prefix=".checks.")
+    with os.fdopen(handle, "w") as stream:
+        json.dump(result, stream, indent=1, sort_keys=True)
+        stream.write("\n")
+    os.chmod(temporary, 0o644)
+    os.replace(temporary, block_dir / "checks.json")
+    return result
