@@ -33,7 +33,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. Tests
      - critical
      - A PMOS pair with an NMOS mirror load tops out near 1.3 V while the mirror gate line has to sit near 2.55 V, so the loop never closes and VREF and idd both leave their limits.
      - A PMOS-input folded cascode drives the gate line from its PMOS cascode side, with the input pair in its own n-well. The tables reach VSB = 2.4 V, and the sizing refuses an output range that misses VDD minus VSG at ss_cold and ff_hot. The shunt device is sized 0.1 V below the error amplifier ceiling.
-     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value, covered by tests/test_tables.py::test_lookup_just_outside_raises and test_gm_id_above_the_curve_raises. The amplifier and the refusal of its output range come with the whole bandgap sizing, and the operating-point check and the dc bench at ss_cold and ff_hot come with the benches.
+     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value (tests/test_tables.py::test_lookup_just_outside_raises, test_gm_id_above_the_curve_raises). The bandgap amplifier is a PMOS-input folded cascode with its output on the PMOS cascode side and its pair in its own n-well (tests/test_instances.py::test_input_pair_sits_in_its_own_well). The sizing refuses an output range that misses the gate line and a gain below 56 dB at any corner (tests/test_sizing.py::test_output_range_bound, test_gain_bound, test_sizing_refuses_a_gain_bound_just_past_its_least_corner, test_sizing_refuses_a_mirror_that_cannot_stay_saturated, test_every_corner_holds_its_bounds). ``make check`` holds MP1 and every other device within 10 % of the ngspice operating point at tt with the amplifier output held, and runs the closed loop at ss_cold and ff_hot (doc/bandgap.rst, sections 5 and 6). The dc bench of ``signoff run`` comes with the benches, and the shunt part of the fix comes with the shunt module.
    * - DR2
      - Shunt loop has no compensation over 10 pF to 10 uF
      - critical
@@ -51,25 +51,25 @@ The findings DR1 to DR7 are listed in the table below, most serious first. Tests
      - critical
      - The threshold spread alone moves VREF by about 20 mV each way after the divider, so the locked corners keep about 2 mV of margin and the crossings ss with res bcs and ff with res wcs fall outside 330 mV to 370 mV.
      - The budget carries every term. The divider ratio is centred on the mid-point of the predicted corner extremes, M3 takes the length with the least corner spread, and the row stays untrimmed. The two crossings stay listed as open until a design change recovers them.
-     - Partly built. The gm/ID tables now hold every process section at -40 C, 27 C and 120 C, and the first-cut sizing reads its diode figures from them at mos_tt, covered by tests/test_sizing.py::test_diode_figures_against_operating_points. It writes the predicted VBG at mos_tt and sets the divider ratio from it, so that the predicted VREF there is 350 mV by construction. Predictions at each corner, the centring and the choice of the M3 length come with the whole bandgap sizing, and the dc bench at every locked corner and the crossing runs come with the benches. None of these is built yet.
+     - Partly built. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). ``make check`` holds each predicted VREF within 2 mV of a closed-loop ngspice run at every locked corner, and the run at commit 49fda05 agreed within 0.33 mV (doc/bandgap.rst, section 5). The crossings are predicted at 372.7 mV and 327.7 mV, outside the window as this finding expects. The dc bench of ``signoff run`` and the crossing runs come with the benches.
    * - DR5
      - Output divider loads VBG and is too large at 100 nA
      - major
      - At 100 nA a divider that takes a tenth of the branch current needs 80 MOhm, which costs about 109,000 um2 and gives VREF a time constant of 142 us against the 50 us start-up row.
      - The branch current rises to about 1 uA with the diodes widened to stay in weak inversion, the divider comes down to about 8 MOhm, and the node equation I = I3 + VBG / (R3 + R4) is carried in the sizing and in the symbolic model.
-     - The first-cut sizing carries the node equation with the divider load and a branch current of 1 uA, covered by tests/test_sizing.py::test_divider_load_in_node_equation. The weak inversion bound is covered by tests/test_sizing.py::test_gm_id_bound. The operating-point check on M3 and the comparison with the symbolic model are not built yet and come with the gm/ID tables and the benches.
+     - The node equation with the divider load is carried in the sizing and in the symbolic model (tests/test_sizing.py::test_divider_load_in_node_equation, tests/test_symbolic.py::test_vbg_at_one_point). The emitted core with ideal mirrors matches the predicted VBG within 2 mV at -40 C, 27 C and 120 C (tests/test_sizing.py::test_vbg_against_core_simulation). The weak inversion bound is covered by tests/test_sizing.py::test_weak_inversion_bound. ``make check`` holds M3 and every other device to its predicted operating point, and the symbolic model within 2 mV of ngspice at tt and ff_hot (doc/bandgap.rst, sections 6 and 7).
    * - DR6
      - Compensation capacitor on VSS lets the core start alone and kills PSRR
      - major
      - With CC from the gate line to VSS, a 1 us supply ramp leaves the mirrors hard on so that the core starts without its start-up device, and the fixed gate line lets PSRR at 10 kHz fall to between 22 dB and 37 dB.
      - CC sits between VDD and the gate line, the amplifier keeps a DC gain of at least 56 dB at every corner after extraction, and the start-up pulls the gate line down against CC. The gate line is labelled in the top cell.
-     - Not built yet. CC, the start-up and the gain bound come with the whole bandgap sizing, and the tran and ac benches come with the benches.
+     - Partly built. CC sits between the gate line and VDD, the start-up switch MSU pulls the gate line down, and the gate line is a named net of the cell (tests/test_instances.py::test_gate_line_reaches_every_mirror_gate). The gain bound of 56 dB at every corner is covered by tests/test_sizing.py::test_gain_bound and test_sizing_refuses_a_gain_bound_just_past_its_least_corner. The tran bench on the clean and faulted copies and the ac bench at tt and ff_hot come with the benches.
    * - DR7
      - Planted faults as planned cannot be caught
      - major
      - A fault written into the specification either crashes the build or is undone by the sizing, and a settle time taken against the run's own final value passes a core that never started.
      - Each fault patches the instance writer after sizing or the layout writer, and its entry rebuilds the views in the faulted copy. The regulation bench uses the specified G = 9.4286, and the start-up bench settles against the working operating point.
-     - The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build``, covered by tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout. The fault cannot be caught until the drift bench exists, so it stays open in signoff/pending. The startup_device_open and divider_resistor_halved faults are not built yet and come with the whole bandgap sizing and the shunt module.
+     - Partly built. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build``, covered by tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout. The whole cell takes over the core's instances, so the patch reaches its netlist too. The fault cannot be caught until the drift bench exists, so it stays open in signoff/pending. The start-up that the startup_device_open fault cuts now exists as MSU, and its patch on the layout writer comes with the whole layout. The divider_resistor_halved fault comes with the shunt module.
 
 The run ``signoff run signoff/bandgap.toml`` on this tree reports for diode_ratio_one that spec:drift fails without the fault too, since the temp bench has no deck yet. The entry bandgap:faults:diode_ratio_one therefore stays in signoff/pending.
 

@@ -1,0 +1,291 @@
+.. ---------------------------------------------------------------------------
+.. bandgap.rst   sizing of the all-MOS bandgap reference
+.. ---------------------------------------------------------------------------
+
+=======================
+Bandgap sizing record
+=======================
+
+1 Design
+========
+
+The cell ``bandgap`` is the all-MOS reference of *Design and preliminary results of a shunt voltage regulator for a HV-CMOS sensor in a 150 nm process*, section 2.2, ported to the sg13_hv devices with a ratio divider on its output (Seawall sizer architecture, section 4.1). Its ports are VDD, VSS and VREF. The core is the cell ``bandgap_core``, whose instances the whole cell takes over unchanged, so that the signed-off core layout and the whole netlist show the same devices.
+
+The blocks of the cell are listed in the table below. Every PMOS current source takes its gate from the gate line GATE, which the amplifier drives, so the block biases itself from the core current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Block
+     - Devices
+     - Role
+   * - Core
+     - M1, M2 (8 units), M3, R1, R2
+     - PTAT current through R1, VBG = VGS3 + I3 R2
+   * - Divider
+     - R3, R4 (rppd segments), two dummies
+     - VREF = VBG R4 / (R3 + R4)
+   * - Mirrors
+     - MP1 to MP3 with cascodes MC1 to MC3
+     - equal currents into VA, VB and VBG
+   * - Amplifier
+     - tail MPT with MCT, pair MI1 and MI2 in their own n-well, sinks MN1 and MN2, cascodes MNC1 and MNC2, load MPL1 and MPL2 with MPC1 and MPC2
+     - PMOS-input folded cascode, output on the PMOS cascode side at GATE
+   * - Biases
+     - MPB1 with MNB (sink gate VBN), MPB2 with MCB2 into MNCB1 over MNCB2 (NMOS cascode gate VCN), MNS into MBP (PMOS cascode gate VCP)
+     - cascode and sink gates, all from the gate line
+   * - Start-up
+     - RSU (rhigh segments), MSD, MSU
+     - MSD copies the M3 current against the pull-up RSU, and MSU pulls GATE down while the copy is below the pull-up current
+   * - Compensation
+     - CC (cmim units), GATE to VDD
+     - dominant pole of the loop, gate line following VDD
+
+2 Sizing
+========
+
+``seawall size`` sizes every device from the gm/ID tables (doc/tables.rst) at the five locked corners of signoff/bandgap.limits.toml, in the steps of the table below. Each step is refused with a message naming the bound and the corner when it cannot meet its bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Step
+     - Rule
+   * - Diodes
+     - M1 and each unit of M2 get the fewest 10 um fingers at L = 1 um that keep gm/ID above 20 per volt at every corner, at the currents that the core equations give there. M3 is sized the same way at every length of the tables, and it takes the length whose VGS moves least over the five process sections at 27 C.
+   * - R1
+     - R1 carries the difference of the pair VGS from the tables at 1 uA, drawn as 13 rppd segments.
+   * - R2 and divider
+     - R2 sets dVBG/dT to zero at 27 C at mos_tt, from the parabola through the table temperatures, with the rppd temperature law of the calibration runs and the divider load in the node equation I = I3 + VBG / (R3 + R4). The divider takes a tenth of the branch current.
+   * - Divider ratio
+     - R3 and R4 are the segment counts that centre VREF on the middle of the highest and lowest VREF predicted at the five locked corners at 27 C.
+   * - Mirrors and amplifier
+     - The mirror, sink and pair units are set by their gm/ID at 1 uA. The PMOS cascode diode is the narrowest fraction of the mirror unit, and the NMOS stack the fewest sink units, that keep every cascoded device saturated with 50 mV to spare at every corner. The DC gain must reach 56 dB and the output range must cover the gate line at every corner.
+   * - Start-up
+     - RSU carries 0.5 uA at 3.3 V, and MSD copies the M3 current with enough fingers that it releases at 0.4 of that current at mos_tt. The release fraction must stay below 0.8 at every corner.
+   * - CC
+     - 5 pF of cmim in square units of at most 40 um a side.
+
+3 Sized devices
+===============
+
+The sizes below were written by ``make all`` at commit 49fda05.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 14 12 24
+
+   * - Device
+     - Model
+     - W (um)
+     - L (um)
+     - Fingers or units
+   * - M1, each unit of M2
+     - sg13_hv_nmos
+     - 50
+     - 1
+     - 5 fingers, M2 8 units
+   * - M3
+     - sg13_hv_nmos
+     - 130
+     - 2
+     - 13 fingers
+   * - MP, MC, MPT, MCT, MPL, MPC, MPB, MCB2
+     - sg13_hv_pmos
+     - 16.35
+     - 4
+     - 2 fingers, tail 2 units
+   * - MBP
+     - sg13_hv_pmos
+     - 1.35
+     - 4
+     - 1
+   * - MI1, MI2
+     - sg13_hv_pmos
+     - 19.7
+     - 2
+     - 2 fingers
+   * - MN, MNC, MNB, MNS, MNCB2
+     - sg13_hv_nmos
+     - 1.75
+     - 4
+     - 1, sinks 2 units
+   * - MNCB1
+     - sg13_hv_nmos
+     - 3.5
+     - 4
+     - 2 fingers
+   * - MSD
+     - sg13_hv_nmos
+     - 180
+     - 2
+     - 18 fingers
+   * - MSU
+     - sg13_hv_nmos
+     - 1
+     - 1
+     - 1
+
+The resistors and the capacitor of the same run are given in the table below, each at res_typ or cap_typ and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Element
+     - Unit
+     - Count
+     - Value
+   * - R1
+     - rppd 1 um x 21.61 um
+     - 13
+     - 73.1 kOhm
+   * - R2
+     - same unit
+     - 53
+     - 298.0 kOhm
+   * - R3, R4
+     - rppd 0.5 um x 50 um
+     - 162, 137
+     - 4.14 MOhm, 3.50 MOhm
+   * - RSU
+     - rhigh 0.5 um x 50 um
+     - 41
+     - 6.65 MOhm
+   * - CC
+     - cap_cmim 33.35 um x 33.35 um
+     - 3
+     - 5.0 pF
+
+4 Predictions at the locked corners
+===================================
+
+The sizing writes its predictions for each corner to sizing.json. Those of commit 49fda05 are listed below, each at the corner's own temperature and supply, VREF also at 27 C for the vref row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 12 14 10 10
+
+   * - Corner
+     - VREF at 27 C (mV)
+     - VREF (mV)
+     - Branch (uA)
+     - Gain (dB)
+     - Gate line in range (V)
+     - Release
+     - IDD (uA)
+   * - tt
+     - 350.50
+     - 350.50
+     - 1.00
+     - 98.6
+     - 0.99 < 2.54 < 2.89
+     - 0.32
+     - 10.5
+   * - ss_cold
+     - 368.61
+     - 367.94
+     - 0.70
+     - 98.9
+     - 1.00 < 1.85 < 2.39
+     - 0.25
+     - 7.3
+   * - ff_hot
+     - 331.49
+     - 330.35
+     - 1.48
+     - 87.1
+     - 1.00 < 2.96 < 3.03
+     - 0.40
+     - 15.7
+   * - sf
+     - 360.51
+     - 360.51
+     - 1.00
+     - 98.9
+     - 1.01 < 2.56 < 2.89
+     - 0.32
+     - 10.5
+   * - fs
+     - 339.97
+     - 339.97
+     - 1.00
+     - 98.3
+     - 0.96 < 2.51 < 2.89
+     - 0.33
+     - 10.5
+
+The least gm/ID of the core diodes is 20.06 per volt (M3 at ff_hot). The locked corners span 37.1 mV of VREF at 27 C around a centre of 350.05 mV, so 1.5 mV remain to the limit at ff_hot and 1.4 mV at ss_cold. The crossings give 372.66 mV (ss with res bcs) and 327.71 mV (ff with res wcs), outside 330 mV to 370 mV, as DR4 expects. The residual slope of VBG at mos_tt and 27 C is +8.2 uV/K after R2 is rounded to an odd count.
+
+5 Predicted against simulated VREF
+==================================
+
+``make check`` runs the emitted netlist of the cell closed loop in ngspice at each locked corner, starting itself, and holds the predictions to 2 mV of VREF and 10 % of IDD. The table below gives its run at commit 49fda05.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Predicted VREF at 27 C (mV)
+     - Simulated VREF at 27 C (mV)
+     - Predicted IDD (uA)
+     - Simulated IDD (uA)
+   * - tt
+     - 350.50
+     - 350.20
+     - 10.50
+     - 10.55
+   * - ss_cold
+     - 368.61
+     - 368.33
+     - 7.31
+     - 7.34
+   * - ff_hot
+     - 331.49
+     - 331.30
+     - 15.70
+     - 15.81
+   * - sf
+     - 360.51
+     - 360.18
+     - 10.53
+     - 10.58
+   * - fs
+     - 339.97
+     - 339.70
+     - 10.47
+     - 10.52
+
+These are operating points of the schematic without mismatch, not the sign-off benches. The rows of the specification are measured by ``signoff run`` once the benches exist, and they stay listed in signoff/pending until then.
+
+6 Operating-point check
+=======================
+
+The same command holds every predicted ID and gm within 10 % of an ngspice operating point at mos_tt, 27 C and 3.3 V, with the gate line held by a source at the predicted VDD minus the VSG of MP1 in place of the amplifier. Devices predicted in saturation are held on ID and gm. The start-up sense MSD sits in triode by design and is held on ID alone, because its gm is no design figure. The switch MSU is predicted off and must carry less than 1 nA. The dummies are tied off and not compared.
+
+In the run at commit 49fda05 all 42 devices held. The largest misses were those of the narrow cascode diode MBP, -4.2 % in ID and -4.7 % in gm. MSD carried 0.494 uA against 0.496 uA predicted, and MSU 16 fA.
+
+7 Symbolic model
+================
+
+seawall.symbolic writes VREF and dVREF/dT as sympy expressions. The branch current is n UT ln N / R1(T), each resistor follows a quadratic temperature law from the calibration runs, VGS3 is expanded to first order in temperature and in the M3 current, and the node equation at VBG carries the divider load. The sizing writes the figures of the model at tt and ff_hot, expanded at each corner's temperature. ``make check`` evaluates the model and holds it within 2 mV of the closed-loop run. The results of commit 49fda05 are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - Symbolic VREF (mV)
+     - Simulated VREF (mV)
+     - Symbolic dVREF/dT (uV/K)
+   * - tt
+     - 350.50
+     - 350.20
+     - +1.4
+   * - ff_hot
+     - 330.35
+     - 330.48
+     - -22.9

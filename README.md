@@ -12,9 +12,9 @@ The first block is the all-MOS bandgap reference of *Design and preliminary resu
 
 The gm/ID tables hold ID, gm, gds, cgg and VTH per um of width of sg13_hv_nmos and sg13_hv_pmos at every process section of cornerMOShv.lib, at -40 C, 27 C and 120 C, over the grid of the plan (Seawall sizer architecture, section 3). They are swept into build/tables/ before every build, rebuilt whenever the kit, its model files or the grid change, and never committed. Their grid, lookup, accuracy and run time are described in doc/tables.rst.
 
-The first-cut sizing works at mos_tt and 27 C. It takes VGS, its temperature slope and the slope factor of the core diodes from the tables, draws R1 = n UT ln N / I, and sets R2 for zero dVBG/dT at 27 C. The unit rppd segment is calibrated by a short ngspice run, because the tables hold only the MOS devices. The divider takes a tenth of the branch current and is carried in the node equation at VBG from the start.
+The sizing works at the five locked corners of signoff/bandgap.limits.toml. It widens the diodes until gm/ID stays above 20 per volt at every corner, gives M3 the length whose VGS moves least over the process sections, draws R1 from the pair difference of the tables, sets R2 for zero dVBG/dT at 27 C with the divider load in the node equation, and centres the divider on the middle of the highest and lowest VREF that it predicts at the corners. Around the core it sizes cascoded PMOS mirrors, a PMOS-input folded cascode that drives the gate line, the cascode biases, a start-up that compares a copy of the M3 current with a pull-up current, and CC from the gate line to VDD. A sizing that misses a bound is refused with the bound and the corner named. The poly resistors are calibrated by short ngspice runs, because the tables hold only the MOS devices. The sizing, its predictions and its checks are described in doc/bandgap.rst.
 
-The cell built now is the core, bandgap_core. M1 sits at the centre of a 3 x 3 common-centroid array with the eight units of M2 around it and a ring of 16 dummy diodes outside. M3 lies between two dummies, and R1 and R2 are chains of unit rppd segments with a dummy segment at each end. A ptap guard ring on VSS surrounds the whole cell. The ports of the core are labelled on metal and listed in the table below.
+Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centre of a 3 x 3 common-centroid array with the eight units of M2 around it and a ring of 16 dummy diodes outside. M3 lies between two dummies, and R1 and R2 are chains of unit rppd segments with a dummy segment at each end. A ptap guard ring on VSS surrounds the whole cell. The ports of the core are labelled on metal and listed in the table below.
 
 | Port | Node |
 |---|---|
@@ -23,7 +23,9 @@ The cell built now is the core, bandgap_core. M1 sits at the centre of a 3 x 3 c
 | VBG | top of R2, whose foot is M3, the bandgap voltage before the divider |
 | VSS | ground, the guard ring and every dummy device |
 
-The amplifier, the mirrors, the start-up, the compensation and the whole bandgap cell follow in later steps, and then the shunt regulator module and the OTA.
+The whole block, bandgap, is written as a netlist with the ports VDD, VSS and VREF. It takes over the instances of the core and adds the rest. Its layout follows in a later step, and then the shunt regulator module and the OTA.
+
+`make check` holds the sized block against ngspice. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. It writes build/bandgap/checks.json and fails when any of these misses.
 
 ## 2 Set-up
 
@@ -32,7 +34,7 @@ A fresh machine needs the tools of the table below on PATH and the process kit i
 | Tool | Used for |
 |---|---|
 | python3 3.11 or later | the package and its tests |
-| ngspice               | operating points of the sizing, and the benches |
+| ngspice               | the gm/ID tables, the resistor calibration, the own checks and the benches |
 | klayout               | the layout, run as `klayout -zz -r` with the kit's SG13_dev PCells |
 | make                  | the targets of section 5 |
 | patch                 | the planted faults |
@@ -45,9 +47,9 @@ make all
 make test
 ```
 
-`make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv. The Python packages klayout, numpy and matplotlib come from PyPI and are installed into .venv with the package. The plan names sympy for the symbolic model and klayout-pex for the extraction (Seawall sizer architecture, section 7), and the later steps that use them add them to the package.
+`make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make check` then holds them against ngspice. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv. The Python packages klayout, numpy, matplotlib and sympy come from PyPI and are installed into .venv with the package. The plan names klayout-pex for the extraction (Seawall sizer architecture, section 7), and the step that uses it adds it to the package.
 
-The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, builds every view from source, runs `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
+The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, builds every view from source, runs `make check` and `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
 
 ## 3 Sign-off
 
@@ -69,12 +71,12 @@ The repository is laid out as in the table below.
 
 | Path | Holds |
 |---|---|
-| src/seawall/     | the package, with the stages spec, tables, sizing, instances, netlist, layout and lef, and the charts of plot |
+| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, layout, lef and checks, the sympy model of symbolic and the charts of plot |
 | specs/           | one specification module a block |
 | benches/         | the ngspice benches of each block under benches/NAME/ |
 | signoff/         | the sign-off configurations, the locked limits copies and the pending list |
 | views/           | committed small views of each block, compared with the built ones at sign-off |
-| doc/             | the design review record, the description of the gm/ID tables with one of their charts, and later the datasheets |
+| doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, and later the datasheets |
 | tests/           | the pytest tests |
 | tests/cases/     | inputs written for the tests, such as the refused specifications and a sizing case |
 | tests/fixtures/  | files taken from elsewhere, none so far |
@@ -94,9 +96,10 @@ The Makefile offers the targets in the table below. Each writes only under build
 | table-rate  | times one swept deck against one ngspice run a point on a small subset |
 | size        | writes build/bandgap/sizing.json, sweeping the tables first unless they are current |
 | netlist     | writes the SPICE netlist of each cell from sizing.json |
-| layout      | writes the GDS of each cell through KLayout |
-| lef         | writes the LEF abstract of each cell from its GDS |
+| layout      | writes the GDS of each laid-out cell through KLayout |
+| lef         | writes the LEF abstract of each laid-out cell from its GDS |
 | views-build | runs netlist, layout and lef on an existing sizing.json, the rebuild step of the planted faults |
+| check       | holds the sized bandgap against ngspice and writes build/bandgap/checks.json |
 | views       | runs all and copies the built SPICE and LEF into views/bandgap/ |
 | test        | runs the pytest suite |
 | signoff     | runs `signoff run signoff/bandgap.toml` |
