@@ -63,7 +63,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS with 90 devices and 4 ports, extraction, the LEF checks and the rebuilt views pass for bandgap_core. The rows of the specification and both planted faults stay open, as signoff/pending lists.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS with 96 devices and 4 ports, extraction, the LEF checks and the rebuilt views pass for bandgap_core, and the netlist of the whole block is compared with its committed view. The rows of the specification and both planted faults stay open, as signoff/pending lists.
 
 ## 4 Repository
 
