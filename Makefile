@@ -9,7 +9,7 @@ SPEC    := specs/bandgap.py
 BLOCK   := bandgap
 WORKERS := $(shell nproc)
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check crossings test signoff clean
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -62,6 +62,24 @@ test: $(VENV)/bin/python
 
 signoff:
 	signoff run signoff/$(BLOCK).toml
+
+# ---------------------------------------------------------------------------
+# Crossings, outside CI
+# ---------------------------------------------------------------------------
+
+CROSSINGS := tt ss_cold_high ff_hot_low ss_res_bcs ff_res_wcs
+
+# the report is written beside its target and moved in only when whole
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	    for bench in dc tran; do \
+	        signoff sim benches/bandgap/crossings.toml $$bench --schematic --corner $$corner \
+	            > build/crossings/$$bench.$$corner.txt || exit 1; \
+	    done; \
+	done
+	$(PYTHON) benches/bandgap/crossings_report.py build/crossings $$(git rev-parse --short HEAD) > build/crossings/crossings.rst
+	cp build/crossings/crossings.rst doc/crossings.rst
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)

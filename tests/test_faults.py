@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from conftest import REPOSITORY, block_from_case, seawall
+from seawall.kit import run_ngspice
 from test_instances import layout_devices, netlist_devices
 
 FAULTS = REPOSITORY / "tests" / "faults"
@@ -41,3 +42,39 @@ def test_diode_ratio_one_reaches_netlist_and_layout(tmp_path):
     assert [line.split()[0] for line in netlist.splitlines() if line.startswith("XM2_")] == ["XM2_1"]
     assert in_netlist == layout_devices(block / "bandgap_core.gds", "bandgap_core")
     assert in_netlist["sg13_hv_nmos"] == 1 + 1 + 16 + 1 + 2
+
+
+# ---------------------------------------------------------------------------
+# Start-up switch dropped, run through the tran bench
+# ---------------------------------------------------------------------------
+
+TRAN_BENCH = REPOSITORY / "benches" / "bandgap" / "tran.sp"
+STOP_US    = 100.0
+
+
+def tran_at_tt(netlist, run_dir):
+    """The tran bench deck at tt, 27 C and 3.3 V, with the models and cell that signoff would supply."""
+    bench = TRAN_BENCH.read_text().splitlines()
+    deck = "\n".join([bench[0],
+                      ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+                      ".temp 27", ".param vdd=3.3", f".include {netlist}", *bench[1:], ""])
+    return run_ngspice(deck, run_dir, ("settle_us",))["settle_us"]
+
+
+@pytest.mark.parametrize("patch, settles", [(None, True), ("startup_switch_dropped.patch", False)],
+                         ids=["clean", "startup_switch_dropped"])
+def test_tran_bench_sees_a_missing_startup_switch(tmp_path, patch, settles):
+    source = patched_source(tmp_path, FAULTS / patch) if patch else REPOSITORY / "src"
+    build = tmp_path / "build"
+    block = block_from_case(build)
+    result = seawall("netlist", "bandgap", "--build", build, source=source)
+    assert result.returncode == 0, result.stderr
+
+    netlist = (block / "bandgap.spice").read_text()
+    settle = tran_at_tt(block / "bandgap.spice", tmp_path / "tran")
+
+    assert ("XMSU " in netlist) == settles
+    if settles:
+        assert settle < 50
+    else:
+        assert settle == pytest.approx(STOP_US, rel=1e-6)

@@ -1,0 +1,14 @@
+* bandgap temperature bench
+* ---------------------------------------------------------------------------
+* temp.sp   VREF span from -40 C to 120 C
+* ---------------------------------------------------------------------------
+
+VDD vdd 0 {vdd}
+XDUT vdd 0 vref bandgap
+
+.control
+dc temp -40 120 5
+let drift_mv = (vecmax(v(vref)) - vecmin(v(vref))) * 1000
+print drift_mv
+.endc
+.end
