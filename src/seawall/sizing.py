@@ -37,9 +37,11 @@ SLOPE_STEPS      = 40
 DIODE_PASSES     = 4
 DIVIDER_SEARCH   = 8
 
-# start-up switch and pull-up segment
+# Start-up switch and pull-up segment. The switch is long so that it starts
+# the block without flooding the gate line, which at 3.6 V and -40 C drew
+# 0.67 mA and stalled the transient solver when it was 1 um long.
 SWITCH_WIDTH     = 1e-6
-SWITCH_LENGTH    = 1e-6
+SWITCH_LENGTH    = 8e-6
 PULL_UP_WIDTH    = 0.5e-6
 PULL_UP_LENGTH   = 50e-6
 

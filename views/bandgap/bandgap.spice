@@ -170,7 +170,7 @@ XRSU_39 RSU_38 RSU_39 VSS rhigh w=0.5u l=50u b=0
 XRSU_40 RSU_39 RSU_40 VSS rhigh w=0.5u l=50u b=0
 XRSU_41 RSU_40 K VSS rhigh w=0.5u l=50u b=0
 XMSD K NCTAT VSS VSS sg13_hv_nmos w=180u l=2u ng=18
-XMSU GATE K VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMSU GATE K VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 XCC_1 GATE VDD cap_cmim w=33.35u l=33.35u
 XCC_2 GATE VDD cap_cmim w=33.35u l=33.35u
 XCC_3 GATE VDD cap_cmim w=33.35u l=33.35u
