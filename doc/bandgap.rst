@@ -289,3 +289,139 @@ seawall.symbolic writes VREF and dVREF/dT as sympy expressions. The branch curre
      - 330.35
      - 330.48
      - -22.9
+
+8 Benches on the schematic
+==========================
+
+The benches under benches/bandgap/ each instantiate the cell ``bandgap``, feed it from the corner supply and print their figures in the units of the locked rows. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Bench
+     - Figures
+     - Condition
+   * - dc
+     - vref_mv, idd_ua
+     - operating point at the corner, at 27 C for the vref row and at 3.6 V for the idd row
+   * - temp
+     - drift_mv
+     - span of VREF over a DC sweep from -40 C to 120 C in steps of 5 C
+   * - line
+     - line_mv
+     - span of VREF over a DC sweep of VDD from 2.7 V to 3.6 V in steps of 50 mV
+   * - ac
+     - psrr_db, psrr_1meg_db
+     - least PSRR of VREF from 1 Hz to 10 kHz, and PSRR at 1 MHz
+   * - tran
+     - settle_us
+     - VDD ramped from 0 V in 1 us, settling into 1 % of the working operating point found with a nodeset on the gate line, the stop time of 100 us when VREF never settles
+   * - ripple
+     - excursion_mv
+     - peak-to-peak VREF against ground from 200 ns to 600 ns while 16 sg13g2_buf_4 of the kit toggle at 100 MHz from their own 1.2 V supply and return through the bandgap's ground pin, which reaches ground through 2 ohm
+
+Until the whole block is laid out, ``signoff run`` holds every row on the schematic, and the items ROW/schematic carry them. The figures of ``.ci/run`` on a clean clone at commit 3971e8d are given below, each at the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 12 12 12
+
+   * - Row and limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - vref, 330 to 370
+     - mV
+     - 350.20
+     - 368.33
+     - 331.29
+     - 360.18
+     - 339.70
+   * - drift, at most 12
+     - mV
+     - 1.69
+     - 2.60
+     - 1.77
+     - 1.81
+     - 1.58
+   * - line, at most 5
+     - mV
+     - 0.009
+     - 0.005
+     - 0.016
+     - 0.106
+     - 0.010
+   * - psrr, at least 50
+     - dB
+     - 89.8
+     - 89.8
+     - 81.0
+     - 89.8
+     - 89.7
+   * - idd, at most 30
+     - uA
+     - 10.60
+     - 7.45
+     - 15.81
+     - 10.63
+     - 10.58
+   * - startup, at most 50
+     - us
+     - 4.90
+     - 7.07
+     - 4.61
+     - 5.43
+     - 3.70
+   * - psrr_1meg, at least 30 (stretch)
+     - dB
+     - 69.0
+     - 69.4
+     - 68.4
+     - 69.0
+     - 69.0
+   * - digital_noise, at most 5 (stretch)
+     - mV
+     - 1.62
+     - 1.46
+     - 1.44
+     - 1.49
+     - 1.45
+
+The mismatch stretch row gave a sigma of VREF of 7.56 mV over its 30 fixed-seed samples at tt, against 10 mV. Every binding row is met on the schematic at every corner, and each stays open in signoff/pending until it is met after extraction. The least margin is that of the vref row at ff_hot, 1.3 mV.
+
+The VREF that the sizing predicts at 27 C is set against the dc bench of the same run in the table below. The prediction lies above the bench by 0.2 mV to 0.33 mV at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Predicted (mV)
+     - dc bench (mV)
+     - Difference (mV)
+   * - tt
+     - 350.50
+     - 350.20
+     - +0.29
+   * - ss_cold
+     - 368.61
+     - 368.33
+     - +0.28
+   * - ff_hot
+     - 331.49
+     - 331.29
+     - +0.20
+   * - sf
+     - 360.51
+     - 360.18
+     - +0.33
+   * - fs
+     - 339.97
+     - 339.70
+     - +0.26
+
+The planted fault diode_ratio_one, M2 drawn as one unit, raised the drift to 88.8 mV at ss_cold in the same run, so ``signoff run`` counts it as caught.

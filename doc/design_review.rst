@@ -16,7 +16,7 @@ The bandgap is the all-MOS reference of *Design and preliminary results of a shu
 2 Findings
 ==========
 
-The findings DR1 to DR7 are listed in the table below, most serious first. Tests are named by their pytest node under tests/.
+The findings DR1 to DR7 are listed in the table below, most serious first. DR8 and DR9 follow in section 3 and DR10 to DR12 in section 4. Tests are named by their pytest node under tests/.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. Tests
      - critical
      - The threshold spread alone moves VREF by about 20 mV each way after the divider, so the locked corners keep about 2 mV of margin and the crossings ss with res bcs and ff with res wcs fall outside 330 mV to 370 mV.
      - The budget carries every term. The divider ratio is centred on the mid-point of the predicted corner extremes, M3 takes the length with the least corner spread, and the row stays untrimmed. The two crossings stay listed as open until a design change recovers them.
-     - Partly built. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). ``make check`` holds each predicted VREF within 2 mV of a closed-loop ngspice run at every locked corner, and the run at commit 49fda05 agreed within 0.33 mV (doc/bandgap.rst, section 5). The crossings are predicted at 372.7 mV and 327.7 mV, outside the window as this finding expects. The dc bench of ``signoff run`` and the crossing runs come with the benches.
+     - Built on the schematic. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). The dc bench of ``signoff run`` measures VREF at every locked corner on the schematic, and the prediction lies within 0.33 mV of it at each (Bandgap sizing record, section 8). The crossings were run outside CI by ``make crossings`` and miss as this finding expects, 372.3 mV at ss with res bcs and 327.4 mV at ff with res wcs (Bandgap at the crossings of the ranges, section 2). They stay listed under seawall:crossings, because the specification gives no trim. The rows are judged after extraction once the whole layout exists.
    * - DR5
      - Output divider loads VBG and is too large at 100 nA
      - major
@@ -63,13 +63,13 @@ The findings DR1 to DR7 are listed in the table below, most serious first. Tests
      - major
      - With CC from the gate line to VSS, a 1 us supply ramp leaves the mirrors hard on so that the core starts without its start-up device, and the fixed gate line lets PSRR at 10 kHz fall to between 22 dB and 37 dB.
      - CC sits between VDD and the gate line, the amplifier keeps a DC gain of at least 56 dB at every corner after extraction, and the start-up pulls the gate line down against CC. The gate line is labelled in the top cell.
-     - Partly built. CC sits between the gate line and VDD, the start-up switch MSU pulls the gate line down, and the gate line is a named net of the cell (tests/test_instances.py::test_gate_line_reaches_every_mirror_gate). The gain bound of 56 dB at every corner is covered by tests/test_sizing.py::test_gain_bound and test_sizing_refuses_a_gain_bound_just_past_its_least_corner. The tran bench on the clean and faulted copies and the ac bench at tt and ff_hot come with the benches.
+     - Built on the schematic. CC sits between the gate line and VDD, and the start-up switch MSU pulls the gate line down (tests/test_instances.py::test_gate_line_reaches_every_mirror_gate). The gain bound of 56 dB at every corner is covered by tests/test_sizing.py::test_gain_bound and test_sizing_refuses_a_gain_bound_just_past_its_least_corner. In ``signoff run`` the tran bench on the clean schematic settles within 7.1 us at every locked corner, and the ac bench gives a least PSRR to 10 kHz of 89.8 dB at tt and 81.1 dB at ff_hot (Bandgap sizing record, section 8). On a copy whose netlist lacks MSU the same tran bench at tt prints its stop time (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The faulted layout copy comes with the whole layout.
    * - DR7
      - Planted faults as planned cannot be caught
      - major
      - A fault written into the specification either crashes the build or is undone by the sizing, and a settle time taken against the run's own final value passes a core that never started.
      - Each fault patches the instance writer after sizing or the layout writer, and its entry rebuilds the views in the faulted copy. The regulation bench uses the specified G = 9.4286, and the start-up bench settles against the working operating point.
-     - Partly built. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build``, covered by tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout. The whole cell takes over the core's instances, so the patch reaches its netlist too. The fault cannot be caught until the drift bench exists, so it stays open in signoff/pending. The start-up that the startup_device_open fault cuts now exists as MSU, and its patch on the layout writer comes with the whole layout. The divider_resistor_halved fault comes with the shunt module.
+     - Partly built. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build`` (tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout). The whole cell takes over the core's instances, so the patch reaches its netlist too, and ``signoff run`` catches it on the drift row, 88.8 mV at ss_cold against 2.6 mV on the clean schematic. The tran bench settles against the working operating point found with a nodeset on the gate line and prints the stop time when VREF never enters the 1 % band (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The startup_device_open patch on the layout writer comes with the whole layout, and the divider_resistor_halved fault with the shunt module.
 
 The run ``signoff run signoff/bandgap.toml`` on this tree reports for diode_ratio_one that spec:drift fails without the fault too, since the temp bench has no deck yet. The entry bandgap:faults:diode_ratio_one therefore stays in signoff/pending.
 
@@ -104,3 +104,33 @@ The plan measures the regulation row at each corner without mismatch, so the row
 ------------------------------------------------
 
 The plan sized the shunt module at netlist level only, where the wiring between the VOUT pin and the divider tap does not exist. About 4 ohm of metal on that path adds about 36 mV to VOUT between 1 mA and 10 mA, which is 1.1 % of 3.3 V and by itself more than the regulation row allows. The module is therefore to be laid out in this release, with routes that carry 10 mA and with the divider taking its sense directly at the VOUT pin, and both shunt rows are judged on the extracted netlist of a layout that passes DRC and LVS.
+
+4 Review of the changed shunt plan
+==================================
+
+The fixes of DR8 and DR9 changed the shunt plan, and one more review of the changed parts found the three cases below (Seawall sizer design review, section 4). All three concern the shunt module, which is not built yet, so none of them is covered by a test or a run. Each stays open in signoff/pending under the rows named in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 34 30
+
+   * - ID
+     - Title
+     - Severity
+     - Fix that the project will carry
+     - Status
+   * - DR10
+     - Regulation budget spends the 1 % twice and leaves out the divider
+     - critical
+     - One budget for the deviation at every current, with a static line of 4 mV at a DC gain of at least 300, a load line of 5 mV, an offset of 0.5 mV sigma and a divider of 2 um by 20 um units, the random lines counted at 4 sigma. The sizing writes each line and refuses a sum above 33 mV.
+     - Not built yet, open under shunt:spec:regulation, shunt:spec:regulation_mismatch and seawall:shunt:sizing.
+   * - DR11
+     - Loop-gain probe has no place in the extracted netlist
+     - major
+     - The loop break is two ports, GDRV and GSH, drawn apart and labelled in the top cell. The loop bench puts its probe between them and the other benches join them with a 0 V source.
+     - Not built yet, open under shunt:spec:stability and shunt:lvs.
+   * - DR12
+     - Kelvin sense covers VOUT but not ground, and the bench cannot see a ground error
+     - major
+     - A star ground at the VSS pin, with the shunt source on its own track and the bandgap ground, the foot of R6 and the amplifier return on another. The regulation bench holds VOUT against 9.4286 times the VREF at 1 mA and prints the change of VREF over the sweep.
+     - Not built yet, open under shunt:spec:regulation and shunt:drc.

@@ -6,6 +6,9 @@
 VDD vdd 0 dc {vdd} ac 1
 XDUT vdd 0 vref bandgap
 
+* the working operating point, away from the state without current
+.nodeset v(xdut.GATE)={vdd - 0.8}
+
 .control
 ac dec 20 1 10k
 let psrr_db = -vecmax(db(v(vref)))

@@ -6,6 +6,9 @@
 VDD vdd 0 {vdd}
 XDUT vdd 0 vref bandgap
 
+* the working operating point, away from the state without current
+.nodeset v(xdut.GATE)={vdd - 0.8}
+
 .control
 op
 let vref_mv = v(vref) * 1000

@@ -25,6 +25,8 @@ Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centr
 
 The whole block, bandgap, is written as a netlist with the ports VDD, VSS and VREF. It takes over the instances of the core and adds the rest. Its layout follows in a later step, and then the shunt regulator module and the OTA.
 
+The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. Until the block is laid out, `signoff run` holds every row on its schematic at the five locked corners, and all of them are met there (Bandgap sizing record, section 8). `make crossings` runs the dc and tran benches once at the crossings beyond the locked corners and writes the crossings report to doc/, outside CI.
+
 `make check` holds the sized block against ngspice. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. It writes build/bandgap/checks.json and fails when any of these misses.
 
 ## 2 Set-up
@@ -63,7 +65,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS with 96 devices and 4 ports, extraction, the LEF checks and the rebuilt views pass for bandgap_core, and the netlist of the whole block is compared with its committed view. The rows of the specification and both planted faults stay open, as signoff/pending lists.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS with 96 devices and 4 ports, extraction, the LEF checks and the rebuilt views pass for bandgap_core, and the netlist of the whole block is compared with its committed view. The rows of the specification are met on the schematic at every corner and stay open until they are met after extraction. The fault diode_ratio_one is caught on the drift row, and startup_device_open stays open until the whole layout exists, as signoff/pending lists.
 
 ## 4 Repository
 
@@ -76,11 +78,11 @@ The repository is laid out as in the table below.
 | benches/         | the ngspice benches of each block under benches/NAME/ |
 | signoff/         | the sign-off configurations, the locked limits copies and the pending list |
 | views/           | committed small views of each block, compared with the built ones at sign-off |
-| doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, and later the datasheets |
+| doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, the crossings report, and later the datasheets |
 | tests/           | the pytest tests |
 | tests/cases/     | inputs written for the tests, such as the refused specifications and a sizing case |
 | tests/fixtures/  | files taken from elsewhere, none so far |
-| tests/faults/    | the planted fault patches |
+| tests/faults/    | the planted fault patches, and a patch that the tests apply to check the tran bench |
 | Makefile         | the targets of section 5 |
 | .ci/run          | the CI job |
 
@@ -100,6 +102,7 @@ The Makefile offers the targets in the table below. Each writes only under build
 | lef         | writes the LEF abstract of each laid-out cell from its GDS |
 | views-build | runs netlist, layout and lef on an existing sizing.json, the rebuild step of the planted faults |
 | check       | holds the sized bandgap against ngspice and writes build/bandgap/checks.json |
+| crossings   | runs the dc and tran benches at the crossings beyond the locked corners and writes doc/crossings.rst, outside CI |
 | views       | runs all and copies the built SPICE and LEF into views/bandgap/ |
 | test        | runs the pytest suite |
 | signoff     | runs `signoff run signoff/bandgap.toml` |
