@@ -321,7 +321,7 @@ The benches under benches/bandgap/ each instantiate the cell ``bandgap``, feed i
      - excursion_mv
      - peak-to-peak VREF against ground from 200 ns to 600 ns while 16 sg13g2_buf_4 of the kit toggle at 100 MHz from their own 1.2 V supply and return through the bandgap's ground pin, which reaches ground through 2 ohm
 
-Until the whole block is laid out, ``signoff run`` holds every row on the schematic, and the items ROW/schematic carry them. The figures of ``.ci/run`` on a clean clone at commit 3971e8d are given below, each at the five locked corners.
+Until the whole block is laid out, ``signoff run`` holds every row on the schematic, and the items ROW/schematic carry them. The figures of ``.ci/run`` on a clean clone at commit 03448ba are given below, each at the five locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ Until the whole block is laid out, ``signoff run`` holds every row on the schema
      - 0.009
      - 0.005
      - 0.016
-     - 0.106
+     - 0.008
      - 0.010
    * - psrr, at least 50
      - dB
@@ -371,7 +371,7 @@ Until the whole block is laid out, ``signoff run`` holds every row on the schema
      - 10.58
    * - startup, at most 50
      - us
-     - 4.90
+     - 4.16
      - 7.07
      - 4.61
      - 5.43
@@ -424,4 +424,4 @@ The VREF that the sizing predicts at 27 C is set against the dc bench of the sam
      - 339.70
      - +0.26
 
-The planted fault diode_ratio_one, M2 drawn as one unit, raised the drift to 88.8 mV at ss_cold in the same run, so ``signoff run`` counts it as caught.
+The planted fault diode_ratio_one, M2 drawn as one unit, raised the drift to 90.0 mV at ss_cold in the same run, so ``signoff run`` counts it as caught.
