@@ -31,9 +31,10 @@ def sized(tmp_path_factory, tables_dir):
 
 
 def netlisted_copy(block, build):
+    """A copy of the sized block with its netlists and layouts."""
     shutil.copytree(block, build / "bandgap")
-    if not (build / "bandgap" / "bandgap.spice").is_file():
-        result = seawall("netlist", "bandgap", "--build", build)
+    for stage in ("netlist", "layout"):
+        result = seawall(stage, "bandgap", "--build", build)
         assert result.returncode == 0, result.stderr
     return build / "bandgap"
 
@@ -208,6 +209,18 @@ def test_whole_run(checked):
     assert checks["passed"] is True
     assert len(checks["operating_point"]["devices"]) == 42
     assert len(checks["corners"]) == 5
+    assert all(row["passed"] for row in checks["corners"].values())
+    assert sorted(checks["guard_ring"]["cells"]) == ["bandgap", "bandgap_core"]
+
+
+def test_missing_layout_fails_the_guard_ring(sized, tmp_path):
+    block = netlisted_copy(sized, tmp_path / "build")
+    (block / "bandgap.gds").unlink()
+    result = seawall("check", "bandgap", "--build", tmp_path / "build")
+
+    assert result.returncode == 1
+    assert "guard ring of bandgap:" in result.stdout and "bandgap.gds" in result.stdout
+    assert json.loads((block / "checks.json").read_text())["passed"] is False
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])

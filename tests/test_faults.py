@@ -5,6 +5,7 @@
 import shutil
 import subprocess
 
+import klayout.db as db
 import pytest
 
 from conftest import REPOSITORY, block_from_case, seawall
@@ -78,3 +79,32 @@ def test_tran_bench_sees_a_missing_startup_switch(tmp_path, patch, settles):
         assert settle < 50
     else:
         assert settle == pytest.approx(STOP_US, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Start-up device cut in the layout only
+# ---------------------------------------------------------------------------
+
+def metal2_area(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(10, 0)))
+    return region.merged().area() * layout.dbu ** 2
+
+
+def test_startup_device_open_reaches_the_layout_only(tmp_path):
+    clean, faulted = tmp_path / "clean", tmp_path / "faulted"
+    source = patched_source(tmp_path, FAULTS / "startup_device_open.patch")
+    for build, sources in ((clean, REPOSITORY / "src"), (faulted, source)):
+        block_from_case(build)
+        for stage in ("netlist", "layout"):
+            result = seawall(stage, "bandgap", "--build", build, source=sources)
+            assert result.returncode == 0, result.stderr
+
+    netlists = [(build / "bandgap" / "bandgap.spice").read_text() for build in (clean, faulted)]
+    lost = metal2_area(clean / "bandgap" / "bandgap.gds") - metal2_area(faulted / "bandgap" / "bandgap.gds")
+
+    assert netlists[0] == netlists[1]
+    assert "XMSU " in netlists[1]
+    # one stub of 0.3 um from the drain of MSU to its track, a few um long
+    assert 0.5 < lost < 10

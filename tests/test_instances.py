@@ -102,7 +102,7 @@ def test_bandgap_holds_the_core_and_its_surroundings(block):
     resistors = sizing["resistors"]
 
     assert whole.ports == ["VDD", "VSS", "VREF"]
-    assert not whole.drawn
+    assert whole.drawn
     assert core <= set(names)
     assert len(names) == len(set(names))
     # mirrors, tail, pair, load and biases; core, sinks, cascodes, biases and start-up
@@ -148,12 +148,20 @@ def test_divider_runs_from_vbg_through_vref_to_ground(block):
         assert [net for net, seen in ends.items() if seen == 1] == [start, end]
 
 
-def test_bandgap_is_netlisted_but_not_laid_out(built_case):
-    text = (built_case / "bandgap.spice").read_text()
+def test_bandgap_is_laid_out_around_its_core(built_case):
+    layout = db.Layout()
+    layout.read(str(built_case / "bandgap.gds"))
+    top = layout.top_cell()
+    children = {layout.cell(instance.cell_index).name for instance in top.each_inst()}
+    labels = set()
+    for layer in layout.layer_indexes():
+        shapes = top.shapes(layer)
+        labels.update(shape.text_string for shape in shapes.each() if shape.is_text())
 
-    assert ".subckt bandgap VDD VSS VREF" in text
-    assert not (built_case / "bandgap.gds").exists()
-    assert not (built_case / "bandgap.lef").exists()
+    assert top.name == "bandgap"
+    assert "bandgap_core" in children
+    assert {"VDD", "VSS", "VREF", "GATE", "VBG"} <= labels
+    assert "PIN VREF" in (built_case / "bandgap.lef").read_text()
 
 
 # ---------------------------------------------------------------------------

@@ -14,14 +14,14 @@ def test_byte_identical_under_hash_seeds(tmp_path, tables_dir):
                          hash_seed=seed)
         assert result.returncode == 0, result.stderr
 
-    for name in ("bandgap_core.spice", "bandgap_core.lef", "bandgap.spice"):
+    for name in ("bandgap_core.spice", "bandgap_core.lef", "bandgap.spice", "bandgap.lef"):
         first = (tmp_path / "seed1" / "bandgap" / name).read_bytes()
         second = (tmp_path / "seed2" / "bandgap" / name).read_bytes()
         assert first == second, name
 
 
 def test_committed_views_match_the_case(built_case):
-    for name in ("bandgap_core.spice", "bandgap_core.lef", "bandgap.spice"):
+    for name in ("bandgap_core.spice", "bandgap_core.lef", "bandgap.spice", "bandgap.lef"):
         committed = (REPOSITORY / "views" / "bandgap" / name).read_text()
         assert (built_case / name).read_text() == committed, name
 

@@ -9,6 +9,7 @@ import re
 import tempfile
 from pathlib import Path
 
+from seawall.guard_ring import GuardRingError, check_guard_ring
 from seawall.kit import KitError, run_ngspice
 from seawall.symbolic import SymbolicError, evaluate
 
@@ -17,6 +18,7 @@ OFF_CURRENT        = 1e-9
 SYMBOLIC_TOLERANCE = 2e-3
 ROW_TEMPERATURE    = 27.0
 RESULTS            = "results.txt"
+GUARDED_CELLS      = ("bandgap_core", "bandgap")
 CORNER_TOLERANCE   = 2e-3
 LINE               = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -228,6 +230,20 @@ def check_symbolic(sizing, corner_rows):
 # checks.json
 # ---------------------------------------------------------------------------
 
+# ---------------------------------------------------------------------------
+# Guard ring of each laid-out cell
+# ---------------------------------------------------------------------------
+
+def check_guard_rings(block_dir, cells):
+    rows = {}
+    for cell in cells:
+        try:
+            rows[cell] = {**check_guard_ring(Path(block_dir) / f"{cell}.gds", cell), "passed": True}
+        except GuardRingError as error:
+            rows[cell] = {"error": str(error), "passed": False}
+    return {"cells": rows, "passed": all(row["passed"] for row in rows.values())}
+
+
 def run_checks(block_dir, cell="bandgap"):
     block_dir = Path(block_dir)
 
@@ -241,11 +257,13 @@ def run_checks(block_dir, cell="bandgap"):
         operating_point = check_operating_point(sizing, body, runs / "operating_point")
         corners = check_corners(sizing, body, runs / "corners")
         symbolic = check_symbolic(sizing, corners)
+        rings = check_guard_rings(block_dir, GUARDED_CELLS)
     except (KeyError, TypeError, AttributeError) as error:
         raise CheckError(f"{block_dir / 'sizing.json'}: a figure is missing or malformed ({error!r})") from None
     result = {"cell": cell, "generator": "seawall.checks against ngspice",
               "operating_point": operating_point, "corners": corners, "symbolic_model": symbolic,
-              "passed": (operating_point["passed"] and symbolic["passed"]
+              "guard_ring": rings,
+              "passed": (operating_point["passed"] and symbolic["passed"] and rings["passed"]
                          and all(row["passed"] for row in corners.values()))}
 
     handle, temporary = tempfile.mkstemp(dir=block_dir, prefix=".checks.")

@@ -35,6 +35,9 @@ def summary(result):
         verdict = "holds" if row["passed"] else "misses"
         lines.append(f"symbolic model at {name}: {row['symbolic_vref_v'] * 1e3:.2f} mV against "
                      f"{row['simulated_vref_v'] * 1e3:.2f} mV, {verdict}")
+    for cell, row in result["guard_ring"]["cells"].items():
+        lines.append(f"guard ring of {cell}: " + ("closed on VSS around the diode array" if row["passed"]
+                                                   else row["error"]))
     lines.append("checks passed" if result["passed"] else "checks failed")
     return "\n".join(lines)
 

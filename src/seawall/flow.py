@@ -16,7 +16,7 @@ from seawall.netlist import NetlistError, write_netlists
 from seawall.sizing import SizingError, write_sizing
 from seawall.tables import TableError, build_tables, load_tables, point_rate
 
-LAYOUT_SCRIPT = Path(__file__).with_name("layout.py")
+LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "write.py"
 
 
 class FlowError(Exception):

@@ -233,11 +233,12 @@ def bandgap_block(sizing):
     sense = unit_of(sizing, "sense")
     switch = unit_of(sizing, "switch")
 
-    nets = {"supply": "VDD", "ground": "VSS", "output": "VREF", "gate_line": "GATE", "bandgap": "VBG"}
-    cell = Cell("bandgap", ["VDD", "VSS", "VREF"], nets, drawn=False)
+    core = bandgap_core(sizing)
+    nets = {"supply": "VDD", "ground": "VSS", "output": "VREF", "gate_line": "GATE", "bandgap": "VBG", **core.nets}
+    cell = Cell("bandgap", ["VDD", "VSS", "VREF"], nets)
 
     # core, as drawn in bandgap_core
-    cell.instances += bandgap_core(sizing).instances
+    cell.instances += core.instances
 
     # cascoded mirrors into VA, VB and VBG
     for index, drain in ((1, "VA"), (2, "VB"), (3, "VBG")):

@@ -12,6 +12,7 @@ METALS = {
     "Metal3": (30, 0, 2),
     "Metal4": (50, 0, 2),
     "Metal5": (67, 0, 2),
+    "TopMetal1": (126, 0, 2),
 }
 
 # OBS gaps below this are closed so the abstract stays short; covering a

@@ -364,7 +364,7 @@ MACRO bandgap_core
       RECT 43.100 26.600 43.500 80.930 ;
       RECT 76.940 67.730 141.020 68.030 ;
       RECT 136.000 25.000 141.420 25.400 ;
-      RECT 141.020 25.400 141.420 68.030 ;
+      RECT 141.020 25.400 141.420 97.880 ;
     LAYER Metal3 ;
       RECT 22.675 68.255 23.125 68.705 ;
       RECT 22.700 68.705 23.100 96.880 ;

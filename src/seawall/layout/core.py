@@ -1,142 +1,36 @@
 # ---------------------------------------------------------------------------
-# layout.py   bandgap core layout from SG13_dev PCells
+# core.py   floorplan of the bandgap core
 # ---------------------------------------------------------------------------
-
-import json
-import sys
 
 import pya
 
-# ---------------------------------------------------------------------------
-# Layers and rules
-# ---------------------------------------------------------------------------
-
-LAYERS = {
-    "Activ":       (1, 0),
-    "GatPoly":     (5, 0),
-    "Cont":        (6, 0),
-    "Metal1":      (8, 0),
-    "Metal1.pin":  (8, 2),
-    "pSD":         (14, 0),
-    "Via1":        (19, 0),
-    "Metal2":      (10, 0),
-    "Metal2.pin":  (10, 2),
-    "Via2":        (29, 0),
-    "Metal3":      (30, 0),
-    "Metal3.pin":  (30, 2),
-    "ThickGateOx": (44, 0),
-}
-
-GRID           = 0.005
-CONTACT        = 0.16
-CONTACT_PITCH  = 0.40
-VIA            = 0.19
-VIA_PAD        = 0.45
-WIRE           = 0.40
-RAIL_HEIGHT    = 0.60
-TAP_HEIGHT     = 0.50
-TAP_DROP       = 0.75
-GATE_BAR_LOW   = 0.30
-GATE_BAR_HIGH  = 0.62
-TOP_BAR_HIGH   = 1.40
-BAR_OVERHANG   = 0.10
-TRACK_LOW      = 0.35
-TRACK_HIGH     = 0.65
-PAD_LOW        = 0.90
-UNIT_GAP_X     = 0.60
-ROW_GAP        = 0.50
-RESISTOR_GAP   = 1.00
-RING_ACTIV     = 0.60
-RING_METAL     = 0.80
-RING_MARGIN    = 2.00
-TGO_MARGIN     = 0.60
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 6)
-
-
-def um(value):
-    return f"{snap(value * 1e6):g}u"
-
-
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
-
-    def box(self, layer, x0, y0, x1, y1, cell=None):
-        target = cell or self.cell
-        target.shapes(self.index[layer]).insert(
-            pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[layer]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
-
-    def contact_row(self, low, high, across, vertical=False, cell=None):
-        count = max(1, int((high - low - CONTACT) / CONTACT_PITCH) + 1)
-        start = (low + high) / 2 - (count - 1) * CONTACT_PITCH / 2
-        for index in range(count):
-            along = start + index * CONTACT_PITCH
-            x, y = (across, along) if vertical else (along, across)
-            self.box("Cont", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2, cell)
-
-    def via(self, layer, xc, yc):
-        self.box(layer, xc - VIA / 2, yc - VIA / 2, xc + VIA / 2, yc + VIA / 2)
-
-    def via1_pad(self, xc, yc):
-        self.via("Via1", xc, yc)
-        self.box("Metal1", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
-        self.box("Metal2", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
-
-    def via2_pad(self, xc, yc):
-        self.via("Via2", xc, yc)
-        self.box("Metal2", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
-        self.box("Metal3", xc - VIA_PAD / 2, yc - VIA_PAD / 2, xc + VIA_PAD / 2, yc + VIA_PAD / 2)
-
-    def ptap(self, x0, y0, x1, y1):
-        self.box("Activ", x0, y0, x1, y1)
-        self.box("pSD", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-        if x1 - x0 >= y1 - y0:
-            self.contact_row(x0 + 0.07, x1 - 0.07, (y0 + y1) / 2)
-        else:
-            self.contact_row(y0 + 0.07, y1 - 0.07, (x0 + x1) / 2, vertical=True)
-
-
-# ---------------------------------------------------------------------------
-# PCell geometry
-# ---------------------------------------------------------------------------
-
-def pcell(layout, name, params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {name}")
-    return cell
-
-
-def shapes_of(layout, cell, layer):
-    index = layout.layer(*LAYERS[layer])
-    boxes = []
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_box() or shape.is_polygon():
-            boxes.append(shape.dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return boxes
-
-
-class MosGeometry:
-    def __init__(self, layout, cell):
-        active = max(shapes_of(layout, cell, "Activ"), key=lambda b: b.area())
-        self.width_x = active.right
-        self.height = active.top
-        self.strips = sorted((b for b in shapes_of(layout, cell, "Metal1")
-                              if b.height() > 0.5 * self.height), key=lambda b: b.left)
-        self.fingers = sorted((b for b in shapes_of(layout, cell, "GatPoly")
-                               if b.height() > self.height), key=lambda b: b.left)
-
+from drawing import (
+    BAR_OVERHANG,
+    Drawing,
+    GATE_BAR_HIGH,
+    GATE_BAR_LOW,
+    MosGeometry,
+    PAD_LOW,
+    RAIL_HEIGHT,
+    RESISTOR_GAP,
+    RING_ACTIV,
+    RING_MARGIN,
+    RING_METAL,
+    ROW_GAP,
+    TAP_DROP,
+    TAP_HEIGHT,
+    TGO_MARGIN,
+    TOP_BAR_HIGH,
+    TRACK_HIGH,
+    TRACK_LOW,
+    UNIT_GAP_X,
+    VIA,
+    WIRE,
+    pcell,
+    shapes_of,
+    snap,
+    um,
+)
 
 # ---------------------------------------------------------------------------
 # Diode units
@@ -185,12 +79,16 @@ def diode_unit(layout, draw, params, dummy):
 # ---------------------------------------------------------------------------
 
 class CoreLayout:
-    def __init__(self, description):
+    def __init__(self, description, layout=None):
         self.description = description
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
+        if layout is None:
+            layout = pya.Layout()
+            layout.technology_name = "sg13g2"
+            layout.dbu = 0.001
+        self.layout = layout
         self.top = self.layout.create_cell(description["cell"])
+        self.ports = {}
+        self.taps = {}
         self.draw = Drawing(self.layout, self.top)
         self.instances = description["instances"]
         self.tgo = pya.DBox()
@@ -420,6 +318,12 @@ class CoreLayout:
             drop_x = self.ctat_right + 1.0
             high = self.track_over_units([(x, y) for _, x, y in places], drop_x, self.ctat_unit)
             self.draw.box("Metal2", drop_x, head_mid - WIRE / 2, drop_x + WIRE, high)
+
+            # the drop runs on up to the top edge, where the whole block takes the
+            # CTAT node for its start-up sense without a port of the core
+            self.draw.box("Metal2", drop_x, high - WIRE, drop_x + WIRE, self.outline.top)
+            self.taps = {ctat_node: ("Metal2", pya.DBox(drop_x, self.outline.top - 1.0,
+                                                         drop_x + WIRE, self.outline.top))}
             land_x = (r2_land.left + r2_land.right) / 2
             self.draw.box("Metal2", min(land_x - WIRE / 2, drop_x), head_mid - WIRE / 2,
                           max(land_x + WIRE / 2, drop_x + WIRE), head_mid + WIRE / 2)
@@ -463,6 +367,7 @@ class CoreLayout:
         self.draw.box("Metal2", xc - WIRE / 2, yc - WIRE / 2, xc + WIRE / 2, yc + WIRE / 2)
 
     def port(self, net, layer, x0, y0, x1, y1):
+        self.ports[net] = (layer, pya.DBox(x0, y0, x1, y1))
         self.draw.box(layer, x0, y0, x1, y1)
         self.draw.box(layer + ".pin", x0, y0, x1, y1)
         self.draw.label(layer + ".pin", net, (x0 + x1) / 2, (y0 + y1) / 2)
@@ -483,20 +388,11 @@ class CoreLayout:
         self.draw_ring()
         self.connect_rails()
         self.route()
-        self.top.transform(pya.DTrans(-self.outline.left, -self.outline.bottom))
+        shift = pya.DTrans(-self.outline.left, -self.outline.bottom)
+        self.top.transform(shift)
+        self.ports = {net: (layer, box.transformed(shift)) for net, (layer, box) in self.ports.items()}
+        self.taps = {net: (layer, box.transformed(shift)) for net, (layer, box) in self.taps.items()}
+        self.outline = self.outline.transformed(shift)
         return self.layout
 
 
-# instances and gds arrive as KLayout's -rd variables
-def main():
-    with open(instances) as handle:
-        description = json.load(handle)
-    layout = CoreLayout(description).build()
-    layout.write(gds)
-
-
-try:
-    main()
-except Exception as error:
-    print(f"layout: {error}", file=sys.stderr)
-    raise
