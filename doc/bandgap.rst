@@ -259,7 +259,7 @@ The least gm/ID of the core diodes is 20.06 per volt (M3 at ff_hot). The locked 
      - 10.47
      - 10.52
 
-These are operating points of the schematic without mismatch, not the sign-off benches. The rows of the specification are measured by ``signoff run`` once the benches exist, and they stay listed in signoff/pending until then.
+These are operating points of the schematic without mismatch, not the sign-off benches, which sections 8 and 10 report.
 
 6 Operating-point check
 =======================
@@ -321,7 +321,7 @@ The benches under benches/bandgap/ each instantiate the cell ``bandgap``, feed i
      - excursion_mv
      - peak-to-peak VREF against ground from 200 ns to 600 ns while 16 sg13g2_buf_4 of the kit toggle at 100 MHz from their own 1.2 V supply and return through the bandgap's ground pin, which reaches ground through 2 ohm
 
-Until the whole block is laid out, ``signoff run`` holds every row on the schematic, and the items ROW/schematic carry them. The figures of ``.ci/run`` on a clean clone at commit 03448ba are given below, each at the five locked corners.
+Before the whole block was laid out, ``signoff run`` held every row on the schematic through the items ROW/schematic. The figures of ``.ci/run`` on a clean clone at commit 03448ba, the last run on the schematic, are given below, each at the five locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,7 @@ Until the whole block is laid out, ``signoff run`` holds every row on the schema
      - 1.49
      - 1.45
 
-The mismatch stretch row gave a sigma of VREF of 7.56 mV over its 30 fixed-seed samples at tt, against 10 mV. Every binding row is met on the schematic at every corner, and each stays open in signoff/pending until it is met after extraction. The least margin is that of the vref row at ff_hot, 1.3 mV.
+The mismatch stretch row gave a sigma of VREF of 7.56 mV over its 30 fixed-seed samples at tt, against 10 mV. Every binding row was met on the schematic at every corner. The least margin was that of the vref row at ff_hot, 1.3 mV.
 
 The VREF that the sizing predicts at 27 C is set against the dc bench of the same run in the table below. The prediction lies above the bench by 0.2 mV to 0.33 mV at every corner.
 
@@ -424,4 +424,184 @@ The VREF that the sizing predicts at 27 C is set against the dc bench of the sam
      - 339.70
      - +0.26
 
-The planted fault diode_ratio_one, M2 drawn as one unit, raised the drift to 90.0 mV at ss_cold in the same run, so ``signoff run`` counts it as caught.
+The planted fault diode_ratio_one, M2 drawn as one unit, raised the drift to 90.0 mV at ss_cold in the same run, so ``signoff run`` counted it as caught.
+
+9 Layout
+========
+
+The cell ``bandgap`` is laid out whole from SG13_dev PCells by the floorplan of src/seawall/layout/block.py, which KLayout runs. It places the core cell ``bandgap_core`` as a subcell and draws every other device as single-finger units, so that a device of two fingers is two units side by side. The rows and columns of the floorplan are listed in the table below, from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Place
+     - Contents
+   * - left column
+     - the core with its ptap ring on VSS around the diode array and its resistors, then a row of NMOS sinks, cascodes, biases and the start-up switch MSU, a row of the 18 units of the start-up sense MSD, the input pair as MI1 MI2 MI2 MI1 with a dummy at each end in its own n-well tied to TAIL, and inside an ntap ring on VDD three PMOS rows, the mirrors on the gate line, the cascodes on VCP and the load with MBP, each device's two units mirrored about the middle of its row between end dummies
+   * - between the columns
+     - two buses of Metal4 columns, one a net, the left one for the left column and the right one for the right column, joined above both columns by bridge tracks for the nets that both use
+   * - right column
+     - the divider in four rows of unit rppd segments with a dummy at each end of each row, the start-up pull-up of 41 rhigh segments with its dummies, and the three cmim units of CC
+
+Each row has a channel of Metal3 tracks above it, one a net, and every terminal reaches its track on a Metal2 stub. The columns of each bus follow the supply side first, then VSS, then the ground side, and the nodes of high impedance (VA, VB, NCTAT, VBG, VREF and the divider junctions) last, so that VSS shields them from VDD. A run of ``signoff`` on the same layout with the columns in the order of their names, before commit 09066cc, gave a least PSRR of 54.9 dB at ss_cold and 35.9 dB at 1 MHz, against 62.2 dB and 51.0 dB in the table of section 10. The ports VDD, VSS and VREF are labelled on their Metal4 columns, and GATE and VBG are labelled beside them for probing. The core reaches the start-up sense through its CTAT node, which its drop runs up to the top edge of the core without a port.
+
+The placement pieces in src/seawall/layout/pieces.py serve any block: a single-finger MOS unit with its gate brought up, a row of units with end dummies and a bulk tap, a bank of unit resistor segments in columns strapped end to end, the channel of tracks and the bus of columns. The checks of ``.ci/run`` on a clean clone at commit 09066cc gave the figures of the table below for both cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Check
+     - bandgap
+     - bandgap_core
+   * - drc
+     - no violation
+     - no violation
+   * - lvs
+     - 473 devices and 3 ports match
+     - 96 devices and 4 ports match
+   * - pex
+     - 4248 fF and 3063 resistors of wiring
+     - 420.1 fF and 1313 resistors of wiring
+   * - lef
+     - 312.24 um by 330.05 um, 3 pins, all metal covered
+     - 144.12 um by 97.88 um, 4 pins, all metal covered
+   * - guard ring (``make check``)
+     - closed ptap ring on VSS around the 28 diode cells
+     - the same ring, in the core itself
+
+The bounding box of the block is 103,055 um2 against the 40,000 um2 of the stretch row, which therefore misses and stays listed. The divider of 8 MOhm in rppd segments 0.5 um wide takes about 20,000 um2 by itself, and neither the floorplan nor the core is compacted yet. The core still leaves empty area above and below its row of M3 units, and the left column leaves empty area above the PMOS ring.
+
+10 Rows after extraction
+========================
+
+Every row is held by ``signoff run`` on the netlist that the R and C extraction of the layout gives, at the five locked corners. The table below sets the figures of ``.ci/run`` on a clean clone at commit 09066cc, on the extracted netlist, above those of the schematic of section 8 (commit 03448ba).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 13 13 13 13
+
+   * - Row and limit
+     - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf
+     - fs
+   * - vref, 330 to 370 mV
+     - extracted
+     - 350.51
+     - 368.60
+     - 331.64
+     - 360.49
+     - 340.01
+   * -
+     - schematic
+     - 350.20
+     - 368.33
+     - 331.29
+     - 360.18
+     - 339.70
+   * - drift, at most 12 mV
+     - extracted
+     - 1.58
+     - 2.50
+     - 1.87
+     - 1.70
+     - 1.47
+   * -
+     - schematic
+     - 1.69
+     - 2.60
+     - 1.77
+     - 1.81
+     - 1.58
+   * - line, at most 5 mV
+     - extracted
+     - 0.006
+     - 0.004
+     - 0.010
+     - 0.006
+     - 0.007
+   * -
+     - schematic
+     - 0.009
+     - 0.005
+     - 0.016
+     - 0.008
+     - 0.010
+   * - psrr, at least 50 dB
+     - extracted
+     - 63.0
+     - 62.2
+     - 63.5
+     - 63.0
+     - 62.9
+   * -
+     - schematic
+     - 89.8
+     - 89.8
+     - 81.0
+     - 89.8
+     - 89.7
+   * - idd, at most 30 uA
+     - extracted
+     - 10.60
+     - 7.45
+     - 15.79
+     - 10.63
+     - 10.57
+   * -
+     - schematic
+     - 10.60
+     - 7.45
+     - 15.81
+     - 10.63
+     - 10.58
+   * - startup, at most 50 us
+     - extracted
+     - 7.01
+     - 9.20
+     - 4.92
+     - 7.28
+     - 6.73
+   * -
+     - schematic
+     - 4.16
+     - 7.07
+     - 4.61
+     - 5.43
+     - 3.70
+   * - psrr_1meg, at least 30 dB (stretch)
+     - extracted
+     - 51.5
+     - 51.0
+     - 52.2
+     - 51.4
+     - 51.5
+   * -
+     - schematic
+     - 69.0
+     - 69.4
+     - 68.4
+     - 69.0
+     - 69.0
+   * - digital_noise, at most 5 mV (stretch)
+     - extracted
+     - 1.45
+     - 1.30
+     - 1.28
+     - 1.32
+     - 1.29
+   * -
+     - schematic
+     - 1.62
+     - 1.46
+     - 1.44
+     - 1.49
+     - 1.45
+
+The mismatch stretch row gave a sigma of 7.28 mV over its 30 samples on the extracted netlist. Every binding row is met after extraction at every corner. The least margins are those of the vref row at ff_hot, 1.6 mV, and of the psrr row, 12.2 dB at ss_cold. Extraction costs 17 dB to 27 dB of PSRR, through the coupling of the wiring to VDD that section 9 describes, and it lengthens the start-up by up to 3.0 us.
+
+In the same run the planted fault diode_ratio_one raised the drift to 90.0 mV at ss_cold, and startup_device_open, which leaves the drain of MSU unconnected in the layout, held VREF outside its band until the stop time of 100 us at every corner. Both count as caught.

@@ -33,7 +33,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - A PMOS pair with an NMOS mirror load tops out near 1.3 V while the mirror gate line has to sit near 2.55 V, so the loop never closes and VREF and idd both leave their limits.
      - A PMOS-input folded cascode drives the gate line from its PMOS cascode side, with the input pair in its own n-well. The tables reach VSB = 2.4 V, and the sizing refuses an output range that misses VDD minus VSG at ss_cold and ff_hot. The shunt device is sized 0.1 V below the error amplifier ceiling.
-     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value (tests/test_tables.py::test_lookup_just_outside_raises, test_gm_id_above_the_curve_raises). The bandgap amplifier is a PMOS-input folded cascode with its output on the PMOS cascode side and its pair in its own n-well (tests/test_instances.py::test_input_pair_sits_in_its_own_well). The sizing refuses an output range that misses the gate line and a gain below 56 dB at any corner (tests/test_sizing.py::test_output_range_bound, test_gain_bound, test_sizing_refuses_a_gain_bound_just_past_its_least_corner, test_sizing_refuses_a_mirror_that_cannot_stay_saturated, test_every_corner_holds_its_bounds). ``make check`` holds MP1 and every other device within 10 % of the ngspice operating point at tt with the amplifier output held, and runs the closed loop at ss_cold and ff_hot (doc/bandgap.rst, sections 5 and 6). The dc bench of ``signoff run`` comes with the benches, and the shunt part of the fix comes with the shunt module.
+     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value (tests/test_tables.py::test_lookup_just_outside_raises, test_gm_id_above_the_curve_raises). The bandgap amplifier is a PMOS-input folded cascode with its output on the PMOS cascode side and its pair in its own n-well (tests/test_instances.py::test_input_pair_sits_in_its_own_well). The sizing refuses an output range that misses the gate line and a gain below 56 dB at any corner (tests/test_sizing.py::test_output_range_bound, test_gain_bound, test_sizing_refuses_a_gain_bound_just_past_its_least_corner, test_sizing_refuses_a_mirror_that_cannot_stay_saturated, test_every_corner_holds_its_bounds). ``make check`` holds MP1 and every other device within 10 % of the ngspice operating point at tt with the amplifier output held, and runs the closed loop at ss_cold and ff_hot (doc/bandgap.rst, sections 5 and 6). The dc bench of ``signoff run`` holds VREF after extraction at every locked corner, ss_cold and ff_hot among them (Bandgap sizing record, section 10). The shunt part of the fix comes with the shunt module.
    * - DR2
      - Shunt loop has no compensation over 10 pF to 10 uF
      - critical
@@ -51,7 +51,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - The threshold spread alone moves VREF by about 20 mV each way after the divider, so the locked corners keep about 2 mV of margin and the crossings ss with res bcs and ff with res wcs fall outside 330 mV to 370 mV.
      - The budget carries every term. The divider ratio is centred on the mid-point of the predicted corner extremes, M3 takes the length with the least corner spread, and the row stays untrimmed. The two crossings stay listed as open until a design change recovers them.
-     - Built on the schematic. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). The dc bench of ``signoff run`` measures VREF at every locked corner on the schematic, and the prediction lies within 0.33 mV of it at each (Bandgap sizing record, section 8). The crossings were run outside CI by ``make crossings`` and miss as this finding expects, 372.3 mV at ss with res bcs and 327.4 mV at ff with res wcs (Bandgap at the crossings of the ranges, section 2). They stay listed under seawall:crossings, because the specification gives no trim. The rows are judged after extraction once the whole layout exists.
+     - Built. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). The dc bench of ``signoff run`` measures VREF at every locked corner on the schematic, and the prediction lies within 0.33 mV of it at each (Bandgap sizing record, section 8). The crossings were run outside CI by ``make crossings`` and miss as this finding expects, 372.3 mV at ss with res bcs and 327.4 mV at ff with res wcs (Bandgap at the crossings of the ranges, section 2). They stay listed under seawall:crossings, because the specification gives no trim. After extraction the vref row holds at every locked corner, with 1.6 mV left at ff_hot (Bandgap sizing record, section 10).
    * - DR5
      - Output divider loads VBG and is too large at 100 nA
      - major
@@ -63,13 +63,13 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - major
      - With CC from the gate line to VSS, a 1 us supply ramp leaves the mirrors hard on so that the core starts without its start-up device, and the fixed gate line lets PSRR at 10 kHz fall to between 22 dB and 37 dB.
      - CC sits between VDD and the gate line, the amplifier keeps a DC gain of at least 56 dB at every corner after extraction, and the start-up pulls the gate line down against CC. The gate line is labelled in the top cell.
-     - Built on the schematic. CC sits between the gate line and VDD, and the start-up switch MSU pulls the gate line down (tests/test_instances.py::test_gate_line_reaches_every_mirror_gate). The gain bound of 56 dB at every corner is covered by tests/test_sizing.py::test_gain_bound and test_sizing_refuses_a_gain_bound_just_past_its_least_corner. In ``signoff run`` the tran bench on the clean schematic settles within 7.1 us at every locked corner, and the ac bench gives a least PSRR to 10 kHz of 89.8 dB at tt and 81.1 dB at ff_hot (Bandgap sizing record, section 8). On a copy whose netlist lacks MSU the same tran bench at tt prints its stop time (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The faulted layout copy comes with the whole layout.
+     - Built. CC sits between the gate line and VDD, and the start-up switch MSU pulls the gate line down (tests/test_instances.py::test_gate_line_reaches_every_mirror_gate). The gain bound of 56 dB at every corner is covered by tests/test_sizing.py::test_gain_bound and test_sizing_refuses_a_gain_bound_just_past_its_least_corner. In ``signoff run`` the tran bench on the clean schematic settles within 7.1 us at every locked corner, and the ac bench gives a least PSRR to 10 kHz of 89.8 dB at tt and 81.1 dB at ff_hot (Bandgap sizing record, section 8). On a copy whose netlist lacks MSU the same tran bench at tt prints its stop time (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). After extraction ``signoff run`` gives a least PSRR of 62.2 dB and a start-up within 9.2 us at every corner, and on the copy whose layout leaves MSU unconnected the start-up row reads 100 us at every corner (Bandgap sizing record, section 10).
    * - DR7
      - Planted faults as planned cannot be caught
      - major
      - A fault written into the specification either crashes the build or is undone by the sizing, and a settle time taken against the run's own final value passes a core that never started.
      - Each fault patches the instance writer after sizing or the layout writer, and its entry rebuilds the views in the faulted copy. The regulation bench uses the specified G = 9.4286, and the start-up bench settles against the working operating point.
-     - Partly built. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build`` (tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout). The whole cell takes over the core's instances, so the patch reaches its netlist too, and ``signoff run`` catches it on the drift row, 90.0 mV at ss_cold against 2.6 mV on the clean schematic. The tran bench settles against the working operating point found with a nodeset on the gate line and prints the stop time when VREF never enters the 1 % band (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The startup_device_open patch on the layout writer comes with the whole layout, and the divider_resistor_halved fault with the shunt module.
+     - Built for the bandgap. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build`` (tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout). The whole cell takes over the core's instances, so the patch reaches its netlist too, and ``signoff run`` catches it on the drift row, 90.0 mV at ss_cold against 2.6 mV on the clean schematic. The tran bench settles against the working operating point found with a nodeset on the gate line and prints the stop time when VREF never enters the 1 % band (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The startup_device_open patch leaves the drain stub of MSU out of the layout while the netlist keeps the device (tests/test_faults.py::test_startup_device_open_reaches_the_layout_only), its entry rebuilds the views in the copy, and ``signoff run`` catches it on the start-up row at every corner. The divider_resistor_halved fault comes with the shunt module.
 
 The run ``signoff run signoff/bandgap.toml`` on this tree reports for diode_ratio_one that spec:drift fails without the fault too, since the temp bench has no deck yet. The entry bandgap:faults:diode_ratio_one therefore stays in signoff/pending.
 

@@ -23,11 +23,11 @@ Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centr
 | VBG | top of R2, whose foot is M3, the bandgap voltage before the divider |
 | VSS | ground, the guard ring and every dummy device |
 
-The whole block, bandgap, is written as a netlist with the ports VDD, VSS and VREF. It takes over the instances of the core and adds the rest. Its layout follows in a later step, and then the shunt regulator module and the OTA.
+The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GATE and VBG are labelled in its top cell for probing. Its layout places the core as a subcell and the other devices in rows of single-finger units beside it: the NMOS sinks, biases and start-up switch, the start-up sense, the input pair as ABBA in its own n-well on TAIL, and three rows of interdigitated PMOS mirrors and cascodes inside an ntap ring on VDD. The divider, the start-up pull-up and the three CC units stand in a second column. Each row has a channel of Metal3 tracks above it, every terminal reaches its track on a Metal2 stub, and a Metal4 bus for each column joins the tracks of one net, with the nodes of high impedance placed away from VDD behind VSS. The placement pieces sit in src/seawall/layout/pieces.py and each cell has one floorplan there (Bandgap sizing record, section 9). The shunt regulator module and the OTA follow in later steps.
 
-The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. Until the block is laid out, `signoff run` holds every row on its schematic at the five locked corners, and all of them are met there (Bandgap sizing record, section 8). `make crossings` runs the dc and tran benches once at the crossings beyond the locked corners and writes the crossings report to doc/, outside CI.
+The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the five locked corners, and all of them are met there (Bandgap sizing record, section 10). `make crossings` runs the dc and tran benches once at the crossings beyond the locked corners and writes the crossings report to doc/, outside CI.
 
-`make check` holds the sized block against ngspice. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. It writes build/bandgap/checks.json and fails when any of these misses.
+`make check` holds the sized block against ngspice and its layouts against their guard ring. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array. It writes build/bandgap/checks.json and fails when any of these misses.
 
 ## 2 Set-up
 
@@ -65,7 +65,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS with 96 devices and 4 ports, extraction, the LEF checks and the rebuilt views pass for bandgap_core, and the netlist of the whole block is compared with its committed view. The rows of the specification are met on the schematic at every corner and stay open until they are met after extraction. The fault diode_ratio_one is caught on the drift row, and startup_device_open stays open until the whole layout exists, as signoff/pending lists.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and LVS matches 473 devices and 3 ports of the whole block. Every binding row is met after extraction at every corner, and both planted faults are caught. What keeps the run open is listed in signoff/pending: the shunt module, the stretch row of area, and project items not yet built.
 
 ## 4 Repository
 
@@ -73,7 +73,8 @@ The repository is laid out as in the table below.
 
 | Path | Holds |
 |---|---|
-| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, layout, lef and checks, the sympy model of symbolic and the charts of plot |
+| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the sympy model of symbolic and the charts of plot |
+| src/seawall/layout/ | the layout writers that KLayout runs: drawing primitives, placement pieces and one floorplan a cell |
 | specs/           | one specification module a block |
 | benches/         | the ngspice benches of each block under benches/NAME/ |
 | signoff/         | the sign-off configurations, the locked limits copies and the pending list |
@@ -82,7 +83,7 @@ The repository is laid out as in the table below.
 | tests/           | the pytest tests |
 | tests/cases/     | inputs written for the tests, such as the refused specifications and a sizing case |
 | tests/fixtures/  | files taken from elsewhere, none so far |
-| tests/faults/    | the planted fault patches, and a patch that the tests apply to check the tran bench |
+| tests/faults/    | the planted fault patches, diode_ratio_one on the instance writer and startup_device_open on the layout writer, and a patch that the tests apply to check the tran bench |
 | Makefile         | the targets of section 5 |
 | .ci/run          | the CI job |
 
