@@ -115,7 +115,6 @@ def test_gm_of_m1_by_hand_from_its_table_rows(sized, tables_dir):
 
 def test_vbg_against_core_simulation(sized, tmp_path):
     block, sizing = sized
-    divider = sizing["resistors"]["R3"]["ohms"] + sizing["resistors"]["R4"]["ohms"]
 
     # ideal mirrors and amplifier around the emitted core and a drawn divider, bench elements only
     deck = "\n".join([

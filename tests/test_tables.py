@@ -10,7 +10,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import REPOSITORY, seawall
+from conftest import seawall
 from seawall.kit import run_ngspice
 from seawall.tables import (
     QUANTITIES,

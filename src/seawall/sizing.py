@@ -707,7 +707,6 @@ def size_block(spec, tables, corners, sheets):
     unit_ohms = core.unit.at("typ", nominal)
     divider_ohms = core.divider.at("typ", nominal)
     ut = thermal_voltage(nominal)
-    current = spec.branch_current.si
 
     def unit(item):
         return {"model": item["model"], "w": item["w"], "l": item["l"], "fingers": item["fingers"]}

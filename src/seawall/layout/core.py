@@ -177,7 +177,7 @@ class CoreLayout:
 
     def draw_resistors(self):
         items = sorted(self.of_group("resistors"), key=lambda item: item["col"])
-        width, length = items[0]["w"] * 1e6, items[0]["l"] * 1e6
+        width = items[0]["w"] * 1e6
         cell = pcell(self.layout, "rppd", {"w": um(items[0]["w"]), "l": um(items[0]["l"]), "b": "0"})
         heads = sorted(shapes_of(self.layout, cell, "Metal1"), key=lambda b: b.bottom)
         self.head_low, self.head_high = heads[0], heads[-1]

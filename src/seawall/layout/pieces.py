@@ -4,7 +4,7 @@
 
 import pya
 
-from drawing import LAYERS, MosGeometry, pcell, shapes_of, snap, um
+from drawing import MosGeometry, pcell, shapes_of, snap, um
 
 # ---------------------------------------------------------------------------
 # Rules of the pieces
@@ -148,7 +148,6 @@ class DeviceRow:
     def __init__(self, layout, draw, kind, entries, x0, y0, bulk):
         self.kind = kind
         self.pins = []
-        self.places = {}
         x = x0
         tallest = 0.0
         units = []
@@ -165,7 +164,6 @@ class DeviceRow:
 
         for name, nets, unit, ux, dummy in units:
             draw.place(unit.cell, ux, self.y)
-            self.places[name] = (ux, self.y, unit)
             if dummy:
                 # the dummy hangs on the bulk net through its own strip
                 draw.box("Metal1", ux + unit.source_x - 0.08, tap_top - 0.1,
@@ -219,7 +217,6 @@ class ResistorBank:
         self.bottom, self.top = y0, y0 + extent.height()
         self.left = x0
 
-        column = 0
         columns = []
         columns.append(("dummy", None))
         for prefix, segments, start, end in chains:
@@ -266,7 +263,7 @@ class ResistorBank:
 class Channel:
     """Metal3 tracks, one a net, above or below a band, fed by Metal2 stubs."""
 
-    def __init__(self, draw, nets, y0, upward=True):
+    def __init__(self, draw, nets, y0):
         self.draw = draw
         self.nets = list(dict.fromkeys(nets))
         self.tracks = {net: y0 + (index + 0.5) * TRACK_PITCH for index, net in enumerate(self.nets)}
