@@ -5,7 +5,7 @@
 import pya
 
 from core import CoreLayout
-from drawing import Drawing
+from drawing import Drawing, new_layout
 from pieces import (
     RING_WIDTH,
     TRACK,
@@ -15,6 +15,7 @@ from pieces import (
     Pin,
     ResistorBank,
     via_stack,
+    widen,
     wire,
 )
 
@@ -67,9 +68,7 @@ def shielded(nets):
 class BandgapLayout:
     def __init__(self, description):
         self.description = description
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
+        self.layout = new_layout()
         self.top = self.layout.create_cell(description["cell"])
         self.draw = Drawing(self.layout, self.top)
         self.instances = {item["name"]: item for item in description["instances"]}
@@ -107,8 +106,7 @@ class BandgapLayout:
         entries = self.units_of(order, interleave)
         width, length = entries[0][2], entries[0][3]
         dummy = ("dummy", {}, width, length, True)
-        row = DeviceRow(self.layout, self.draw, kind, [dummy, *entries, dummy], x0, y, bulk)
-        return row
+        return DeviceRow(self.layout, self.draw, kind, [dummy, *entries, dummy], x0, y, bulk)
 
     # -----------------------------------------------------------------------
     # Bands
@@ -125,14 +123,10 @@ class BandgapLayout:
         y = 0.0
 
         # core, with the channel of its lower ports below it
-        bottom_pins = []
         lower = Channel(self.draw, ["VB", "VBG", "VSS"], y)
         y = lower.top + BAND_GAP
         outline, pins = self.core(y)
-        for pin in pins:
-            if pin.net in ("VB", "VBG", "VSS"):
-                bottom_pins.append(pin)
-        lower.pins = bottom_pins
+        lower.pins = [pin for pin in pins if pin.net in ("VB", "VBG", "VSS")]
         self.channels.append(lower)
         right = outline.right
         y = self.band([pin for pin in pins if pin.net in ("VA", "NCTAT")], outline.top + BAND_GAP)
@@ -261,8 +255,8 @@ class BandgapLayout:
             via_stack(self.draw, left.columns[net], track, "Metal3", "Metal4")
             via_stack(self.draw, right.columns[net], track, "Metal3", "Metal4")
             wire(self.draw, "Metal3", left.columns[net], track, right.columns[net], track, TRACK)
-            left.reach(net, track)
-            right.reach(net, track)
+            widen(left.spans, net, track)
+            widen(right.spans, net, track)
         return channel.top
 
     def build(self):

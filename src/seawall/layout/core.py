@@ -27,6 +27,7 @@ from drawing import (
     VIA,
     WIRE,
     pcell,
+    new_layout,
     shapes_of,
     snap,
     um,
@@ -81,11 +82,7 @@ def diode_unit(layout, draw, params, dummy):
 class CoreLayout:
     def __init__(self, description, layout=None):
         self.description = description
-        if layout is None:
-            layout = pya.Layout()
-            layout.technology_name = "sg13g2"
-            layout.dbu = 0.001
-        self.layout = layout
+        self.layout = layout or new_layout()
         self.top = self.layout.create_cell(description["cell"])
         self.ports = {}
         self.taps = {}

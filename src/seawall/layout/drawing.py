@@ -66,10 +66,18 @@ def um(value):
     return f"{snap(value * 1e6):g}u"
 
 
+def new_layout():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
 class Drawing:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
+        self.units = {}
         self.index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
     def box(self, layer, x0, y0, x1, y1, cell=None):

@@ -79,7 +79,6 @@ class MosUnit:
 
     def __init__(self, layout, draw, kind, width, length, dummy=False):
         name = f"{kind}_{'dummy' if dummy else 'unit'}_{um(width)}_{um(length)}".replace(".", "p")
-        self.kind = kind
         self.cell = layout.create_cell(name)
         device = pcell(layout, "pmosHV" if kind == "pmos" else "nmosHV",
                        {"w": um(width), "l": um(length), "ng": "1"})
@@ -100,15 +99,14 @@ class MosUnit:
     @staticmethod
     def get(layout, draw, kind, width, length, dummy=False):
         """One unit cell a size, kept on the drawing for the next row."""
-        units = draw.__dict__.setdefault("units", {})
         key = (kind, round(width, 9), round(length, 9), dummy)
-        if key not in units:
-            units[key] = MosUnit(layout, draw, kind, width, length, dummy)
-        return units[key]
+        if key not in draw.units:
+            draw.units[key] = MosUnit(layout, draw, kind, width, length, dummy)
+        return draw.units[key]
 
     def draw_terminals(self, draw, finger, dummy):
         cell = self.cell
-        top = self.height + GATE_EXTENSION
+        top = self.top
 
         # gate extension and its contact
         draw.box("GatPoly", finger.left, self.height, finger.right, top, cell)
@@ -146,7 +144,6 @@ class DeviceRow:
     """
 
     def __init__(self, layout, draw, kind, entries, x0, y0, bulk):
-        self.kind = kind
         self.pins = []
         x = x0
         tallest = 0.0
@@ -182,11 +179,9 @@ class DeviceRow:
         self.pins.append(Pin(bulk, self.left + first.gate_x, y0 + TAP_HEIGHT / 2))
 
         # wells and thick oxide over the whole row
-        if kind == "pmos":
-            draw.box("NWell", self.left - WELL_MARGIN, y0 - WELL_MARGIN, self.right + WELL_MARGIN,
-                     self.top + WELL_MARGIN)
-        draw.box("ThickGateOx", self.left - WELL_MARGIN, y0 - WELL_MARGIN, self.right + WELL_MARGIN,
-                 self.top + WELL_MARGIN)
+        box = self.box
+        for layer in (("NWell", "ThickGateOx") if kind == "pmos" else ("ThickGateOx",)):
+            draw.box(layer, box.left, box.bottom, box.right, box.top)
 
     @property
     def box(self):
@@ -236,20 +231,20 @@ class ResistorBank:
             if place is None:
                 # dummies shorted and tied down
                 draw.box("Metal1", top.left, bottom.bottom, top.left + 0.16, top.top)
-                self.pins.append(Pin(dummy_net, (top.left + top.right) / 2, (top.bottom + top.top) / 2))
+                self.pins.append(Pin(dummy_net, top.center().x, top.center().y))
                 previous = None
                 continue
             index, segments, start, end = place
             first_end, last_end = ("bottom", "top") if index % 2 == 0 else ("top", "bottom")
             if index == 0:
                 box = head(x, first_end)
-                self.pins.append(Pin(start, (box.left + box.right) / 2, (box.bottom + box.top) / 2))
+                self.pins.append(Pin(start, box.center().x, box.center().y))
             elif previous is not None:
                 a, b = previous, head(x, first_end)
                 draw.box("Metal1", a.left, a.bottom, b.right, b.top)
             if index == segments - 1:
                 box = head(x, last_end)
-                self.pins.append(Pin(end, (box.left + box.right) / 2, (box.bottom + box.top) / 2))
+                self.pins.append(Pin(end, box.center().x, box.center().y))
                 previous = None
             else:
                 previous = head(x, last_end)
@@ -259,6 +254,13 @@ class ResistorBank:
 # ---------------------------------------------------------------------------
 # Channels and the bus
 # ---------------------------------------------------------------------------
+
+def widen(spans, net, value):
+    """Stretch the span of a net's track or column to take in a value."""
+    span = spans[net]
+    span[0] = value if span[0] is None else min(span[0], value)
+    span[1] = value if span[1] is None else max(span[1], value)
+
 
 class Channel:
     """Metal3 tracks, one a net, above or below a band, fed by Metal2 stubs."""
@@ -271,18 +273,13 @@ class Channel:
         self.bottom, self.top = y0, y0 + self.height
         self.spans = {net: [None, None] for net in self.nets}
 
-    def reach(self, net, x):
-        span = self.spans[net]
-        span[0] = x if span[0] is None else min(span[0], x)
-        span[1] = x if span[1] is None else max(span[1], x)
-
     def take(self, pin):
         """A stub from a pin to the track of its net."""
         y = self.tracks[pin.net]
         via_stack(self.draw, pin.x, pin.y, pin.layer, "Metal2")
         wire(self.draw, "Metal2", pin.x, pin.y, pin.x, y, STUB)
         via_stack(self.draw, pin.x, y, "Metal2", "Metal3")
-        self.reach(pin.net, pin.x)
+        widen(self.spans, pin.net, pin.x)
 
     def draw_tracks(self, bus):
         for net, (low, high) in self.spans.items():
@@ -293,7 +290,7 @@ class Channel:
                 high = max(high, bus.columns[net])
                 low = min(low, bus.columns[net])
                 via_stack(self.draw, bus.columns[net], y, "Metal3", "Metal4")
-                bus.reach(net, y)
+                widen(bus.spans, net, y)
             wire(self.draw, "Metal3", low, y, high, y, TRACK)
 
 
@@ -305,11 +302,6 @@ class Bus:
         self.columns = {net: x0 + (index + 0.5) * COLUMN_PITCH for index, net in enumerate(nets)}
         self.right = x0 + len(nets) * COLUMN_PITCH
         self.spans = {net: [None, None] for net in nets}
-
-    def reach(self, net, y):
-        span = self.spans[net]
-        span[0] = y if span[0] is None else min(span[0], y)
-        span[1] = y if span[1] is None else max(span[1], y)
 
     def draw_columns(self, top):
         for net, (low, high) in self.spans.items():
