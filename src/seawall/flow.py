@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -17,6 +18,7 @@ from seawall.sizing import SizingError, write_sizing
 from seawall.tables import TableError, build_tables, load_tables, point_rate
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "write.py"
+LOG_TAIL      = 15
 
 
 class FlowError(Exception):
@@ -89,6 +91,24 @@ def netlist(name, build_dir):
         raise FlowError(f"netlist: {error}") from None
 
 
+def log_tail(text, count=LOG_TAIL):
+    return "\n".join(text.rstrip().splitlines()[-count:]) or "(the log is empty)"
+
+
+def run_klayout(cell, instances, gds, environment, out):
+    """Runs write.py on one cell; returns the exit code and the log."""
+    # The kit's PCell library writes its preprocessed modules to fixed names in the
+    # temporary folder and removes them, so runs started together need a folder each.
+    scratch = tempfile.mkdtemp(prefix=f"{cell.name}.klayout.", dir=out)
+    try:
+        result = subprocess.run(
+            ["klayout", "-zz", "-r", str(LAYOUT_SCRIPT), "-rd", f"instances={instances}", "-rd", f"gds={gds}"],
+            env=dict(environment, TMPDIR=scratch), capture_output=True, text=True)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return result.returncode, result.stdout + result.stderr
+
+
 def layout(name, build_dir):
     out = block_dir(build_dir, name)
     cells = cells_of(out, "layout")
@@ -105,12 +125,11 @@ def layout(name, build_dir):
         instances = out / f"{cell.name}.instances.json"
         gds = out / f"{cell.name}.gds"
         gds.unlink(missing_ok=True)
-        result = subprocess.run(
-            ["klayout", "-zz", "-r", str(LAYOUT_SCRIPT), "-rd", f"instances={instances}", "-rd", f"gds={gds}"],
-            env=environment, capture_output=True, text=True)
-        (out / f"{cell.name}.layout.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not gds.is_file():
-            raise FlowError(f"layout: klayout failed on {cell.name}, see {cell.name}.layout.log")
+        code, log = run_klayout(cell, instances, gds, environment, out)
+        (out / f"{cell.name}.layout.log").write_text(log)
+        if code != 0 or not gds.is_file():
+            raise FlowError(f"layout: klayout failed on {cell.name} with exit code {code}, "
+                            f"last lines of {cell.name}.layout.log\n{log_tail(log)}")
         written.append(gds)
     return written
 
