@@ -24,7 +24,7 @@ def patched_source(tmp_path, patch):
     return copy / "src"
 
 
-@pytest.mark.parametrize("patch", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.stem)
+@pytest.mark.parametrize("patch", sorted(FAULTS.rglob("*.patch")), ids=lambda path: path.stem)
 def test_patch_says_it_is_a_test_bug(patch):
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
 
