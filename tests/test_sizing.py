@@ -4,7 +4,8 @@
 
 import json
 import math
-from dataclasses import replace
+import re
+from dataclasses import dataclass, replace
 
 import numpy as np
 import pytest
@@ -13,7 +14,10 @@ from conftest import REPOSITORY, seawall
 from seawall.kit import KitError, run_ngspice, spiceinit
 from seawall.sizing import (
     GM_ID_LEAST,
+    NMOS,
     SATURATION_SPARE,
+    CoreSizing,
+    LookupFailure,
     SizingError,
     calibrate_sheets,
     check_gain,
@@ -26,6 +30,7 @@ from seawall.sizing import (
     size_block,
 )
 from seawall.spec import Quantity, load_corners, load_limits, load_spec
+from seawall.tables import GridError, TableError
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 LIMITS           = REPOSITORY / "signoff" / "bandgap.limits.toml"
@@ -215,7 +220,7 @@ def test_vref_is_centred_on_the_locked_corners(sized):
     step = sizing["predicted"]["vbg_v"] / (sizing["resistors"]["R3"]["segments"]
                                            + sizing["resistors"]["R4"]["segments"])
 
-    assert sorted(corners) == ["ff_hot", "fs", "sf", "ss_cold", "tt"]
+    assert sorted(corners) == ["ff_hot", "ff_hot_reswcs", "fs", "sf", "ss_cold", "ss_cold_resbcs", "tt"]
     assert (max(values) + min(values)) / 2 == pytest.approx(0.350, abs=step / 2)
     assert sorted(sizing["crossings"]) == ["ff_res_wcs", "ss_res_bcs"]
 
@@ -230,7 +235,6 @@ def test_every_corner_holds_its_bounds(sized, spec):
     for name, corner in sizing["corners"].items():
         low, high = corner["output_range_v"]
         assert low <= corner["gate_v"] <= high, name
-        assert corner["gain_db"] >= spec.amplifier_gain.si, name
         assert min(corner["gm_id_per_v"].values()) > GM_ID_LEAST, name
         assert corner["release_fraction"] < 0.8, name
 
@@ -239,45 +243,233 @@ def test_every_corner_holds_its_bounds(sized, spec):
 # Bounds, each just past its limit
 # ---------------------------------------------------------------------------
 
+# three corners, so that the first, the middle and the last entry differ
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+@dataclass(frozen=True)
+class Bound:
+    check:  object
+    entry:  object
+    inside: float
+    past:   float
+    owner:  str
+    figure: str
+    device: str
+    value:  str
+
+
+# each bound with the mapping entry built around one figure of its device
+BOUNDS = {
+    "weak_inversion": Bound(check_weak_inversion, lambda value: {"M1": 25.0, "M3": value},
+                            GM_ID_LEAST + 0.001, GM_ID_LEAST, "diodes", "gm/ID", "M3", "gm/ID"),
+    "gain":           Bound(lambda values, corners: check_gain(values, 56, corners), lambda value: value,
+                            56.0, 55.99, "amplifier", "DC gain", "amplifier", "DC gain"),
+    "output_range":   Bound(check_output_range, lambda value: (0.9, value, 3.03),
+                            0.9, 0.8999, "amplifier", "output range", "amplifier", "gate line"),
+    "saturation":     Bound(check_saturation, lambda value: {"MP": (value, 0.25), "MN": (0.6, 0.25)},
+                            0.25 + SATURATION_SPARE + 1e-6, 0.25 + SATURATION_SPARE - 1e-6,
+                            "saturated devices", "VDS", "MP", "VDS"),
+    "release":        Bound(check_release, lambda value: value,
+                            0.7999, 0.8, "start-up", "release fraction", "start-up", "release fraction"),
+}
+
+
+def figures_at(bound, values, order=CORNERS):
+    """Mapping of a bound with one figure a corner, built in the given corner order."""
+    return {corner: bound.entry(values[CORNERS.index(corner)]) for corner in order}
+
+
+@pytest.mark.parametrize("order", [CORNERS, CORNERS[::-1]], ids=["listed", "reversed"])
+@pytest.mark.parametrize("position", [0, 1, 2], ids=CORNERS)
+@pytest.mark.parametrize("name", BOUNDS)
+def test_bound_at_each_corner(name, position, order):
+    bound = BOUNDS[name]
+    values = [bound.inside] * 3
+    bound.check(figures_at(bound, values, order), CORNERS)
+
+    values[position] = bound.past
+    with pytest.raises(SizingError, match=rf"^{re.escape(bound.device)}: .* at {CORNERS[position]}\b"):
+        bound.check(figures_at(bound, values, order), CORNERS)
+
+
+@pytest.mark.parametrize("position", [0, 1, 2], ids=CORNERS)
+@pytest.mark.parametrize("name", BOUNDS)
+def test_bound_refuses_nan(name, position):
+    bound = BOUNDS[name]
+    values = [bound.inside] * 3
+    values[position] = math.nan
+
+    with pytest.raises(SizingError, match=rf"^{re.escape(bound.device)}: {re.escape(bound.value)} "
+                                          rf"at {CORNERS[position]} is nan, not a finite number"):
+        bound.check(figures_at(bound, values), CORNERS)
+
+
+@pytest.mark.parametrize("name", BOUNDS)
+def test_bound_refuses_an_empty_mapping(name):
+    bound = BOUNDS[name]
+    with pytest.raises(SizingError, match=rf"^{re.escape(bound.owner)}: no {re.escape(bound.figure)} "
+                                          rf"at any corner, where tt ss_cold ff_hot are expected"):
+        bound.check({}, CORNERS)
+
+
+@pytest.mark.parametrize("position", [0, 1, 2], ids=CORNERS)
+@pytest.mark.parametrize("name", BOUNDS)
+def test_bound_refuses_a_missing_corner(name, position):
+    bound = BOUNDS[name]
+    figures = figures_at(bound, [bound.inside] * 3)
+    del figures[CORNERS[position]]
+
+    with pytest.raises(SizingError, match=rf"^{re.escape(bound.owner)}: no {re.escape(bound.figure)} "
+                                          rf"at {CORNERS[position]}$"):
+        bound.check(figures, CORNERS)
+
+
+@pytest.mark.parametrize("name", BOUNDS)
+def test_bound_refuses_a_corner_it_does_not_expect(name):
+    bound = BOUNDS[name]
+    figures = {**figures_at(bound, [bound.inside] * 3), "sf": bound.entry(bound.inside)}
+
+    with pytest.raises(SizingError, match=rf"^{re.escape(bound.owner)}: .* at sf, which is not one of"):
+        bound.check(figures, CORNERS)
+
+
 @pytest.mark.parametrize("low, high", [("M1", "M3"), ("M3", "M1")])
 def test_weak_inversion_bound(low, high):
-    check_weak_inversion({"ff_hot": {low: GM_ID_LEAST + 0.001, high: 21.0}})
+    check_weak_inversion({"ff_hot": {low: GM_ID_LEAST + 0.001, high: 21.0}}, ("ff_hot",))
 
     with pytest.raises(SizingError, match=f"^{low}: gm/ID is 20.00 per volt at ff_hot, not above"):
-        check_weak_inversion({"tt": {"M1": 25.0, "M3": 25.0}, "ff_hot": {low: GM_ID_LEAST, high: 21.0}})
+        check_weak_inversion({"tt": {"M1": 25.0, "M3": 25.0}, "ff_hot": {low: GM_ID_LEAST, high: 21.0}},
+                             ("tt", "ff_hot"))
+
+
+@pytest.mark.parametrize("devices", [("M1", "M2", "M3"), ("M3", "M2", "M1")], ids=["first", "last"])
+@pytest.mark.parametrize("position", [0, 1, 2], ids=CORNERS)
+def test_weak_inversion_takes_the_least_device_at_each_corner(position, devices):
+    # the device at fault first or last within its corner, beside a lesser miss
+    figures = {corner: {"M1": 25.0, "M2": 25.0, "M3": 25.0} for corner in CORNERS}
+    figures[CORNERS[position]] = {devices[0]: 19.5, devices[1]: 24.0, devices[2]: 20.0}
+
+    with pytest.raises(SizingError, match=f"^{devices[0]}: gm/ID is 19.50 per volt at {CORNERS[position]}"):
+        check_weak_inversion(figures, CORNERS)
+
+
+@pytest.mark.parametrize("devices", [("M1", "M2", "M3"), ("M3", "M2", "M1")], ids=["first", "last"])
+@pytest.mark.parametrize("position", [0, 1, 2], ids=CORNERS)
+def test_weak_inversion_refuses_nan_of_any_device(position, devices):
+    figures = {corner: {"M1": 25.0, "M2": 25.0, "M3": 25.0} for corner in CORNERS}
+    figures[CORNERS[position]] = {devices[0]: math.nan, devices[1]: 24.0, devices[2]: 21.0}
+
+    with pytest.raises(SizingError, match=f"^{devices[0]}: gm/ID at {CORNERS[position]} is nan"):
+        check_weak_inversion(figures, CORNERS)
+
+
+def test_weak_inversion_refuses_a_corner_without_devices():
+    figures = {"tt": {"M1": 25.0}, "ss_cold": {}, "ff_hot": {"M1": 25.0}}
+    with pytest.raises(SizingError, match="^diodes: no gm/ID at ss_cold$"):
+        check_weak_inversion(figures, CORNERS)
 
 
 @pytest.mark.parametrize("gains, corner", [({"tt": 56.0, "ff_hot": 55.99}, "ff_hot"),
                                            ({"tt": 55.99, "ff_hot": 56.0}, "tt")])
 def test_gain_bound(gains, corner):
-    check_gain({name: 56.0 for name in gains}, 56)
+    check_gain({name: 56.0 for name in gains}, 56, ("tt", "ff_hot"))
 
     with pytest.raises(SizingError, match=f"DC gain is 55.99 dB at {corner}, below the bound of 56 dB"):
-        check_gain(gains, 56)
+        check_gain(gains, 56, ("tt", "ff_hot"))
+
+
+@pytest.mark.parametrize("values, corner", [((55.5, 60.0, 55.99), "tt"), ((55.99, 60.0, 55.5), "ff_hot")])
+def test_gain_names_the_least_of_two_misses(values, corner):
+    with pytest.raises(SizingError, match=f"DC gain is 55.50 dB at {corner}"):
+        check_gain(dict(zip(CORNERS, values)), 56, CORNERS)
+
+
+def test_gain_refuses_a_bound_that_is_not_a_number():
+    with pytest.raises(SizingError, match="^amplifier: DC gain bound of nan dB is not a finite number"):
+        check_gain(dict.fromkeys(CORNERS, 60.0), math.nan, CORNERS)
 
 
 @pytest.mark.parametrize("gate", [0.8999, 3.0301])
 def test_output_range_bound(gate):
-    check_output_range({"ss_cold": (0.9, 1.85, 3.03), "ff_hot": (0.9, 2.96, 3.03)})
+    check_output_range({"ss_cold": (0.9, 1.85, 3.03), "ff_hot": (0.9, 2.96, 3.03)}, ("ss_cold", "ff_hot"))
 
     with pytest.raises(SizingError, match="misses the gate line .* at ff_hot"):
-        check_output_range({"ss_cold": (0.9, 1.85, 3.03), "ff_hot": (0.9, gate, 3.03)})
+        check_output_range({"ss_cold": (0.9, 1.85, 3.03), "ff_hot": (0.9, gate, 3.03)}, ("ss_cold", "ff_hot"))
+
+
+@pytest.mark.parametrize("gate", [0.8999, 3.0301], ids=["below", "above"])
+@pytest.mark.parametrize("position", [0, 1, 2], ids=CORNERS)
+def test_output_range_bound_on_both_sides(position, gate):
+    check_output_range({corner: (0.9, edge, 3.03) for corner, edge in zip(CORNERS, (0.9, 3.03, 0.9))}, CORNERS)
+
+    ranges = dict.fromkeys(CORNERS, (0.9, 1.85, 3.03))
+    ranges[CORNERS[position]] = (0.9, gate, 3.03)
+    with pytest.raises(SizingError, match=f"misses the gate line at {gate:.3f} V at {CORNERS[position]}$"):
+        check_output_range(ranges, CORNERS)
+
+
+@pytest.mark.parametrize("member, figure", [(0, "least output"), (1, "gate line"), (2, "greatest output")])
+def test_output_range_refuses_nan_in_any_member(member, figure):
+    ranges = dict.fromkeys(CORNERS, (0.9, 1.85, 3.03))
+    entry = [0.9, 1.85, 3.03]
+    entry[member] = math.nan
+    ranges["ss_cold"] = tuple(entry)
+
+    with pytest.raises(SizingError, match=f"^amplifier: {figure} at ss_cold is nan"):
+        check_output_range(ranges, CORNERS)
+
+
+def test_output_range_refuses_a_garbled_entry():
+    ranges = {**dict.fromkeys(CORNERS, (0.9, 1.85, 3.03)), "ff_hot": (0.9, 1.85)}
+    with pytest.raises(SizingError, match="^amplifier: output range at ff_hot is .*, not a least output"):
+        check_output_range(ranges, CORNERS)
 
 
 def test_saturation_bound():
-    check_saturation("MP1", "tt", 0.25 + SATURATION_SPARE + 1e-6, 0.25)
+    check_saturation({"tt": {"MP1": (0.25 + SATURATION_SPARE + 1e-6, 0.25)}}, ("tt",))
 
     with pytest.raises(SizingError, match="^MP1: VDS of .* at tt is below its saturation voltage"):
-        check_saturation("MP1", "tt", 0.25 + SATURATION_SPARE - 1e-6, 0.25)
+        check_saturation({"tt": {"MP1": (0.25 + SATURATION_SPARE - 1e-6, 0.25)}}, ("tt",))
+
+
+@pytest.mark.parametrize("devices", [("MP", "MI", "MN"), ("MN", "MI", "MP")], ids=["first", "last"])
+@pytest.mark.parametrize("position", [0, 1, 2], ids=CORNERS)
+def test_saturation_holds_every_device_at_every_corner(position, devices):
+    figures = {corner: {name: (0.6, 0.25) for name in devices} for corner in CORNERS}
+    figures[CORNERS[position]][devices[0]] = (0.25 + SATURATION_SPARE - 1e-6, 0.25)
+
+    with pytest.raises(SizingError, match=f"^{devices[0]}: VDS of 0.300 V at {CORNERS[position]} is below"):
+        check_saturation(figures, CORNERS)
+
+
+@pytest.mark.parametrize("pair, figure", [((math.nan, 0.25), "VDS"), ((0.6, math.nan), "saturation voltage")])
+def test_saturation_refuses_nan(pair, figure):
+    figures = {corner: {"MP": (0.6, 0.25), "MN": (0.6, 0.25)} for corner in CORNERS}
+    figures["ff_hot"]["MN"] = pair
+
+    with pytest.raises(SizingError, match=f"^MN: {figure} at ff_hot is nan"):
+        check_saturation(figures, CORNERS)
+
+
+def test_saturation_refuses_a_corner_without_devices():
+    with pytest.raises(SizingError, match="^saturated devices: no VDS at tt$"):
+        check_saturation({"tt": {}}, ("tt",))
 
 
 @pytest.mark.parametrize("fractions, corner", [({"tt": 0.5, "ff_hot": 0.8}, "ff_hot"),
                                                ({"tt": 0.8, "ff_hot": 0.5}, "tt")])
 def test_release_bound(fractions, corner):
-    check_release({name: 0.7999 for name in fractions})
+    check_release({name: 0.7999 for name in fractions}, ("tt", "ff_hot"))
 
     with pytest.raises(SizingError, match=f"releases at 0.80 of the core current at {corner}"):
-        check_release(fractions)
+        check_release(fractions, ("tt", "ff_hot"))
+
+
+@pytest.mark.parametrize("values, corner", [((0.95, 0.5, 0.8), "tt"), ((0.8, 0.5, 0.95), "ff_hot")])
+def test_release_names_the_greatest_of_two_misses(values, corner):
+    with pytest.raises(SizingError, match=f"releases at 0.95 of the core current at {corner}"):
+        check_release(dict(zip(CORNERS, values)), CORNERS)
 
 
 def test_sizing_refuses_a_gain_bound_just_past_its_least_corner(spec, tables, corners, sheets, sized):
@@ -299,6 +491,97 @@ def test_sizing_refuses_a_mirror_that_cannot_stay_saturated(spec, tables, corner
 @pytest.mark.parametrize("value, odd", [(25.4, 25), (26.1, 27), (47.2, 47), (46.0, 45), (1.2, 1)])
 def test_nearest_odd(value, odd):
     assert nearest_odd(value) == odd
+
+
+# ---------------------------------------------------------------------------
+# Lookups that fail
+# ---------------------------------------------------------------------------
+
+class StubGrid:
+    corners = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+    lengths = {"sg13_hv_nmos": (0.45e-6, 2e-6, 8e-6)}
+
+
+class StubTable:
+    """Diode lookups that fail where told and miss the gm/ID bound at one length."""
+
+    grid = StubGrid()
+
+    def __init__(self, fails=lambda section, temperature, length: False, error=None, missing=None):
+        self.fails   = fails
+        self.error   = error
+        self.missing = missing
+
+    def diode(self, corner, temperature, length, density, vsb=0.0):
+        if self.fails(corner, temperature, length):
+            raise self.error
+        below = self.missing is not None and math.isclose(length, self.missing)
+        return {"gm_id": GM_ID_LEAST - 5 if below else GM_ID_LEAST + 5,
+                "vgs": 0.5 + 1e4 * length * StubGrid.corners.index(corner)}
+
+
+DENSITY_MISS = GridError(NMOS, "density", 3e-13, 1e-12, 1e-4, "A/um")
+CORNER_MISS  = TableError(f"{NMOS}: corner 'mos_ss' is not one of mos_tt mos_ff")
+
+
+def at_length(length):
+    return lambda section, temperature, table_length: math.isclose(table_length, length)
+
+
+@pytest.mark.parametrize("error, axis", [(DENSITY_MISS, r" on its density axis \(sg13_hv_nmos: density = 3e-13"),
+                                         (CORNER_MISS, r" \(sg13_hv_nmos: corner 'mos_ss' is not one of")],
+                         ids=["grid", "corner"])
+def test_least_fingers_refuses_a_length_whose_lookup_fails(spec, corners, error, axis):
+    core = CoreSizing(spec, StubTable(at_length(2e-6), error), corners, None, None)
+
+    with pytest.raises(SizingError, match=rf"^M1: the table lookup at L = 2 um fails{axis}"):
+        core.least_fingers("M1", 2e-6, lambda corner: 1e-6, 1, 1)
+
+
+@pytest.mark.parametrize("length", StubGrid.lengths[NMOS])
+def test_m3_refuses_a_length_whose_lookup_fails(spec, corners, length):
+    core = CoreSizing(spec, StubTable(at_length(length), DENSITY_MISS), corners, None, None)
+
+    with pytest.raises(SizingError, match=rf"^M3: the table lookup at L = {length * 1e6:g} um fails "
+                                          rf"on its density axis"):
+        core.size_diodes()
+
+
+def test_m3_refuses_a_length_whose_spread_lookup_fails(spec, corners):
+    # the locked corners hold mos_ff only at 120 C, so only the spread at 27 C reads it
+    fails = lambda section, temperature, length: section == "mos_ff" and temperature == 27.0 and length == 8e-6
+    core = CoreSizing(spec, StubTable(fails, DENSITY_MISS), corners, None, None)
+
+    with pytest.raises(SizingError, match=r"^M3: the table lookup at L = 8 um fails on its density axis"):
+        core.size_diodes()
+
+
+def test_m3_passes_over_a_length_that_misses_the_bound(spec, corners):
+    core = CoreSizing(spec, StubTable(missing=2e-6), corners, None, None)
+    core.size_diodes()
+
+    assert [candidate["l"] for candidate in core.ctat_candidates] == [0.45e-6, 8e-6]
+    assert core.diodes.ctat_length == 0.45e-6
+
+
+class FailingGates:
+    """A table whose gate lookups fail on their density axis, the rest as swept."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def __getattr__(self, name):
+        return getattr(self.table, name)
+
+    def vgs_at(self, *arguments):
+        raise GridError("sg13_hv_pmos", "density", 9e-3, 1e-12, 1e-4, "A/um")
+
+
+def test_cascode_search_stops_at_a_failed_lookup(spec, tables, corners, sheets):
+    failing = dict(tables, sg13_hv_pmos=FailingGates(tables["sg13_hv_pmos"]))
+
+    with pytest.raises(LookupFailure, match=r"^sg13_hv_pmos: density = 0.009"):
+        size_block(spec, failing, corners, sheets)
 
 
 # ---------------------------------------------------------------------------

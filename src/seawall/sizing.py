@@ -4,8 +4,10 @@
 
 import json
 import math
+import numbers
 import os
 import tempfile
+from collections.abc import Mapping
 from dataclasses import replace
 from pathlib import Path
 
@@ -63,6 +65,10 @@ class SizingError(Exception):
     pass
 
 
+class LookupFailure(SizingError):
+    """A table lookup that failed, as opposed to a bound that was missed."""
+
+
 def thermal_voltage(celsius):
     return BOLTZMANN_OVER_Q * (celsius + KELVIN)
 
@@ -89,6 +95,10 @@ def quoted(error):
     return SizingError(str(error))
 
 
+def failed_lookup(error):
+    return LookupFailure(str(error))
+
+
 # ---------------------------------------------------------------------------
 # Bounds
 # ---------------------------------------------------------------------------
@@ -98,40 +108,100 @@ def least_of(values):
     return min(values.items(), key=lambda item: item[1])
 
 
-def check_weak_inversion(gm_id):
+def greatest_of(values):
+    """Worst (greatest) entry of a mapping, the first of equals."""
+    return max(values.items(), key=lambda item: item[1])
+
+
+def at_corners(values, corners, name, figure):
+    """Entries of a mapping in the order of the expected corners, refusing a gap."""
+    corners = tuple(corners)
+    if not corners:
+        raise SizingError(f"{name}: no corners are given at which to hold the {figure}")
+    if not isinstance(values, Mapping) or not values:
+        raise SizingError(f"{name}: no {figure} at any corner, where {' '.join(corners)} are expected")
+    missing = [corner for corner in corners if corner not in values]
+    if missing:
+        raise SizingError(f"{name}: no {figure} at {' '.join(missing)}")
+    unknown = [str(corner) for corner in values if corner not in corners]
+    if unknown:
+        raise SizingError(f"{name}: {figure} at {' '.join(unknown)}, which is not one of {' '.join(corners)}")
+    return [(corner, values[corner]) for corner in corners]
+
+
+def finite(value, name, corner, figure):
+    """A figure as a float, refusing NaN, infinity and anything not a number."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise SizingError(f"{name}: {figure} at {corner} is {value}, not a finite number")
+    return float(value)
+
+
+def check_weak_inversion(gm_id, corners):
     """gm_id maps corner to device to gm/ID in per volt."""
-    for corner, devices in gm_id.items():
-        name, value = least_of(devices)
+    for corner, devices in at_corners(gm_id, corners, "diodes", "gm/ID"):
+        if not isinstance(devices, Mapping) or not devices:
+            raise SizingError(f"diodes: no gm/ID at {corner}")
+        values = {name: finite(value, name, corner, "gm/ID") for name, value in devices.items()}
+        name, value = least_of(values)
         if value <= GM_ID_LEAST:
             raise SizingError(f"{name}: gm/ID is {value:.2f} per volt at {corner}, "
                               f"not above the bound of {GM_ID_LEAST:g}")
 
 
-def check_gain(gains, bound):
-    corner, value = least_of(gains)
+def check_gain(gains, bound, corners):
+    """gains maps corner to DC gain in dB."""
+    if isinstance(bound, bool) or not isinstance(bound, numbers.Real) or not math.isfinite(bound):
+        raise SizingError(f"amplifier: DC gain bound of {bound} dB is not a finite number")
+    values = {corner: finite(value, "amplifier", corner, "DC gain")
+              for corner, value in at_corners(gains, corners, "amplifier", "DC gain")}
+    corner, value = least_of(values)
     if value < bound:
         raise SizingError(f"amplifier: DC gain is {value:.2f} dB at {corner}, below the bound of {bound:g} dB")
 
 
-def check_output_range(ranges):
+def check_output_range(ranges, corners):
     """ranges maps corner to (least output, gate line, greatest output) in volts."""
-    for corner, (low, gate, high) in ranges.items():
+    for corner, entry in at_corners(ranges, corners, "amplifier", "output range"):
+        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
+            raise SizingError(f"amplifier: output range at {corner} is {entry}, "
+                              f"not a least output, gate line and greatest output")
+        low, gate, high = (finite(value, "amplifier", corner, figure)
+                           for value, figure in zip(entry, ("least output", "gate line", "greatest output")))
         if not low <= gate <= high:
             raise SizingError(f"amplifier: output range {low:.3f} V to {high:.3f} V misses the gate line "
                               f"at {gate:.3f} V at {corner}")
 
 
-def check_saturation(name, corner, vds, vdsat):
-    if vds < vdsat + SATURATION_SPARE:
-        raise SizingError(f"{name}: VDS of {vds:.3f} V at {corner} is below its saturation voltage "
-                          f"{vdsat:.3f} V plus {SATURATION_SPARE:g} V")
+def check_saturation(figures, corners):
+    """figures maps corner to device to (VDS, saturation voltage) in volts."""
+    for corner, devices in at_corners(figures, corners, "saturated devices", "VDS"):
+        if not isinstance(devices, Mapping) or not devices:
+            raise SizingError(f"saturated devices: no VDS at {corner}")
+        for name, entry in devices.items():
+            if not isinstance(entry, (tuple, list)) or len(entry) != 2:
+                raise SizingError(f"{name}: bias at {corner} is {entry}, not a VDS and a saturation voltage")
+            vds = finite(entry[0], name, corner, "VDS")
+            vdsat = finite(entry[1], name, corner, "saturation voltage")
+            if vds < vdsat + SATURATION_SPARE:
+                raise SizingError(f"{name}: VDS of {vds:.3f} V at {corner} is below its saturation voltage "
+                                  f"{vdsat:.3f} V plus {SATURATION_SPARE:g} V")
 
 
-def check_release(fractions):
-    corner, value = max(fractions.items(), key=lambda item: item[1])
+def check_release(fractions, corners):
+    """fractions maps corner to the release point as a fraction of the core current."""
+    values = {corner: finite(value, "start-up", corner, "release fraction")
+              for corner, value in at_corners(fractions, corners, "start-up", "release fraction")}
+    corner, value = greatest_of(values)
     if value >= RELEASE_MOST:
         raise SizingError(f"start-up: releases at {value:.2f} of the core current at {corner}, "
                           f"not below the bound of {RELEASE_MOST:g}")
+
+
+def lookup_failure(name, length, error):
+    """A failed table lookup as a refusal naming the length and the axis at fault."""
+    axis = getattr(error, "axis", None)
+    where = f" on its {axis} axis" if axis else ""
+    return SizingError(f"{name}: the table lookup at L = {length * 1e6:g} um fails{where} ({error})")
 
 
 def middle_of(values):
@@ -158,6 +228,7 @@ class CoreSizing:
         self.spec = spec
         self.table = table
         self.corners = corners
+        self.names = tuple(corner.name for corner in corners)
         self.unit_sheet = unit_sheet
         self.divider_sheet = divider_sheet
         self.typical = next(corner for corner in corners if corner.name == TYPICAL)
@@ -173,15 +244,15 @@ class CoreSizing:
     # Diodes
     # -----------------------------------------------------------------------
 
-    def least_fingers(self, length, current_of, units, start):
+    def least_fingers(self, name, length, current_of, units, start):
         """Fewest fingers that keep a diode above the gm/ID bound at every corner."""
         for fingers in range(start, MOST_FINGERS + 1):
             width = fingers * FINGER_WIDTH * units
             try:
                 least = min(diode_gm_id(self.table, corner, length, width, current_of(corner))
                             for corner in self.corners)
-            except TableError:
-                continue
+            except TableError as error:
+                raise lookup_failure(name, length, error) from None
             if least > GM_ID_LEAST:
                 return fingers, least
         return None, None
@@ -196,8 +267,8 @@ class CoreSizing:
                         (lambda corner: self.ptat(corner) - share * spec.branch_current.si))
 
         # pair unit, held for M1 alone and for the eight units of M2
-        large, _ = self.least_fingers(length, branch, spec.diode_ratio, spec.diode_fingers)
-        small, _ = self.least_fingers(length, branch, 1, spec.diode_fingers)
+        large, _ = self.least_fingers("M2", length, branch, spec.diode_ratio, spec.diode_fingers)
+        small, _ = self.least_fingers("M1", length, branch, 1, spec.diode_fingers)
         if large is None or small is None:
             raise SizingError(f"M1: no width up to {MOST_FINGERS} fingers keeps gm/ID above {GM_ID_LEAST:g} "
                               f"per volt at every corner")
@@ -207,12 +278,17 @@ class CoreSizing:
         current = (1 - share) * spec.branch_current.si
         candidates = []
         for length_option in self.table.grid.lengths[NMOS]:
-            fingers, least = self.least_fingers(length_option, ctat_current, 1, 1)
+            # A failed lookup stops the sizing with the length at fault. Only a
+            # length that misses the gm/ID bound at every finger count is passed over.
+            fingers, least = self.least_fingers("M3", length_option, ctat_current, 1, 1)
             if fingers is None:
                 continue
             width_um = fingers * FINGER_WIDTH * 1e6
-            values = [self.table.diode(section, self.nominal, length_option, current / width_um)["vgs"]
-                      for section in self.table.grid.corners]
+            try:
+                values = [self.table.diode(section, self.nominal, length_option, current / width_um)["vgs"]
+                          for section in self.table.grid.corners]
+            except TableError as error:
+                raise lookup_failure("M3", length_option, error) from None
             candidates.append({"l": length_option, "fingers": fingers, "least_gm_id_per_v": least,
                                "spread_v": max(values) - min(values)})
         if not candidates:
@@ -373,7 +449,7 @@ class CoreSizing:
             if all(min(item["gm_id_per_v"].values()) > GM_ID_LEAST for item in solved.values()):
                 break
         self.solutions = solved
-        check_weak_inversion({name: item["gm_id_per_v"] for name, item in solved.items()})
+        check_weak_inversion({name: item["gm_id_per_v"] for name, item in solved.items()}, self.names)
         self.residual_slope, self.vbg_over_temperature = self.over_temperature(self.typical)
         return self
 
@@ -403,7 +479,7 @@ class BlockSizing:
         try:
             point = table.at(corner.section, corner.temperature, item["l"], vgs, vds, vsb)
         except TableError as error:
-            raise quoted(error) from None
+            raise failed_lookup(error) from None
         width_um = item["w"] * 1e6 * units
         return {"vgs": vgs, "vds": vds, "vsb": vsb, "id": point["id"] * width_um,
                 "gm": point["gm"] * width_um, "gds": point["gds"] * width_um, "gm_id": point["gm_id"]}
@@ -413,19 +489,19 @@ class BlockSizing:
         try:
             return table.vgs_at(corner.section, corner.temperature, item["l"], density, vds, vsb)
         except TableError as error:
-            raise quoted(error) from None
+            raise failed_lookup(error) from None
 
     def diode_gate(self, table, corner, item, current):
         try:
             return table.diode(corner.section, corner.temperature, item["l"], current / (item["w"] * 1e6))["vgs"]
         except TableError as error:
-            raise quoted(error) from None
+            raise failed_lookup(error) from None
 
     def width_at(self, table, gm_id, length, current):
         try:
             density = table.density_at(TYPICAL_SECTION, self.core.nominal, length, gm_id, NOMINAL_VDS)
         except TableError as error:
-            raise quoted(error) from None
+            raise failed_lookup(error) from None
         return current / density * 1e-6
 
     # -----------------------------------------------------------------------
@@ -457,9 +533,12 @@ class BlockSizing:
                 if self.mirror["w"] / ratio < NARROWEST:
                     break
                 self.cascode_p = device(PMOS, self.mirror["w"] / ratio, self.mirror["l"], 1)
+                # a failed lookup stops the search, since it is no miss of a bound
                 try:
                     for corner in self.corners:
                         self.bias(corner)
+                except LookupFailure:
+                    raise
                 except SizingError as error:
                     last = error
                     continue
@@ -501,7 +580,7 @@ class BlockSizing:
             stack_high = self.nmos.diode(corner.section, corner.temperature, self.stack["l"],
                                          current / (self.stack["w"] * 1e6), stack_low)["vgs"]
         except TableError as error:
-            raise quoted(error) from None
+            raise failed_lookup(error) from None
         vcn = stack_low + stack_high
         fold = 0.3
         for _ in range(6):
@@ -542,9 +621,9 @@ class BlockSizing:
         nodes["NCM"] = stack_low
 
         if checked:
-            for name in ("MP", "MC1", "MC3", "MCT", "MPC2", "MCB2", "MI", "MN", "MNC2"):
-                item = devices[name]
-                check_saturation(name, corner.name, item["vds"], saturation_voltage(item["gm_id"]))
+            held = {name: (devices[name]["vds"], saturation_voltage(devices[name]["gm_id"]))
+                    for name in ("MP", "MC1", "MC3", "MCT", "MPC2", "MCB2", "MI", "MN", "MNC2")}
+            check_saturation({corner.name: held}, (corner.name,))
         return {"nodes": nodes, "devices": devices}
 
     # -----------------------------------------------------------------------
@@ -595,7 +674,7 @@ class BlockSizing:
             sensed = solved["ctat_current_a"] * self.sense_fingers / self.core.ctat_fingers
             fractions[corner.name] = (corner.vdd - threshold) / resistance / sensed
         self.release = fractions
-        check_release(fractions)
+        check_release(fractions, self.core.names)
 
     def size_compensation(self):
         target = self.spec.compensation.si
@@ -619,8 +698,8 @@ class BlockSizing:
             ranges[corner.name] = self.output_range(biased, corner)
             self.at_corner[corner.name] = {"biased": biased, "gain_db": gains[corner.name],
                                            "output_ohms": output, "output_range_v": ranges[corner.name]}
-        check_output_range(ranges)
-        check_gain(gains, self.spec.amplifier_gain.si)
+        check_output_range(ranges, self.core.names)
+        check_gain(gains, self.spec.amplifier_gain.si, self.core.names)
 
         self.size_startup()
         self.size_compensation()
