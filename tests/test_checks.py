@@ -8,7 +8,8 @@ import shutil
 import pytest
 
 from conftest import REPOSITORY, seawall
-from seawall.checks import CheckError, cell_body, check_symbolic, compare_operating_point, read_results
+from seawall.checks import (CheckError, cell_body, check_symbolic, compare_operating_point, corner_holds,
+                            read_results)
 
 CURRENT = 1e-6
 GM      = 2e-5
@@ -20,6 +21,12 @@ BELOW_INSIDE  = 0.9001
 
 MARGINS      = [(ABOVE_OUTSIDE, False), (BELOW_OUTSIDE, False), (ABOVE_INSIDE, True), (BELOW_INSIDE, True)]
 MARGIN_NAMES = ["10.01 % above", "10.01 % below", "9.99 % above", "9.99 % below"]
+
+VREF   = 0.35
+SUPPLY = 1e-5
+
+VREF_MARGINS      = [(1.99e-3, True), (-1.99e-3, True), (2.01e-3, False), (-2.01e-3, False)]
+VREF_MARGIN_NAMES = ["1.99 mV above", "1.99 mV below", "2.01 mV above", "2.01 mV below"]
 
 
 @pytest.fixture(scope="module")
@@ -89,6 +96,46 @@ def test_unknown_region():
 
     with pytest.raises(CheckError, match="M5"):
         compare_operating_point(devices, {"m5_id": CURRENT, "m5_gm": GM})
+
+
+# ---------------------------------------------------------------------------
+# Closed-loop corner row
+# ---------------------------------------------------------------------------
+
+def corner_row(**changed):
+    row = {"predicted_vref_27c_v": VREF,   "simulated_vref_27c_v": VREF,
+           "predicted_vref_v":     VREF,   "simulated_vref_v":     VREF,
+           "predicted_idd_a":      SUPPLY, "simulated_idd_a":      SUPPLY}
+    return {**row, **changed}
+
+
+@pytest.mark.parametrize("offset, passes", VREF_MARGINS, ids=VREF_MARGIN_NAMES)
+@pytest.mark.parametrize("simulated", ["simulated_vref_27c_v", "simulated_vref_v"], ids=["27 C", "own temperature"])
+def test_corner_vref(simulated, offset, passes):
+    assert corner_holds(corner_row(**{simulated: VREF + offset})) is passes
+
+
+# Predictions 0.9001 and 1.1001 times the simulated current tell a limit
+# taken from the simulated value apart from one taken from the prediction.
+@pytest.mark.parametrize("factor, passes", MARGINS, ids=MARGIN_NAMES)
+def test_corner_supply_current(factor, passes):
+    assert corner_holds(corner_row(predicted_idd_a=SUPPLY * factor)) is passes
+
+
+@pytest.mark.parametrize("name", list(corner_row()))
+def test_corner_missing_field(name):
+    row = corner_row()
+    del row[name]
+
+    with pytest.raises(CheckError, match=f"no value for {name}"):
+        corner_holds(row)
+
+
+@pytest.mark.parametrize("value", ["0.35", None, float("nan"), True], ids=["text", "none", "nan", "boolean"])
+@pytest.mark.parametrize("name", list(corner_row()))
+def test_corner_garbled_field(name, value):
+    with pytest.raises(CheckError, match=f"{name} is .* not a finite number"):
+        corner_holds(corner_row(**{name: value}))
 
 
 # ---------------------------------------------------------------------------
@@ -208,7 +255,7 @@ def test_whole_run(checked):
 
     assert checks["passed"] is True
     assert len(checks["operating_point"]["devices"]) == 42
-    assert len(checks["corners"]) == 5
+    assert len(checks["corners"]) == 7
     assert all(row["passed"] for row in checks["corners"].values())
     assert sorted(checks["guard_ring"]["cells"]) == ["bandgap", "bandgap_core"]
 

@@ -10,6 +10,7 @@ import sys
 import klayout.db as db
 import pytest
 
+import seawall.guard_ring as guard_ring
 from conftest import REPOSITORY
 from seawall.guard_ring import LAYERS, GuardRingError, check_guard_ring, main
 
@@ -196,8 +197,22 @@ def drawn(path, arrays, rings):
     return path
 
 
+# KLayout hands merged nested rings out innermost first whatever the drawing
+# order, so the found holes are also presented outermost first.
+@pytest.fixture(params=["inner first", "outer first"])
+def found_order(request, monkeypatch):
+    if request.param == "outer first":
+        enclosing_holes = guard_ring.enclosing_holes
+
+        def outer_first(ptap, array_box):
+            return sorted(enclosing_holes(ptap, array_box), key=lambda found: found[1].area(), reverse=True)
+
+        monkeypatch.setattr(guard_ring, "enclosing_holes", outer_first)
+    return request.param
+
+
 @pytest.mark.parametrize("order", [1, -1])
-def test_inner_ring_is_the_guard_ring(tmp_path, order):
+def test_inner_ring_is_the_guard_ring(tmp_path, order, found_order):
     rings = [(AROUND_BOTH, "VSS"), (OUTSIDE, None)][::order]
     result = check_guard_ring(drawn(tmp_path / "two.gds", [BIG_ARRAY, SMALL_ARRAY], rings), "small_core")
 
@@ -208,7 +223,7 @@ def test_inner_ring_is_the_guard_ring(tmp_path, order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_floating_inner_ring_fails_under_a_grounded_one(tmp_path, order):
+def test_floating_inner_ring_fails_under_a_grounded_one(tmp_path, order, found_order):
     rings = [(AROUND_BOTH, None), (OUTSIDE, "VSS")][::order]
     path = drawn(tmp_path / "two.gds", [BIG_ARRAY, SMALL_ARRAY], rings)
 
@@ -222,6 +237,18 @@ def test_ring_must_hold_every_array(tmp_path, order):
     path = drawn(tmp_path / "two.gds", arrays, [(AROUND_BIG, "VSS")])
 
     with pytest.raises(GuardRingError, match="no closed ptap ring holds the whole of the diode array"):
+        check_guard_ring(path, "small_core")
+
+
+def test_empty_diode_cells_far_from_the_ring(tmp_path):
+    path = drawn(tmp_path / "far.gds", [], [(AROUND_BIG, "VSS")])
+    layout = db.Layout()
+    layout.read(str(path))
+    unit = layout.create_cell("diode_unit_empty")
+    layout.cell("small_core").insert(db.DCellInstArray(unit.cell_index(), db.DTrans(100.0, 100.0)))
+    layout.write(str(path))
+
+    with pytest.raises(GuardRingError, match="no diode cell under small_core draws a shape"):
         check_guard_ring(path, "small_core")
 
 

@@ -20,6 +20,8 @@ ROW_TEMPERATURE    = 27.0
 RESULTS            = "results.txt"
 GUARDED_CELLS      = ("bandgap_core", "bandgap")
 CORNER_TOLERANCE   = 2e-3
+CORNER_FIGURES     = ("predicted_vref_27c_v", "simulated_vref_27c_v", "predicted_vref_v",
+                      "simulated_vref_v", "predicted_idd_a", "simulated_idd_a")
 LINE               = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
 
@@ -192,18 +194,35 @@ def check_corners(sizing, body, run_dir):
     rows = {}
     for name, corner in corners.items():
         values = run_deck(closed_loop_deck(body, corner), Path(run_dir) / name, ("vref_row_v", "vref_v", "idd_a"))
-        rows[name] = {"predicted_vref_27c_v": corner["vref_27c_v"], "simulated_vref_27c_v": values["vref_row_v"],
-                      "predicted_vref_v": corner["vref_v"], "simulated_vref_v": values["vref_v"],
-                      "predicted_idd_a": corner["idd_a"], "simulated_idd_a": values["idd_a"]}
-        rows[name]["passed"] = corner_holds(rows[name])
+        rows[name] = {"predicted_vref_27c_v": corner.get("vref_27c_v"), "simulated_vref_27c_v": values["vref_row_v"],
+                      "predicted_vref_v": corner.get("vref_v"), "simulated_vref_v": values["vref_v"],
+                      "predicted_idd_a": corner.get("idd_a"), "simulated_idd_a": values["idd_a"]}
+        try:
+            rows[name]["passed"] = corner_holds(rows[name])
+        except CheckError as error:
+            raise CheckError(f"corner {name}: {error}") from None
     return rows
+
+
+def corner_figure(row, name):
+    if name not in row:
+        raise CheckError(f"corner row: no value for {name}")
+    value = row[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"corner row: {name} is {value!r}, not a finite number")
+    return value
 
 
 def corner_holds(row):
     """Predicted VREF within 2 mV of the closed loop at 27 C and at the corner, IDD within 10 %."""
-    return (abs(row["predicted_vref_27c_v"] - row["simulated_vref_27c_v"]) <= CORNER_TOLERANCE
-            and abs(row["predicted_vref_v"] - row["simulated_vref_v"]) <= CORNER_TOLERANCE
-            and within(row["predicted_idd_a"], row["simulated_idd_a"]))
+    if not isinstance(row, dict):
+        raise CheckError(f"corner row: {row!r} is not a table of figures")
+    figures = {name: corner_figure(row, name) for name in CORNER_FIGURES}
+
+    vref_27c = abs(figures["predicted_vref_27c_v"] - figures["simulated_vref_27c_v"]) <= CORNER_TOLERANCE
+    vref_own = abs(figures["predicted_vref_v"] - figures["simulated_vref_v"]) <= CORNER_TOLERANCE
+    supply   = within(figures["predicted_idd_a"], figures["simulated_idd_a"])
+    return vref_27c and vref_own and supply
 
 
 def check_symbolic(sizing, corner_rows):

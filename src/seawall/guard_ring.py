@@ -173,6 +173,10 @@ def check_guard_ring(gds_path, top_cell):
     if instances == 0:
         raise GuardRingError(f"{path}: no {DIODE_CELLS[0]} or {DIODE_CELLS[1]} instance under {top_cell}")
 
+    # an empty box lies inside every hole, so diode cells that draw nothing are refused
+    if array_box.empty():
+        raise GuardRingError(f"{path}: no diode cell under {top_cell} draws a shape")
+
     ptap = (flat(layout, top, "Activ") & flat(layout, top, "pSD")) - flat(layout, top, "NWell")
     ptap.merge()
     holes = enclosing_holes(ptap, array_box)
