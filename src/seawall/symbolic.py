@@ -71,22 +71,43 @@ def evaluate(parameters, temperature=None):
     if missing:
         raise SymbolicError(f"the model misses {', '.join(missing)}")
     for name in PARAMETERS:
-        value = parameters[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not finite(parameters[name]):
             raise SymbolicError(f"parameter {name} is not a finite number")
+    if temperature is not None and not finite(temperature):
+        raise SymbolicError("the temperature is not a finite number")
 
+    # bounds of the figures
     for name in POSITIVE:
         if parameters[name] <= 0:
             raise SymbolicError(f"parameter {name} must be above zero, not {parameters[name]:g}")
     if parameters["g3"] < 0:
         raise SymbolicError(f"parameter g3 must not be below zero, not {parameters['g3']:g}")
-    if parameters["ratio"] <= 1 or parameters["k"] >= 1:
-        raise SymbolicError("parameters ratio and k must lie above 1 and below 1")
-    if temperature is not None and not (isinstance(temperature, (int, float)) and math.isfinite(temperature)):
-        raise SymbolicError("the temperature is not a finite number")
+    if parameters["ratio"] <= 1:
+        raise SymbolicError(f"parameter ratio must be above 1, not {parameters['ratio']:g}")
+    if parameters["k"] >= 1:
+        raise SymbolicError(f"parameter k must be below 1, not {parameters['k']:g}")
+    if parameters["t0"] <= -KELVIN:
+        raise SymbolicError(f"parameter t0 must lie above {-KELVIN:g} C, not {parameters['t0']:g}")
+    celsius = parameters["t0"] if temperature is None else temperature
+    if celsius <= -KELVIN:
+        raise SymbolicError(f"the temperature must lie above {-KELVIN:g} C, not {celsius:g}")
+
+    # laws at the temperature asked
+    step = celsius - parameters["t0"]
+    p = parameters
+    laws = (("r_tc1 and r_tc2", "R1 and R2",        1 + p["r_tc1"] * step + p["r_tc2"] * step ** 2),
+            ("d_tc1 and d_tc2", "the divider",      1 + p["d_tc1"] * step + p["d_tc2"] * step ** 2),
+            ("n0 and n1",       "the slope factor", p["n0"] + p["n1"] * step))
+    for coefficients, figure, value in laws:
+        if value <= 0:
+            raise SymbolicError(f"parameters {coefficients} do not keep {figure} above zero at {celsius:g} C")
 
     symbol, names, vbg, vref, slope = model()
     values = {names[name]: parameters[name] for name in PARAMETERS}
-    values[symbol] = parameters["t0"] if temperature is None else temperature
+    values[symbol] = celsius
     return {"vbg_v": float(vbg.evalf(subs=values)), "vref_v": float(vref.evalf(subs=values)),
             "slope_v_per_k": float(slope.evalf(subs=values))}
+
+
+def finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
