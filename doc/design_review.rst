@@ -71,8 +71,6 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - Each fault patches the instance writer after sizing or the layout writer, and its entry rebuilds the views in the faulted copy. The regulation bench uses the specified G = 9.4286, and the start-up bench settles against the working operating point.
      - Built for the bandgap. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build`` (tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout). The whole cell takes over the core's instances, so the patch reaches its netlist too, and ``signoff run`` catches it on the drift row, 90.0 mV at ss_cold against 2.6 mV on the clean schematic. The tran bench settles against the working operating point found with a nodeset on the gate line and prints the stop time when VREF never enters the 1 % band (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The startup_device_open patch leaves the drain stub of MSU out of the layout while the netlist keeps the device (tests/test_faults.py::test_startup_device_open_reaches_the_layout_only), its entry rebuilds the views in the copy, and ``signoff run`` catches it on the start-up row at every corner. The divider_resistor_halved fault comes with the shunt module.
 
-The run ``signoff run signoff/bandgap.toml`` on this tree reports for diode_ratio_one that spec:drift fails without the fault too, since the temp bench has no deck yet. The entry bandgap:faults:diode_ratio_one therefore stays in signoff/pending.
-
 3 Second review of the plan
 ===========================
 

@@ -241,7 +241,7 @@ gds is the weakest figure between VDS points, because it falls by an order of ma
 
 From 10 pA/um to 10 uA/um the stored gm/ID agrees with the slope of ln ID against VGS within 3 % for both devices at -40 C and 120 C (tests/test_tables.py::test_gm_id_is_the_slope_of_log_current). Below about 0.3 pA/um the kit model's gm parts from that slope, and gm/ID shows a false step at 27 C and -40 C, up to 47 per volt at -40 C. The falling side of gm/ID that ``density_at`` uses is therefore taken back from the top of the VGS sweep, and the charts start at 1 pA/um.
 
-The first-cut sizing reads VGS, its slope and the slope factor of the core diodes from these tables. Its VGS of M1 and M3 lie within 1 mV, and their slopes within 3 %, of an ngspice run of the drawn 40 um diodes at 17 C, 27 C and 37 C (tests/test_sizing.py::test_diode_figures_against_operating_points). The slopes are taken from a parabola through the three table temperatures.
+The first-cut sizing reads VGS, its slope and the slope factor of the core diodes from these tables. Its VGS of M1 and M3 lie within 1 mV, and their slopes within 3 %, of an ngspice run of the drawn 40 um diodes at 17 C, 27 C and 37 C (tests/test_sizing.py::test_diode_vgs_and_slope_against_operating_points). The slopes are taken from a parabola through the three table temperatures.
 
 7 Run time
 ==========
@@ -269,7 +269,7 @@ The times below were measured at commit 094ae74 on this machine, which has 8 cor
      - 6.6 s to 7.1 s
      - about 105,000 points/s
 
-The swept decks are compared with one ngspice run a point by ``seawall table-rate``, which sweeps one subset in one deck and then runs the first 40 of its points one deck each, on one core. The subset is sg13_hv_nmos at mos_tt and 27 C, L = 2 um, VDS = 0.8 V and VSB = 0 V, over the 133 gate voltages. Its three runs at commit 094ae74 gave the figures of the table below.
+The swept decks are compared with one ngspice run a point by ``seawall table-rate``, which sweeps one subset in one deck and then runs the first 40 of its points one deck each, on one core. The subset is sg13_hv_nmos at mos_tt and 27 C, L = 2 um, VDS = 0.8 V and VSB = 0 V, over the 133 gate voltages. Each rate is the count of points over the time of its own runs, and a count of single runs below 1 or beyond the 133 gate voltages is refused (tests/test_tables.py::test_point_rate_against_a_scripted_clock, test_point_rate_count_outside_the_sweep_refused). Its three runs at commit 094ae74 gave the figures of the table below.
 
 .. list-table::
    :header-rows: 1

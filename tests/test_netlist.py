@@ -27,9 +27,12 @@ def test_committed_views_match_the_case(built_case):
 
 
 def test_units_repeated_and_no_multiplier(built_case):
-    text = (built_case / "bandgap_core.spice").read_text()
+    netlists = sorted(built_case.glob("*.spice"))
 
-    assert not re.search(r"\bm\s*=", text)
+    assert {"bandgap_core.spice", "bandgap.spice"} <= {path.name for path in netlists}
+    for path in netlists:
+        assert not re.search(r"\bm\s*=", path.read_text()), path.name
+    text = (built_case / "bandgap_core.spice").read_text()
     assert [f"XM2_{index}" for index in range(1, 9)] == re.findall(r"^XM2_\d+", text, re.MULTILINE)
 
 

@@ -6,11 +6,13 @@ import hashlib
 import json
 import os
 import shutil
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from conftest import seawall
+from seawall import tables as table_module
 from seawall.kit import run_ngspice
 from seawall.tables import (
     QUANTITIES,
@@ -21,6 +23,7 @@ from seawall.tables import (
     build_tables,
     columns,
     load_tables,
+    point_rate,
     read_sweep,
 )
 
@@ -395,3 +398,45 @@ def test_damaged_sweep_file_fails(tmp_path, damage, message):
 def test_missing_sweep_file_fails(tmp_path):
     with pytest.raises(TableError, match="ngspice wrote no sweep file"):
         read_sweep(tmp_path / "sweep.txt", SMALL, NMOS)
+
+
+# ---------------------------------------------------------------------------
+# Point rate
+# ---------------------------------------------------------------------------
+
+def stub_runs(monkeypatch, readings):
+    """Stub ngspice runs timed by a scripted clock, one reading a call."""
+    swept, single = [], []
+    clock = iter(readings)
+    monkeypatch.setattr(table_module, "time", SimpleNamespace(perf_counter=lambda: next(clock)))
+    monkeypatch.setattr(table_module, "run_deck", lambda grid, *arguments: swept.append(grid))
+    monkeypatch.setattr(table_module, "run_ngspice", lambda deck, run_dir, expected: single.append(deck))
+    return swept, single
+
+
+@pytest.mark.parametrize("count, readings, swept_rate, single_rate", [
+    (40,  (10.0, 10.5, 20.0, 24.0), 266.0, 10.0),
+    (7,   (0.0, 2.0, 5.0, 5.25),    66.5,  28.0),
+    (133, (1.0, 1.25, 3.0, 10.0),   532.0, 19.0),
+], ids=["default", "few", "every_gate_voltage"])
+def test_point_rate_against_a_scripted_clock(tmp_path, monkeypatch, count, readings, swept_rate, single_rate):
+    swept, single = stub_runs(monkeypatch, readings)
+    rate = point_rate(tmp_path, count=count)
+
+    # 0 V to 3.3 V in 25 mV steps at one length, VDS and VSB
+    assert len(swept) == 1
+    assert swept[0].points() == 133
+    assert len(single) == count
+    gates = [line for deck in single for line in deck.splitlines() if line.startswith("VG ")]
+    assert gates == [f"VG gate 0 {0.025 * index:g}" for index in range(count)]
+    assert rate == {"swept_points": 133, "swept_s": readings[1] - readings[0], "swept_rate": swept_rate,
+                    "single_points": count, "single_s": readings[3] - readings[2], "single_rate": single_rate}
+
+
+@pytest.mark.parametrize("count", [0, 134])
+def test_point_rate_count_outside_the_sweep_refused(tmp_path, monkeypatch, count):
+    swept, single = stub_runs(monkeypatch, ())
+
+    with pytest.raises(TableError, match=f"count: {count} is not between 1 and the 133 swept gate voltages"):
+        point_rate(tmp_path, count=count)
+    assert swept == single == []

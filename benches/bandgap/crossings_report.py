@@ -2,6 +2,7 @@
 # crossings_report.py   report of the bandgap benches at the crossings
 # ---------------------------------------------------------------------------
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -13,27 +14,74 @@ CORNERS = {
     "ss_res_bcs":   "ss, 3.3 V, 27 C, res and cap bcs",
     "ff_res_wcs":   "ff, 3.3 V, 27 C, res and cap wcs",
 }
-FIGURE = re.compile(r"([a-z_]+)=([-+0-9.eE]+)")
+BENCHES = {
+    "dc":   ("vref_mv", "idd_ua"),
+    "tran": ("settle_us",),
+}
+FIGURE = re.compile(r"^([a-z_]+)=(\S+)$")
 
+VREF_LOW_MV  = 330.0
+VREF_HIGH_MV = 370.0
+SETTLE_US    = 50.0
+
+
+class ReportError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Results files
+# ---------------------------------------------------------------------------
 
 def figures(folder, bench, corner):
     """The figures that `signoff sim` printed for one bench at one corner."""
     path = Path(folder) / f"{bench}.{corner}.txt"
-    lines = [line for line in path.read_text().splitlines() if line.startswith(f"{bench} {corner}")]
+    names = BENCHES[bench]
+    wanted = ", ".join(names)
+    if not path.is_file():
+        raise ReportError(f"{path}: results file is missing, so {wanted} cannot be read")
+
+    label = f"{bench} {corner}:"
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.startswith(label)]
     if len(lines) != 1:
-        sys.exit(f"{path}: no single line of figures")
-    values = dict(FIGURE.findall(lines[0].split(":", 1)[1]))
-    return {name: float(value) for name, value in values.items()}
+        raise ReportError(f"{path}: {len(lines)} lines start with {label!r} where one should give {wanted}")
+
+    # signoff prints the figures as name=value with commas between them
+    words = {}
+    for word in filter(None, re.split(r"[,\s]+", lines[0][len(label):])):
+        match = FIGURE.match(word)
+        if match is None:
+            raise ReportError(f"{path}: cannot read {word!r} in {lines[0].strip()!r}, which should give {wanted}")
+        if match.group(1) in words:
+            raise ReportError(f"{path}: {match.group(1)} is given twice")
+        words[match.group(1)] = match.group(2)
+
+    values = {}
+    for name in names:
+        if name not in words:
+            raise ReportError(f"{path}: no value for {name}")
+        try:
+            value = float(words[name])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ReportError(f"{path}: {name}={words[name]} is not a finite number")
+        values[name] = value
+    return values
 
 
 def verdict(vref, settle):
     misses = []
-    if not 330 <= vref <= 370:
+    if not VREF_LOW_MV <= vref <= VREF_HIGH_MV:
         misses.append("vref")
-    if settle > 50:
+    if settle > SETTLE_US:
         misses.append("startup")
     return "misses " + " and ".join(misses) if misses else "holds"
 
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
 
 def main(folder, commit):
     rows = []
@@ -77,4 +125,9 @@ The figures of that run are listed below, the typical corner first as the refere
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 3:
+        sys.exit("usage: crossings_report.py FOLDER COMMIT")
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except ReportError as error:
+        sys.exit(f"crossings_report.py: {error}")

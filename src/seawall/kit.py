@@ -138,7 +138,10 @@ def run_ngspice(deck, run_dir, expected):
     for line in result.stdout.splitlines():
         match = RESULT.match(line)
         if match:
-            values[match.group(1)] = float(match.group(2))
+            name = match.group(1)
+            if name in values:
+                raise KitError(f"{run_dir}: ngspice printed {name} twice")
+            values[name] = float(match.group(2))
     missing = [name for name in expected if name not in values]
     if missing:
         raise KitError(f"{run_dir}: ngspice printed no value for {', '.join(missing)}")

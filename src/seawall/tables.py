@@ -574,6 +574,9 @@ def point_rate(directory, device="sg13_hv_nmos", corner="mos_tt", temperature=27
     directory = Path(directory)
     grid = Grid(corners=(corner,), temperatures=(temperature,), lengths={device: (length,)},
                 vds=(vds,), vsb=(vsb,))
+    if not 1 <= count <= len(grid.vgs):
+        raise TableError(f"count: {count} is not between 1 and the {len(grid.vgs)} swept gate voltages")
+
     start = time.perf_counter()
     run_deck(grid, device, corner, temperature, directory / "swept")
     swept = time.perf_counter() - start
