@@ -29,7 +29,7 @@ SPEC   = ROOT / "specs" / "bandgap.py"
 LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 CASES  = Path(__file__).resolve().parent / "cases"
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_resbcs", "ff_hot_reswcs", "sf", "fs"]
 
 
 def run_seawall(*arguments, cwd):
@@ -293,6 +293,7 @@ def test_locked_corners_load(limits):
 
     assert [corner.name for corner in corners] == CORNERS
     assert corners[1] == Condition("ss_cold", "ss", -40.0, 2.7, res="wcs", cap="wcs")
+    assert corners[3] == Condition("ss_cold_resbcs", "ss", -40.0, 2.7, res="bcs", cap="wcs")
     assert corners[0].res == "typ"
 
 

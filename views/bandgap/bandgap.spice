@@ -335,7 +335,11 @@ XR3_158 R3_157 R3_158 VSS rppd w=0.5u l=50u b=0
 XR3_159 R3_158 R3_159 VSS rppd w=0.5u l=50u b=0
 XR3_160 R3_159 R3_160 VSS rppd w=0.5u l=50u b=0
 XR3_161 R3_160 R3_161 VSS rppd w=0.5u l=50u b=0
-XR3_162 R3_161 VREF VSS rppd w=0.5u l=50u b=0
+XR3_162 R3_161 R3_162 VSS rppd w=0.5u l=50u b=0
+XR3_163 R3_162 R3_163 VSS rppd w=0.5u l=50u b=0
+XR3_164 R3_163 R3_164 VSS rppd w=0.5u l=50u b=0
+XR3_165 R3_164 R3_165 VSS rppd w=0.5u l=50u b=0
+XR3_166 R3_165 VREF VSS rppd w=0.5u l=50u b=0
 XR4_1 VREF R4_1 VSS rppd w=0.5u l=50u b=0
 XR4_2 R4_1 R4_2 VSS rppd w=0.5u l=50u b=0
 XR4_3 R4_2 R4_3 VSS rppd w=0.5u l=50u b=0
@@ -472,7 +476,10 @@ XR4_133 R4_132 R4_133 VSS rppd w=0.5u l=50u b=0
 XR4_134 R4_133 R4_134 VSS rppd w=0.5u l=50u b=0
 XR4_135 R4_134 R4_135 VSS rppd w=0.5u l=50u b=0
 XR4_136 R4_135 R4_136 VSS rppd w=0.5u l=50u b=0
-XR4_137 R4_136 VSS VSS rppd w=0.5u l=50u b=0
+XR4_137 R4_136 R4_137 VSS rppd w=0.5u l=50u b=0
+XR4_138 R4_137 R4_138 VSS rppd w=0.5u l=50u b=0
+XR4_139 R4_138 R4_139 VSS rppd w=0.5u l=50u b=0
+XR4_140 R4_139 VSS VSS rppd w=0.5u l=50u b=0
 XRD4_1 VSS VSS VSS rppd w=0.5u l=50u b=0
 XRD4_2 VSS VSS VSS rppd w=0.5u l=50u b=0
 .ends bandgap
