@@ -45,7 +45,7 @@ The blocks of the cell are listed in the table below. Every PMOS current source 
 2 Sizing
 ========
 
-``seawall size`` sizes every device from the gm/ID tables (doc/tables.rst) at the five locked corners of signoff/bandgap.limits.toml, in the steps of the table below. Each step is refused with a message naming the bound and the corner when it cannot meet its bound.
+``seawall size`` sizes every device from the gm/ID tables (gm/ID tables of sg13_hv devices) at the seven locked corners of signoff/bandgap.limits.toml, in the steps of the table below. Each step is refused with a message naming the bound and the corner when it cannot meet its bound.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The blocks of the cell are listed in the table below. Every PMOS current source 
    * - R2 and divider
      - R2 sets dVBG/dT to zero at 27 C at mos_tt, from the parabola through the table temperatures, with the rppd temperature law of the calibration runs and the divider load in the node equation I = I3 + VBG / (R3 + R4). The divider takes a tenth of the branch current.
    * - Divider ratio
-     - R3 and R4 are the segment counts that centre VREF on the middle of the highest and lowest VREF predicted at the five locked corners at 27 C.
+     - R3 and R4 are the segment counts that centre VREF on the middle of the highest and lowest VREF predicted at the seven locked corners at 27 C.
    * - Mirrors and amplifier
      - The mirror, sink and pair units are set by their gm/ID at 1 uA. The PMOS cascode diode is the narrowest fraction of the mirror unit, and the NMOS stack the fewest sink units, that keep every cascoded device saturated with 50 mV to spare at every corner. The DC gain must reach 56 dB and the output range must cover the gate line at every corner.
    * - Start-up
@@ -71,7 +71,7 @@ The blocks of the cell are listed in the table below. Every PMOS current source 
 3 Sized devices
 ===============
 
-The sizes below were written by ``make all`` at commit 49fda05.
+The sizes below were written by ``make all`` at commit 49fda05. Only the divider has changed since, when it was centred over seven corners at commit 3f6a16f, and its counts are those of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +148,8 @@ The resistors and the capacitor of the same run are given in the table below, ea
      - 298.0 kOhm
    * - R3, R4
      - rppd 0.5 um x 50 um
-     - 162, 137
-     - 4.14 MOhm, 3.50 MOhm
+     - 166, 140
+     - 4.24 MOhm, 3.57 MOhm
    * - RSU
      - rhigh 0.5 um x 50 um
      - 41
@@ -162,7 +162,7 @@ The resistors and the capacitor of the same run are given in the table below, ea
 4 Predictions at the locked corners
 ===================================
 
-The sizing writes its predictions for each corner to sizing.json. Those of commit 49fda05 are listed below, each at the corner's own temperature and supply, VREF also at 27 C for the vref row.
+The sizing writes its predictions for each corner to sizing.json. Those of commit 3f6a16f are listed below, each at the corner's own temperature and supply, VREF also at 27 C for the vref row.
 
 .. list-table::
    :header-rows: 1
@@ -177,52 +177,68 @@ The sizing writes its predictions for each corner to sizing.json. Those of commi
      - Release
      - IDD (uA)
    * - tt
-     - 350.50
-     - 350.50
+     - 350.32
+     - 350.32
      - 1.00
      - 98.6
      - 0.99 < 2.54 < 2.89
-     - 0.32
+     - 0.33
      - 10.5
    * - ss_cold
-     - 368.61
-     - 367.94
+     - 368.42
+     - 367.75
      - 0.70
      - 98.9
      - 1.00 < 1.85 < 2.39
      - 0.25
      - 7.3
    * - ff_hot
-     - 331.49
-     - 330.35
+     - 331.32
+     - 330.18
      - 1.48
      - 87.1
      - 1.00 < 2.96 < 3.03
-     - 0.40
+     - 0.41
      - 15.7
+   * - ss_cold_resbcs
+     - 372.47
+     - 370.73
+     - 0.86
+     - 98.8
+     - 1.03 < 1.83 < 2.36
+     - 0.34
+     - 9.1
+   * - ff_hot_reswcs
+     - 327.54
+     - 325.22
+     - 1.21
+     - 87.8
+     - 0.95 < 2.98 < 3.08
+     - 0.30
+     - 12.6
    * - sf
-     - 360.51
-     - 360.51
+     - 360.33
+     - 360.33
      - 1.00
      - 98.9
      - 1.01 < 2.56 < 2.89
-     - 0.32
+     - 0.33
      - 10.5
    * - fs
-     - 339.97
-     - 339.97
+     - 339.79
+     - 339.79
      - 1.00
      - 98.3
      - 0.96 < 2.51 < 2.89
      - 0.33
      - 10.5
 
-The least gm/ID of the core diodes is 20.06 per volt (M3 at ff_hot). The locked corners span 37.1 mV of VREF at 27 C around a centre of 350.05 mV, so 1.5 mV remain to the limit at ff_hot and 1.4 mV at ss_cold. The crossings give 372.66 mV (ss with res bcs) and 327.71 mV (ff with res wcs), outside 330 mV to 370 mV, as DR4 expects. The residual slope of VBG at mos_tt and 27 C is +8.2 uV/K after R2 is rounded to an odd count.
+The least gm/ID of the core diodes is 20.06 per volt (M3 at ff_hot). The seven locked corners span 44.9 mV of VREF at 27 C around a centre of 350.00 mV, which is more than the window of 40 mV. The prediction therefore misses the row by 2.5 mV at ss_cold_resbcs and by 2.5 mV at ff_hot_reswcs, the two corners where the resistor section runs against the transistor section, as DR4 expects. The crossings ss with res bcs and ff with res wcs at 27 C and 3.3 V give the same VREF as those two corners. The residual slope of VBG at mos_tt and 27 C is +8.2 uV/K after R2 is rounded to an odd count.
 
 5 Predicted against simulated VREF
 ==================================
 
-``make check`` runs the emitted netlist of the cell closed loop in ngspice at each locked corner, starting itself, and holds the predictions to 2 mV of VREF and 10 % of IDD. The table below gives its run at commit 49fda05.
+``make check`` runs the emitted netlist of the cell closed loop in ngspice at each locked corner, starting itself, and holds the predictions to 2 mV of VREF and 10 % of IDD. The table below gives its run at commit 3f6a16f.
 
 .. list-table::
    :header-rows: 1
@@ -234,28 +250,38 @@ The least gm/ID of the core diodes is 20.06 per volt (M3 at ff_hot). The locked 
      - Predicted IDD (uA)
      - Simulated IDD (uA)
    * - tt
-     - 350.50
-     - 350.20
+     - 350.32
+     - 350.02
      - 10.50
      - 10.55
    * - ss_cold
-     - 368.61
-     - 368.33
+     - 368.42
+     - 368.14
      - 7.31
      - 7.34
    * - ff_hot
-     - 331.49
-     - 331.30
+     - 331.32
+     - 331.13
      - 15.70
      - 15.81
+   * - ss_cold_resbcs
+     - 372.47
+     - 372.12
+     - 9.08
+     - 9.12
+   * - ff_hot_reswcs
+     - 327.54
+     - 327.26
+     - 12.64
+     - 12.72
    * - sf
-     - 360.51
-     - 360.18
+     - 360.33
+     - 360.00
      - 10.53
      - 10.58
    * - fs
-     - 339.97
-     - 339.70
+     - 339.79
+     - 339.53
      - 10.47
      - 10.52
 
@@ -266,12 +292,12 @@ These are operating points of the schematic without mismatch, not the sign-off b
 
 The same command holds every predicted ID and gm within 10 % of an ngspice operating point at mos_tt, 27 C and 3.3 V, with the gate line held by a source at the predicted VDD minus the VSG of MP1 in place of the amplifier. Devices predicted in saturation are held on ID and gm. The start-up sense MSD sits in triode by design and is held on ID alone, because its gm is no design figure. The switch MSU is predicted off and must carry less than 1 nA. The dummies are tied off and not compared.
 
-In the run at commit 49fda05 all 42 devices held. The largest misses were those of the narrow cascode diode MBP, -4.2 % in ID and -4.7 % in gm. MSD carried 0.494 uA against 0.496 uA predicted, and MSU 16 fA.
+In the run at commit 3f6a16f all 42 devices held. The largest misses were those of the narrow cascode diode MBP, -4.2 % in ID and -4.7 % in gm. MSD carried 0.494 uA against 0.496 uA predicted, and MSU 4 fA.
 
 7 Symbolic model
 ================
 
-seawall.symbolic writes VREF and dVREF/dT as sympy expressions. The branch current is n UT ln N / R1(T), each resistor follows a quadratic temperature law from the calibration runs, VGS3 is expanded to first order in temperature and in the M3 current, and the node equation at VBG carries the divider load. The sizing writes the figures of the model at tt and ff_hot, expanded at each corner's temperature. ``make check`` evaluates the model and holds it within 2 mV of the closed-loop run. The results of commit 49fda05 are given in the table below.
+seawall.symbolic writes VREF and dVREF/dT as sympy expressions. The branch current is n UT ln N / R1(T), each resistor follows a quadratic temperature law from the calibration runs, VGS3 is expanded to first order in temperature and in the M3 current, and the node equation at VBG carries the divider load. The sizing writes the figures of the model at tt and ff_hot, expanded at each corner's temperature. ``make check`` evaluates the model and holds it within 2 mV of the closed-loop run. The results of commit 3f6a16f are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -282,13 +308,15 @@ seawall.symbolic writes VREF and dVREF/dT as sympy expressions. The branch curre
      - Simulated VREF (mV)
      - Symbolic dVREF/dT (uV/K)
    * - tt
-     - 350.50
-     - 350.20
+     - 350.32
+     - 350.02
      - +1.4
    * - ff_hot
-     - 330.35
-     - 330.48
+     - 330.18
+     - 330.31
      - -22.9
+
+The model is evaluated only where its laws hold. It refuses a diode ratio of 1 or less, a divider fraction k of 1 or more, a negative g3, a resistance, current, slope factor or divider fraction that is not above zero, a parameter that is not a finite number, a temperature at or below -273.15 C, and temperature coefficients that take a resistance or the slope factor to zero or below at the temperature asked. Each refusal names the parameter.
 
 8 Benches on the schematic
 ==========================
@@ -476,7 +504,7 @@ The bounding box of the block is 103,055 um2 against the 40,000 um2 of the stret
 10 Rows after extraction
 ========================
 
-Every row is held by ``signoff run`` on the netlist that the R and C extraction of the layout gives, at the five locked corners. The table below sets the figures of ``.ci/run`` on a clean clone at commit 09066cc, on the extracted netlist, above those of the schematic of section 8 (commit 03448ba).
+Every row is held by ``signoff run`` on the netlist that the R and C extraction of the layout gives. The table below sets the figures of ``.ci/run`` on a clean clone at commit 09066cc, on the extracted netlist, above those of the schematic of section 8 (commit 03448ba), at the five corners that the lock held then.
 
 .. list-table::
    :header-rows: 1

@@ -11,7 +11,7 @@ Bandgap at the crossings of the ranges
 1 Runs
 ======
 
-The dc and tran benches of the bandgap were run once on its schematic at the crossings that the supply, temperature and resistor ranges allow beyond the five locked corners, by `make crossings` at commit c35d0ff. The runs use ``signoff sim`` with benches/bandgap/crossings.toml, which lies outside signoff/, so CI neither runs them nor judges them. VREF is taken at the temperature of each crossing, so the vref row of 330 mV to 370 mV at 27 C applies as written only at the last two. The start-up row allows 50 us.
+The dc and tran benches of the bandgap were run once on its schematic at the crossings that the supply, temperature and resistor ranges allow beside the locked corners, by `make crossings` at commit 3f6a16f. The runs use ``signoff sim`` with benches/bandgap/crossings.toml, which lies outside signoff/, so CI neither runs them nor judges them. VREF is taken at the temperature of each crossing, so the vref row of 330 mV to 370 mV at 27 C applies as written only at the last two. Those two run the process and resistor sections of the locked corners ss_cold_resbcs and ff_hot_reswcs at 3.3 V and 27 C, so their VREF differs from that of those corners only by the line regulation. The start-up row allows 50 us.
 
 2 Results
 =========
@@ -30,32 +30,32 @@ The figures of that run are listed below, the typical corner first as the refere
      - Rows
    * - tt
      - tt, 3.3 V, 27 C, res and cap typ
-     - 350.20
+     - 350.03
      - 10.55
-     - 4.90
+     - 5.60
      - holds
    * - ss_cold_high
      - ss, 3.6 V, -40 C, res and cap wcs
-     - 367.61
+     - 367.42
      - 7.45
-     - 5.26
+     - 6.12
      - holds
    * - ff_hot_low
      - ff, 2.7 V, 120 C, res and cap bcs
-     - 330.50
+     - 330.33
      - 15.55
-     - 3.44
+     - 4.19
      - holds
    * - ss_res_bcs
      - ss, 3.3 V, 27 C, res and cap bcs
-     - 372.31
+     - 372.12
      - 11.91
-     - 3.80
+     - 4.60
      - misses vref
    * - ff_res_wcs
      - ff, 3.3 V, 27 C, res and cap wcs
-     - 327.44
+     - 327.27
      - 9.48
-     - 4.55
+     - 5.91
      - misses vref
 

@@ -33,7 +33,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - A PMOS pair with an NMOS mirror load tops out near 1.3 V while the mirror gate line has to sit near 2.55 V, so the loop never closes and VREF and idd both leave their limits.
      - A PMOS-input folded cascode drives the gate line from its PMOS cascode side, with the input pair in its own n-well. The tables reach VSB = 2.4 V, and the sizing refuses an output range that misses VDD minus VSG at ss_cold and ff_hot. The shunt device is sized 0.1 V below the error amplifier ceiling.
-     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value (tests/test_tables.py::test_lookup_just_outside_raises, test_gm_id_above_the_curve_raises). The bandgap amplifier is a PMOS-input folded cascode with its output on the PMOS cascode side and its pair in its own n-well (tests/test_instances.py::test_input_pair_sits_in_its_own_well). The sizing refuses an output range that misses the gate line and a gain below 56 dB at any corner (tests/test_sizing.py::test_output_range_bound, test_gain_bound, test_sizing_refuses_a_gain_bound_just_past_its_least_corner, test_sizing_refuses_a_mirror_that_cannot_stay_saturated, test_every_corner_holds_its_bounds). ``make check`` holds MP1 and every other device within 10 % of the ngspice operating point at tt with the amplifier output held, and runs the closed loop at ss_cold and ff_hot (doc/bandgap.rst, sections 5 and 6). The dc bench of ``signoff run`` holds VREF after extraction at every locked corner, ss_cold and ff_hot among them (Bandgap sizing record, section 10). The shunt part of the fix comes with the shunt module.
+     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value (tests/test_tables.py::test_lookup_just_outside_raises, test_gm_id_above_the_curve_raises). The bandgap amplifier is a PMOS-input folded cascode with its output on the PMOS cascode side and its pair in its own n-well (tests/test_instances.py::test_input_pair_sits_in_its_own_well). The sizing refuses an output range that misses the gate line and a gain below 56 dB at any corner (tests/test_sizing.py::test_output_range_bound, test_gain_bound, test_sizing_refuses_a_gain_bound_just_past_its_least_corner, test_sizing_refuses_a_mirror_that_cannot_stay_saturated, test_every_corner_holds_its_bounds). ``make check`` holds MP1 and every other device within 10 % of the ngspice operating point at tt with the amplifier output held, and runs the closed loop at ss_cold and ff_hot (Bandgap sizing record, sections 5 and 6). The dc bench of ``signoff run`` holds VREF after extraction at every locked corner, ss_cold and ff_hot among them (Bandgap sizing record, section 10). The shunt part of the fix comes with the shunt module.
    * - DR2
      - Shunt loop has no compensation over 10 pF to 10 uF
      - critical
@@ -51,13 +51,13 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - The threshold spread alone moves VREF by about 20 mV each way after the divider, so the locked corners keep about 2 mV of margin and the crossings ss with res bcs and ff with res wcs fall outside 330 mV to 370 mV.
      - The budget carries every term. The divider ratio is centred on the mid-point of the predicted corner extremes, M3 takes the length with the least corner spread, and the row stays untrimmed. The two crossings stay listed as open until a design change recovers them.
-     - Built. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). The dc bench of ``signoff run`` measures VREF at every locked corner on the schematic, and the prediction lies within 0.33 mV of it at each (Bandgap sizing record, section 8). The crossings were run outside CI by ``make crossings`` and miss as this finding expects, 372.3 mV at ss with res bcs and 327.4 mV at ff with res wcs (Bandgap at the crossings of the ranges, section 2). They stay listed under seawall:crossings, because the specification gives no trim. After extraction the vref row holds at every locked corner, with 1.6 mV left at ff_hot (Bandgap sizing record, section 10).
+     - Built. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). The dc bench of ``signoff run`` measures VREF at every locked corner on the schematic, and the prediction lies within 0.33 mV of it at each (Bandgap sizing record, section 8). The crossings were run outside CI by ``make crossings`` at commit 3f6a16f and miss as this finding expects, 372.12 mV at ss with res bcs and 327.27 mV at ff with res wcs (Bandgap at the crossings of the ranges, section 2). They stay listed under seawall:crossings, because the specification gives no trim. The locked limits now hold the resistor section against the transistor section at the temperature extremes as two more corners, ss_cold_resbcs and ff_hot_reswcs, and the divider is centred over all seven. After extraction VREF misses the row at both, 372.46 mV at ss_cold_resbcs and 327.53 mV at ff_hot_reswcs, as this finding expects, and bandgap:spec:vref stays listed with its worst figure (Bandgap sizing record, section 11).
    * - DR5
      - Output divider loads VBG and is too large at 100 nA
      - major
      - At 100 nA a divider that takes a tenth of the branch current needs 80 MOhm, which costs about 109,000 um2 and gives VREF a time constant of 142 us against the 50 us start-up row.
      - The branch current rises to about 1 uA with the diodes widened to stay in weak inversion, the divider comes down to about 8 MOhm, and the node equation I = I3 + VBG / (R3 + R4) is carried in the sizing and in the symbolic model.
-     - The node equation with the divider load is carried in the sizing and in the symbolic model (tests/test_sizing.py::test_divider_load_in_node_equation, tests/test_symbolic.py::test_vbg_at_one_point). The emitted core with ideal mirrors matches the predicted VBG within 2 mV at -40 C, 27 C and 120 C (tests/test_sizing.py::test_vbg_against_core_simulation). The weak inversion bound is covered by tests/test_sizing.py::test_weak_inversion_bound. ``make check`` holds M3 and every other device to its predicted operating point, and the symbolic model within 2 mV of ngspice at tt and ff_hot (doc/bandgap.rst, sections 6 and 7).
+     - The node equation with the divider load is carried in the sizing and in the symbolic model (tests/test_sizing.py::test_divider_load_in_node_equation, tests/test_symbolic.py::test_vbg_at_one_point). The emitted core with ideal mirrors matches the predicted VBG within 2 mV at -40 C, 27 C and 120 C (tests/test_sizing.py::test_vbg_against_core_simulation). The weak inversion bound is covered by tests/test_sizing.py::test_weak_inversion_bound. ``make check`` holds M3 and every other device to its predicted operating point, and the symbolic model within 2 mV of ngspice at tt and ff_hot (Bandgap sizing record, sections 6 and 7).
    * - DR6
      - Compensation capacitor on VSS lets the core start alone and kills PSRR
      - major

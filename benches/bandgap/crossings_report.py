@@ -103,7 +103,7 @@ Bandgap at the crossings of the ranges
 1 Runs
 ======
 
-The dc and tran benches of the bandgap were run once on its schematic at the crossings that the supply, temperature and resistor ranges allow beyond the five locked corners, by `make crossings` at commit {commit}. The runs use ``signoff sim`` with benches/bandgap/crossings.toml, which lies outside signoff/, so CI neither runs them nor judges them. VREF is taken at the temperature of each crossing, so the vref row of 330 mV to 370 mV at 27 C applies as written only at the last two. The start-up row allows 50 us.
+The dc and tran benches of the bandgap were run once on its schematic at the crossings that the supply, temperature and resistor ranges allow beside the locked corners, by `make crossings` at commit {commit}. The runs use ``signoff sim`` with benches/bandgap/crossings.toml, which lies outside signoff/, so CI neither runs them nor judges them. VREF is taken at the temperature of each crossing, so the vref row of 330 mV to 370 mV at 27 C applies as written only at the last two. Those two run the process and resistor sections of the locked corners ss_cold_resbcs and ff_hot_reswcs at 3.3 V and 27 C, so their VREF differs from that of those corners only by the line regulation. The start-up row allows 50 us.
 
 2 Results
 =========

@@ -28,8 +28,9 @@ def summary(result):
     missed = [row["device"] for row in point["devices"] if not row["passed"]]
     lines = [f"operating point: {len(point['devices']) - len(missed)} of {len(point['devices'])} devices "
              f"within {point['tolerance']:.0%}" + (f", missed by {' '.join(missed)}" if missed else "")]
+    width = max((len(name) for name in result["corners"]), default=0)
     for name, row in result["corners"].items():
-        lines.append(f"{name:8} VREF at 27 C predicted {row['predicted_vref_27c_v'] * 1e3:7.2f} mV, "
+        lines.append(f"{name:{width}} VREF at 27 C predicted {row['predicted_vref_27c_v'] * 1e3:7.2f} mV, "
                      f"simulated {row['simulated_vref_27c_v'] * 1e3:7.2f} mV")
     for name, row in result["symbolic_model"]["corners"].items():
         verdict = "holds" if row["passed"] else "misses"

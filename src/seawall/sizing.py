@@ -54,7 +54,7 @@ MIM_SIDE_MOST    = 40e-6
 # corners at which the symbolic model is written and held against ngspice
 SYMBOLIC_CORNERS = ("tt", "ff_hot")
 
-# crossings of process and resistor sections beyond the locked corners
+# crossings of process and resistor sections beside the locked corners
 CROSSINGS = (
     Condition("ss_res_bcs", "ss", 27.0, 3.3, "bcs"),
     Condition("ff_res_wcs", "ff", 27.0, 3.3, "wcs"),

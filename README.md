@@ -10,9 +10,9 @@ Seawall sizes and lays out analog blocks for the 3.3 V (sg13_hv) domain of the I
 
 The first block is the all-MOS bandgap reference of *Design and preliminary results of a shunt voltage regulator for a HV-CMOS sensor in a 150 nm process*, section 2.2, ported to sg13_hv devices. Two diode-connected sg13_hv_nmos at a size ratio of N = 8 set a PTAT current of about 1 uA through R1, and the same current through R2 adds a PTAT voltage to the VGS of a third diode M3. In this kit the sum VBG has zero slope near 795 mV rather than near 350 mV, so the port to sg13_hv adds a ratio divider R3, R4 that takes VREF = 350 mV from VBG (Seawall sizer architecture, section 4.1). The block is specified in specs/bandgap.py.
 
-The gm/ID tables hold ID, gm, gds, cgg and VTH per um of width of sg13_hv_nmos and sg13_hv_pmos at every process section of cornerMOShv.lib, at -40 C, 27 C and 120 C, over the grid of the plan (Seawall sizer architecture, section 3). They are swept into build/tables/ before every build, rebuilt whenever the kit, its model files or the grid change, and never committed. Their grid, lookup, accuracy and run time are described in doc/tables.rst.
+The gm/ID tables hold ID, gm, gds, cgg and VTH per um of width of sg13_hv_nmos and sg13_hv_pmos at every process section of cornerMOShv.lib, at -40 C, 27 C and 120 C, over the grid of the plan (Seawall sizer architecture, section 3). They are swept into build/tables/ before every build, rebuilt whenever the kit, its model files or the grid change, and never committed. Their grid, lookup, accuracy and run time are described in gm/ID tables of sg13_hv devices.
 
-The sizing works at the five locked corners of signoff/bandgap.limits.toml. It widens the diodes until gm/ID stays above 20 per volt at every corner, gives M3 the length whose VGS moves least over the process sections, draws R1 from the pair difference of the tables, sets R2 for zero dVBG/dT at 27 C with the divider load in the node equation, and centres the divider on the middle of the highest and lowest VREF that it predicts at the corners. Around the core it sizes cascoded PMOS mirrors, a PMOS-input folded cascode that drives the gate line, the cascode biases, a start-up that compares a copy of the M3 current with a pull-up current, and CC from the gate line to VDD. A sizing that misses a bound is refused with the bound and the corner named. The poly resistors are calibrated by short ngspice runs, because the tables hold only the MOS devices. The sizing, its predictions and its checks are described in doc/bandgap.rst.
+The sizing works at the seven locked corners of signoff/bandgap.limits.toml. It widens the diodes until gm/ID stays above 20 per volt at every corner, gives M3 the length whose VGS moves least over the process sections, draws R1 from the pair difference of the tables, sets R2 for zero dVBG/dT at 27 C with the divider load in the node equation, and centres the divider on the middle of the highest and lowest VREF that it predicts at the corners. Around the core it sizes cascoded PMOS mirrors, a PMOS-input folded cascode that drives the gate line, the cascode biases, a start-up that compares a copy of the M3 current with a pull-up current, and CC from the gate line to VDD. A sizing that misses a bound is refused with the bound and the corner named. The poly resistors are calibrated by short ngspice runs, because the tables hold only the MOS devices. The sizing, its predictions and its checks are described in the Bandgap sizing record.
 
 Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centre of a 3 x 3 common-centroid array with the eight units of M2 around it and a ring of 16 dummy diodes outside. M3 lies between two dummies, and R1 and R2 are chains of unit rppd segments with a dummy segment at each end. A ptap guard ring on VSS surrounds the whole cell. The ports of the core are labelled on metal and listed in the table below.
 
@@ -25,7 +25,7 @@ Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centr
 
 The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GATE and VBG are labelled in its top cell for probing. Its layout places the core as a subcell and the other devices in rows of single-finger units beside it: the NMOS sinks, biases and start-up switch, the start-up sense, the input pair as ABBA in its own n-well on TAIL, and three rows of interdigitated PMOS mirrors and cascodes inside an ntap ring on VDD. The divider, the start-up pull-up and the three CC units stand in a second column. Each row has a channel of Metal3 tracks above it, every terminal reaches its track on a Metal2 stub, and a Metal4 bus for each column joins the tracks of one net, with the nodes of high impedance placed away from VDD behind VSS. The placement pieces sit in src/seawall/layout/pieces.py and each cell has one floorplan there (Bandgap sizing record, section 9). The shunt regulator module and the OTA follow in later steps.
 
-The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the five locked corners, and all of them are met there (Bandgap sizing record, section 10). `make crossings` runs the dc and tran benches once at the crossings beyond the locked corners and writes the crossings report to doc/, outside CI.
+The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the seven locked corners. Every row but vref is met there. VREF leaves the 330 mV to 370 mV window at ss_cold_resbcs and ff_hot_reswcs, the two corners where the resistor section runs against the transistor section, and the vref row stays open in signoff/pending until a design change brings it inside (Bandgap sizing record, section 11). `make crossings` runs the dc and tran benches once at the crossings beside the locked corners and writes the crossings report to doc/, outside CI.
 
 `make check` holds the sized block against ngspice and its layouts against their guard ring. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array. It writes build/bandgap/checks.json and fails when any of these misses.
 
@@ -51,6 +51,8 @@ make test
 
 `make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make check` then holds them against ngspice. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv. The Python packages klayout, numpy, matplotlib and sympy come from PyPI and are installed into .venv with the package. The plan names klayout-pex for the extraction (Seawall sizer architecture, section 7), and the step that uses it adds it to the package.
 
+Every KLayout run that loads the kit's PCells gets a temporary folder of its own, because the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and two runs started together would delete each other's files.
+
 The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, builds every view from source, runs `make check` and `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
 
 ## 3 Sign-off
@@ -65,7 +67,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in `.ci/run` at commit 09066cc LVS matched 473 devices and 3 ports of the whole block. Every binding row is met after extraction at every corner, and both planted faults are caught. What keeps the run open is listed in signoff/pending: the shunt module, the stretch row of area, and project items not yet built.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in `.ci/run` at commit 09066cc LVS matched 473 devices and 3 ports of the whole block. Every binding row but vref is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the vref row at the two corners of opposed sections, the shunt module, the stretch row of area and the project items not yet built.
 
 ## 4 Repository
 
@@ -103,7 +105,7 @@ The Makefile offers the targets in the table below. Each writes only under build
 | lef         | writes the LEF abstract of each laid-out cell from its GDS |
 | views-build | runs netlist, layout and lef on an existing sizing.json, the rebuild step of the planted faults |
 | check       | holds the sized bandgap against ngspice and writes build/bandgap/checks.json |
-| crossings   | runs the dc and tran benches at the crossings beyond the locked corners and writes doc/crossings.rst, outside CI |
+| crossings   | runs the dc and tran benches at the crossings beside the locked corners and writes doc/crossings.rst, outside CI |
 | views       | runs all and copies the built SPICE and LEF into views/bandgap/ |
 | test        | runs the pytest suite |
 | signoff     | runs `signoff run signoff/bandgap.toml` |
