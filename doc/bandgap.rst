@@ -633,3 +633,89 @@ Every row is held by ``signoff run`` on the netlist that the R and C extraction 
 The mismatch stretch row gave a sigma of 7.28 mV over its 30 samples on the extracted netlist. Every binding row is met after extraction at every corner. The least margins are those of the vref row at ff_hot, 1.6 mV, and of the psrr row, 12.2 dB at ss_cold. Extraction costs 17 dB to 27 dB of PSRR, through the coupling of the wiring to VDD that section 9 describes, and it lengthens the start-up by up to 3.0 us.
 
 In the same run the planted fault diode_ratio_one raised the drift to 90.0 mV at ss_cold, and startup_device_open, which leaves the drain of MSU unconnected in the layout, held VREF outside its band until the stop time of 100 us at every corner. Both count as caught.
+
+11 Rows at seven corners
+========================
+
+The locked limits now hold two more corners, ss_cold_resbcs and ff_hot_reswcs, where the resistor section runs against the transistor section at the temperature extremes, and the divider is centred over all seven (section 4). The table below gives the figures of ``.ci/run`` on a clean clone at commit 1fbfd18, on two cores, each on the netlist that the R and C extraction of the layout gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 23 11 11 11 11 11 11 11
+
+   * - Row and limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_resbcs
+     - ff_hot_reswcs
+     - sf
+     - fs
+   * - vref, 330 to 370 mV
+     - 350.33
+     - 368.41
+     - 331.47
+     - 372.46
+     - 327.53
+     - 360.30
+     - 339.84
+   * - drift, at most 12 mV
+     - 1.58
+     - 2.50
+     - 1.87
+     - 1.64
+     - 2.00
+     - 1.70
+     - 1.47
+   * - line, at most 5 mV
+     - 0.006
+     - 0.003
+     - 0.010
+     - 0.002
+     - 0.016
+     - 0.006
+     - 0.007
+   * - psrr, at least 50 dB
+     - 62.9
+     - 62.2
+     - 63.5
+     - 63.5
+     - 62.2
+     - 63.0
+     - 62.9
+   * - idd, at most 30 uA
+     - 10.60
+     - 7.45
+     - 15.79
+     - 9.29
+     - 12.72
+     - 10.63
+     - 10.57
+   * - startup, at most 50 us
+     - 7.40
+     - 9.60
+     - 5.59
+     - 7.15
+     - 8.09
+     - 7.63
+     - 7.17
+   * - psrr_1meg, at least 30 dB (stretch)
+     - 51.2
+     - 50.8
+     - 51.8
+     - 52.8
+     - 49.6
+     - 51.1
+     - 51.2
+   * - digital_noise, at most 5 mV (stretch)
+     - 1.45
+     - 1.30
+     - 1.28
+     - 1.30
+     - 1.28
+     - 1.33
+     - 1.29
+
+VREF leaves the window at the two new corners, by 2.46 mV at ss_cold_resbcs and by 2.47 mV at ff_hot_reswcs, so the vref row stays open in signoff/pending with these figures. The spread of 44.9 mV over the seven corners exceeds the window of 40 mV, so no centring of the divider alone can bring both inside, as DR4 expects. Every other binding row is met at all seven corners. The least margins are those of the psrr row, 12.2 dB at ss_cold, and of the start-up row, 40.4 us at ss_cold. The mismatch stretch row gave a sigma of 6.54 mV over its 30 samples at tt.
+
+In the same run the planted fault diode_ratio_one raised the drift to 89.9 mV at ss_cold, and startup_device_open held VREF outside its band until the stop time of 100 us at every corner. Both count as caught. The whole job took 26 min 34 s on two cores, of which ``signoff run`` took 1,232 s.
