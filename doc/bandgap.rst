@@ -472,7 +472,7 @@ The cell ``bandgap`` is laid out whole from SG13_dev PCells by the floorplan of 
    * - right column
      - the divider in four rows of unit rppd segments with a dummy at each end of each row, the start-up pull-up of 41 rhigh segments with its dummies, and the three cmim units of CC
 
-Each row has a channel of Metal3 tracks above it, one a net, and every terminal reaches its track on a Metal2 stub. The columns of each bus follow the supply side first, then VSS, then the ground side, and the nodes of high impedance (VA, VB, NCTAT, VBG, VREF and the divider junctions) last, so that VSS shields them from VDD. A run of ``signoff`` on the same layout with the columns in the order of their names, before commit 09066cc, gave a least PSRR of 54.9 dB at ss_cold and 35.9 dB at 1 MHz, against 62.2 dB and 51.0 dB in the table of section 10. The ports VDD, VSS and VREF are labelled on their Metal4 columns, and GATE and VBG are labelled beside them for probing. The core reaches the start-up sense through its CTAT node, which its drop runs up to the top edge of the core without a port.
+Each row has a channel of Metal3 tracks above it, one a net, and every terminal reaches its track on a Metal2 stub. The columns of each bus follow the supply side first, then VSS, then the ground side, and the nodes of high impedance (VA, VB, NCTAT, VBG, VREF and the divider junctions) last, so that VSS shields them from VDD. A run of ``signoff`` on the same layout with the columns in the order of their names, before commit 09066cc, gave a least PSRR of 54.9 dB at ss_cold and 35.9 dB at 1 MHz, against 62.2 dB and 51.0 dB in the table of section 10. The ports VDD, VSS and VREF are labelled on the pin and the text datatype of their Metal4 columns, and GATE and VBG are labelled beside them on the drawing datatype for probing, so that they make no ports. Every end dummy of a row or bank is an instance of the cell's instance list, MDS, MDE, MDI, MDP, MDC and MDL for the MOS rows, RD4 for the divider banks and RDSU for the pull-up, and the floorplan draws each from there and refuses a dummy that is missing or not shorted to its bulk net. The netlist therefore holds the 22 dummies that the layout draws beside the core, and both sides hold 500 devices. The core reaches the start-up sense through its CTAT node, which its drop runs up to the top edge of the core without a port.
 
 The placement pieces in src/seawall/layout/pieces.py serve any block: a single-finger MOS unit with its gate brought up, a row of units with end dummies and a bulk tap, a bank of unit resistor segments in columns strapped end to end, the channel of tracks and the bus of columns. The checks of ``.ci/run`` on a clean clone at commit 09066cc gave the figures of the table below for both cells.
 
@@ -633,6 +633,7 @@ Every row is held by ``signoff run`` on the netlist that the R and C extraction 
 The mismatch stretch row gave a sigma of 7.28 mV over its 30 samples on the extracted netlist. Every binding row is met after extraction at every corner. The least margins are those of the vref row at ff_hot, 1.6 mV, and of the psrr row, 12.2 dB at ss_cold. Extraction costs 17 dB to 27 dB of PSRR, through the coupling of the wiring to VDD that section 9 describes, and it lengthens the start-up by up to 3.0 us.
 
 In the same run the planted fault diode_ratio_one raised the drift to 90.0 mV at ss_cold, and startup_device_open, which leaves the drain of MSU unconnected in the layout, held VREF outside its band until the stop time of 100 us at every corner. Both count as caught.
+
 
 11 Rows at seven corners
 ========================

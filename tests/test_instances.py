@@ -105,13 +105,13 @@ def test_bandgap_holds_the_core_and_its_surroundings(block):
     assert whole.drawn
     assert core <= set(names)
     assert len(names) == len(set(names))
-    # mirrors, tail, pair, load and biases; core, sinks, cascodes, biases and start-up
-    assert models["sg13_hv_pmos"] == 6 + 4 + 2 + 4 + 4
-    assert models["sg13_hv_nmos"] == 28 + 4 + 2 + 4 + 2
-    assert models["rhigh"] == resistors["RSU"]["segments"]
+    # mirrors, tail, pair, load, biases and row dummies; core, sinks, cascodes, biases, start-up and row dummies
+    assert models["sg13_hv_pmos"] == 6 + 4 + 2 + 4 + 4 + 8
+    assert models["sg13_hv_nmos"] == 28 + 4 + 2 + 4 + 2 + 4
+    assert models["rhigh"] == resistors["RSU"]["segments"] + 2
     assert models["cap_cmim"] == sizing["capacitors"]["CC"]["units"]
     assert models["rppd"] == (resistors["R1"]["segments"] + resistors["R2"]["segments"] + 2
-                              + resistors["R3"]["segments"] + resistors["R4"]["segments"] + 2)
+                              + resistors["R3"]["segments"] + resistors["R4"]["segments"] + 8)
 
 
 def test_no_net_of_the_bandgap_floats(block):
@@ -215,3 +215,22 @@ def test_bad_sizing_value_refused(field, value, words):
 
     with pytest.raises(InstanceError, match=words):
         build_cells(sizing)
+
+
+# ---------------------------------------------------------------------------
+# Dummies of the whole cell
+# ---------------------------------------------------------------------------
+
+def test_every_drawn_dummy_stands_in_the_whole_cell():
+    whole = build_cells(json.loads(SIZING_CASE.read_text()))[1]
+    dummies = {item.name: item for item in whole.instances if item.role == "dummy"}
+    rows = {f"{prefix}_{index}" for prefix in ("MDS", "MDE", "MDI", "MDP", "MDC", "MDL") for index in (1, 2)}
+    banks = {f"RD4_{index}" for index in range(1, 9)} | {"RDSU_1", "RDSU_2"}
+    core = {item.name for item in build_cells(json.loads(SIZING_CASE.read_text()))[0].instances
+            if item.role == "dummy"}
+    assert set(dummies) == rows | banks | core
+    for name in rows | banks:
+        assert len(set(dummies[name].nets.values())) == 1, name
+    assert dummies["MDI_1"].nets["b"] == "TAIL"
+    assert dummies["RDSU_1"].device == "rhigh"
+    assert dummies["MDE_1"].w == pytest.approx(10e-6)

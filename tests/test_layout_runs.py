@@ -188,3 +188,33 @@ def test_log_tail_keeps_the_last_fifteen_lines(count, kept):
 
 def test_empty_log_is_named():
     assert flow.log_tail("\n") == "(the log is empty)"
+
+
+# ---------------------------------------------------------------------------
+# Dummies drawn from the instance list
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [
+    ("drop_row",  "the instance list has no dummy MDS_2"),
+    ("wire_row",  "dummy MDP_1 is not a pmos with every terminal on VDD"),
+    ("drop_bank", "the instance list holds 7 divider dummies, not pairs of them"),
+], ids=["row_dummy_missing", "row_dummy_wired", "bank_dummy_missing"])
+def test_whole_cell_refuses_dummies_it_does_not_draw(tmp_path, monkeypatch, change, message):
+    block_from_case(tmp_path / "build")
+    real_build = flow.build_cells
+
+    def changed(sizing):
+        cells = real_build(sizing)
+        whole = cells[1]
+        if change == "drop_row":
+            whole.instances = [item for item in whole.instances if item.name != "MDS_2"]
+        elif change == "wire_row":
+            next(item for item in whole.instances if item.name == "MDP_1").nets["g"] = "GATE"
+        else:
+            whole.instances = [item for item in whole.instances if item.name != "RD4_8"]
+        return cells
+
+    monkeypatch.setattr(flow, "build_cells", changed)
+    with pytest.raises(flow.FlowError, match="klayout failed on bandgap ") as failure:
+        flow.layout("bandgap", tmp_path / "build")
+    assert message in str(failure.value)

@@ -193,6 +193,19 @@ def bandgap_core(sizing):
 # Whole bandgap
 # ---------------------------------------------------------------------------
 
+# dummy pairs of the device rows: prefix, device, unit, bulk net and group
+ROW_DUMMIES = (
+    ("MDS", "nmos", "sink",   "VSS",  "amplifier"),
+    ("MDE", "nmos", "sense",  "VSS",  "startup"),
+    ("MDI", "pmos", "pair",   "TAIL", "amplifier"),
+    ("MDP", "pmos", "mirror", "VDD",  "mirrors"),
+    ("MDC", "pmos", "mirror", "VDD",  "mirrors"),
+    ("MDL", "pmos", "mirror", "VDD",  "amplifier"),
+)
+
+# the divider is drawn in this many banks, each with a dummy segment at both sides
+DIVIDER_BANKS = 4
+
 def mos(name, kind, unit, drain, gate, source, bulk, group, role):
     return Instance(
         name=name, device=kind, model=f"sg13_hv_{kind}",
@@ -293,10 +306,20 @@ def bandgap_block(sizing):
     divider = resistor_unit(sizing, "divider_unit")
     cell.instances += chain("R3", divider, count(sizing, "resistors", "R3", "segments"), "VBG", "VREF", "divider")
     cell.instances += chain("R4", divider, count(sizing, "resistors", "R4", "segments"), "VREF", "VSS", "divider")
-    for index in (1, 2):
-        cell.instances.append(Instance(name=f"RD4_{index}", device="rppd", model="rppd", w=divider["w"],
-                                       l=divider["l"], fingers=1, nets={"p": "VSS", "n": "VSS", "b": "VSS"},
-                                       group="divider", role="dummy"))
+
+    # dummies at both ends of every row and bank, each shorted to its bulk net
+    units = {"sink": sink, "sense": sense, "pair": pair, "mirror": mirror}
+    for prefix, kind, unit, bulk, group in ROW_DUMMIES:
+        single = dict(units[unit], w=on_grid(units[unit]["w"] / units[unit]["fingers"]), fingers=1)
+        for index in (1, 2):
+            cell.instances.append(mos(f"{prefix}_{index}", kind, single, bulk, bulk, bulk, bulk, group, "dummy"))
+    for prefix, unit, banks, group in ((("RD4", divider, DIVIDER_BANKS, "divider"),
+                                        ("RDSU", pull_up, 1, "startup"))):
+        for index in range(2 * banks):
+            cell.instances.append(Instance(name=f"{prefix}_{index + 1}", device=unit["device"],
+                                           model=unit["device"], w=unit["w"], l=unit["l"], fingers=1,
+                                           nets={"p": "VSS", "n": "VSS", "b": "VSS"}, group=group,
+                                           role="dummy"))
     return cell
 
 

@@ -480,6 +480,26 @@ XR4_137 R4_136 R4_137 VSS rppd w=0.5u l=50u b=0
 XR4_138 R4_137 R4_138 VSS rppd w=0.5u l=50u b=0
 XR4_139 R4_138 R4_139 VSS rppd w=0.5u l=50u b=0
 XR4_140 R4_139 VSS VSS rppd w=0.5u l=50u b=0
+XMDS_1 VSS VSS VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
+XMDS_2 VSS VSS VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
+XMDE_1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+XMDE_2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u ng=1
+XMDI_1 TAIL TAIL TAIL TAIL sg13_hv_pmos w=9.85u l=2u ng=1
+XMDI_2 TAIL TAIL TAIL TAIL sg13_hv_pmos w=9.85u l=2u ng=1
+XMDP_1 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
+XMDP_2 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
+XMDC_1 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
+XMDC_2 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
+XMDL_1 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
+XMDL_2 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
 XRD4_1 VSS VSS VSS rppd w=0.5u l=50u b=0
 XRD4_2 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRD4_3 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRD4_4 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRD4_5 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRD4_6 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRD4_7 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRD4_8 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRDSU_1 VSS VSS VSS rhigh w=0.5u l=50u b=0
+XRDSU_2 VSS VSS VSS rhigh w=0.5u l=50u b=0
 .ends bandgap

@@ -30,7 +30,6 @@ BAND_GAP      = 1.2
 COLUMN_GAP    = 4.0
 WELL_SPACE    = 2.0
 CAP_GAP       = 3.0
-DIVIDER_ROWS  = 4
 PORTS         = ("VDD", "VSS", "VREF")
 PROBES        = ("GATE", "VBG")
 
@@ -102,11 +101,22 @@ class BandgapLayout:
             entries.append((f"{name}.{index}", item["nets"], item["w"] / item["fingers"], item["l"], False))
         return entries
 
-    def row(self, kind, order, y, bulk, interleave=True, x0=0.0):
+    def dummies(self, prefix, device, nets):
+        """The dummy pair of a row or bank from the instance list, as the floorplan draws it."""
+        pair = []
+        for index in (1, 2):
+            item = self.instances.get(f"{prefix}_{index}")
+            if item is None:
+                raise RuntimeError(f"the instance list has no dummy {prefix}_{index}")
+            if item["device"] != device or item["role"] != "dummy" or set(item["nets"].values()) != {nets}:
+                raise RuntimeError(f"dummy {prefix}_{index} is not a {device} with every terminal on {nets}")
+            pair.append(item)
+        return pair
+
+    def row(self, kind, order, y, bulk, dummy, interleave=True, x0=0.0):
         entries = self.units_of(order, interleave)
-        width, length = entries[0][2], entries[0][3]
-        dummy = ("dummy", {}, width, length, True)
-        return DeviceRow(self.layout, self.draw, kind, [dummy, *entries, dummy], x0, y, bulk)
+        ends = [(item["name"], {}, item["w"], item["l"], True) for item in self.dummies(dummy, kind, bulk)]
+        return DeviceRow(self.layout, self.draw, kind, [ends[0], *entries, ends[1]], x0, y, bulk)
 
     # -----------------------------------------------------------------------
     # Bands
@@ -132,13 +142,13 @@ class BandgapLayout:
         y = self.band([pin for pin in pins if pin.net in ("VA", "NCTAT")], outline.top + BAND_GAP)
 
         # NMOS rows: sinks, cascodes, biases and the start-up switch, then the sense
-        sinks = self.row("nmos", SINK_ORDER, y, "VSS", interleave=False)
+        sinks = self.row("nmos", SINK_ORDER, y, "VSS", "MDS", interleave=False)
         y = self.band(sinks.pins, sinks.box.top + BAND_GAP)
-        sense = self.row("nmos", ("MSD",), y, "VSS", interleave=False)
+        sense = self.row("nmos", ("MSD",), y, "VSS", "MDE", interleave=False)
         y = self.band(sense.pins, sense.box.top + BAND_GAP)
 
         # input pair in its own well, tied to the tail
-        pair = self.row("pmos", PAIR_ORDER, y + WELL_SPACE, "TAIL")
+        pair = self.row("pmos", PAIR_ORDER, y + WELL_SPACE, "TAIL", "MDI")
         y = self.band(pair.pins, pair.box.top + WELL_SPACE, extra=("VDD",))
         below_ring = self.channels[-1]
 
@@ -146,8 +156,8 @@ class BandgapLayout:
         ring_bottom = y
         y += RING_WIDTH + WELL_SPACE
         rows = []
-        for order in (MIRROR_ORDER, CASCODE_ORDER, LOAD_ORDER):
-            row = self.row("pmos", order, y, "VDD", x0=RING_WIDTH + WELL_SPACE)
+        for order, dummy in ((MIRROR_ORDER, "MDP"), (CASCODE_ORDER, "MDC"), (LOAD_ORDER, "MDL")):
+            row = self.row("pmos", order, y, "VDD", dummy, x0=RING_WIDTH + WELL_SPACE)
             rows.append(row)
             y = self.band(row.pins, row.box.top + BAND_GAP)
         ring_right = max(row.box.right for row in rows) + WELL_SPACE + RING_WIDTH
@@ -179,28 +189,51 @@ class BandgapLayout:
         r3 = sum(1 for name in self.instances if name.startswith("R3_"))
         r4 = sum(1 for name in self.instances if name.startswith("R4_"))
         total = r3 + r4
-        per_row = -(-total // DIVIDER_ROWS)
+        banks = self.divider_banks()
+        per_row = -(-total // banks)
 
         cuts = sorted(set(range(per_row, total, per_row)) - {r3})
         names = {0: "VBG", r3: "VREF", total: "VSS"}
         names.update({cut: f"DIVIDER_{index + 1}" for index, cut in enumerate(cuts)})
         points = sorted(names)
-        rows = [[] for _ in range(DIVIDER_ROWS)]
+        rows = [[] for _ in range(banks)]
         for start, end in zip(points, points[1:]):
-            rows[min(start // per_row, DIVIDER_ROWS - 1)].append(
+            rows[min(start // per_row, banks - 1)].append(
                 (f"R{start}", end - start, names[start], names[end]))
-        return [row for row in rows if row]
+        if not all(rows):
+            raise RuntimeError(f"the divider of {total} segments leaves a bank of the {banks} empty")
+        return rows
+
+    def divider_banks(self):
+        """One bank for each pair of divider dummies in the instance list."""
+        dummies = sorted(name for name, item in self.instances.items()
+                         if name.startswith("RD4_") and item["role"] == "dummy")
+        if not dummies or len(dummies) % 2:
+            raise RuntimeError(f"the instance list holds {len(dummies)} divider dummies, not pairs of them")
+        return len(dummies) // 2
+
+    def bank_dummies(self, prefix, bank, unit):
+        """The dummy pair of one bank, checked against the unit that the bank draws."""
+        pair = [self.instances.get(f"{prefix}_{2 * bank + index}") for index in (1, 2)]
+        for index, item in enumerate(pair, start=2 * bank + 1):
+            if item is None:
+                raise RuntimeError(f"the instance list has no dummy {prefix}_{index}")
+            if (item["device"], item["w"], item["l"]) != (unit["device"], unit["w"], unit["l"]) \
+                    or set(item["nets"].values()) != {"VSS"}:
+                raise RuntimeError(f"dummy {prefix}_{index} is not a {unit['device']} segment shorted to VSS")
 
     def right_column(self, x0):
         y = 0.0
         divider = self.instances["R3_1"]
-        for chains in self.divider_chains():
+        for index, chains in enumerate(self.divider_chains()):
+            self.bank_dummies("RD4", index, divider)
             bank = ResistorBank(self.layout, self.draw, "rppd", divider["w"], divider["l"],
                                 chains, x0, y, "VSS")
             y = self.band(bank.pins, bank.top + BAND_GAP)
 
         pull_up = self.instances["RSU_1"]
         segments = sum(1 for name in self.instances if name.startswith("RSU_"))
+        self.bank_dummies("RDSU", 0, pull_up)
         bank = ResistorBank(self.layout, self.draw, "rhigh", pull_up["w"], pull_up["l"],
                             [("RSU", segments, "VDD", "K")], x0, y, "VSS")
         y = self.band(bank.pins, bank.top + BAND_GAP)
@@ -280,7 +313,7 @@ class BandgapLayout:
         for net in PORTS:
             x = left.columns[net]
             self.draw.box("Metal4.pin", x - 0.2, top - 1.0, x + 0.2, top)
-            self.draw.label("Metal4.pin", net, x, top - 0.5)
+            self.draw.port_label("Metal4", net, x, top - 0.5)
         for net in PROBES:
             self.draw.label("Metal4", net, left.columns[net], top - 0.5)
 

@@ -367,7 +367,7 @@ class CoreLayout:
         self.ports[net] = (layer, pya.DBox(x0, y0, x1, y1))
         self.draw.box(layer, x0, y0, x1, y1)
         self.draw.box(layer + ".pin", x0, y0, x1, y1)
-        self.draw.label(layer + ".pin", net, (x0 + x1) / 2, (y0 + y1) / 2)
+        self.draw.port_label(layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
     # -----------------------------------------------------------------------
     # Whole cell

@@ -15,18 +15,22 @@ LAYERS = {
     "nSD":           (7, 0),
     "Metal1":        (8, 0),
     "Metal1.pin":    (8, 2),
+    "Metal1.text":   (8, 25),
     "pSD":           (14, 0),
     "Via1":          (19, 0),
     "Metal2":        (10, 0),
     "Metal2.pin":    (10, 2),
+    "Metal2.text":   (10, 25),
     "Via2":          (29, 0),
     "Metal3":        (30, 0),
     "Metal3.pin":    (30, 2),
+    "Metal3.text":   (30, 25),
     "NWell":         (31, 0),
     "ThickGateOx":   (44, 0),
     "Via3":          (49, 0),
     "Metal4":        (50, 0),
     "Metal4.pin":    (50, 2),
+    "Metal4.text":   (50, 25),
     "Via4":          (66, 0),
     "Metal5":        (67, 0),
     "TopVia1":       (125, 0),
@@ -87,6 +91,15 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.cell.shapes(self.index[layer]).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
+    def port_label(self, metal, text, x, y):
+        """A port name on the pin and the text datatype of its metal.
+
+        The kit's LVS deck takes port names only from the text datatype, and
+        a label there on an internal net would make that net a port.
+        """
+        self.label(metal + ".pin", text, x, y)
+        self.label(metal + ".text", text, x, y)
 
     def contact_row(self, low, high, across, vertical=False, cell=None):
         count = max(1, int((high - low - CONTACT) / CONTACT_PITCH) + 1)
