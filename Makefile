@@ -9,7 +9,7 @@ SPEC    := specs/bandgap.py
 BLOCK   := bandgap
 WORKERS := $(shell nproc)
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check crossings test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check lvs crossings test signoff clean
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -56,6 +56,9 @@ views: all
 
 check:
 	$(SEAWALL) check $(BLOCK)
+
+lvs:
+	$(SEAWALL) lvs $(BLOCK)
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from seawall.guard_ring import GuardRingError, check_guard_ring
 from seawall.kit import KitError, run_ngspice
+from seawall.lvs import check_cells
 from seawall.symbolic import SymbolicError, evaluate
 
 TOLERANCE          = 0.10
@@ -277,12 +278,13 @@ def run_checks(block_dir, cell="bandgap"):
         corners = check_corners(sizing, body, runs / "corners")
         symbolic = check_symbolic(sizing, corners)
         rings = check_guard_rings(block_dir, GUARDED_CELLS)
+        lvs = check_cells(block_dir, GUARDED_CELLS)
     except (KeyError, TypeError, AttributeError) as error:
         raise CheckError(f"{block_dir / 'sizing.json'}: a figure is missing or malformed ({error!r})") from None
     result = {"cell": cell, "generator": "seawall.checks against ngspice",
               "operating_point": operating_point, "corners": corners, "symbolic_model": symbolic,
-              "guard_ring": rings,
-              "passed": (operating_point["passed"] and symbolic["passed"] and rings["passed"]
+              "guard_ring": rings, "lvs": lvs,
+              "passed": (operating_point["passed"] and symbolic["passed"] and rings["passed"] and lvs["passed"]
                          and all(row["passed"] for row in corners.values()))}
 
     handle, temporary = tempfile.mkstemp(dir=block_dir, prefix=".checks.")

@@ -23,6 +23,17 @@ def worker_count(text):
     return value
 
 
+def lvs_summary(result):
+    lines = []
+    for cell, row in result["cells"].items():
+        if row["passed"]:
+            lines.append(f"KLayout LVS of {cell}: match in {row['mode']} mode, {row['schematic_devices']} devices, "
+                         f"{row['nets']} nets and {row['pins']} pins, {row['seconds']:.1f} s")
+        else:
+            lines.append(row["error"])
+    return lines
+
+
 def summary(result):
     point = result["operating_point"]
     missed = [row["device"] for row in point["devices"] if not row["passed"]]
@@ -39,6 +50,7 @@ def summary(result):
     for cell, row in result["guard_ring"]["cells"].items():
         lines.append(f"guard ring of {cell}: " + ("closed on VSS around the diode array" if row["passed"]
                                                    else row["error"]))
+    lines += lvs_summary(result["lvs"])
     lines.append("checks passed" if result["passed"] else "checks failed")
     return "\n".join(lines)
 
@@ -64,6 +76,10 @@ def main(argv=None):
         stage = commands.add_parser(command, help=f"write the {command} views from sizing.json")
         stage.add_argument("block")
         stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+
+    stage = commands.add_parser("lvs", help="match each laid-out cell to its netlist with the kit's KLayout deck")
+    stage.add_argument("block")
+    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
 
     stage = commands.add_parser("check", help="hold the sized block against ngspice and write checks.json")
     stage.add_argument("block")
@@ -100,6 +116,11 @@ def main(argv=None):
             flow.layout(args.block, args.build_dir)
         elif args.command == "lef":
             flow.abstract(args.block, args.build_dir)
+        elif args.command == "lvs":
+            result = flow.lvs(args.block, args.build_dir)
+            print("\n".join(lvs_summary(result)))
+            if not result["passed"]:
+                return 1
         elif args.command == "check":
             result = flow.check(args.block, args.build_dir)
             print(summary(result))

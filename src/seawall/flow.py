@@ -13,7 +13,8 @@ from seawall.checks import CheckError, run_checks
 from seawall.instances import InstanceError, build_cells, read_sizing, write_instances
 from seawall.kit import KitError, klayout_path
 from seawall.lef import LefError, write_lef
-from seawall.netlist import NetlistError, write_netlists
+from seawall.lvs import check_cells
+from seawall.netlist import NetlistError, write_lvs_netlists, write_netlists
 from seawall.sizing import SizingError, write_sizing
 from seawall.tables import TableError, build_tables, load_tables, point_rate
 
@@ -86,7 +87,9 @@ def netlist(name, build_dir):
     out = block_dir(build_dir, name)
     cells = cells_of(out, "netlist")
     try:
-        return write_netlists(cells, out, source=f"{name}/sizing.json")
+        written = write_netlists(cells, out, source=f"{name}/sizing.json")
+        (out / "lvs").mkdir(exist_ok=True)
+        return written + write_lvs_netlists(cells, out / "lvs", source=f"{name}/sizing.json")
     except NetlistError as error:
         raise FlowError(f"netlist: {error}") from None
 
@@ -142,6 +145,12 @@ def abstract(name, build_dir):
                 for cell in cells if cell.drawn]
     except LefError as error:
         raise FlowError(f"lef: {error}") from None
+
+
+def lvs(name, build_dir):
+    out = block_dir(build_dir, name)
+    cells = cells_of(out, "lvs")
+    return check_cells(out, [cell.name for cell in cells if cell.drawn])
 
 
 def check(name, build_dir):

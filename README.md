@@ -27,7 +27,9 @@ The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GAT
 
 The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the seven locked corners. Every row but vref is met there. VREF leaves the 330 mV to 370 mV window at ss_cold_resbcs and ff_hot_reswcs, the two corners where the resistor section runs against the transistor section, and the vref row stays open in signoff/pending until a design change brings it inside (Bandgap sizing record, section 11). `make crossings` runs the dc and tran benches once at the crossings beside the locked corners and writes the crossings report to doc/, outside CI.
 
-`make check` holds the sized block against ngspice and its layouts against their guard ring. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array. It writes build/bandgap/checks.json and fails when any of these misses.
+`make check` holds the sized block against ngspice and its layouts against their guard ring and their netlists. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array, and the cell must match its own netlist in the kit's KLayout LVS deck. It writes build/bandgap/checks.json and fails when any of these misses.
+
+The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands the kit's run_lvs.py the GDS of each laid-out cell and an LVS form of its netlist, build/bandgap/lvs/CELL.lvs.spice. The form is written from the same instances as the netlist, with the M, R and C lines that the deck's reader turns into devices, because the deck makes an empty subcircuit of every X line. Every device that a layout draws stands in its instance list, the dummies of the rows and resistor banks included, so that both sides hold the same devices. Ports are labelled on the text datatype of their metal as well as on the pin datatype, since the deck takes port names only from text, and the probed nets GATE and VBG keep labels on the drawing datatype, which make no ports. Both cells match in deep mode, where the deck flattens the core into the whole cell because the whole cell's netlist holds the core's devices directly, so no cell needs a flat run. In deep mode the deck keeps a device whose terminals all sit on one net, so the LVS form keeps the shorted dummies too. run_lvs.py exits with 0 after a mismatch, so the verdict is read from the .lvsdb through KLayout's Python API and from the deck's log, and a cell passes only when both report a match and the runner exited with 0. checks.json records for each cell the mode, the devices of the schematic, the combined devices, nets and pins that matched, and the run time, about 4 s for bandgap_core and 5 s for bandgap on one core.
 
 ## 2 Set-up
 
@@ -75,7 +77,7 @@ The repository is laid out as in the table below.
 
 | Path | Holds |
 |---|---|
-| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the sympy model of symbolic and the charts of plot |
+| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the KLayout LVS of lvs, the sympy model of symbolic and the charts of plot |
 | src/seawall/layout/ | the layout writers that KLayout runs: drawing primitives, placement pieces and one floorplan a cell |
 | specs/           | one specification module a block |
 | benches/         | the ngspice benches of each block under benches/NAME/ |
@@ -83,8 +85,8 @@ The repository is laid out as in the table below.
 | views/           | committed small views of each block, compared with the built ones at sign-off |
 | doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, the crossings report, and later the datasheets |
 | tests/           | the pytest tests |
-| tests/cases/     | inputs written for the tests, such as the refused specifications and a sizing case |
-| tests/fixtures/  | files taken from elsewhere, none so far |
+| tests/cases/     | inputs written for the tests, such as the refused specifications, a sizing case and a stand-in for run_lvs.py |
+| tests/fixtures/  | files taken from elsewhere, the LVS section of a signoff report.json whose device counts the KLayout LVS is compared with |
 | tests/faults/    | the planted fault patches, diode_ratio_one on the instance writer and startup_device_open on the layout writer, and a patch that the tests apply to check the tran bench |
 | Makefile         | the targets of section 5 |
 | .ci/run          | the CI job |
@@ -104,7 +106,8 @@ The Makefile offers the targets in the table below. Each writes only under build
 | layout      | writes the GDS of each laid-out cell through KLayout |
 | lef         | writes the LEF abstract of each laid-out cell from its GDS |
 | views-build | runs netlist, layout and lef on an existing sizing.json, the rebuild step of the planted faults |
-| check       | holds the sized bandgap against ngspice and writes build/bandgap/checks.json |
+| check       | holds the sized bandgap against ngspice, runs the KLayout LVS and writes build/bandgap/checks.json |
+| lvs         | runs the KLayout LVS of each laid-out cell alone |
 | crossings   | runs the dc and tran benches at the crossings beside the locked corners and writes doc/crossings.rst, outside CI |
 | views       | runs all and copies the built SPICE and LEF into views/bandgap/ |
 | test        | runs the pytest suite |
