@@ -154,8 +154,16 @@ def test_layout_without_text_labels_fails(block, tmp_path):
 def test_shorted_dummies_stay_in_the_deep_form(block, tmp_path):
     # The deck keeps a device whose terminals all sit on one net in deep mode,
     # so a form without the shorted dummies must not match.
+    def shorted(line):
+        tokens = line.split()
+        if line.startswith("M"):
+            return len(set(tokens[1:5])) == 1
+        if line.startswith("R"):
+            return len({tokens[1], tokens[2], tokens[4].removeprefix("$SUB=")}) == 1
+        return False
+
     lines = core_netlist(block).splitlines(keepends=True)
-    kept = [line for line in lines if not re.match(r"^[MR]\S+ (\S+)( \1){2,3} ", line)]
+    kept = [line for line in lines if not shorted(line)]
     assert len(lines) - len(kept) == 20
     row = run_core(block, tmp_path, "".join(kept))
     assert not row["passed"]

@@ -54,7 +54,9 @@ def write_netlists(cells, out_dir, source="sizing.json"):
 # ---------------------------------------------------------------------------
 
 # The deck's reader makes devices from M, R and C lines only, and a line that
-# calls a subcircuit becomes an empty subcircuit that the deck removes.
+# calls a subcircuit becomes an empty subcircuit that the deck removes. The
+# poly resistors take the CDL form with $SUB and $[model], which klayout-pex
+# reads as well.
 LETTERS = {"nmos": "M", "pmos": "M", "rppd": "R", "rhigh": "R", "cmim": "C"}
 
 
@@ -65,7 +67,9 @@ def lvs_line(item):
     size = f"w={micron(item.w)} l={micron(item.l)}"
     if item.device in ("nmos", "pmos"):
         return f"M{item.name} {nets} {item.model} {size} ng={item.fingers}"
-    return f"{LETTERS[item.device]}{item.name} {nets} {item.model} {size}"
+    if item.device in ("rppd", "rhigh"):
+        return f"R{item.name} {item.nets['p']} {item.nets['n']} 0 $SUB={item.nets['b']} $[{item.model}] {size}"
+    return f"C{item.name} {nets} {item.model} {size}"
 
 
 def write_lvs_netlists(cells, out_dir, source="sizing.json"):
