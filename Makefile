@@ -2,14 +2,17 @@
 # Makefile   views, tests and sign-off of the seawall blocks
 # ---------------------------------------------------------------------------
 
-VENV    := .venv
-PYTHON  := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-SEAWALL := PYTHONPATH=src $(PYTHON) -m seawall.cli
-SPEC    := specs/bandgap.py
-BLOCK   := bandgap
-WORKERS := $(shell nproc)
+VENV         := .venv
+KPEX         := .kpex
+KPEX_VERSION := 0.11.1
+KPEX_CELLS   := bandgap_core
+PYTHON       := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+SEAWALL      := PYTHONPATH=src $(PYTHON) -m seawall.cli
+SPEC         := specs/bandgap.py
+BLOCK        := bandgap
+WORKERS      := $(shell nproc)
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check lvs crossings test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check lvs extract extract-signed kpex-corners crossings test signoff clean
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -48,7 +51,7 @@ views-build: netlist layout lef
 
 # refresh the committed views after a change of sizing or layout
 views: all
-	cp build/$(BLOCK)/*.spice build/$(BLOCK)/*.lef views/$(BLOCK)/
+	cp $(filter-out %.kpex.spice,$(wildcard build/$(BLOCK)/*.spice)) build/$(BLOCK)/*.lef views/$(BLOCK)/
 
 # ---------------------------------------------------------------------------
 # Checks
@@ -59,6 +62,17 @@ check:
 
 lvs:
 	$(SEAWALL) lvs $(BLOCK)
+
+extract: $(KPEX)/bin/kpex
+	$(SEAWALL) extract $(BLOCK) --kpex $(KPEX)/bin/kpex
+
+# VREF and IDD of the whole block's KLayout extraction, which signoff refuses
+kpex-corners:
+	$(SEAWALL) kpex-corners $(BLOCK)
+
+# KPEX_CELLS are those whose KLayout extraction signoff takes, extracted again after a fault
+extract-signed: $(KPEX)/bin/kpex
+	$(SEAWALL) extract $(BLOCK) --kpex $(KPEX)/bin/kpex $(foreach cell,$(KPEX_CELLS),--cell $(cell))
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q
@@ -83,6 +97,11 @@ crossings: all
 	done
 	$(PYTHON) benches/bandgap/crossings_report.py build/crossings $$(git rev-parse --short HEAD) > build/crossings/crossings.rst
 	cp build/crossings/crossings.rst doc/crossings.rst
+
+# klayout-pex needs Python 3.12 or later, so it lives apart from the package
+$(KPEX)/bin/kpex:
+	python3.13 -m venv $(KPEX)
+	$(KPEX)/bin/pip install --quiet klayout-pex==$(KPEX_VERSION)
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)

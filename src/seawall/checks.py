@@ -173,7 +173,7 @@ def check_operating_point(sizing, body, run_dir):
 # Closed loop at the corners
 # ---------------------------------------------------------------------------
 
-def closed_loop_deck(body, corner):
+def closed_loop_deck(body, corner, options=()):
     """VREF at 27 C and at the corner's own temperature, the block starting itself."""
     return "\n".join([
         "* seawall closed-loop check of the bandgap",
@@ -181,6 +181,7 @@ def closed_loop_deck(body, corner):
         f"VDD VDD 0 {corner['vdd_v']:g}",
         "VGROUND VSS 0 0",
         f".nodeset v(GATE)={corner['gate_v']:.4f}",
+        *options,
         "", ".control", "set num_threads=1", f"shell rm -f {RESULTS}",
         f"option temp={ROW_TEMPERATURE:g}", "op", "let vref_row = v(VREF)", echo("vref_row_v", "vref_row"),
         f"option temp={corner['temperature_c']:g}", "op", "let vref_own = v(VREF)",
@@ -202,6 +203,32 @@ def check_corners(sizing, body, run_dir):
             rows[name]["passed"] = corner_holds(rows[name])
         except CheckError as error:
             raise CheckError(f"corner {name}: {error}") from None
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Closed loop on the KLayout extraction
+# ---------------------------------------------------------------------------
+
+# The extracted block holds some 50,000 elements. KLU solves it, and a shunt
+# of 1e15 ohm on every node keeps the long resistor chains from forcing a new
+# pivot order at each step, as in the sign-off configuration.
+EXTRACTED_OPTIONS = (".options klu rshunt=1e15",)
+
+
+def extracted_corners(sizing, body, run_dir):
+    """VREF and the supply current of an extracted netlist at every corner of the sizing."""
+    corners = sizing.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise CheckError("sizing.json: corners are missing")
+    rows = {}
+    for name, corner in corners.items():
+        try:
+            deck = closed_loop_deck(body, corner, EXTRACTED_OPTIONS)
+        except (KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"sizing.json: corner {name} is malformed ({error!r})") from None
+        values = run_deck(deck, Path(run_dir) / name, ("vref_row_v", "vref_v", "idd_a"))
+        rows[name] = {"vref_27c_v": values["vref_row_v"], "vref_v": values["vref_v"], "idd_a": values["idd_a"]}
     return rows
 
 

@@ -81,6 +81,16 @@ def main(argv=None):
     stage.add_argument("block")
     stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
 
+    stage = commands.add_parser("extract", help="extract R and C of each laid-out cell with klayout-pex")
+    stage.add_argument("block")
+    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+    stage.add_argument("--kpex", type=Path, default=Path(".kpex/bin/kpex"), help="the kpex command")
+    stage.add_argument("--cell", action="append", dest="cells", help="a laid-out cell, every one by default")
+
+    stage = commands.add_parser("kpex-corners", help="VREF and IDD of the KLayout extraction at every corner")
+    stage.add_argument("block")
+    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+
     stage = commands.add_parser("check", help="hold the sized block against ngspice and write checks.json")
     stage.add_argument("block")
     stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
@@ -121,6 +131,16 @@ def main(argv=None):
             print("\n".join(lvs_summary(result)))
             if not result["passed"]:
                 return 1
+        elif args.command == "extract":
+            for cell, row in flow.extract(args.block, args.build_dir, args.kpex, args.cells).items():
+                print(f"{cell}: {row['X']} devices, {row['R']} resistors and {row['C']} capacitors of "
+                      f"{row['capacitance_f'] * 1e15:.0f} fF in {row['seconds']:.0f} s, {row['netlist']}")
+        elif args.command == "kpex-corners":
+            rows = flow.extracted_rows(args.block, args.build_dir)
+            width = max(len(name) for name in rows)
+            for name, row in rows.items():
+                print(f"{name:{width}} on the KLayout extraction: VREF at 27 C {row['vref_27c_v'] * 1e3:7.2f} mV, "
+                      f"VREF {row['vref_v'] * 1e3:7.2f} mV, IDD {row['idd_a'] * 1e6:6.2f} uA")
         elif args.command == "check":
             result = flow.check(args.block, args.build_dir)
             print(summary(result))

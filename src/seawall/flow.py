@@ -2,6 +2,7 @@
 # flow.py   stages from spec to views
 # ---------------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import subprocess
@@ -9,7 +10,8 @@ import tempfile
 import time
 from pathlib import Path
 
-from seawall.checks import CheckError, run_checks
+from seawall.checks import CheckError, cell_body, extracted_corners, read_json, run_checks
+from seawall.extraction import ExtractionError, extract_cell
 from seawall.instances import InstanceError, build_cells, read_sizing, write_instances
 from seawall.kit import KitError, klayout_path
 from seawall.lef import LefError, write_lef
@@ -151,6 +153,33 @@ def lvs(name, build_dir):
     out = block_dir(build_dir, name)
     cells = cells_of(out, "lvs")
     return check_cells(out, [cell.name for cell in cells if cell.drawn])
+
+
+def extract(name, build_dir, kpex, only=None):
+    out = block_dir(build_dir, name)
+    drawn = [cell for cell in cells_of(out, "extract") if cell.drawn]
+    unknown = sorted(set(only or ()) - {cell.name for cell in drawn})
+    if unknown:
+        raise FlowError(f"extract: {', '.join(unknown)} is no laid-out cell of {name}")
+    try:
+        return {cell.name: extract_cell(kpex, cell.name, cell.ports, out)
+                for cell in drawn if not only or cell.name in only}
+    except ExtractionError as error:
+        raise FlowError(f"extract: {error}") from None
+
+
+def extracted_rows(name, build_dir):
+    out = block_dir(build_dir, name)
+    result = out / "kpex_corners.json"
+    result.unlink(missing_ok=True)
+    try:
+        sizing = read_json(out / "sizing.json", "sizing file")
+        body = cell_body(out / f"{name}.kpex.spice", name)
+        rows = extracted_corners(sizing, body, out / "kpex_corners")
+    except CheckError as error:
+        raise FlowError(f"kpex-corners: {error}") from None
+    result.write_text(json.dumps({"netlist": f"{name}.kpex.spice", "corners": rows}, indent=1, sort_keys=True) + "\n")
+    return rows
 
 
 def check(name, build_dir):

@@ -31,6 +31,8 @@ The benches under benches/bandgap/ measure the rows of the specification on the 
 
 The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands the kit's run_lvs.py the GDS of each laid-out cell and an LVS form of its netlist, build/bandgap/lvs/CELL.lvs.spice. The form is written from the same instances as the netlist, with the M, R and C lines that the deck's reader turns into devices, because the deck makes an empty subcircuit of every X line. Every device that a layout draws stands in its instance list, the dummies of the rows and resistor banks included, so that both sides hold the same devices. Ports are labelled on the text datatype of their metal as well as on the pin datatype, since the deck takes port names only from text, and the probed nets GATE and VBG keep labels on the drawing datatype, which make no ports. Both cells match in deep mode, where the deck flattens the core into the whole cell because the whole cell's netlist holds the core's devices directly, so no cell needs a flat run. In deep mode the deck keeps a device whose terminals all sit on one net, so the LVS form keeps the shorted dummies too. run_lvs.py exits with 0 after a mismatch, so the verdict is read from the .lvsdb through KLayout's Python API and from the deck's log, and a cell passes only when both report a match and the runner exited with 0. checks.json records for each cell the mode, the devices of the schematic, the combined devices, nets and pins that matched, and the run time, about 4 s for bandgap_core and 5 s for bandgap on one core.
 
+`make extract` runs klayout-pex 0.11.1 on each laid-out cell with its 2.5D engine in RC mode and the MIM capacitors kept as devices, and seawall.extraction converts each netlist into build/bandgap/CELL.kpex.spice. klayout-pex needs Python 3.12 or later, so the Makefile installs it on first use into an environment of its own, .kpex/, on python3.13. The converted netlist has the cell's ports in the schematic's order, the kit devices with their parameters, and the probed nets GATE and VBG under their own names. klayout-pex names a net only from a text label and then makes it a port, so it reads a copy of the GDS with the probe labels on the text datatype too, and the conversion takes them out of the port list again. signoff takes the KLayout extraction of bandgap_core, which signoff/bandgap.toml names, and each planted fault extracts that cell again in its copy. It refuses that of bandgap, whose rows therefore stay measured on Magic's extraction, and `signoff sim` refuses it as well. In their place `make kpex-corners` runs the closed loop of `make check` on the KLayout netlist of the whole block at every locked corner and prints VREF and the supply current, gating nothing (Bandgap sizing record, section 12).
+
 ## 2 Set-up
 
 A fresh machine needs the tools of the table below on PATH and the process kit ihp-sg13g2 under $PDK_ROOT, which defaults to /opt/pdk.
@@ -39,6 +41,7 @@ A fresh machine needs the tools of the table below on PATH and the process kit i
 |---|---|
 | python3 3.11 or later | the package and its tests |
 | ngspice               | the gm/ID tables, the resistor calibration, the own checks and the benches |
+| python3.13 with venv  | the environment of klayout-pex, which needs Python 3.12 or later |
 | klayout               | the layout, run as `klayout -zz -r` with the kit's SG13_dev PCells |
 | make                  | the targets of section 5 |
 | patch                 | the planted faults |
@@ -51,11 +54,11 @@ make all
 make test
 ```
 
-`make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make check` then holds them against ngspice. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv. The Python packages klayout, numpy, matplotlib and sympy come from PyPI and are installed into .venv with the package. The plan names klayout-pex for the extraction (Seawall sizer architecture, section 7), and the step that uses it adds it to the package.
+`make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make check` then holds them against ngspice. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv. The Python packages klayout, numpy, matplotlib and sympy come from PyPI and are installed into .venv with the package. klayout-pex is not one of them, since it needs a newer Python than the package and lives in .kpex/ on python3.13.
 
 Every KLayout run that loads the kit's PCells gets a temporary folder of its own, because the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and two runs started together would delete each other's files.
 
-The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, builds every view from source, runs `make check` and `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
+The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, and python3.13 with its venv module where they are missing, builds every view from source, runs `make extract`, `make check` and `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
 
 ## 3 Sign-off
 
@@ -108,6 +111,9 @@ The Makefile offers the targets in the table below. Each writes only under build
 | views-build | runs netlist, layout and lef on an existing sizing.json, the rebuild step of the planted faults |
 | check       | holds the sized bandgap against ngspice, runs the KLayout LVS and writes build/bandgap/checks.json |
 | lvs         | runs the KLayout LVS of each laid-out cell alone |
+| extract     | extracts R and C of each laid-out cell with klayout-pex into build/bandgap/CELL.kpex.spice, installing klayout-pex into .kpex/ on first use |
+| kpex-corners | prints VREF and the supply current of the whole block's KLayout extraction at every locked corner |
+| extract-signed | extracts again only the cells whose KLayout extraction signoff takes, the step that follows views-build in the planted faults |
 | crossings   | runs the dc and tran benches at the crossings beside the locked corners and writes doc/crossings.rst, outside CI |
 | views       | runs all and copies the built SPICE and LEF into views/bandgap/ |
 | test        | runs the pytest suite |
