@@ -72,28 +72,20 @@ def main(argv=None):
         stage.add_argument("--limits", type=Path, default=None)
         table_options(stage)
 
-    for command in VIEWS:
-        stage = commands.add_parser(command, help=f"write the {command} views from sizing.json")
+    def block_stage(command, text):
+        stage = commands.add_parser(command, help=text)
         stage.add_argument("block")
         stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+        return stage
 
-    stage = commands.add_parser("lvs", help="match each laid-out cell to its netlist with the kit's KLayout deck")
-    stage.add_argument("block")
-    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
-
-    stage = commands.add_parser("extract", help="extract R and C of each laid-out cell with klayout-pex")
-    stage.add_argument("block")
-    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+    for command in VIEWS:
+        block_stage(command, f"write the {command} views from sizing.json")
+    block_stage("lvs", "match each laid-out cell to its netlist with the kit's KLayout deck")
+    stage = block_stage("extract", "extract R and C of each laid-out cell with klayout-pex")
     stage.add_argument("--kpex", type=Path, default=Path(".kpex/bin/kpex"), help="the kpex command")
     stage.add_argument("--cell", action="append", dest="cells", help="a laid-out cell, every one by default")
-
-    stage = commands.add_parser("kpex-corners", help="VREF and IDD of the KLayout extraction at every corner")
-    stage.add_argument("block")
-    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
-
-    stage = commands.add_parser("check", help="hold the sized block against ngspice and write checks.json")
-    stage.add_argument("block")
-    stage.add_argument("--build", type=Path, default=Path("build"), dest="build_dir")
+    block_stage("kpex-corners", "VREF and IDD of the KLayout extraction at every corner")
+    block_stage("check", "hold the sized block against ngspice and write checks.json")
 
     stage = commands.add_parser("tables", help="sweep the gm/ID tables unless they are current")
     table_options(stage)
