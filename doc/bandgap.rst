@@ -349,7 +349,7 @@ The benches under benches/bandgap/ each instantiate the cell ``bandgap``, feed i
      - excursion_mv
      - peak-to-peak VREF against ground from 200 ns to 600 ns while 16 sg13g2_buf_4 of the kit toggle at 100 MHz from their own 1.2 V supply and return through the bandgap's ground pin, which reaches ground through 2 ohm
 
-Before the whole block was laid out, ``signoff run`` held every row on the schematic through the items ROW/schematic. The figures of ``.ci/run`` on a clean clone at commit 03448ba, the last run on the schematic, are given below, each at the five locked corners.
+Before the whole block was laid out, ``signoff run`` held every row on the schematic through the items ROW/schematic. The figures of ``.ci/run`` on a clean clone at commit 03448ba, the last run on the schematic, are given below, each at the five corners that the lock held then.
 
 .. list-table::
    :header-rows: 1
@@ -720,3 +720,138 @@ The locked limits now hold two more corners, ss_cold_resbcs and ff_hot_reswcs, w
 VREF leaves the window at the two new corners, by 2.46 mV at ss_cold_resbcs and by 2.47 mV at ff_hot_reswcs, so the vref row stays open in signoff/pending with these figures. The spread of 44.9 mV over the seven corners exceeds the window of 40 mV, so no centring of the divider alone can bring both inside, as DR4 expects. Every other binding row is met at all seven corners. The least margins are those of the psrr row, 12.2 dB at ss_cold, and of the start-up row, 40.4 us at ss_cold. The mismatch stretch row gave a sigma of 6.54 mV over its 30 samples at tt.
 
 In the same run the planted fault diode_ratio_one raised the drift to 89.9 mV at ss_cold, and startup_device_open held VREF outside its band until the stop time of 100 us at every corner. Both count as caught. The whole job took 26 min 34 s on two cores, of which ``signoff run`` took 1,232 s.
+
+12 KLayout extraction
+=====================
+
+``make extract`` extracts R and C of both laid-out cells with the 2.5D engine of klayout-pex 0.11.1, with the MIM capacitors kept as devices, and converts each netlist into build/bandgap/CELL.kpex.spice. The table below sets its netlists beside the netlists of Magic's extraction that ``signoff`` simulates, both counted and summed from the build of ``.ci/run`` on a clean clone at commit 1fcfefa. That run simulates the KLayout extraction of bandgap_core, so Magic's extraction of that cell is taken from the run at commit cd6e21d, whose layouts are the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Figure
+     - bandgap_core, klayout-pex
+     - bandgap_core, Magic
+     - bandgap, klayout-pex
+     - bandgap, Magic
+   * - devices
+     - 232
+     - 232
+     - 673
+     - 673
+   * - resistors
+     - 13,328
+     - 1,381
+     - 22,667
+     - 3,490
+   * - capacitors
+     - 10,101
+     - 457
+     - 29,201
+     - 4,689
+   * - sum of capacitance
+     - 231 fF
+     - 420 fF
+     - 1,919 fF
+     - 4,291 fF
+   * - extraction time on two cores
+     - 120 s
+     - 
+     - 164 s
+     - 
+
+``signoff`` takes the KLayout extraction of bandgap_core, and signoff/bandgap.toml names it there. It refuses that of bandgap, whose 1,919 fF of wiring lie under half of the 4,291 fF that it finds in Magic's, so the rows of section 11 stay measured on Magic's extraction of the whole block. ``signoff sim`` refuses the KLayout netlist of bandgap for the same reason.
+
+The ten nets of the whole block with the most capacitance in Magic's extraction, VSS aside, are listed in the table below, each as the sum of every capacitor on any of its nodes. klayout-pex names only the nets that carry a text label. The other five were paired through the point that the name of a Magic node carries, in units of 5 nm, which was looked up on the conducting layers of klayout-pex's own LVS database, and their klayout-pex numbers are given in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net
+     - klayout-pex (fF)
+     - Magic (fF)
+   * - VDD
+     - 255.4
+     - 349.0
+   * - GATE
+     - 159.4
+     - 209.3
+   * - NCTAT
+     - 114.7 ($198)
+     - 174.8
+   * - VCP
+     - 110.3 ($287)
+     - 162.6
+   * - VBG
+     - 121.5
+     - 130.4
+   * - VB
+     - 116.2
+     - 129.9
+   * - VA
+     - 103.5
+     - 120.6
+   * - K
+     - 110.8 ($199)
+     - 120.5
+   * - X2
+     - 94.2 ($291)
+     - 113.5
+   * - TAIL
+     - 90.2 ($200)
+     - 104.2
+
+Magic gives these nets 7 % to 52 % more, which does not make the factor of 2.2. The gap lies in the poly resistors. Magic gives each junction of two segments of the divider, R1, R2 and the pull-up two nodes of about 3.8 fF each, 2,876 fF over its 833 nodes, while klayout-pex gives each junction 0.40 fF in its median. A hand calculation with the kit's poly values of Magic's extraction rules, 87.4 aF/um2 over the area and 44.5 aF/um along the edge, gives 6.7 fF for two half-segments of 0.5 um x 50 um, close to Magic's 7.6 fF a junction, so Magic counts the resistor body as wiring. The kit's rppd model already holds that body capacitance to its bulk, about 2.4 fF at each end of a 50 um segment from its ca and cp, so Magic's netlist holds it twice. klayout-pex leaves the body to the model and counts the Metal1 strap, whose median in the layout is 0.62 um2 with 4.72 um of edge, 0.21 fF to the substrate at 35.0 aF/um2 and 39.6 aF/um, to which it adds the coupling to the neighbouring straps. Set against klayout-pex's junctions, the double count comes to about 2.7 pF, more than the whole gap of 2.4 pF. Since the ten nets of the table lie higher in Magic as well, klayout-pex must hold more than Magic somewhere else, and that part has not been traced.
+
+On VREF the capacitance of its metal to the substrate alone, from its drawn area and perimeter on each layer and the same per-area and per-edge values, is 21.4 fF, against 29.3 fF from klayout-pex and 32.0 fF from Magic, each of which adds the coupling to the neighbouring columns. Both tools lie within a factor of 1.5 of the hand figure there, and on the resistor junctions klayout-pex is the one that agrees with the kit's model. The refusal therefore rests mostly on capacitance that the rppd model holds already, and no layout change is made to pass it. seawall:klayout_extraction stays in signoff/pending with a reason that starts with tool:, and the closed loop below stands in for the rows.
+
+``make kpex-corners`` runs the closed loop of ``make check`` on the KLayout netlist of the whole block at every locked corner, in place of the rows that ``signoff sim`` refuses to run on it. Its figures in the same CI run are set beside the dc bench on Magic's extraction in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - VREF at 27 C, KLayout (mV)
+     - VREF at 27 C, Magic (mV)
+     - VREF at the corner, KLayout (mV)
+     - IDD at the corner, KLayout (uA)
+   * - tt
+     - 350.47
+     - 350.33
+     - 350.47
+     - 10.54
+   * - ss_cold
+     - 368.54
+     - 368.41
+     - 367.73
+     - 7.33
+   * - ff_hot
+     - 331.62
+     - 331.47
+     - 330.97
+     - 15.78
+   * - ss_cold_resbcs
+     - 372.62
+     - 372.46
+     - 370.94
+     - 9.11
+   * - ff_hot_reswcs
+     - 327.66
+     - 327.53
+     - 325.74
+     - 12.71
+   * - sf
+     - 360.44
+     - 360.30
+     - 360.44
+     - 10.57
+   * - fs
+     - 339.97
+     - 339.84
+     - 339.97
+     - 10.51
+
+On the KLayout netlist VREF lies 0.13 mV to 0.16 mV above the dc bench on Magic's at every corner, and it leaves the window at ss_cold_resbcs and ff_hot_reswcs as on Magic's. The closed loop takes about 15 s a corner. Drift, line, PSRR, start-up and mismatch have not been run on the KLayout netlist, since only ``signoff`` runs their benches.

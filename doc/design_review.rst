@@ -39,7 +39,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - As the load runs from 10 pF to 10 uF the output pole sweeps across the gate pole, and half of the fourteen load and current points fall below 45 degrees of phase margin.
      - A Miller capacitor of about 20 pF from VOUT to the shunt gate, the error amplifier gm sized at 10 uF and 1 mA, the right-half-plane zero checked at 10 pF and 10 mA, and a loop-gain probe in series with the shunt gate terminal so that every loop is broken.
-     - Not built yet. The loop bench at all fourteen points and five corners comes with the shunt module.
+     - Not built yet. The loop bench at all fourteen points and seven corners comes with the shunt module.
    * - DR3
      - Shunt module has a wrong stable state at start-up
      - critical

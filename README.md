@@ -72,7 +72,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in `.ci/run` at commit 09066cc LVS matched 473 devices and 3 ports of the whole block. Every binding row but vref is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the vref row at the two corners of opposed sections, the shunt module, the stretch row of area and the project items not yet built.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in `.ci/run` at commit 1fcfefa signoff's LVS matched 500 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row but vref is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the vref row at the two corners of opposed sections, the shunt module, the stretch row of area and the project items not yet built.
 
 ## 4 Repository
 
