@@ -16,6 +16,7 @@ from seawall.extraction import (
     probe_ports,
     read_extraction,
     result_netlist,
+    run_kpex,
     spice_number,
     total_capacitance,
 )
@@ -266,3 +267,16 @@ def test_extracted_corners_run_each_corner_with_the_solver_options(tmp_path, mon
 def test_extracted_corners_refuse_a_damaged_sizing(tmp_path, sizing, message):
     with pytest.raises(checks.CheckError, match=message):
         checks.extracted_corners(sizing, [], tmp_path)
+
+
+@pytest.mark.parametrize("printed, message", [
+    ("kpex 0.10.2", "is not klayout-pex 0.11.1 .kpex 0.10.2."),
+    ("", "is not klayout-pex 0.11.1 .exit code 3."),
+], ids=["other_version", "no_version"])
+def test_kpex_of_another_version_is_refused(tmp_path, printed, message):
+    kpex = tmp_path / "kpex"
+    kpex.write_text(f"#!/bin/sh\necho {printed}\nexit {0 if printed else 3}\n" if printed else "#!/bin/sh\nexit 3\n")
+    kpex.chmod(0o755)
+    with pytest.raises(ExtractionError, match=message):
+        run_kpex(kpex, tmp_path / "cell.gds", tmp_path / "cell.spice", "cell", tmp_path / "run")
+    assert not (tmp_path / "run").exists()

@@ -19,6 +19,7 @@ TEXT_DATATYPE = 25
 DRAWING       = 0
 SUBCKT        = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 ENDS          = re.compile(r"^\.ends\b", re.IGNORECASE)
+SUFFIXES      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class ExtractionError(Exception):
@@ -87,6 +88,10 @@ def run_kpex(kpex, gds, schematic, cell, run_dir):
         root = pdk_root()
     except KitError as error:
         raise ExtractionError(str(error)) from None
+    version = subprocess.run([str(kpex), "--version"], capture_output=True, text=True)
+    if version.returncode != 0 or KPEX_VERSION not in version.stdout.split():
+        found = (version.stdout + version.stderr).strip() or f"exit code {version.returncode}"
+        raise ExtractionError(f"extraction of {cell}: {kpex} is not klayout-pex {KPEX_VERSION} ({found})")
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -216,9 +221,6 @@ def total_capacitance(text):
         if line.startswith("C"):
             total += spice_number(line.split()[3])
     return total
-
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 def spice_number(text):
