@@ -15,7 +15,7 @@ import numpy as np
 
 from seawall.calibration import CalibrationError, calibrate
 from seawall.core import KELVIN, Condition, CoreError, Diodes, slope_at, solve
-from seawall.symbolic import SymbolicError, evaluate
+from seawall.symbolic import SymbolicError, evaluate, sensitivities
 from seawall.tables import TableError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -884,6 +884,7 @@ def size_block(spec, tables, corners, sheets):
         "crossings": {condition.name: {"process": condition.process, "res": condition.res,
                                        "temperature_c": condition.temperature, "vref_v": value}
                       for condition, value in zip(CROSSINGS, core.vref_crossings.values())},
+        "sensitivities": spread_entry(core),
         "symbolic": {name: symbolic_entry(core.symbolic_parameters(condition))
                      for name, condition in ((corner.name, corner) for corner in corners)
                      if name in SYMBOLIC_CORNERS},
@@ -895,6 +896,47 @@ def size_block(spec, tables, corners, sheets):
             "devices":       predictions(core, block),
         },
     }
+
+
+# ---------------------------------------------------------------------------
+# Sensitivities of VREF and the make-up of its spread
+# ---------------------------------------------------------------------------
+
+def spread_entry(core):
+    """dVREF per quantity at tt, and the share of each in the spread of VREF at 27 C."""
+    row = core.nominal
+    at_row = {corner.name: core.symbolic_parameters(core.at_temperature(corner, row)) for corner in core.corners}
+    try:
+        per_quantity = sensitivities(at_row[TYPICAL])
+        vref = {name: evaluate(parameters)["vref_v"] for name, parameters in at_row.items()}
+    except SymbolicError as error:
+        raise quoted(error) from None
+    high, low = max(vref, key=vref.get), min(vref, key=vref.get)
+    top, bottom = at_row[high], at_row[low]
+
+    # Each group of the low corner is set to that of the high corner alone. The
+    # threshold of M3 is its VGS at the low corner's current, so that the
+    # current's own share stays with the resistors.
+    threshold = top["v3"] + top["g3"] * (bottom["i3"] - top["i3"])
+    sheet = top["r1"] / bottom["r1"]
+    moved = {
+        "threshold_m3":  {"v3": threshold},
+        "sheet_branch":  {"r1": bottom["r1"] * sheet, "r2": bottom["r2"] * sheet},
+        "sheet_divider": {"divider": top["divider"]},
+        "slope_factor":  {"n0": top["n0"]},
+    }
+    try:
+        contributions = {name: evaluate({**bottom, **changes})["vref_v"] - vref[low]
+                         for name, changes in moved.items()}
+    except SymbolicError as error:
+        raise quoted(error) from None
+    return {"corner": TYPICAL, "temperature_c": row, "per_quantity": per_quantity,
+            "spread": {"high": high, "low": low, "model_v": vref[high] - vref[low],
+                       "predicted_v": core.vref_at[high] - core.vref_at[low],
+                       "contributions_v": contributions,
+                       "steps": {"threshold_m3_v": threshold - bottom["v3"], "sheet_ratio": sheet,
+                                 "divider_ratio": top["divider"] / bottom["divider"],
+                                 "slope_factor": top["n0"] - bottom["n0"]}}}
 
 
 def symbolic_entry(parameters):

@@ -111,3 +111,34 @@ def evaluate(parameters, temperature=None):
 
 def finite(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+# ---------------------------------------------------------------------------
+# Sensitivities of VREF
+# ---------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=1)
+def sensitivity_model():
+    """Partial derivatives of VREF at t0, each scaled to the quantity that moves."""
+    temperature, names, _, vref, _ = model()
+    p = names
+    at_t0 = {temperature: p["t0"]}
+    thermal = BOLTZMANN_OVER_Q * (p["t0"] + KELVIN)
+    slope_factor = sympy.diff(vref, p["n0"]).subs(at_t0)
+    return {
+        "threshold_m3_v_per_v":    sympy.diff(vref, p["v3"]).subs(at_t0),
+        "sheet_branch_v_per_unit": (p["r1"] * sympy.diff(vref, p["r1"]) + p["r2"] * sympy.diff(vref, p["r2"])).subs(at_t0),
+        "sheet_divider_v_per_unit": (p["divider"] * sympy.diff(vref, p["divider"])).subs(at_t0),
+        "slope_factor_v_per_unit": slope_factor,
+        # an offset that adds to the voltage across R1 acts as a slope factor
+        # raised by the offset over UT ln N
+        "offset_v_per_v":          slope_factor / (thermal * sympy.log(p["ratio"])),
+    }
+
+
+def sensitivities(parameters):
+    """dVREF against the threshold of M3, the rppd sheet, the slope factor and the offset, at t0."""
+    evaluate(parameters)
+    names = model()[1]
+    values = {names[name]: parameters[name] for name in PARAMETERS}
+    return {key: float(expression.evalf(subs=values)) for key, expression in sensitivity_model().items()}
