@@ -855,3 +855,72 @@ On VREF the capacitance of its metal to the substrate alone, from its drawn area
      - 10.51
 
 On the KLayout netlist VREF lies 0.13 mV to 0.16 mV above the dc bench on Magic's at every corner, and it leaves the window at ss_cold_resbcs and ff_hot_reswcs as on Magic's. The closed loop takes about 15 s a corner. Drift, line, PSRR, start-up and mismatch have not been run on the KLayout netlist, since only ``signoff`` runs their benches.
+
+13 Sensitivities of VREF
+========================
+
+The sizing writes the sensitivities of VREF at tt and 27 C to sizing.json, taken from the sympy model of section 7 with the figures of the tables. Each is set in the table below beside a dc run of the emitted netlist at tt, closed loop, in which that one quantity is moved by an ideal element that stays in the test deck. The figures are those of the sizing and of tests/test_sensitivities.py on the build of commit 053d358.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 15 15
+
+   * - Quantity
+     - Sensitivity
+     - Step
+     - Predicted (mV)
+     - Simulated (mV)
+   * - threshold of M3
+     - 0.439 V/V
+     - +1 mV
+     - +0.439
+     - +0.438
+   * - rppd sheet, through the branch current
+     - -30.6 mV per unit
+     - +2 % of R1 and R2
+     - -0.612
+     - -0.683
+   * - rppd sheet, through the divider load
+     - +14.5 mV per unit
+     - +2 % of R3 and R4
+     - +0.291
+     - +0.285
+   * - slope factor of the pair
+     - +109 mV per unit
+     - 
+     - 
+     - 
+   * - amplifier offset across R1
+     - 2.03 V/V
+     - +1 mV
+     - +2.031
+     - +2.083
+
+The slope factor enters only through the voltage n UT ln N across R1, so an offset across R1 is a change of the slope factor by the offset over UT ln N, and the offset run checks the slope factor's term as well. The sheet through the branch current is checked with a series resistor of 2 % at the top of R1 and R2, which keeps the ratio of the two, and the divider load with 2 % on R3 and R4, which keeps the divider ratio. Each dc run agrees with the model within 12 %.
+
+The spread of 44.93 mV between ss_cold_resbcs (372.47 mV) and ff_hot_reswcs (327.54 mV) at 27 C is made up as in the table below. Each line sets one group of figures of the low corner to those of the high corner alone, in the sympy model. The threshold of M3 is taken as its VGS at the low corner's current, so that the share of the current stays with the resistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Step from ff_hot_reswcs to ss_cold_resbcs
+     - Share of the spread (mV)
+   * - threshold of M3
+     - +90.0 mV of VGS3
+     - +39.49
+   * - rppd sheet, through the branch current
+     - sheet 0.820 times as large
+     - +6.02
+   * - rppd sheet, through the divider load
+     - sheet 0.819 times as large
+     - -2.97
+   * - slope factor of the pair
+     - +0.0234
+     - +2.56
+   * - sum
+     - 
+     - +45.09
+
+The threshold of M3 makes nearly nine tenths of the spread, and the opposed resistor section adds 6.0 mV through the branch current, of which the divider load takes back 3.0 mV. Setting the resistor section against the process section is what moves the two new corners past the locked ones. The sum exceeds the spread by 0.16 mV, the part that the groups share. Recentring the divider moves every corner alike and cannot shrink the spread, so an attempt that keeps the topology has to weaken the path by which the threshold of M3 reaches VREF, or let another term cancel part of it.

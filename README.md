@@ -12,7 +12,7 @@ The first block is the all-MOS bandgap reference of *Design and preliminary resu
 
 The gm/ID tables hold ID, gm, gds, cgg and VTH per um of width of sg13_hv_nmos and sg13_hv_pmos at every process section of cornerMOShv.lib, at -40 C, 27 C and 120 C, over the grid of the plan (Seawall sizer architecture, section 3). They are swept into build/tables/ before every build, rebuilt whenever the kit, its model files or the grid change, and never committed. Their grid, lookup, accuracy and run time are described in gm/ID tables of sg13_hv devices.
 
-The sizing works at the seven locked corners of signoff/bandgap.limits.toml. It widens the diodes until gm/ID stays above 20 per volt at every corner, gives M3 the length whose VGS moves least over the process sections, draws R1 from the pair difference of the tables, sets R2 for zero dVBG/dT at 27 C with the divider load in the node equation, and centres the divider on the middle of the highest and lowest VREF that it predicts at the corners. Around the core it sizes cascoded PMOS mirrors, a PMOS-input folded cascode that drives the gate line, the cascode biases, a start-up that compares a copy of the M3 current with a pull-up current, and CC from the gate line to VDD. A sizing that misses a bound is refused with the bound and the corner named. The poly resistors are calibrated by short ngspice runs, because the tables hold only the MOS devices. The sizing, its predictions and its checks are described in the Bandgap sizing record.
+The sizing works at the seven locked corners of signoff/bandgap.limits.toml. It widens the diodes until gm/ID stays above 20 per volt at every corner, gives M3 the length whose VGS moves least over the process sections, draws R1 from the pair difference of the tables, sets R2 for zero dVBG/dT at 27 C with the divider load in the node equation, and centres the divider on the middle of the highest and lowest VREF that it predicts at the corners. Around the core it sizes cascoded PMOS mirrors, a PMOS-input folded cascode that drives the gate line, the cascode biases, a start-up that compares a copy of the M3 current with a pull-up current, and CC from the gate line to VDD. A sizing that misses a bound is refused with the bound and the corner named. The sizing also writes the sensitivities of VREF at tt to the threshold of M3, the rppd sheet, the slope factor of the pair and the amplifier offset, and the share of each in the spread over the corners. The poly resistors are calibrated by short ngspice runs, because the tables hold only the MOS devices. The sizing, its predictions and its checks are described in the Bandgap sizing record.
 
 Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centre of a 3 x 3 common-centroid array with the eight units of M2 around it and a ring of 16 dummy diodes outside. M3 lies between two dummies, and R1 and R2 are chains of unit rppd segments with a dummy segment at each end. A ptap guard ring on VSS surrounds the whole cell. The ports of the core are labelled on metal and listed in the table below.
 
