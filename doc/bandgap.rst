@@ -854,7 +854,7 @@ On VREF the capacitance of its metal to the substrate alone, from its drawn area
      - 339.97
      - 10.51
 
-On the KLayout netlist VREF lies 0.13 mV to 0.16 mV above the dc bench on Magic's at every corner, and it leaves the window at ss_cold_resbcs and ff_hot_reswcs as on Magic's. The closed loop takes about 15 s a corner. Drift, line, PSRR, start-up and mismatch have not been run on the KLayout netlist, since only ``signoff`` runs their benches.
+On the KLayout netlist VREF lies 0.13 mV to 0.16 mV above the dc bench on Magic's at every corner, and it leaves the window at ss_cold_resbcs and ff_hot_reswcs as on Magic's. The closed loop took 127 s for the seven corners in that run. Drift, line, PSRR, start-up and mismatch have not been run on the KLayout netlist, since only ``signoff`` runs their benches.
 
 13 Sensitivities of VREF
 ========================

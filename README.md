@@ -29,7 +29,7 @@ The benches under benches/bandgap/ measure the rows of the specification on the 
 
 `make check` holds the sized block against ngspice and its layouts against their guard ring and their netlists. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array, and the cell must match its own netlist in the kit's KLayout LVS deck. It writes build/bandgap/checks.json and fails when any of these misses.
 
-The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands the kit's run_lvs.py the GDS of each laid-out cell and an LVS form of its netlist, build/bandgap/lvs/CELL.lvs.spice. The form is written from the same instances as the netlist, with the M, R and C lines that the deck's reader turns into devices, because the deck makes an empty subcircuit of every X line. Every device that a layout draws stands in its instance list, the dummies of the rows and resistor banks included, so that both sides hold the same devices. Ports are labelled on the text datatype of their metal as well as on the pin datatype, since the deck takes port names only from text, and the probed nets GATE and VBG keep labels on the drawing datatype, which make no ports. Both cells match in deep mode, where the deck flattens the core into the whole cell because the whole cell's netlist holds the core's devices directly, so no cell needs a flat run. In deep mode the deck keeps a device whose terminals all sit on one net, so the LVS form keeps the shorted dummies too. run_lvs.py exits with 0 after a mismatch, so the verdict is read from the .lvsdb through KLayout's Python API and from the deck's log, and a cell passes only when both report a match and the runner exited with 0. checks.json records for each cell the mode, the devices of the schematic, the combined devices, nets and pins that matched, and the run time, about 4 s for bandgap_core and 5 s for bandgap on one core.
+The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands the kit's run_lvs.py the GDS of each laid-out cell and an LVS form of its netlist, build/bandgap/lvs/CELL.lvs.spice. The form is written from the same instances as the netlist, with the M, R and C lines that the deck's reader turns into devices, because the deck makes an empty subcircuit of every X line. Every device that a layout draws stands in its instance list, the dummies of the rows and resistor banks included, so that both sides hold the same devices. Ports are labelled on the text datatype of their metal as well as on the pin datatype, since the deck takes port names only from text, and the probed nets GATE and VBG keep labels on the drawing datatype, which make no ports. Both cells match in deep mode, where the deck flattens the core into the whole cell because the whole cell's netlist holds the core's devices directly, so no cell needs a flat run. In deep mode the deck keeps a device whose terminals all sit on one net, so the LVS form keeps the shorted dummies too. run_lvs.py exits with 0 after a mismatch, so the verdict is read from the .lvsdb through KLayout's Python API and from the deck's log, and a cell passes only when both report a match and the runner exited with 0. checks.json records for each cell the mode, the devices of the schematic, the combined devices, nets and pins that matched, and the run time, which was 3.4 s for bandgap_core and 4.2 s for bandgap in `.ci/run` at commit 59e297a.
 
 `make extract` runs klayout-pex 0.11.1 on each laid-out cell with its 2.5D engine in RC mode and the MIM capacitors kept as devices, and seawall.extraction converts each netlist into build/bandgap/CELL.kpex.spice. klayout-pex needs Python 3.12 or later, so the Makefile installs it on first use into an environment of its own, .kpex/, on python3.13. The converted netlist has the cell's ports in the schematic's order, the kit devices with their parameters, and the probed nets GATE and VBG under their own names. klayout-pex names a net only from a text label and then makes it a port, so it reads a copy of the GDS with the probe labels on the text datatype too, and the conversion takes them out of the port list again. signoff takes the KLayout extraction of bandgap_core, which signoff/bandgap.toml names, and each planted fault extracts that cell again in its copy. It refuses that of bandgap, whose rows therefore stay measured on Magic's extraction, and `signoff sim` refuses it as well. In their place `make kpex-corners` runs the closed loop of `make check` on the KLayout netlist of the whole block at every locked corner and prints VREF and the supply current, gating nothing (Bandgap sizing record, section 12).
 
