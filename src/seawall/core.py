@@ -38,11 +38,12 @@ class Condition:
 class Diodes:
     """Drawn core diodes: widths in um, lengths in metres."""
 
-    unit_width:  float
-    unit_length: float
-    ratio:       int
-    ctat_width:  float
-    ctat_length: float
+    unit_width:   float
+    unit_length:  float
+    ratio:        int
+    ctat_width:   float
+    ctat_length:  float
+    large_length: float
 
 
 def bisect(function, low, high, what):
@@ -76,7 +77,7 @@ def solve(table, diodes, condition, r1, r2, divider):
         return table.diode(corner, temperature, diodes.unit_length, current / diodes.unit_width)
 
     def large(current):
-        return table.diode(corner, temperature, diodes.unit_length, current / (diodes.ratio * diodes.unit_width))
+        return table.diode(corner, temperature, diodes.large_length, current / (diodes.ratio * diodes.unit_width))
 
     def ctat(current):
         return table.diode(corner, temperature, diodes.ctat_length, current / diodes.ctat_width)
@@ -86,7 +87,7 @@ def solve(table, diodes, condition, r1, r2, divider):
         _, curve = table.diode_curve(corner, temperature, length)
         return math.exp(curve["log_id"][0]) * width * (1 + 1e-6)
 
-    low = max(least(diodes.unit_length, diodes.ratio * diodes.unit_width),
+    low = max(least(diodes.large_length, diodes.ratio * diodes.unit_width),
               least(diodes.ctat_length, diodes.ctat_width))
     try:
         branch = bisect(lambda i: small(i)["vgs"] - large(i)["vgs"] - i * r1,

@@ -143,6 +143,7 @@ def unit_of(sizing, name):
 
 def bandgap_core(sizing):
     diode_unit = unit_of(sizing, "diode_unit")
+    large_unit = unit_of(sizing, "large_unit")
     ctat_unit = unit_of(sizing, "ctat_unit")
     ratio = count(sizing, "devices", "M2", "units")
     ctat_units = count(sizing, "devices", "M3", "units")
@@ -170,10 +171,10 @@ def bandgap_core(sizing):
     # pair array with its dummy ring
     cell.instances.append(diode("M1", diode_unit, "VA", "array", "small", row=2, col=2))
     for index, (row, col) in enumerate(centroid_order(ratio)):
-        cell.instances.append(diode(f"M2_{index + 1}", diode_unit, "NPAIR", "array", "large", row, col))
+        cell.instances.append(diode(f"M2_{index + 1}", large_unit, "NPAIR", "array", "large", row, col))
     ring = [(row, col) for row in range(5) for col in range(5) if row in (0, 4) or col in (0, 4)]
     for index, (row, col) in enumerate(ring):
-        cell.instances.append(diode(f"MD_{index + 1}", diode_unit, "VSS", "array", "dummy", row, col))
+        cell.instances.append(diode(f"MD_{index + 1}", large_unit, "VSS", "array", "dummy", row, col))
 
     # CTAT diode between two dummies
     cell.instances.append(diode("MD3_1", ctat_unit, "VSS", "ctat", "dummy", row=2, col=0))

@@ -267,7 +267,7 @@ class CoreSizing:
                         (lambda corner: self.ptat(corner) - share * spec.branch_current.si))
 
         # pair unit, held for M1 alone and for the eight units of M2
-        large, _ = self.least_fingers("M2", length, branch, spec.diode_ratio, spec.diode_fingers)
+        large, _ = self.least_fingers("M2", spec.large_length.si, branch, spec.diode_ratio, spec.diode_fingers)
         small, _ = self.least_fingers("M1", length, branch, 1, spec.diode_fingers)
         if large is None or small is None:
             raise SizingError(f"M1: no width up to {MOST_FINGERS} fingers keeps gm/ID above {GM_ID_LEAST:g} "
@@ -297,7 +297,7 @@ class CoreSizing:
         self.ctat_candidates = candidates
         self.diodes = Diodes(unit_width=self.unit_fingers * FINGER_WIDTH * 1e6, unit_length=length,
                              ratio=spec.diode_ratio, ctat_width=chosen["fingers"] * FINGER_WIDTH * 1e6,
-                             ctat_length=chosen["l"])
+                             ctat_length=chosen["l"], large_length=spec.large_length.si)
         self.ctat_fingers = chosen["fingers"]
 
     # -----------------------------------------------------------------------
@@ -328,7 +328,7 @@ class CoreSizing:
         current = spec.branch_current.si
         small = self.table.diode(self.typical.section, self.nominal, self.diodes.unit_length,
                                  current / self.diodes.unit_width)
-        large = self.table.diode(self.typical.section, self.nominal, self.diodes.unit_length,
+        large = self.table.diode(self.typical.section, self.nominal, self.diodes.large_length,
                                  current / (spec.diode_ratio * self.diodes.unit_width))
         self.delta_vgs = small["vgs"] - large["vgs"]
         self.r1_equation = self.delta_vgs / current
@@ -415,7 +415,7 @@ class CoreSizing:
             other = self.solve(self.at_temperature(condition, temperature))
             current = other["branch_current_a"]
             small = self.table.diode(condition.section, temperature, diodes.unit_length, current / diodes.unit_width)
-            large = self.table.diode(condition.section, temperature, diodes.unit_length,
+            large = self.table.diode(condition.section, temperature, diodes.large_length,
                                      current / (diodes.ratio * diodes.unit_width))
             factors.append((small["vgs"] - large["vgs"]) / (thermal_voltage(temperature) * math.log(diodes.ratio)))
         n0 = float(np.polyval(np.polyfit(np.array(temperatures) - centre, factors, 2), 0.0))
@@ -744,7 +744,7 @@ def predictions(core, block):
     diodes = core.diodes
     diode("M1", diodes.unit_length, diodes.unit_width, solved["branch_current_a"])
     for index in range(diodes.ratio):
-        diode(f"M2_{index + 1}", diodes.unit_length, diodes.unit_width, solved["branch_current_a"] / diodes.ratio)
+        diode(f"M2_{index + 1}", diodes.large_length, diodes.unit_width, solved["branch_current_a"] / diodes.ratio)
     diode("M3_1", diodes.ctat_length, diodes.ctat_width, solved["ctat_current_a"])
 
     for name, key in SATURATED:
@@ -834,6 +834,8 @@ def size_block(spec, tables, corners, sheets):
         },
         "devices": {
             "diode_unit":  {"model": NMOS, "w": core.unit_fingers * FINGER_WIDTH, "l": spec.diode_length.si,
+                            "fingers": core.unit_fingers},
+            "large_unit":  {"model": NMOS, "w": core.unit_fingers * FINGER_WIDTH, "l": spec.large_length.si,
                             "fingers": core.unit_fingers},
             "ctat_unit":   {"model": NMOS, "w": core.ctat_fingers * FINGER_WIDTH, "l": core.diodes.ctat_length,
                             "fingers": core.ctat_fingers},

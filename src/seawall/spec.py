@@ -260,6 +260,7 @@ class BandgapSpec:
     branch_current:   Quantity = _UNSET
     diode_width:      Quantity = _UNSET
     diode_length:     Quantity = _UNSET
+    large_length:     Quantity = _UNSET
     diode_fingers:    int      = _UNSET
     ctat_units:       int      = _UNSET
     divider_share:    float    = _UNSET
@@ -305,6 +306,7 @@ class BandgapSpec:
         _check_positive(self.branch_current, "branch_current", "current")
         _check_positive(self.diode_width, "diode_width", "length")
         _check_positive(self.diode_length, "diode_length", "length")
+        _check_positive(self.large_length, "large_length", "length")
         _check_count(self.diode_fingers, "diode_fingers", 1)
         _check_count(self.ctat_units, "ctat_units", 1)
 

@@ -37,6 +37,7 @@ SPEC = BandgapSpec(
     branch_current = Quantity(1, "uA"),
     diode_width    = Quantity(40, "um"),
     diode_length   = Quantity(1, "um"),
+    large_length   = Quantity(1, "um"),
     diode_fingers  = 4,
     ctat_units     = 1,
 

@@ -115,17 +115,23 @@ class CoreLayout:
         self.tgo += pya.DBox(x0 - 0.1, tap_top - TAP_HEIGHT - 0.1, x1 + 0.1, tap_top)
         return rail
 
+    def array_unit(self, item):
+        return diode_unit(self.layout, self.draw, self.diode_params(item), dummy=item["role"] == "dummy")
+
     def draw_array(self):
         items = self.of_group("array")
-        params = self.diode_params(items[0])
-        active_unit, geometry = diode_unit(self.layout, self.draw, params, dummy=False)
-        dummy_unit, _ = diode_unit(self.layout, self.draw, params, dummy=True)
+
+        # The two sides of the pair may differ in length, so every place takes
+        # the pitch of the widest unit and each unit keeps its own geometry.
+        geometries = [self.array_unit(item)[1] for item in items]
+        width = max(geometry.width_x for geometry in geometries)
+        height = max(geometry.height for geometry in geometries)
 
         rows = 1 + max(item["row"] for item in items)
         columns = 1 + max(item["col"] for item in items)
-        self.pitch_x = geometry.width_x + UNIT_GAP_X
-        self.pitch_y = geometry.height + TOP_BAR_HIGH + ROW_GAP + TAP_DROP + TAP_HEIGHT + 0.05
-        self.unit = geometry
+        self.pitch_x = width + UNIT_GAP_X
+        self.pitch_y = height + TOP_BAR_HIGH + ROW_GAP + TAP_DROP + TAP_HEIGHT + 0.05
+        self.geometry = {}
         self.x0, self.y0 = 0.0, 0.0
         array_right = self.x0 + columns * self.pitch_x - UNIT_GAP_X
 
@@ -136,12 +142,14 @@ class CoreLayout:
 
         self.pads = {}
         for item in items:
+            unit, geometry = self.array_unit(item)
             x = self.x0 + item["col"] * self.pitch_x
             y = self.y0 + item["row"] * self.pitch_y
-            self.place(dummy_unit if item["role"] == "dummy" else active_unit, x, y)
+            self.place(unit, x, y)
             self.tgo += pya.DBox(x, y, x + geometry.width_x, y + geometry.height)
             if item["role"] != "dummy":
                 self.pads.setdefault(item["nets"]["d"], []).append((item, x, y))
+                self.geometry[item["name"]] = geometry
 
         self.array_right = array_right
 
@@ -278,10 +286,11 @@ class CoreLayout:
     def route_pair_node(self, net):
         rows = {}
         for item, x, y in self.pads.get(net, []):
-            rows.setdefault(item["row"], []).append((x, y))
+            rows.setdefault(item["row"], []).append((x, y, self.geometry[item["name"]]))
         top_track = None
         for row in sorted(rows):
-            top_track = self.track_over_units(rows[row], self.bar_x, self.unit)
+            places = [(x, y) for x, y, _ in rows[row]]
+            top_track = self.track_over_units(places, self.bar_x, rows[row][0][2])
         return top_track
 
     def via_on_track(self, xc, yc):
@@ -328,8 +337,9 @@ class CoreLayout:
 
         # small side of the pair up to its port
         for item, x, y in self.pads.get(small_side, []):
-            xc = x + self.unit.width_x / 2
-            yc = y + self.unit.height + (PAD_LOW + TOP_BAR_HIGH) / 2 - 0.05
+            geometry = self.geometry[item["name"]]
+            xc = x + geometry.width_x / 2
+            yc = y + geometry.height + (PAD_LOW + TOP_BAR_HIGH) / 2 - 0.05
             self.draw.via1_pad(xc, yc)
             self.draw.via2_pad(xc, yc)
             self.draw.box("Metal3", xc - WIRE / 2, yc, xc + WIRE / 2, self.outline.top)
