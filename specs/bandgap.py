@@ -37,9 +37,14 @@ SPEC = BandgapSpec(
     branch_current = Quantity(1, "uA"),
     diode_width    = Quantity(40, "um"),
     diode_length   = Quantity(1, "um"),
-    large_length   = Quantity(1, "um"),
     diode_fingers  = 4,
     ctat_units     = 1,
+
+    # short units of M2
+    # Their threshold moves more over the process sections than that of M1,
+    # so the pair difference falls where VGS3 rises and takes out most of
+    # the threshold spread of VREF.
+    large_length   = Quantity(0.6, "um"),
 
     # output divider and unit resistor
     # Thirteen R1 segments let an odd R2 count land within 0.5 % of the

@@ -30,7 +30,7 @@ from seawall.sizing import (
     size_block,
 )
 from seawall.spec import Quantity, load_corners, load_limits, load_spec
-from seawall.tables import GridError, TableError
+from seawall.tables import GridError, TableError, load_tables
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 LIMITS           = REPOSITORY / "signoff" / "bandgap.limits.toml"
@@ -64,13 +64,24 @@ def sized(tmp_path_factory, tables_dir):
 # Figures against hand calculation
 # ---------------------------------------------------------------------------
 
-def test_r1_against_hand_calculation(sized):
+def test_r1_against_hand_calculation(sized, tables_dir):
     _, sizing = sized
-    # slope factor 1.35 of a 1 um thick-oxide diode in weak inversion,
-    # kT/q at 27 C, ln 8 for the pair, 1 uA of branch current
-    hand = 1.35 * BOLTZMANN_OVER_Q * 300.15 * math.log(8) / 1e-6
+    devices = sizing["devices"]
+    small_length, large_length = devices["diode_unit"]["l"], devices["large_unit"]["l"]
+    width_um = devices["diode_unit"]["w"] * 1e6
 
-    assert hand == pytest.approx(72.6e3, rel=0.005)
+    # The units of M2 are shorter than M1, so the pair difference holds their
+    # threshold difference and the ratio of their W/L as well as ln 8.
+    table = load_tables(tables_dir)[NMOS]
+    small = table.diode("mos_tt", 27.0, small_length, 1e-6 / width_um)["vth"]
+    large = table.diode("mos_tt", 27.0, large_length, 1e-6 / (8 * width_um))["vth"]
+    assert large - small == pytest.approx(0.0226, abs=0.002)
+
+    # slope factor 1.35 of a thick-oxide diode in weak inversion, kT/q at 27 C, 1 uA
+    weak = 1.35 * BOLTZMANN_OVER_Q * 300.15 * math.log(8 * small_length / large_length)
+    hand = (small - large + weak) / 1e-6
+
+    assert hand == pytest.approx(67.9e3, rel=0.005)
     assert sizing["resistors"]["R1"]["ohms"] == pytest.approx(hand, rel=0.05)
     assert sizing["resistors"]["R1"]["ohms"] == pytest.approx(sizing["resistors"]["R1"]["ohms_equation"], rel=0.005)
 

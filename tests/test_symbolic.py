@@ -24,6 +24,8 @@ FLAT = {
     "d_tc2":   0.0,
     "n0":      1.35,
     "n1":      0.0,
+    "q":       0.0,
+    "i1":      1e-6,
     "v3":      0.50,
     "s3":      0.0,
     "g3":      0.0,
@@ -39,6 +41,7 @@ SLOPED = dict(FLAT,
               d_tc1=-0.7e-3,
               d_tc2=9.0e-6,
               n1=2.4e-3,
+              q=2.5e3,
               s3=-1.3e-3,
               g3=45e3)
 
@@ -66,6 +69,17 @@ def test_vbg_at_one_point():
 
     assert model["vbg_v"] == pytest.approx(vbg, rel=1e-9, abs=0)
     assert model["vref_v"] == pytest.approx(0.458 * vbg, rel=1e-9, abs=0)
+
+
+def test_pair_term_at_one_point():
+    model = evaluate(dict(FLAT, q=3e3))
+
+    # the pair difference rises by 3 kOhm times the current above 1 uA
+    thermal = BOLTZMANN_OVER_Q * 300.15
+    branch = (1.35 * thermal * math.log(8) - 3e3 * 1e-6) / (72e3 - 3e3)
+    vbg = (0.50 + 294e3 * branch) / (1 + 294e3 / 7.6e6)
+
+    assert model["vbg_v"] == pytest.approx(vbg, rel=1e-9, abs=0)
 
 
 def test_slope_of_vref():
@@ -98,10 +112,12 @@ def hand_model(parameters, celsius):
     r1, r2, divider = p["r1"] * core, p["r2"] * core, p["divider"] * load
     r1_slope, r2_slope, divider_slope = p["r1"] * core_slope, p["r2"] * core_slope, p["divider"] * load_slope
 
-    # PTAT branch current
+    # PTAT branch current, I R1 = n UT ln N + q (I - i1)
     factor = p["n0"] + p["n1"] * step
-    branch = factor * BOLTZMANN_OVER_Q * kelvin * math.log(p["ratio"]) / r1
-    branch_slope = branch * (p["n1"] / factor + 1 / kelvin - r1_slope / r1)
+    upper = factor * BOLTZMANN_OVER_Q * kelvin * math.log(p["ratio"]) - p["q"] * p["i1"]
+    upper_slope = (p["n1"] * kelvin + factor) * BOLTZMANN_OVER_Q * math.log(p["ratio"])
+    branch = upper / (r1 - p["q"])
+    branch_slope = (upper_slope - branch * r1_slope) / (r1 - p["q"])
 
     # I = I3 + (offset + I3 (g3 + R2)) / D, solved for I3
     offset = p["v3"] + p["s3"] * step - p["g3"] * p["i3"]
@@ -158,14 +174,14 @@ def test_unusable_temperature_is_refused(value):
         evaluate(FLAT, value)
 
 
-@pytest.mark.parametrize("name", ["r1", "r2", "divider", "n0", "i3", "k"])
+@pytest.mark.parametrize("name", ["r1", "r2", "divider", "n0", "i1", "i3", "k"])
 @pytest.mark.parametrize("value", [0.0, -1e-12], ids=["zero", "negative"])
 def test_positive_parameter_at_its_bound(name, value):
     with pytest.raises(SymbolicError, match=f"parameter {name} must be above zero"):
         evaluate(dict(FLAT, **{name: value}))
 
 
-@pytest.mark.parametrize("name", ["r1", "r2", "divider", "n0", "i3", "k"])
+@pytest.mark.parametrize("name", ["r1", "r2", "divider", "n0", "i1", "i3", "k"])
 def test_small_positive_parameter_passes(name):
     model = evaluate(dict(FLAT, **{name: 1e-12}))
 
@@ -205,6 +221,19 @@ def test_g3_bound(value, refused):
             evaluate(dict(FLAT, g3=value))
     else:
         assert evaluate(dict(FLAT, g3=value))["vbg_v"] > 0
+
+
+# R1 at 127 C is 1.2 times its value at t0 under SLOPED
+@pytest.mark.parametrize("scale, refused", [(1.0, True), (1 - 1e-9, False)], ids=["equal", "below"])
+def test_pair_term_leaves_a_loop_resistance(scale, refused):
+    core = 1 + SLOPED["r_tc1"] * 100 + SLOPED["r_tc2"] * 100 ** 2
+    parameters = dict(SLOPED, q=SLOPED["r1"] * core * scale)
+
+    if refused:
+        with pytest.raises(SymbolicError, match="parameter q of .* leaves no positive loop resistance"):
+            evaluate(parameters, 127.0)
+    else:
+        assert math.isfinite(evaluate(parameters, 127.0)["vbg_v"])
 
 
 @pytest.mark.parametrize("value, refused", [(-273.15, True), (-273.14, False)], ids=["zero", "above"])

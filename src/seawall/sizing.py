@@ -409,17 +409,23 @@ class CoreSizing:
         solved = self.solve(condition)
         diodes = self.diodes
 
-        # slope factor over temperature, each at its own branch current
+        # slope factor over temperature at the branch current of t0, which q moves
+        current = solved["branch_current_a"]
         factors = []
         for temperature in temperatures:
-            other = self.solve(self.at_temperature(condition, temperature))
-            current = other["branch_current_a"]
             small = self.table.diode(condition.section, temperature, diodes.unit_length, current / diodes.unit_width)
             large = self.table.diode(condition.section, temperature, diodes.large_length,
                                      current / (diodes.ratio * diodes.unit_width))
             factors.append((small["vgs"] - large["vgs"]) / (thermal_voltage(temperature) * math.log(diodes.ratio)))
         n0 = float(np.polyval(np.polyfit(np.array(temperatures) - centre, factors, 2), 0.0))
         n1 = slope_at(np.array(temperatures) - centre, factors, 0.0)
+
+        # pair difference against the branch current
+        small = self.table.diode(condition.section, centre, diodes.unit_length, current / diodes.unit_width)
+        large = self.table.diode(condition.section, centre, diodes.large_length,
+                                 current / (diodes.ratio * diodes.unit_width))
+        pair = (1 / ((small["gm"] + small["gds"]) * diodes.unit_width)
+                - 1 / ((large["gm"] + large["gds"]) * diodes.ratio * diodes.unit_width))
 
         # VGS3 at a fixed current over temperature, and its inverse conductance
         i3 = solved["ctat_current_a"]
@@ -433,7 +439,7 @@ class CoreSizing:
                 "r1": self.spec.r1_segments * unit, "r2": self.r2_segments * unit,
                 "divider": self.divider_segments * per_divider,
                 "r_tc1": r_tc1, "r_tc2": r_tc2, "d_tc1": d_tc1, "d_tc2": d_tc2,
-                "n0": n0, "n1": n1, "v3": solved["vctat_v"], "s3": slope_at(temperatures, vgs3, centre),
+                "n0": n0, "n1": n1, "q": pair, "i1": current, "v3": solved["vctat_v"], "s3": slope_at(temperatures, vgs3, centre),
                 "g3": 1 / conductance, "i3": i3, "k": self.ratio}
 
     def run(self):

@@ -18,7 +18,9 @@ PARAMETERS = (
     "divider",        # R3 plus R4 at t0
     "r_tc1", "r_tc2", # temperature coefficients of the core unit, per K and per K squared
     "d_tc1", "d_tc2", # the same of the divider unit
-    "n0", "n1",       # slope factor at t0 and its slope per K
+    "n0", "n1",       # slope factor at t0 and its slope per K, at the current i1
+    "q",              # d(VGS1 - VGS2)/dI of the pair at i1
+    "i1",             # branch current at t0
     "v3",             # VGS3 at t0 and i3
     "s3",             # dVGS3/dT at that current
     "g3",             # dVGS3/dI3, the inverse gm of M3
@@ -27,7 +29,7 @@ PARAMETERS = (
 )
 
 
-POSITIVE = ("ratio", "r1", "r2", "divider", "n0", "i3", "k")
+POSITIVE = ("ratio", "r1", "r2", "divider", "n0", "i1", "i3", "k")
 
 
 class SymbolicError(Exception):
@@ -50,7 +52,10 @@ def model():
     r1 = p["r1"] * (1 + p["r_tc1"] * step + p["r_tc2"] * step ** 2)
     r2 = p["r2"] * (1 + p["r_tc1"] * step + p["r_tc2"] * step ** 2)
     divider = p["divider"] * (1 + p["d_tc1"] * step + p["d_tc2"] * step ** 2)
-    branch = (p["n0"] + p["n1"] * step) * thermal * sympy.log(p["ratio"]) / r1
+
+    # The pair difference moves with the branch current when the two sides
+    # differ in slope factor, so it is taken to first order in I around i1.
+    branch = ((p["n0"] + p["n1"] * step) * thermal * sympy.log(p["ratio"]) - p["q"] * p["i1"]) / (r1 - p["q"])
 
     # node equation at VBG: I = I3 + VBG / (R3 + R4), with VBG = VGS3(I3) + I3 R2
     # the equation is linear in I3, so its two coefficients give the solution
@@ -101,6 +106,8 @@ def evaluate(parameters, temperature=None):
     for coefficients, figure, value in laws:
         if value <= 0:
             raise SymbolicError(f"parameters {coefficients} do not keep {figure} above zero at {celsius:g} C")
+    if p["r1"] * laws[0][2] <= p["q"]:
+        raise SymbolicError(f"parameter q of {p['q']:g} ohm leaves no positive loop resistance with R1 at {celsius:g} C")
 
     symbol, names, vbg, vref, slope = model()
     values = {names[name]: parameters[name] for name in PARAMETERS}

@@ -9,14 +9,14 @@ MACRO bandgap_core
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bandgap_core 0 0 ;
-  SIZE 144.120 BY 97.880 ;
+  SIZE 169.600 BY 96.580 ;
   SYMMETRY X Y ;
   PIN VA
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 22.700 96.880 23.100 97.880 ;
+        RECT 22.700 95.580 23.100 96.580 ;
     END
   END VA
   PIN VB
@@ -45,329 +45,343 @@ MACRO bandgap_core
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.000 0.800 0.800 30.280 ;
-      RECT 0.000 30.280 0.800 43.480 ;
-      RECT 0.000 43.480 0.800 56.680 ;
-      RECT 0.000 56.680 0.800 69.880 ;
-      RECT 0.000 69.880 0.800 83.080 ;
-      RECT 0.000 83.080 0.800 97.080 ;
-      RECT 0.000 97.080 143.320 97.880 ;
+      RECT 0.000 0.800 0.800 28.980 ;
+      RECT 0.000 28.980 0.800 42.180 ;
+      RECT 0.000 42.180 0.800 55.380 ;
+      RECT 0.000 55.380 0.800 68.580 ;
+      RECT 0.000 68.580 0.800 81.780 ;
+      RECT 0.000 81.780 0.800 95.780 ;
+      RECT 0.000 95.780 168.800 96.580 ;
       RECT 0.800 2.880 4.680 3.180 ;
-      RECT 0.800 25.050 4.680 25.350 ;
-      RECT 0.800 29.680 42.400 30.280 ;
-      RECT 0.800 42.880 42.400 43.480 ;
-      RECT 0.800 56.080 42.400 56.680 ;
-      RECT 0.800 69.280 42.400 69.880 ;
-      RECT 0.800 82.480 42.400 83.080 ;
-      RECT 3.670 41.280 10.930 42.380 ;
-      RECT 3.670 54.480 10.930 55.580 ;
-      RECT 3.670 67.680 10.930 68.780 ;
-      RECT 3.670 80.880 10.930 81.980 ;
-      RECT 3.670 94.080 10.930 95.180 ;
-      RECT 3.770 30.280 3.930 41.280 ;
-      RECT 3.770 43.480 3.930 54.480 ;
-      RECT 3.770 56.680 3.930 67.680 ;
-      RECT 3.770 69.880 3.930 80.880 ;
-      RECT 3.770 83.080 3.930 94.080 ;
-      RECT 4.000 0.000 144.120 0.800 ;
-      RECT 5.150 30.280 5.310 41.280 ;
-      RECT 5.150 43.480 5.310 54.480 ;
-      RECT 5.150 56.680 5.310 67.680 ;
-      RECT 5.150 69.880 5.310 80.880 ;
-      RECT 5.150 83.080 5.310 94.080 ;
+      RECT 0.800 23.750 4.680 24.050 ;
+      RECT 0.800 28.380 42.400 28.980 ;
+      RECT 0.800 41.580 42.400 42.180 ;
+      RECT 0.800 54.780 42.400 55.380 ;
+      RECT 0.800 67.980 42.400 68.580 ;
+      RECT 0.800 81.180 42.400 81.780 ;
+      RECT 3.670 39.980 8.930 41.080 ;
+      RECT 3.670 53.180 8.930 54.280 ;
+      RECT 3.670 66.380 8.930 67.480 ;
+      RECT 3.670 79.580 8.930 80.680 ;
+      RECT 3.670 92.780 8.930 93.880 ;
+      RECT 3.770 28.980 3.930 39.980 ;
+      RECT 3.770 42.180 3.930 53.180 ;
+      RECT 3.770 55.380 3.930 66.380 ;
+      RECT 3.770 68.580 3.930 79.580 ;
+      RECT 3.770 81.780 3.930 92.780 ;
+      RECT 4.000 0.000 169.600 0.800 ;
+      RECT 4.750 28.980 4.910 39.980 ;
+      RECT 4.750 42.180 4.910 53.180 ;
+      RECT 4.750 55.380 4.910 66.380 ;
+      RECT 4.750 68.580 4.910 79.580 ;
+      RECT 4.750 81.780 4.910 92.780 ;
       RECT 5.720 2.880 6.680 3.180 ;
-      RECT 5.720 25.050 8.680 25.350 ;
-      RECT 6.530 30.280 6.690 41.280 ;
-      RECT 6.530 43.480 6.690 54.480 ;
-      RECT 6.530 56.680 6.690 67.680 ;
-      RECT 6.530 69.880 6.690 80.880 ;
-      RECT 6.530 83.080 6.690 94.080 ;
+      RECT 5.720 23.750 8.680 24.050 ;
+      RECT 5.730 28.980 5.890 39.980 ;
+      RECT 5.730 42.180 5.890 53.180 ;
+      RECT 5.730 55.380 5.890 66.380 ;
+      RECT 5.730 68.580 5.890 79.580 ;
+      RECT 5.730 81.780 5.890 92.780 ;
+      RECT 6.710 28.980 6.870 39.980 ;
+      RECT 6.710 42.180 6.870 53.180 ;
+      RECT 6.710 55.380 6.870 66.380 ;
+      RECT 6.710 68.580 6.870 79.580 ;
+      RECT 6.710 81.780 6.870 92.780 ;
+      RECT 7.690 28.980 7.850 39.980 ;
+      RECT 7.690 42.180 7.850 53.180 ;
+      RECT 7.690 55.380 7.850 66.380 ;
+      RECT 7.690 68.580 7.850 79.580 ;
+      RECT 7.690 81.780 7.850 92.780 ;
       RECT 7.720 2.880 10.680 3.180 ;
-      RECT 7.910 30.280 8.070 41.280 ;
-      RECT 7.910 43.480 8.070 54.480 ;
-      RECT 7.910 56.680 8.070 67.680 ;
-      RECT 7.910 69.880 8.070 80.880 ;
-      RECT 7.910 83.080 8.070 94.080 ;
-      RECT 9.290 30.280 9.450 41.280 ;
-      RECT 9.290 43.480 9.450 54.480 ;
-      RECT 9.290 56.680 9.450 67.680 ;
-      RECT 9.290 69.880 9.450 80.880 ;
-      RECT 9.290 83.080 9.450 94.080 ;
-      RECT 9.720 25.050 12.680 25.350 ;
-      RECT 10.670 30.280 10.830 41.280 ;
-      RECT 10.670 43.480 10.830 54.480 ;
-      RECT 10.670 56.680 10.830 67.680 ;
-      RECT 10.670 69.880 10.830 80.880 ;
-      RECT 10.670 83.080 10.830 94.080 ;
-      RECT 11.470 41.280 18.730 42.380 ;
-      RECT 11.470 54.480 18.730 55.580 ;
-      RECT 11.470 67.680 18.730 68.780 ;
-      RECT 11.470 80.880 18.730 81.980 ;
-      RECT 11.470 94.080 18.730 95.180 ;
-      RECT 11.570 30.280 11.730 41.280 ;
-      RECT 11.570 43.480 11.730 54.480 ;
-      RECT 11.570 56.680 11.730 67.680 ;
-      RECT 11.570 69.880 11.730 80.880 ;
-      RECT 11.570 83.080 11.730 94.080 ;
+      RECT 8.670 28.980 8.830 39.980 ;
+      RECT 8.670 42.180 8.830 53.180 ;
+      RECT 8.670 55.380 8.830 66.380 ;
+      RECT 8.670 68.580 8.830 79.580 ;
+      RECT 8.670 81.780 8.830 92.780 ;
+      RECT 9.720 23.750 12.680 24.050 ;
+      RECT 11.470 39.980 16.730 41.080 ;
+      RECT 11.470 53.180 16.730 54.280 ;
+      RECT 11.470 66.380 16.730 67.480 ;
+      RECT 11.470 79.580 16.730 80.680 ;
+      RECT 11.470 92.780 16.730 93.880 ;
+      RECT 11.570 28.980 11.730 39.980 ;
+      RECT 11.570 42.180 11.730 53.180 ;
+      RECT 11.570 55.380 11.730 66.380 ;
+      RECT 11.570 68.580 11.730 79.580 ;
+      RECT 11.570 81.780 11.730 92.780 ;
       RECT 11.720 2.880 14.680 3.180 ;
-      RECT 12.950 30.280 13.110 41.280 ;
-      RECT 12.950 44.180 13.110 54.480 ;
-      RECT 12.950 57.380 13.110 67.680 ;
-      RECT 12.950 70.580 13.110 80.880 ;
-      RECT 12.950 83.080 13.110 94.080 ;
-      RECT 13.720 25.050 16.680 25.350 ;
-      RECT 14.330 30.280 14.490 41.280 ;
-      RECT 14.330 43.480 14.490 54.480 ;
-      RECT 14.330 56.680 14.490 67.680 ;
-      RECT 14.330 69.880 14.490 80.880 ;
-      RECT 14.330 83.080 14.490 94.080 ;
-      RECT 15.710 30.280 15.870 41.280 ;
-      RECT 15.710 44.180 15.870 54.480 ;
-      RECT 15.710 57.380 15.870 67.680 ;
-      RECT 15.710 70.580 15.870 80.880 ;
-      RECT 15.710 83.080 15.870 94.080 ;
+      RECT 12.550 28.980 12.710 39.980 ;
+      RECT 12.550 42.880 12.710 53.180 ;
+      RECT 12.550 56.080 12.710 66.380 ;
+      RECT 12.550 69.280 12.710 79.580 ;
+      RECT 12.550 81.780 12.710 92.780 ;
+      RECT 13.530 28.980 13.690 39.980 ;
+      RECT 13.530 42.180 13.690 53.180 ;
+      RECT 13.530 55.380 13.690 66.380 ;
+      RECT 13.530 68.580 13.690 79.580 ;
+      RECT 13.530 81.780 13.690 92.780 ;
+      RECT 13.720 23.750 16.680 24.050 ;
+      RECT 14.510 28.980 14.670 39.980 ;
+      RECT 14.510 42.880 14.670 53.180 ;
+      RECT 14.510 56.080 14.670 66.380 ;
+      RECT 14.510 69.280 14.670 79.580 ;
+      RECT 14.510 81.780 14.670 92.780 ;
+      RECT 15.490 28.980 15.650 39.980 ;
+      RECT 15.490 42.180 15.650 53.180 ;
+      RECT 15.490 55.380 15.650 66.380 ;
+      RECT 15.490 68.580 15.650 79.580 ;
+      RECT 15.490 81.780 15.650 92.780 ;
       RECT 15.720 2.880 18.680 3.180 ;
-      RECT 17.090 30.280 17.250 41.280 ;
-      RECT 17.090 43.480 17.250 54.480 ;
-      RECT 17.090 56.680 17.250 67.680 ;
-      RECT 17.090 69.880 17.250 80.880 ;
-      RECT 17.090 83.080 17.250 94.080 ;
-      RECT 17.720 25.050 20.680 25.350 ;
-      RECT 18.470 30.280 18.630 41.280 ;
-      RECT 18.470 44.180 18.630 54.480 ;
-      RECT 18.470 57.380 18.630 67.680 ;
-      RECT 18.470 70.580 18.630 80.880 ;
-      RECT 18.470 83.080 18.630 94.080 ;
-      RECT 19.270 41.280 26.530 42.380 ;
-      RECT 19.270 54.480 26.530 55.580 ;
-      RECT 19.270 67.680 26.530 68.780 ;
-      RECT 19.270 80.880 26.530 81.980 ;
-      RECT 19.270 94.080 26.530 95.180 ;
-      RECT 19.370 30.280 19.530 41.280 ;
-      RECT 19.370 43.480 19.530 54.480 ;
-      RECT 19.370 56.680 19.530 67.680 ;
-      RECT 19.370 69.880 19.530 80.880 ;
-      RECT 19.370 83.080 19.530 94.080 ;
+      RECT 16.470 28.980 16.630 39.980 ;
+      RECT 16.470 42.880 16.630 53.180 ;
+      RECT 16.470 56.080 16.630 66.380 ;
+      RECT 16.470 69.280 16.630 79.580 ;
+      RECT 16.470 81.780 16.630 92.780 ;
+      RECT 17.720 23.750 20.680 24.050 ;
+      RECT 19.270 39.980 24.530 41.080 ;
+      RECT 19.270 53.180 24.530 54.280 ;
+      RECT 19.270 66.380 26.530 67.480 ;
+      RECT 19.270 79.580 24.530 80.680 ;
+      RECT 19.270 92.780 24.530 93.880 ;
+      RECT 19.370 28.980 19.530 39.980 ;
+      RECT 19.370 42.180 19.530 53.180 ;
+      RECT 19.370 55.380 19.530 66.380 ;
+      RECT 19.370 68.580 19.530 79.580 ;
+      RECT 19.370 81.780 19.530 92.780 ;
       RECT 19.720 2.880 22.680 3.180 ;
-      RECT 20.750 30.280 20.910 41.280 ;
-      RECT 20.750 44.180 20.910 54.480 ;
-      RECT 20.750 57.380 20.910 67.680 ;
-      RECT 20.750 70.580 20.910 80.880 ;
-      RECT 20.750 83.080 20.910 94.080 ;
-      RECT 21.720 25.050 24.680 25.350 ;
-      RECT 22.130 30.280 22.290 41.280 ;
-      RECT 22.130 43.480 22.290 54.480 ;
-      RECT 22.130 56.680 22.290 67.680 ;
-      RECT 22.130 69.880 22.290 80.880 ;
-      RECT 22.130 83.080 22.290 94.080 ;
-      RECT 23.510 30.280 23.670 41.280 ;
-      RECT 23.510 44.180 23.670 54.480 ;
-      RECT 23.510 57.380 23.670 67.680 ;
-      RECT 23.510 70.580 23.670 80.880 ;
-      RECT 23.510 83.080 23.670 94.080 ;
+      RECT 20.350 28.980 20.510 39.980 ;
+      RECT 20.350 42.880 20.510 53.180 ;
+      RECT 20.350 69.280 20.510 79.580 ;
+      RECT 20.350 81.780 20.510 92.780 ;
+      RECT 20.750 56.080 20.910 66.380 ;
+      RECT 21.330 28.980 21.490 39.980 ;
+      RECT 21.330 42.180 21.490 53.180 ;
+      RECT 21.330 68.580 21.490 79.580 ;
+      RECT 21.330 81.780 21.490 92.780 ;
+      RECT 21.720 23.750 24.680 24.050 ;
+      RECT 22.130 55.380 22.290 66.380 ;
+      RECT 22.310 28.980 22.470 39.980 ;
+      RECT 22.310 42.880 22.470 53.180 ;
+      RECT 22.310 69.280 22.470 79.580 ;
+      RECT 22.310 81.780 22.470 92.780 ;
+      RECT 23.290 28.980 23.450 39.980 ;
+      RECT 23.290 42.180 23.450 53.180 ;
+      RECT 23.290 68.580 23.450 79.580 ;
+      RECT 23.290 81.780 23.450 92.780 ;
+      RECT 23.510 56.080 23.670 66.380 ;
       RECT 23.720 2.880 26.680 3.180 ;
-      RECT 24.890 30.280 25.050 41.280 ;
-      RECT 24.890 43.480 25.050 54.480 ;
-      RECT 24.890 56.680 25.050 67.680 ;
-      RECT 24.890 69.880 25.050 80.880 ;
-      RECT 24.890 83.080 25.050 94.080 ;
-      RECT 25.720 25.050 28.680 25.350 ;
-      RECT 26.270 30.280 26.430 41.280 ;
-      RECT 26.270 44.180 26.430 54.480 ;
-      RECT 26.270 57.380 26.430 67.680 ;
-      RECT 26.270 70.580 26.430 80.880 ;
-      RECT 26.270 83.080 26.430 94.080 ;
-      RECT 27.070 41.280 34.330 42.380 ;
-      RECT 27.070 54.480 34.330 55.580 ;
-      RECT 27.070 67.680 34.330 68.780 ;
-      RECT 27.070 80.880 34.330 81.980 ;
-      RECT 27.070 94.080 34.330 95.180 ;
-      RECT 27.170 30.280 27.330 41.280 ;
-      RECT 27.170 43.480 27.330 54.480 ;
-      RECT 27.170 56.680 27.330 67.680 ;
-      RECT 27.170 69.880 27.330 80.880 ;
-      RECT 27.170 83.080 27.330 94.080 ;
+      RECT 24.270 28.980 24.430 39.980 ;
+      RECT 24.270 42.880 24.430 53.180 ;
+      RECT 24.270 69.280 24.430 79.580 ;
+      RECT 24.270 81.780 24.430 92.780 ;
+      RECT 24.890 55.380 25.050 66.380 ;
+      RECT 25.720 23.750 28.680 24.050 ;
+      RECT 26.270 56.080 26.430 66.380 ;
+      RECT 27.070 39.980 32.330 41.080 ;
+      RECT 27.070 53.180 32.330 54.280 ;
+      RECT 27.070 66.380 32.330 67.480 ;
+      RECT 27.070 79.580 32.330 80.680 ;
+      RECT 27.070 92.780 32.330 93.880 ;
+      RECT 27.170 28.980 27.330 39.980 ;
+      RECT 27.170 42.180 27.330 53.180 ;
+      RECT 27.170 55.380 27.330 66.380 ;
+      RECT 27.170 68.580 27.330 79.580 ;
+      RECT 27.170 81.780 27.330 92.780 ;
       RECT 27.720 2.880 30.680 3.180 ;
-      RECT 28.550 30.280 28.710 41.280 ;
-      RECT 28.550 44.180 28.710 54.480 ;
-      RECT 28.550 57.380 28.710 67.680 ;
-      RECT 28.550 70.580 28.710 80.880 ;
-      RECT 28.550 83.080 28.710 94.080 ;
-      RECT 29.720 25.050 30.680 25.350 ;
-      RECT 29.930 30.280 30.090 41.280 ;
-      RECT 29.930 43.480 30.090 54.480 ;
-      RECT 29.930 56.680 30.090 67.680 ;
-      RECT 29.930 69.880 30.090 80.880 ;
-      RECT 29.930 83.080 30.090 94.080 ;
-      RECT 31.310 30.280 31.470 41.280 ;
-      RECT 31.310 44.180 31.470 54.480 ;
-      RECT 31.310 57.380 31.470 67.680 ;
-      RECT 31.310 70.580 31.470 80.880 ;
-      RECT 31.310 83.080 31.470 94.080 ;
+      RECT 28.150 28.980 28.310 39.980 ;
+      RECT 28.150 42.880 28.310 53.180 ;
+      RECT 28.150 56.080 28.310 66.380 ;
+      RECT 28.150 69.280 28.310 79.580 ;
+      RECT 28.150 81.780 28.310 92.780 ;
+      RECT 29.130 28.980 29.290 39.980 ;
+      RECT 29.130 42.180 29.290 53.180 ;
+      RECT 29.130 55.380 29.290 66.380 ;
+      RECT 29.130 68.580 29.290 79.580 ;
+      RECT 29.130 81.780 29.290 92.780 ;
+      RECT 29.720 23.750 30.680 24.050 ;
+      RECT 30.110 28.980 30.270 39.980 ;
+      RECT 30.110 42.880 30.270 53.180 ;
+      RECT 30.110 56.080 30.270 66.380 ;
+      RECT 30.110 69.280 30.270 79.580 ;
+      RECT 30.110 81.780 30.270 92.780 ;
+      RECT 31.090 28.980 31.250 39.980 ;
+      RECT 31.090 42.180 31.250 53.180 ;
+      RECT 31.090 55.380 31.250 66.380 ;
+      RECT 31.090 68.580 31.250 79.580 ;
+      RECT 31.090 81.780 31.250 92.780 ;
       RECT 31.720 2.880 32.680 3.180 ;
-      RECT 31.720 25.050 34.680 25.350 ;
-      RECT 32.690 30.280 32.850 41.280 ;
-      RECT 32.690 43.480 32.850 54.480 ;
-      RECT 32.690 56.680 32.850 67.680 ;
-      RECT 32.690 69.880 32.850 80.880 ;
-      RECT 32.690 83.080 32.850 94.080 ;
+      RECT 31.720 23.750 34.680 24.050 ;
+      RECT 32.070 28.980 32.230 39.980 ;
+      RECT 32.070 42.880 32.230 53.180 ;
+      RECT 32.070 56.080 32.230 66.380 ;
+      RECT 32.070 69.280 32.230 79.580 ;
+      RECT 32.070 81.780 32.230 92.780 ;
       RECT 33.720 2.880 36.680 3.180 ;
-      RECT 34.070 30.280 34.230 41.280 ;
-      RECT 34.070 44.180 34.230 54.480 ;
-      RECT 34.070 57.380 34.230 67.680 ;
-      RECT 34.070 70.580 34.230 80.880 ;
-      RECT 34.070 83.080 34.230 94.080 ;
-      RECT 34.870 41.280 42.130 42.380 ;
-      RECT 34.870 54.480 42.130 55.580 ;
-      RECT 34.870 67.680 42.130 68.780 ;
-      RECT 34.870 80.880 42.130 81.980 ;
-      RECT 34.870 94.080 42.130 95.180 ;
-      RECT 34.970 30.280 35.130 41.280 ;
-      RECT 34.970 43.480 35.130 54.480 ;
-      RECT 34.970 56.680 35.130 67.680 ;
-      RECT 34.970 69.880 35.130 80.880 ;
-      RECT 34.970 83.080 35.130 94.080 ;
-      RECT 35.720 25.050 38.680 25.350 ;
-      RECT 36.350 30.280 36.510 41.280 ;
-      RECT 36.350 43.480 36.510 54.480 ;
-      RECT 36.350 56.680 36.510 67.680 ;
-      RECT 36.350 69.880 36.510 80.880 ;
-      RECT 36.350 83.080 36.510 94.080 ;
+      RECT 34.870 39.980 40.130 41.080 ;
+      RECT 34.870 53.180 40.130 54.280 ;
+      RECT 34.870 66.380 40.130 67.480 ;
+      RECT 34.870 79.580 40.130 80.680 ;
+      RECT 34.870 92.780 40.130 93.880 ;
+      RECT 34.970 28.980 35.130 39.980 ;
+      RECT 34.970 42.180 35.130 53.180 ;
+      RECT 34.970 55.380 35.130 66.380 ;
+      RECT 34.970 68.580 35.130 79.580 ;
+      RECT 34.970 81.780 35.130 92.780 ;
+      RECT 35.720 23.750 38.680 24.050 ;
+      RECT 35.950 28.980 36.110 39.980 ;
+      RECT 35.950 42.180 36.110 53.180 ;
+      RECT 35.950 55.380 36.110 66.380 ;
+      RECT 35.950 68.580 36.110 79.580 ;
+      RECT 35.950 81.780 36.110 92.780 ;
+      RECT 36.930 28.980 37.090 39.980 ;
+      RECT 36.930 42.180 37.090 53.180 ;
+      RECT 36.930 55.380 37.090 66.380 ;
+      RECT 36.930 68.580 37.090 79.580 ;
+      RECT 36.930 81.780 37.090 92.780 ;
       RECT 37.720 2.880 40.680 3.180 ;
-      RECT 37.730 30.280 37.890 41.280 ;
-      RECT 37.730 43.480 37.890 54.480 ;
-      RECT 37.730 56.680 37.890 67.680 ;
-      RECT 37.730 69.880 37.890 80.880 ;
-      RECT 37.730 83.080 37.890 94.080 ;
-      RECT 39.110 30.280 39.270 41.280 ;
-      RECT 39.110 43.480 39.270 54.480 ;
-      RECT 39.110 56.680 39.270 67.680 ;
-      RECT 39.110 69.880 39.270 80.880 ;
-      RECT 39.110 83.080 39.270 94.080 ;
-      RECT 39.720 25.050 42.680 25.350 ;
-      RECT 40.490 30.280 40.650 41.280 ;
-      RECT 40.490 43.480 40.650 54.480 ;
-      RECT 40.490 56.680 40.650 67.680 ;
-      RECT 40.490 69.880 40.650 80.880 ;
-      RECT 40.490 83.080 40.650 94.080 ;
+      RECT 37.910 28.980 38.070 39.980 ;
+      RECT 37.910 42.180 38.070 53.180 ;
+      RECT 37.910 55.380 38.070 66.380 ;
+      RECT 37.910 68.580 38.070 79.580 ;
+      RECT 37.910 81.780 38.070 92.780 ;
+      RECT 38.890 28.980 39.050 39.980 ;
+      RECT 38.890 42.180 39.050 53.180 ;
+      RECT 38.890 55.380 39.050 66.380 ;
+      RECT 38.890 68.580 39.050 79.580 ;
+      RECT 38.890 81.780 39.050 92.780 ;
+      RECT 39.720 23.750 42.680 24.050 ;
+      RECT 39.870 28.980 40.030 39.980 ;
+      RECT 39.870 42.180 40.030 53.180 ;
+      RECT 39.870 55.380 40.030 66.380 ;
+      RECT 39.870 68.580 40.030 79.580 ;
+      RECT 39.870 81.780 40.030 92.780 ;
       RECT 41.720 2.880 44.680 3.180 ;
-      RECT 41.870 30.280 42.030 41.280 ;
-      RECT 41.870 43.480 42.030 54.480 ;
-      RECT 41.870 56.680 42.030 67.680 ;
-      RECT 41.870 69.880 42.030 80.880 ;
-      RECT 41.870 83.080 42.030 94.080 ;
-      RECT 43.720 25.050 46.680 25.350 ;
-      RECT 44.800 56.080 143.320 56.680 ;
-      RECT 45.070 67.680 76.370 68.780 ;
-      RECT 45.170 56.680 45.330 67.680 ;
+      RECT 43.720 23.750 46.680 24.050 ;
+      RECT 44.800 54.780 168.800 55.380 ;
+      RECT 45.070 66.380 76.370 67.480 ;
+      RECT 45.170 55.380 45.330 66.380 ;
       RECT 45.720 2.880 48.680 3.180 ;
-      RECT 47.550 56.680 47.710 67.680 ;
-      RECT 47.720 25.050 50.680 25.350 ;
+      RECT 47.550 55.380 47.710 66.380 ;
+      RECT 47.720 23.750 50.680 24.050 ;
       RECT 49.720 2.880 52.680 3.180 ;
-      RECT 49.930 56.680 50.090 67.680 ;
-      RECT 51.720 25.050 54.680 25.350 ;
-      RECT 52.310 56.680 52.470 67.680 ;
+      RECT 49.930 55.380 50.090 66.380 ;
+      RECT 51.720 23.750 54.680 24.050 ;
+      RECT 52.310 55.380 52.470 66.380 ;
       RECT 53.720 2.880 56.680 3.180 ;
-      RECT 54.690 56.680 54.850 67.680 ;
-      RECT 55.720 25.050 58.680 25.350 ;
-      RECT 57.070 56.680 57.230 67.680 ;
+      RECT 54.690 55.380 54.850 66.380 ;
+      RECT 55.720 23.750 58.680 24.050 ;
+      RECT 57.070 55.380 57.230 66.380 ;
       RECT 57.720 2.880 60.680 3.180 ;
-      RECT 59.450 56.680 59.610 67.680 ;
-      RECT 59.720 25.050 62.680 25.350 ;
+      RECT 59.450 55.380 59.610 66.380 ;
+      RECT 59.720 23.750 62.680 24.050 ;
       RECT 61.720 2.880 64.680 3.180 ;
-      RECT 61.830 56.680 61.990 67.680 ;
-      RECT 63.720 25.050 66.680 25.350 ;
-      RECT 64.210 56.680 64.370 67.680 ;
+      RECT 61.830 55.380 61.990 66.380 ;
+      RECT 63.720 23.750 66.680 24.050 ;
+      RECT 64.210 55.380 64.370 66.380 ;
       RECT 65.720 2.880 68.680 3.180 ;
-      RECT 66.590 56.680 66.750 67.680 ;
-      RECT 67.720 25.050 70.680 25.350 ;
-      RECT 68.970 56.680 69.130 67.680 ;
+      RECT 66.590 55.380 66.750 66.380 ;
+      RECT 67.720 23.750 70.680 24.050 ;
+      RECT 68.970 55.380 69.130 66.380 ;
       RECT 69.720 2.880 72.680 3.180 ;
-      RECT 71.350 56.680 71.510 67.680 ;
-      RECT 71.720 25.050 74.680 25.350 ;
+      RECT 71.350 55.380 71.510 66.380 ;
+      RECT 71.720 23.750 74.680 24.050 ;
       RECT 73.720 2.880 76.680 3.180 ;
-      RECT 73.730 56.680 73.890 67.680 ;
-      RECT 75.720 25.050 78.680 25.350 ;
-      RECT 76.110 56.680 76.270 67.680 ;
-      RECT 76.910 67.680 108.210 68.780 ;
-      RECT 77.010 56.680 77.170 67.680 ;
+      RECT 73.730 55.380 73.890 66.380 ;
+      RECT 75.720 23.750 78.680 24.050 ;
+      RECT 76.110 55.380 76.270 66.380 ;
+      RECT 76.910 66.380 108.210 67.480 ;
+      RECT 77.010 55.380 77.170 66.380 ;
       RECT 77.720 2.880 80.680 3.180 ;
-      RECT 79.390 57.380 79.550 67.680 ;
-      RECT 79.720 25.050 82.680 25.350 ;
+      RECT 79.390 56.080 79.550 66.380 ;
+      RECT 79.720 23.750 82.680 24.050 ;
       RECT 81.720 2.880 84.680 3.180 ;
-      RECT 81.770 56.680 81.930 67.680 ;
-      RECT 83.720 25.050 86.680 25.350 ;
-      RECT 84.150 57.380 84.310 67.680 ;
+      RECT 81.770 55.380 81.930 66.380 ;
+      RECT 83.720 23.750 86.680 24.050 ;
+      RECT 84.150 56.080 84.310 66.380 ;
       RECT 85.720 2.880 88.680 3.180 ;
-      RECT 86.530 56.680 86.690 67.680 ;
-      RECT 87.720 25.050 90.680 25.350 ;
-      RECT 88.910 57.380 89.070 67.680 ;
+      RECT 86.530 55.380 86.690 66.380 ;
+      RECT 87.720 23.750 90.680 24.050 ;
+      RECT 88.910 56.080 89.070 66.380 ;
       RECT 89.720 2.880 92.680 3.180 ;
-      RECT 91.290 56.680 91.450 67.680 ;
-      RECT 91.720 25.050 94.680 25.350 ;
-      RECT 93.670 57.380 93.830 67.680 ;
+      RECT 91.290 55.380 91.450 66.380 ;
+      RECT 91.720 23.750 94.680 24.050 ;
+      RECT 93.670 56.080 93.830 66.380 ;
       RECT 93.720 2.880 96.680 3.180 ;
-      RECT 95.720 25.050 98.680 25.350 ;
-      RECT 96.050 56.680 96.210 67.680 ;
+      RECT 95.720 23.750 98.680 24.050 ;
+      RECT 96.050 55.380 96.210 66.380 ;
       RECT 97.720 2.880 100.680 3.180 ;
-      RECT 98.430 57.380 98.590 67.680 ;
-      RECT 99.720 25.050 102.680 25.350 ;
-      RECT 100.810 56.680 100.970 67.680 ;
+      RECT 98.430 56.080 98.590 66.380 ;
+      RECT 99.720 23.750 102.680 24.050 ;
+      RECT 100.810 55.380 100.970 66.380 ;
       RECT 101.720 2.880 104.680 3.180 ;
-      RECT 103.190 57.380 103.350 67.680 ;
-      RECT 103.720 25.050 106.680 25.350 ;
-      RECT 105.570 56.680 105.730 67.680 ;
+      RECT 103.190 56.080 103.350 66.380 ;
+      RECT 103.720 23.750 106.680 24.050 ;
+      RECT 105.570 55.380 105.730 66.380 ;
       RECT 105.720 2.880 108.680 3.180 ;
-      RECT 107.720 25.050 110.680 25.350 ;
-      RECT 107.950 57.380 108.110 67.680 ;
-      RECT 108.750 67.680 140.050 68.780 ;
-      RECT 108.850 56.680 109.010 67.680 ;
+      RECT 107.720 23.750 110.680 24.050 ;
+      RECT 107.950 56.080 108.110 66.380 ;
+      RECT 108.750 66.380 140.050 67.480 ;
+      RECT 108.850 55.380 109.010 66.380 ;
       RECT 109.720 2.880 112.680 3.180 ;
-      RECT 111.230 56.680 111.390 67.680 ;
-      RECT 111.720 25.050 114.680 25.350 ;
-      RECT 113.610 56.680 113.770 67.680 ;
+      RECT 111.230 55.380 111.390 66.380 ;
+      RECT 111.720 23.750 114.680 24.050 ;
+      RECT 113.610 55.380 113.770 66.380 ;
       RECT 113.720 2.880 116.680 3.180 ;
-      RECT 115.720 25.050 118.680 25.350 ;
-      RECT 115.990 56.680 116.150 67.680 ;
+      RECT 115.720 23.750 118.680 24.050 ;
+      RECT 115.990 55.380 116.150 66.380 ;
       RECT 117.720 2.880 120.680 3.180 ;
-      RECT 118.370 56.680 118.530 67.680 ;
-      RECT 119.720 25.050 122.680 25.350 ;
-      RECT 120.750 56.680 120.910 67.680 ;
+      RECT 118.370 55.380 118.530 66.380 ;
+      RECT 119.720 23.750 122.680 24.050 ;
+      RECT 120.750 55.380 120.910 66.380 ;
       RECT 121.720 2.880 124.680 3.180 ;
-      RECT 123.130 56.680 123.290 67.680 ;
-      RECT 123.720 25.050 126.680 25.350 ;
-      RECT 125.510 56.680 125.670 67.680 ;
+      RECT 123.130 55.380 123.290 66.380 ;
+      RECT 123.720 23.750 126.680 24.050 ;
+      RECT 125.510 55.380 125.670 66.380 ;
       RECT 125.720 2.880 128.680 3.180 ;
-      RECT 127.720 25.050 130.680 25.350 ;
-      RECT 127.890 56.680 128.050 67.680 ;
+      RECT 127.720 23.750 130.680 24.050 ;
+      RECT 127.890 55.380 128.050 66.380 ;
       RECT 129.720 2.880 132.680 3.180 ;
-      RECT 130.270 56.680 130.430 67.680 ;
-      RECT 131.720 25.050 134.680 25.350 ;
-      RECT 132.650 56.680 132.810 67.680 ;
+      RECT 130.270 55.380 130.430 66.380 ;
+      RECT 131.720 23.750 134.680 24.050 ;
+      RECT 132.650 55.380 132.810 66.380 ;
       RECT 133.720 2.880 136.680 3.180 ;
-      RECT 135.030 56.680 135.190 67.680 ;
-      RECT 135.720 25.050 136.680 25.350 ;
-      RECT 137.410 56.680 137.570 67.680 ;
-      RECT 137.720 2.880 143.320 3.180 ;
-      RECT 137.720 25.050 143.320 25.350 ;
-      RECT 139.790 56.680 139.950 67.680 ;
-      RECT 143.320 0.800 144.120 97.880 ;
+      RECT 135.030 55.380 135.190 66.380 ;
+      RECT 135.720 23.750 138.680 24.050 ;
+      RECT 137.410 55.380 137.570 66.380 ;
+      RECT 137.720 2.880 140.680 3.180 ;
+      RECT 139.720 23.750 142.680 24.050 ;
+      RECT 139.790 55.380 139.950 66.380 ;
+      RECT 141.720 2.880 144.680 3.180 ;
+      RECT 143.720 23.750 146.680 24.050 ;
+      RECT 145.720 2.880 148.680 3.180 ;
+      RECT 147.720 23.750 150.680 24.050 ;
+      RECT 149.720 2.880 152.680 3.180 ;
+      RECT 151.720 23.750 154.680 24.050 ;
+      RECT 153.720 2.880 156.680 3.180 ;
+      RECT 155.720 23.750 158.680 24.050 ;
+      RECT 157.720 2.880 160.680 3.180 ;
+      RECT 159.720 23.750 162.680 24.050 ;
+      RECT 161.720 2.880 164.680 3.180 ;
+      RECT 163.720 23.750 164.680 24.050 ;
+      RECT 165.720 2.880 168.800 3.180 ;
+      RECT 165.720 23.750 168.800 24.050 ;
+      RECT 168.800 0.800 169.600 96.580 ;
     LAYER Metal2 ;
       RECT 6.000 1.000 6.400 3.230 ;
-      RECT 11.500 54.530 43.100 54.830 ;
-      RECT 11.500 67.730 43.100 68.030 ;
-      RECT 11.500 80.930 43.500 81.230 ;
-      RECT 22.675 68.030 23.125 68.705 ;
-      RECT 30.000 25.000 30.400 26.600 ;
-      RECT 30.400 26.200 43.500 26.600 ;
+      RECT 11.500 53.230 43.100 53.530 ;
+      RECT 11.500 66.430 43.100 66.730 ;
+      RECT 11.500 79.630 43.500 79.930 ;
+      RECT 22.675 66.730 23.125 67.405 ;
+      RECT 30.000 23.700 30.400 25.300 ;
+      RECT 30.400 24.900 43.500 25.300 ;
       RECT 32.000 1.000 32.400 3.230 ;
-      RECT 43.100 26.600 43.500 80.930 ;
-      RECT 76.940 67.730 141.020 68.030 ;
-      RECT 136.000 25.000 141.420 25.400 ;
-      RECT 141.020 25.400 141.420 97.880 ;
+      RECT 43.100 25.300 43.500 79.630 ;
+      RECT 76.940 66.430 141.020 66.730 ;
+      RECT 141.020 23.700 164.400 24.100 ;
+      RECT 141.020 24.100 141.420 96.580 ;
     LAYER Metal3 ;
-      RECT 22.675 68.255 23.125 68.705 ;
-      RECT 22.700 68.705 23.100 96.880 ;
+      RECT 22.675 66.955 23.125 67.405 ;
+      RECT 22.700 67.405 23.100 95.580 ;
   END
 END bandgap_core
 
