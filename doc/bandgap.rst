@@ -859,6 +859,8 @@ On the KLayout netlist VREF lies 0.13 mV to 0.16 mV above the dc bench on Magic'
 13 Sensitivities of VREF
 ========================
 
+This section gives the figures of the design before the attempts of section 14, with the units of M2 as long as M1. Section 14 gives the share of each quantity for the present design.
+
 The sizing writes the sensitivities of VREF at tt and 27 C to sizing.json, taken from the sympy model of section 7 with the figures of the tables. Each is set in the table below beside a dc run of the emitted netlist at tt, closed loop, in which that one quantity is moved by an ideal element that stays in the test deck. The figures are those of the sizing and of tests/test_sensitivities.py on the build of commit 053d358.
 
 .. list-table::
@@ -924,3 +926,251 @@ The spread of 44.93 mV between ss_cold_resbcs (372.47 mV) and ff_hot_reswcs (327
      - +45.09
 
 The threshold of M3 makes nearly nine tenths of the spread, and the opposed resistor section adds 6.0 mV through the branch current, of which the divider load takes back 3.0 mV. Setting the resistor section against the process section is what moves the two new corners past the locked ones. The sum exceeds the spread by 0.16 mV, the part that the groups share. Recentring the divider moves every corner alike and cannot shrink the spread, so an attempt that keeps the topology has to weaken the path by which the threshold of M3 reaches VREF, or let another term cancel part of it.
+
+
+14 Attempts on the spread of VREF
+=================================
+
+Section 13 shows that the threshold of M3 makes nearly nine tenths of the spread of VREF, and that recentring cannot help. Three design changes that keep the topology of section 1 were therefore built through the sizing, each by one field of specs/bandgap.py on the tool of commit 22dfc2e, with ``make all`` in a copy of its own. Each was measured on two cores of its own by ``signoff sim signoff/bandgap.toml dc temp tran --schematic -j 2`` on the schematic and by ``signoff run signoff/bandgap.toml -j 2`` on the R and C extraction of its layout. The attempts are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Attempt
+     - Change
+     - Aim
+   * - 1
+     - divider_share 0.1 to 0.2
+     - The divider load takes back part of the resistor term through the branch current (section 13), so a larger share should take back more.
+   * - 2
+     - large_length 1 um to 0.45 um
+     - The pair difference across R1 holds the threshold difference of M1 and M2. A short M2, whose threshold moves more over the process sections, makes the PTAT term fall at the slow corners where VGS3 rises.
+   * - 3
+     - large_length 1 um to 0.6 um
+     - The same as attempt 2 at the next length of the tables, where the predicted spread is smallest.
+
+The predicted VREF of the sizing, the dc bench on the schematic and the dc bench after extraction are set out at each locked corner in the table below, all at 27 C and in mV. The design before the attempts is that of section 11, whose figures come from ``.ci/run`` at commit 1fbfd18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 10 10 12 12 10 10
+
+   * - Design
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_resbcs
+     - ff_hot_reswcs
+     - sf
+     - fs
+   * - before
+     - extraction
+     - 350.33
+     - 368.41
+     - 331.47
+     - 372.46
+     - 327.53
+     - 360.30
+     - 339.84
+   * - 1
+     - predicted
+     - 350.48
+     - 368.75
+     - 331.28
+     - 372.81
+     - 327.51
+     - 360.58
+     - 339.87
+   * - 
+     - schematic
+     - 350.18
+     - 368.48
+     - 331.10
+     - 372.45
+     - 327.23
+     - 360.24
+     - 339.60
+   * - 
+     - extraction
+     - 350.48
+     - 368.74
+     - 331.43
+     - 372.78
+     - 327.50
+     - 360.54
+     - 339.89
+   * - 2
+     - predicted
+     - 352.38
+     - 313.22
+     - 386.95
+     - 316.07
+     - 383.81
+     - 333.65
+     - 368.83
+   * - 
+     - schematic
+     - 352.06
+     - 313.10
+     - 386.61
+     - 315.88
+     - 383.64
+     - 333.34
+     - 368.59
+   * - 
+     - extraction
+     - 352.29
+     - 313.26
+     - 386.93
+     - 316.08
+     - 383.90
+     - 333.55
+     - 368.85
+   * - 3
+     - predicted
+     - 351.23
+     - 348.10
+     - 351.55
+     - 352.46
+     - 347.53
+     - 350.80
+     - 350.33
+   * - 
+     - schematic
+     - 350.87
+     - 347.95
+     - 351.38
+     - 352.06
+     - 347.23
+     - 350.41
+     - 350.04
+   * - 
+     - extraction
+     - 351.17
+     - 348.19
+     - 351.75
+     - 352.35
+     - 347.53
+     - 350.69
+     - 350.35
+
+The other rows after extraction are given in the table below as the worst value over the seven corners, with the area of the whole cell that signoff measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 12 14 12 12 12
+
+   * - Design
+     - VREF spread (mV)
+     - drift (mV)
+     - psrr (dB)
+     - idd (uA)
+     - startup (us)
+     - mismatch (mV)
+     - area (um2)
+   * - before
+     - 44.93
+     - 2.50
+     - 62.2
+     - 15.79
+     - 9.60
+     - 6.54
+     - 104,111
+   * - 1
+     - 45.28
+     - 4.04
+     - 63.0
+     - 15.79
+     - 6.25
+     - 6.85
+     - 96,662
+   * - 2
+     - 73.67
+     - 9.46
+     - 59.5
+     - 16.74
+     - 14.93
+     - 6.80
+     - 134,964
+   * - 3
+     - 4.82
+     - 4.28
+     - 59.5
+     - 16.65
+     - 9.85
+     - 7.56
+     - 114,633
+
+Attempt 1 was dropped. The larger divider current lowers R2 and raises the divider ratio from 0.458 to 0.485, and the threshold term grows with the ratio by as much as the resistor term shrinks, so the spread stayed at 45.3 mV. The sensitivities of section 13 hold the sizing fixed and could not show this.
+
+Attempt 2 was dropped. The short M2 overturns the spread, which reaches 73.7 mV with VREF low at the slow corners and high at the fast ones, and it costs drift, start-up time and area. In its run signoff also refused the KLayout extraction of bandgap_core, whose 265.7 fF of wiring lay under half of the 633.1 fF that Magic found, so that attempt was measured on Magic's extraction alone.
+
+Attempt 3 is the design. VREF lies between 347.53 mV and 352.35 mV after extraction at all seven corners, 17.5 mV inside either limit, and every other row is met. The price is 1.8 mV more drift, 2.7 dB less PSRR and 10,522 um2 more area, since R2 grows from 53 to 67 segments and the divider from 306 to 323. The sizing predicted each corner within 0.4 mV of the schematic.
+
+The spread of 4.93 mV that the sympy model gives for the design is made up as in the table below, by the method of section 13. With M2 shorter than M1 the figure n0, the pair difference over UT ln N, holds the threshold difference of the two as well as the slope factor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Step from ff_hot_reswcs to ss_cold_resbcs
+     - Share of the spread (mV)
+   * - threshold of M3
+     - +89.5 mV of VGS3
+     - +36.77
+   * - rppd sheet, through the branch current
+     - sheet 0.820 times as large
+     - +7.48
+   * - rppd sheet, through the divider load
+     - sheet 0.819 times as large
+     - -3.43
+   * - pair difference, n0
+     - -0.274
+     - -35.45
+   * - sum
+     - 
+     - +5.37
+
+The pair difference of the short M2 also moves with the branch current, because its slope factor differs from that of M1. The sympy model therefore carries the pair difference to first order in the current, through q = d(VGS1 - VGS2)/dI, about 2.5 kOhm at tt. Without that term the sheet sensitivity through the branch current came out at -31.1 mV per unit, against -36.7 mV per unit from the moved dc run of tests/test_sensitivities.py, and with it the model gives -37.3 mV per unit.
+
+VREF of the design was run at the process and resistor sections of each extreme corner at 27 C over the 30 fixed-seed mismatch samples of signoff, by ``signoff sim signoff/bandgap.toml dc --samples 30 --corner CORNER --at temp=27 -j 2`` on the extraction of attempt 3, outside the gating run. The counts are given in the table below. No sample leaves the window at any of them, where 14 of 30 left it at the sections of ff_hot and 9 of 30 at those of ss_cold before the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Sections
+     - Least (mV)
+     - Greatest (mV)
+     - Sigma (mV)
+     - Outside the window
+   * - tt
+     - 335.59
+     - 364.50
+     - 7.56
+     - 0 of 30
+   * - ss_cold
+     - 332.20
+     - 362.00
+     - 7.72
+     - 0 of 30
+   * - ff_hot
+     - 336.49
+     - 364.73
+     - 7.45
+     - 0 of 30
+   * - ss_cold_resbcs
+     - 336.73
+     - 366.01
+     - 7.63
+     - 0 of 30
+   * - ff_hot_reswcs
+     - 331.89
+     - 360.64
+     - 7.54
+     - 0 of 30
+
+The least sample sits 1.9 mV above the lower limit at ff_hot_reswcs, so mismatch, not process, now sets the margin of the vref row. The row passes at every corner after extraction and has left signoff/pending.

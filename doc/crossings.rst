@@ -11,7 +11,7 @@ Bandgap at the crossings of the ranges
 1 Runs
 ======
 
-The dc and tran benches of the bandgap were run once on its schematic at the crossings that the supply, temperature and resistor ranges allow beside the locked corners, by `make crossings` at commit 3f6a16f. The runs use ``signoff sim`` with benches/bandgap/crossings.toml, which lies outside signoff/, so CI neither runs them nor judges them. VREF is taken at the temperature of each crossing, so the vref row of 330 mV to 370 mV at 27 C applies as written only at the last two. Those two run the process and resistor sections of the locked corners ss_cold_resbcs and ff_hot_reswcs at 3.3 V and 27 C, so their VREF differs from that of those corners only by the line regulation. The start-up row allows 50 us.
+The dc and tran benches of the bandgap were run once on its schematic at the crossings that the supply, temperature and resistor ranges allow beside the locked corners, by `make crossings` at commit 0a5aa59. The runs use ``signoff sim`` with benches/bandgap/crossings.toml, which lies outside signoff/, so CI neither runs them nor judges them. VREF is taken at the temperature of each crossing, so the vref row of 330 mV to 370 mV at 27 C applies as written only at the last two. Those two run the process and resistor sections of the locked corners ss_cold_resbcs and ff_hot_reswcs at 3.3 V and 27 C, so their VREF differs from that of those corners only by the line regulation. The start-up row allows 50 us.
 
 2 Results
 =========
@@ -30,32 +30,32 @@ The figures of that run are listed below, the typical corner first as the refere
      - Rows
    * - tt
      - tt, 3.3 V, 27 C, res and cap typ
-     - 350.03
+     - 350.87
      - 10.55
-     - 5.60
+     - 5.65
      - holds
    * - ss_cold_high
      - ss, 3.6 V, -40 C, res and cap wcs
-     - 367.42
-     - 7.45
-     - 6.12
+     - 348.37
+     - 6.70
+     - 5.23
      - holds
    * - ff_hot_low
      - ff, 2.7 V, 120 C, res and cap bcs
-     - 330.33
-     - 15.55
-     - 4.19
+     - 353.46
+     - 16.41
+     - 5.84
      - holds
    * - ss_res_bcs
      - ss, 3.3 V, 27 C, res and cap bcs
-     - 372.12
-     - 11.91
-     - 4.60
-     - misses vref
+     - 352.06
+     - 10.56
+     - 4.23
+     - holds
    * - ff_res_wcs
      - ff, 3.3 V, 27 C, res and cap wcs
-     - 327.27
-     - 9.48
-     - 5.91
-     - misses vref
+     - 347.25
+     - 10.49
+     - 7.37
+     - holds
 

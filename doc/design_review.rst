@@ -51,7 +51,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - The threshold spread alone moves VREF by about 20 mV each way after the divider, so the locked corners keep about 2 mV of margin and the crossings ss with res bcs and ff with res wcs fall outside 330 mV to 370 mV.
      - The budget carries every term. The divider ratio is centred on the mid-point of the predicted corner extremes, M3 takes the length with the least corner spread, and the row stays untrimmed. The two crossings stay listed as open until a design change recovers them.
-     - Built. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). The dc bench of ``signoff run`` measures VREF at every locked corner on the schematic, and the prediction lies within 0.33 mV of it at each (Bandgap sizing record, section 8). The crossings were run outside CI by ``make crossings`` at commit 3f6a16f and miss as this finding expects, 372.12 mV at ss with res bcs and 327.27 mV at ff with res wcs (Bandgap at the crossings of the ranges, section 2). They stay listed under seawall:crossings, because the specification gives no trim. The locked limits now hold the resistor section against the transistor section at the temperature extremes as two more corners, ss_cold_resbcs and ff_hot_reswcs, and the divider is centred over all seven. After extraction VREF misses the row at both, 372.46 mV at ss_cold_resbcs and 327.53 mV at ff_hot_reswcs, as this finding expects, and bandgap:spec:vref stays listed with its worst figure (Bandgap sizing record, section 11). The sizing writes the sensitivities of VREF, each held against a dc run with that one quantity moved (tests/test_sensitivities.py::test_sensitivity_against_a_moved_dc_run), and the threshold of M3 makes 39.5 mV of the 44.9 mV spread (Bandgap sizing record, section 13).
+     - Built. The sizing predicts VREF at every locked corner and at the two crossings from the gm/ID tables, centres the divider on the middle of the corner extremes, and gives M3 the length of least VGS spread over the process sections (tests/test_sizing.py::test_vref_is_centred_on_the_locked_corners, test_middle_takes_both_extremes_in_any_order, test_m3_takes_the_length_of_least_spread). The dc bench of ``signoff run`` measures VREF at every locked corner on the schematic, and the prediction lies within 0.33 mV of it at each (Bandgap sizing record, section 8). The crossings were first run outside CI by ``make crossings`` at commit 3f6a16f and missed as this finding expected, 372.12 mV at ss with res bcs and 327.27 mV at ff with res wcs. The sizing writes the sensitivities of VREF, each held against a dc run with that one quantity moved (tests/test_sensitivities.py::test_sensitivity_against_a_moved_dc_run), and before the attempts the threshold of M3 made 39.5 mV of the 44.9 mV spread over the seven locked corners, where VREF left the window at ss_cold_resbcs and ff_hot_reswcs (Bandgap sizing record, sections 11 and 13). Of three design changes that keep the topology, the units of M2 drawn at 0.6 um against 1 um for M1 make the pair difference fall at the slow corners as VGS3 rises. VREF then lies between 347.53 mV and 352.35 mV after extraction at all seven corners, no sample of 30 leaves the window at the sections of any extreme corner, and the row has left signoff/pending (Bandgap sizing record, section 14). ``make crossings`` at commit 0a5aa59 holds every row at the crossings, VREF being 352.06 mV at ss with res bcs and 347.25 mV at ff with res wcs (Bandgap at the crossings of the ranges, section 2).
    * - DR5
      - Output divider loads VBG and is too large at 100 nA
      - major

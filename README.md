@@ -25,7 +25,7 @@ Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centr
 
 The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GATE and VBG are labelled in its top cell for probing. Its layout places the core as a subcell and the other devices in rows of single-finger units beside it: the NMOS sinks, biases and start-up switch, the start-up sense, the input pair as ABBA in its own n-well on TAIL, and three rows of interdigitated PMOS mirrors and cascodes inside an ntap ring on VDD. The divider, the start-up pull-up and the three CC units stand in a second column. Each row has a channel of Metal3 tracks above it, every terminal reaches its track on a Metal2 stub, and a Metal4 bus for each column joins the tracks of one net, with the nodes of high impedance placed away from VDD behind VSS. The placement pieces sit in src/seawall/layout/pieces.py and each cell has one floorplan there (Bandgap sizing record, section 9). The shunt regulator module and the OTA follow in later steps.
 
-The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the seven locked corners. Every row but vref is met there. VREF leaves the 330 mV to 370 mV window at ss_cold_resbcs and ff_hot_reswcs, the two corners where the resistor section runs against the transistor section, and the vref row stays open in signoff/pending until a design change brings it inside (Bandgap sizing record, section 11). `make crossings` runs the dc and tran benches once at the crossings beside the locked corners and writes the crossings report to doc/, outside CI.
+The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the seven locked corners, and every binding row is met there. The units of M2 are drawn at 0.6 um against 1 um for M1, so the threshold difference of the pair falls at the slow corners as VGS3 rises, and VREF stays between 347.5 mV and 352.4 mV over all seven corners after extraction, where equal lengths spread it over 45 mV. Three design changes were built and measured to that end, and the record of each stands in the Bandgap sizing record, section 14. `make crossings` runs the dc and tran benches once at the crossings beside the locked corners and writes the crossings report to doc/, outside CI.
 
 `make check` holds the sized block against ngspice and its layouts against their guard ring and their netlists. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array, and the cell must match its own netlist in the kit's KLayout LVS deck. It writes build/bandgap/checks.json and fails when any of these misses.
 
@@ -72,7 +72,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in `.ci/run` at commit 1fcfefa signoff's LVS matched 500 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row but vref is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the vref row at the two corners of opposed sections, the shunt module, the stretch row of area and the project items not yet built.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in the run of attempt 3 (Bandgap sizing record, section 14) signoff's LVS matched 531 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the shunt module, the stretch row of area and the project items not yet built.
 
 ## 4 Repository
 
