@@ -42,6 +42,8 @@ The blocks of the cell are listed in the table below. Every PMOS current source 
      - CC (cmim units), GATE to VDD
      - dominant pole of the loop, gate line following VDD
 
+The units of M2 are drawn at 0.6 um and M1 at 1 um since commit 0a5aa59, so that the threshold difference of the pair cancels most of the threshold spread of M3 (section 14). Sections 3 to 13 give the figures of the design with equal lengths, each with the run that made it, and section 14 gives those of the present design beside them.
+
 2 Sizing
 ========
 
