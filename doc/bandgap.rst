@@ -1138,6 +1138,43 @@ The spread of 4.93 mV that the sympy model gives for the design is made up as in
 
 The pair difference of the short M2 also moves with the branch current, because its slope factor differs from that of M1. The sympy model therefore carries the pair difference to first order in the current, through q = d(VGS1 - VGS2)/dI, about 2.5 kOhm at tt. Without that term the sheet sensitivity through the branch current came out at -31.1 mV per unit, against -36.7 mV per unit from the moved dc run of tests/test_sensitivities.py, and with it the model gives -37.3 mV per unit.
 
+The sensitivities of the design at tt and 27 C are set in the table below beside the moved dc runs of tests/test_sensitivities.py, which were run on the build of commit 0a5aa59 as in section 13. Each run agrees with the model within 2 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 15 15
+
+   * - Quantity
+     - Sensitivity
+     - Step
+     - Predicted (mV)
+     - Simulated (mV)
+   * - threshold of M3
+     - 0.411 V/V
+     - +1 mV
+     - +0.411
+     - +0.409
+   * - rppd sheet, through the branch current
+     - -37.3 mV per unit
+     - +2 % of R1 and R2
+     - -0.747
+     - -0.734
+   * - rppd sheet, through the divider load
+     - +16.1 mV per unit
+     - +2 % of R3 and R4
+     - +0.321
+     - +0.315
+   * - pair difference, n0
+     - +132 mV per unit
+     - 
+     - 
+     - 
+   * - amplifier offset across R1
+     - 2.45 V/V
+     - +1 mV
+     - +2.450
+     - +2.444
+
 VREF of the design was run at the process and resistor sections of each extreme corner at 27 C over the 30 fixed-seed mismatch samples of signoff, by ``signoff sim signoff/bandgap.toml dc --samples 30 --corner CORNER --at temp=27 -j 2`` on the extraction of attempt 3, outside the gating run. The counts are given in the table below. No sample leaves the window at any of them, where 14 of 30 left it at the sections of ff_hot and 9 of 30 at those of ss_cold before the attempts.
 
 .. list-table::
