@@ -12,7 +12,7 @@ SPEC         := specs/bandgap.py
 BLOCK        := bandgap
 WORKERS      := $(shell nproc)
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views check lvs extract extract-signed kpex-corners crossings test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check lvs extract extract-signed kpex-corners crossings test signoff clean
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -52,6 +52,13 @@ views-build: netlist layout lef
 # refresh the committed views after a change of sizing or layout
 views: all
 	cp $(filter-out %.kpex.spice,$(wildcard build/$(BLOCK)/*.spice)) build/$(BLOCK)/*.lef views/$(BLOCK)/
+
+# ---------------------------------------------------------------------------
+# Verilog-A model
+# ---------------------------------------------------------------------------
+
+model:
+	$(SEAWALL) model $(BLOCK) --workers $(WORKERS)
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -55,6 +55,20 @@ def summary(result):
     return "\n".join(lines)
 
 
+def model_summary(record):
+    fit, misses = record["fit"], record["fit"]["misses"]
+    condition = f"{record['temperature_c']:g} C and {record['supply_v']:g} V"
+    return "\n".join([
+        f"VREF at {condition} {fit['vref_mv']['constant']:.3f} mV, fitted within {misses['vref_v'] * 1e6:.2f} uV",
+        f"supply current at {condition} {fit['idd_ua']['constant']:.3f} uA, fitted within {misses['idd']:.3%}",
+        f"PSRR {fit['psrr']['low_frequency_db']:.2f} dB at low frequency with its first pole at "
+        f"{fit['psrr']['pole_hz']:g} Hz, fitted within {misses['psrr_db']:.2f} dB",
+        f"start level {fit['start']['level_v']:.3f} V, then a delay of {fit['start']['delay_us'][0]:.3f} us and a "
+        f"time constant of {fit['start']['time_constant_us'][0]:.3f} us at {record['supply_v']:g} V, settling "
+        f"fitted within {misses['settle']:.1%}",
+        f"{record['netlist'].split('/')[0]}/bandgap.va and bandgap.osdi written"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="seawall")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -86,6 +100,8 @@ def main(argv=None):
     stage.add_argument("--cell", action="append", dest="cells", help="a laid-out cell, every one by default")
     block_stage("kpex-corners", "VREF and IDD of the KLayout extraction at every corner")
     block_stage("check", "hold the sized block against ngspice and write checks.json")
+    stage = block_stage("model", "fit the Verilog-A model to the block and compile it with openvaf")
+    stage.add_argument("--workers", type=worker_count, default=1, help="ngspice runs at once")
 
     stage = commands.add_parser("tables", help="sweep the gm/ID tables unless they are current")
     table_options(stage)
@@ -138,6 +154,8 @@ def main(argv=None):
             print(summary(result))
             if not result["passed"]:
                 return 1
+        elif args.command == "model":
+            print(model_summary(flow.model(args.block, args.build_dir, args.workers)))
         elif args.command == "tables":
             workers = args.workers or default_workers()
             directory, seconds = flow.sweep(args.build_dir, args.tables, workers, args.force)

@@ -19,6 +19,7 @@ from seawall.lvs import check_cells
 from seawall.netlist import NetlistError, write_lvs_netlists, write_netlists
 from seawall.sizing import SizingError, write_sizing
 from seawall.tables import TableError, build_tables, load_tables, point_rate
+from seawall.veriloga import CELL, ModelError, write_model
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "write.py"
 LOG_TAIL      = 15
@@ -187,6 +188,19 @@ def check(name, build_dir):
         return run_checks(block_dir(build_dir, name))
     except CheckError as error:
         raise FlowError(f"check: {error}") from None
+
+
+def model_block(name, stage):
+    if name != CELL:
+        raise FlowError(f"{stage}: a Verilog-A model is written for {CELL} only, not for {name}")
+
+
+def model(name, build_dir, workers=1):
+    model_block(name, "model")
+    try:
+        return write_model(block_dir(build_dir, name), workers)
+    except (ModelError, KitError) as error:
+        raise FlowError(f"model: {error}") from None
 
 
 def build_block(spec, corners, build_dir, tables=None, workers=None):
