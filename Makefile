@@ -12,7 +12,7 @@ SPEC         := specs/bandgap.py
 BLOCK        := bandgap
 WORKERS      := $(shell nproc)
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check lvs extract extract-signed kpex-corners crossings test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings test signoff clean
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -69,6 +69,9 @@ check:
 
 lvs:
 	$(SEAWALL) lvs $(BLOCK)
+
+model-check:
+	$(SEAWALL) model-check $(BLOCK) --workers $(WORKERS)
 
 extract: $(KPEX)/bin/kpex
 	$(SEAWALL) extract $(BLOCK) --kpex $(KPEX)/bin/kpex

@@ -69,6 +69,29 @@ def model_summary(record):
         f"{record['netlist'].split('/')[0]}/bandgap.va and bandgap.osdi written"])
 
 
+DISPLAY = {"vref_v":        (1e3, "mV", 3),
+           "slope_v_per_k": (1e6, "uV/K", 3),
+           "idd_a":         (1e6, "uA", 3),
+           "idd_sweep_a":   (1e6, "uA", 3),
+           "psrr_db":       (1.0, "dB", 2),
+           "settle_us":     (1.0, "us", 2)}
+
+
+def model_check_summary(result):
+    lines = []
+    for row in result["rows"]:
+        scale, unit, decimals = DISPLAY[row["figure"]]
+        if row["relative"]:
+            miss = f"{row['miss']:.2%} against {row['limit']:.0%}"
+        else:
+            miss = f"{row['miss'] * scale:.{decimals}f} {unit} against {row['limit'] * scale:g} {unit}"
+        verdict = "holds" if row["passed"] else "misses"
+        lines.append(f"{row['text']}: worst at {row['supply_v']:g} V, model {row['model'] * scale:.{decimals}f} "
+                     f"{unit}, block {row['block'] * scale:.{decimals}f} {unit}, miss {miss}, {verdict}")
+    lines.append("model check passed" if result["passed"] else "model check failed")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="seawall")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -101,6 +124,8 @@ def main(argv=None):
     block_stage("kpex-corners", "VREF and IDD of the KLayout extraction at every corner")
     block_stage("check", "hold the sized block against ngspice and write checks.json")
     stage = block_stage("model", "fit the Verilog-A model to the block and compile it with openvaf")
+    stage.add_argument("--workers", type=worker_count, default=1, help="ngspice runs at once")
+    stage = block_stage("model-check", "hold the compiled model against the block in ngspice")
     stage.add_argument("--workers", type=worker_count, default=1, help="ngspice runs at once")
 
     stage = commands.add_parser("tables", help="sweep the gm/ID tables unless they are current")
@@ -156,6 +181,11 @@ def main(argv=None):
                 return 1
         elif args.command == "model":
             print(model_summary(flow.model(args.block, args.build_dir, args.workers)))
+        elif args.command == "model-check":
+            result = flow.model_check(args.block, args.build_dir, args.workers)
+            print(model_check_summary(result))
+            if not result["passed"]:
+                return 1
         elif args.command == "tables":
             workers = args.workers or default_workers()
             directory, seconds = flow.sweep(args.build_dir, args.tables, workers, args.force)

@@ -16,6 +16,7 @@ from seawall.instances import InstanceError, build_cells, read_sizing, write_ins
 from seawall.kit import KitError, klayout_path
 from seawall.lef import LefError, write_lef
 from seawall.lvs import check_cells
+from seawall.model_check import run_model_check
 from seawall.netlist import NetlistError, write_lvs_netlists, write_netlists
 from seawall.sizing import SizingError, write_sizing
 from seawall.tables import TableError, build_tables, load_tables, point_rate
@@ -201,6 +202,14 @@ def model(name, build_dir, workers=1):
         return write_model(block_dir(build_dir, name), workers)
     except (ModelError, KitError) as error:
         raise FlowError(f"model: {error}") from None
+
+
+def model_check(name, build_dir, workers=1):
+    model_block(name, "model-check")
+    try:
+        return run_model_check(block_dir(build_dir, name), workers)
+    except (CheckError, ModelError, KitError) as error:
+        raise FlowError(f"model-check: {error}") from None
 
 
 def build_block(spec, corners, build_dir, tables=None, workers=None):
