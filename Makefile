@@ -51,7 +51,9 @@ views-build: netlist layout lef
 
 # refresh the committed views after a change of sizing or layout
 views: all
+	$(MAKE) --no-print-directory model
 	cp $(filter-out %.kpex.spice,$(wildcard build/$(BLOCK)/*.spice)) build/$(BLOCK)/*.lef views/$(BLOCK)/
+	cp build/$(BLOCK)/$(BLOCK).va views/$(BLOCK)/
 
 # ---------------------------------------------------------------------------
 # Verilog-A model
