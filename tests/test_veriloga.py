@@ -12,16 +12,22 @@ import pytest
 
 from conftest import CASES, seawall
 from seawall.checks import CheckError
-from seawall.model_check import (IDD_LIMIT, PSRR_LIMIT_DB, SETTLE_LIMIT, SLOPE_LIMIT, VREF_LIMIT_V, compare,
-                                 compiled_model, measure)
-from seawall.veriloga import (AC_RUN, FIT_RUNS, IDD_BOUND, LEVEL_RUN, LEVEL_SUPPLIES, LINE_RUN, PSRR_BOUND_DB,
-                              SETTLE_BOUND, START_RUNS, SUPPLIES, TEMPERATURE_RUN, TEMPERATURES, VREF_BOUND_V, Model,
-                              ModelError, compile_model, fit_model, fit_psrr, fit_start, grid, model_text, read_data,
-                              refuse_misses)
+from seawall.model_check import compare, compiled_model, measure
+from seawall.veriloga import (AC_RUN, FIT_RUNS, LEVEL_RUN, LEVEL_SUPPLIES, LINE_RUN, START_RUNS, SUPPLIES,
+                              TEMPERATURE_RUN, TEMPERATURES, Model, ModelError, compile_model, fit_model, fit_psrr,
+                              fit_start, grid, model_text, read_data, refuse_misses)
 
 FIGURES_CASE = CASES / "model_check_figures.json"
 START_CASE   = CASES / "bandgap_start_runs.json"
 WORKERS      = "2"
+
+# limits of the model check, and bounds of the fit against its own runs
+VREF_LIMIT_V  = 1e-3
+SLOPE_LIMIT   = 0.10
+IDD_LIMIT     = 0.05
+PSRR_LIMIT_DB = 3.0
+SETTLE_LIMIT  = 0.20
+MISSES        = {"vref_v": 10e-6, "idd": 0.005, "psrr_db": 2.0, "settle": 0.05}
 
 
 def copy_of(block, folder, names):
@@ -441,8 +447,7 @@ def test_psrr_without_a_pole_is_refused():
         fit_psrr(runs[AC_RUN])
 
 
-MISSES = {"vref_v": VREF_BOUND_V, "idd": IDD_BOUND, "psrr_db": PSRR_BOUND_DB, "settle": SETTLE_BOUND}
-NAMES  = {"vref_v": "VREF", "idd": "supply current", "psrr_db": "PSRR", "settle": "start-up settling"}
+NAMES = {"vref_v": "VREF", "idd": "supply current", "psrr_db": "PSRR", "settle": "start-up settling"}
 
 
 @pytest.mark.parametrize("name", list(MISSES))
