@@ -1213,3 +1213,128 @@ VREF of the design was run at the process and resistor sections of each extreme 
      - 0 of 30
 
 The least sample sits 1.9 mV above the lower limit at ff_hot_reswcs, so mismatch, not process, now sets the margin of the vref row. The row passes at every corner after extraction and has left signoff/pending.
+
+
+15 Verilog-A model
+==================
+
+``make model`` fits a Verilog-A model of the cell ``bandgap`` to ngspice runs of its netlist at mos_tt, res_typ and cap_typ, writes it to build/bandgap/bandgap.va and compiles it with openvaf for a generic x86-64 into build/bandgap/bandgap.osdi. The module ``bandgap`` has the ports VDD, VSS and VREF of the cell. Its runs are listed in the table below, and the header of the .va names the same runs with their decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - Run
+     - Condition
+     - Figures taken
+   * - temp_3v30
+     - dc temp from -45 C to 125 C in steps of 10 C at 3.3 V
+     - VREF and supply current against temperature
+   * - line_25c
+     - dc VDD from 2.7 V to 3.6 V in steps of 0.1 V at 25 C
+     - VREF and supply current against supply
+   * - ac_3v30
+     - ac from 1 Hz to 10 kHz, 20 points a decade, at 3.3 V and 25 C
+     - PSRR at low frequency and its first pole
+   * - level_25c
+     - dc VDD from 0 V to 3.6 V in steps of 10 mV at 25 C
+     - supply from which VREF stays within 1 % of its value at 3.3 V
+   * - tran_2v70, tran_3v30, tran_3v60
+     - VDD ramped from 0 V in 1 us, as benches/bandgap/tran.sp, at 27 C
+     - delay and time constant of the start-up after that supply level
+
+VREF is a polynomial of fifth order in temperature and fourth order in supply, and the supply current one of fourth and second order. Their slope against supply at 3.3 V is the low-frequency gain of ac_3v30, and a term in the time derivative of VDD places the first pole of the PSRR. After VDD crosses the start level an internal node counts the time, and VREF stays at zero for the delay and then settles exponentially with the time constant, both linear in VDD. An operating point finds the block started. The dc and ac runs set reltol to 1e-5, because at the default of 1e-3 VREF over a temperature sweep jumps by up to 0.1 mV from point to point and the fitted slope would follow that noise. The start-up at 25 C and 3.6 V stopped on a timestep too small, so the tran runs keep the 27 C of the benches. Every coefficient is rounded, so that the .va is the same from run to run, and a fit that misses its own runs by more than its bound is refused with the figure named.
+
+The fit of ``make model WORKERS=2`` at commit 0b64224 is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Largest miss of its runs, bound
+   * - VREF at 25 C and 3.3 V
+     - 350.029 mV
+     - 0.08 uV, 10 uV
+   * - supply current at 25 C and 3.3 V
+     - 10.478 uA
+     - 0.001 %, 0.5 %
+   * - PSRR at low frequency, first pole
+     - 99.50 dB, 3462 Hz
+     - 0.01 dB, 2 dB
+   * - start level
+     - 1.21 V
+     - 
+   * - delay and time constant at 3.3 V
+     - 0.652 us, 0.999 us
+     - 0.3 % of the settling time, 5 %
+
+``make model-check`` loads the .osdi with ``pre_osdi`` and runs it and the netlist on the same decks at 27 C and at 2.85 V and 3.45 V, which the fit did not use, with the temperature sweep from -40 C to 120 C in steps of 10 C. It refuses an .osdi that is not the one that ``make model`` compiled from the .va, and it writes build/bandgap/model_check.json. The table below sets the model beside the transistor-level block in the run of ``make model-check WORKERS=2`` at commit 0b64224.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Figure
+     - VDD
+     - Model
+     - Transistor level
+     - Limit of the miss
+   * - VREF at 27 C
+     - 2.85 V
+     - 350.027 mV
+     - 350.027 mV
+     - 1 mV
+   * -
+     - 3.45 V
+     - 350.023 mV
+     - 350.023 mV
+     - 1 mV
+   * - slope from -40 C to 120 C
+     - 2.85 V
+     - -2.987 uV/K
+     - -2.981 uV/K
+     - 10 %
+   * -
+     - 3.45 V
+     - -2.987 uV/K
+     - -2.998 uV/K
+     - 10 %
+   * - supply current at 27 C
+     - 2.85 V
+     - 10.471 uA
+     - 10.471 uA
+     - 5 %
+   * -
+     - 3.45 V
+     - 10.577 uA
+     - 10.577 uA
+     - 5 %
+   * - supply current at -40 C
+     - 2.85 V
+     - 8.094 uA
+     - 8.105 uA
+     - 5 %
+   * - PSRR at 10 kHz
+     - 2.85 V
+     - 90.29 dB
+     - 90.33 dB
+     - 3 dB
+   * -
+     - 3.45 V
+     - 88.22 dB
+     - 88.09 dB
+     - 3 dB
+   * - settling time
+     - 2.85 V
+     - 6.22 us
+     - 6.30 us
+     - 20 %
+   * -
+     - 3.45 V
+     - 5.48 us
+     - 5.51 us
+     - 20 %
+
+Every figure holds. The largest relative misses are 1.2 % of the settling time at 2.85 V, 0.37 % of the slope at 3.45 V and 0.13 % of the supply current at -40 C and 2.85 V. The model reproduces the block at tt only, with no process or resistor corner and no mismatch. ``make model`` took 11 s and ``make model-check`` 15 s on two cores in that run.

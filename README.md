@@ -31,6 +31,8 @@ The benches under benches/bandgap/ measure the rows of the specification on the 
 
 The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands the kit's run_lvs.py the GDS of each laid-out cell and an LVS form of its netlist, build/bandgap/lvs/CELL.lvs.spice. The form is written from the same instances as the netlist, with the M, R and C lines that the deck's reader turns into devices, because the deck makes an empty subcircuit of every X line. Every device that a layout draws stands in its instance list, the dummies of the rows and resistor banks included, so that both sides hold the same devices. Ports are labelled on the text datatype of their metal as well as on the pin datatype, since the deck takes port names only from text, and the probed nets GATE and VBG keep labels on the drawing datatype, which make no ports. Both cells match in deep mode, where the deck flattens the core into the whole cell because the whole cell's netlist holds the core's devices directly, so no cell needs a flat run. In deep mode the deck keeps a device whose terminals all sit on one net, so the LVS form keeps the shorted dummies too. run_lvs.py exits with 0 after a mismatch, so the verdict is read from the .lvsdb through KLayout's Python API and from the deck's log, and a cell passes only when both report a match and the runner exited with 0. checks.json records for each cell the mode, the devices of the schematic, the combined devices, nets and pins that matched, and the run time, which was 3.4 s for bandgap_core and 4.2 s for bandgap in `.ci/run` at commit 59e297a.
 
+`make model` writes the Verilog-A view of the block, build/bandgap/bandgap.va, from figures that it measures itself with ngspice on the netlist at mos_tt and res_typ. VREF and the supply current are fitted against temperature and supply, the PSRR is given by its low-frequency value and its first pole, and the start-up by the supply level at which the block starts and the delay and settling after VDD crosses it. The header of the .va names the runs, each deck with its points, and states how closely the fit meets them, and a fit that misses its runs by more than its bound is refused with the figure named. The coefficients are rounded so that the file is the same from run to run. openvaf compiles it for a generic x86-64 into bandgap.osdi, and views/bandgap/bandgap.va is compared with the built one at sign-off. `make model-check` loads the .osdi in ngspice and holds it against the netlist on the same decks at 27 C, 2.85 V and 3.45 V, which the fit did not use. The model's VREF must lie within 1 mV of the netlist's, its slope from -40 C to 120 C within 10 %, its supply current within 5 %, its PSRR at 10 kHz within 3 dB and its settling time within 20 %. It writes build/bandgap/model_check.json and fails when any of these misses or when the model cannot be run (Bandgap sizing record, section 15).
+
 `make extract` runs klayout-pex 0.11.1 on each laid-out cell with its 2.5D engine in RC mode and the MIM capacitors kept as devices, and seawall.extraction converts each netlist into build/bandgap/CELL.kpex.spice. klayout-pex needs Python 3.12 or later, so the Makefile installs it on first use into an environment of its own, .kpex/, on python3.13. The converted netlist has the cell's ports in the schematic's order, the kit devices with their parameters, and the probed nets GATE and VBG under their own names. klayout-pex names a net only from a text label and then makes it a port, so it reads a copy of the GDS with the probe labels on the text datatype too, and the conversion takes them out of the port list again. signoff takes the KLayout extraction of bandgap_core, which signoff/bandgap.toml names, and each planted fault extracts that cell again in its copy. It refuses that of bandgap, whose rows therefore stay measured on Magic's extraction, and `signoff sim` refuses it as well. In their place `make kpex-corners` runs the closed loop of `make check` on the KLayout netlist of the whole block at every locked corner and prints VREF and the supply current, gating nothing (Bandgap sizing record, section 12).
 
 ## 2 Set-up
@@ -46,6 +48,7 @@ A fresh machine needs the tools of the table below on PATH and the process kit i
 | make                  | the targets of section 5 |
 | patch                 | the planted faults |
 | signoff               | the sign-off runs of section 3 |
+| openvaf               | the compiled Verilog-A model, an OSDI library that ngspice loads |
 
 Two commands then build and test the project.
 
@@ -58,7 +61,7 @@ make test
 
 Every KLayout run that loads the kit's PCells gets a temporary folder of its own, because the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and two runs started together would delete each other's files.
 
-The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, and python3.13 with its venv module where they are missing, builds every view from source, runs `make extract`, `make check` and `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` is missing, because it cannot install it.
+The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, and python3.13 with its venv module where they are missing, builds every view from source, runs `make extract`, `make check` and `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` or `openvaf` is missing, because it cannot install either. After `make check` it runs `make model` and `make model-check`.
 
 ## 3 Sign-off
 
@@ -80,12 +83,12 @@ The repository is laid out as in the table below.
 
 | Path | Holds |
 |---|---|
-| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the KLayout LVS of lvs, the sympy model of symbolic and the charts of plot |
+| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the KLayout LVS of lvs, the sympy model of symbolic, the Verilog-A model of veriloga with its check in model_check, and the charts of plot |
 | src/seawall/layout/ | the layout writers that KLayout runs: drawing primitives, placement pieces and one floorplan a cell |
 | specs/           | one specification module a block |
 | benches/         | the ngspice benches of each block under benches/NAME/ |
 | signoff/         | the sign-off configurations, the locked limits copies and the pending list |
-| views/           | committed small views of each block, compared with the built ones at sign-off |
+| views/           | committed small views of each block, the netlists, the LEF and the Verilog-A model, compared with the built ones at sign-off |
 | doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, the crossings report, and later the datasheets |
 | tests/           | the pytest tests |
 | tests/cases/     | inputs written for the tests, such as the refused specifications, a sizing case and a stand-in for run_lvs.py |
@@ -115,7 +118,9 @@ The Makefile offers the targets in the table below. Each writes only under build
 | kpex-corners | prints VREF and the supply current of the whole block's KLayout extraction at every locked corner |
 | extract-signed | extracts again only the cells whose KLayout extraction signoff takes, the step that follows views-build in the planted faults |
 | crossings   | runs the dc and tran benches at the crossings beside the locked corners and writes doc/crossings.rst, outside CI |
-| views       | runs all and copies the built SPICE and LEF into views/bandgap/ |
+| views       | runs all and model and copies the built SPICE, LEF and Verilog-A into views/bandgap/ |
+| model       | fits the Verilog-A model to ngspice runs of the netlist and compiles it with openvaf into build/bandgap/bandgap.osdi |
+| model-check | holds the compiled model against the netlist in ngspice and writes build/bandgap/model_check.json |
 | test        | runs the pytest suite |
 | signoff     | runs `signoff run signoff/bandgap.toml` |
 | clean       | removes build/ |
