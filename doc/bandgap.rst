@@ -1245,7 +1245,7 @@ The least sample sits 1.9 mV above the lower limit at ff_hot_reswcs, so mismatch
 
 VREF is a polynomial of fifth order in temperature and fourth order in supply, and the supply current one of fourth and second order. Their slope against supply at 3.3 V is the low-frequency gain of ac_3v30, and a term in the time derivative of VDD places the first pole of the PSRR. After VDD crosses the start level an internal node counts the time, and VREF stays at zero for the delay and then settles exponentially with the time constant, both linear in VDD. An operating point finds the block started. The dc and ac runs set reltol to 1e-5, because at the default of 1e-3 VREF over a temperature sweep jumps by up to 0.1 mV from point to point and the fitted slope would follow that noise. The start-up at 25 C and 3.6 V stopped on a timestep too small, so the tran runs keep the 27 C of the benches. Every coefficient is rounded, so that the .va is the same from run to run, and a fit that misses its own runs by more than its bound is refused with the figure named.
 
-The fit of ``make model WORKERS=2`` at commit 0b64224 is given in the table below.
+The fit of ``make views WORKERS=4`` at commit d220c6b, for the block with the units of M2 at 0.6 um, is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1255,22 +1255,22 @@ The fit of ``make model WORKERS=2`` at commit 0b64224 is given in the table belo
      - Value
      - Largest miss of its runs, bound
    * - VREF at 25 C and 3.3 V
-     - 350.029 mV
-     - 0.08 uV, 10 uV
+     - 350.892 mV
+     - 0.25 uV, 10 uV
    * - supply current at 25 C and 3.3 V
-     - 10.478 uA
-     - 0.001 %, 0.5 %
+     - 10.488 uA
+     - 0.003 %, 0.5 %
    * - PSRR at low frequency, first pole
-     - 99.50 dB, 3462 Hz
+     - 97.99 dB, 3527 Hz
      - 0.01 dB, 2 dB
    * - start level
-     - 1.21 V
+     - 1.22 V
      - 
    * - delay and time constant at 3.3 V
-     - 0.652 us, 0.999 us
-     - 0.3 % of the settling time, 5 %
+     - 1.000 us, 0.918 us
+     - 0.9 % of the settling time, 5 %
 
-``make model-check`` loads the .osdi with ``pre_osdi`` and runs it and the netlist on the same decks at 27 C and at 2.85 V and 3.45 V, which the fit did not use, with the temperature sweep from -40 C to 120 C in steps of 10 C. It refuses an .osdi that is not the one that ``make model`` compiled from the .va, and it writes build/bandgap/model_check.json. The table below sets the model beside the transistor-level block in the run of ``make model-check WORKERS=2`` at commit 0b64224.
+``make model-check`` loads the .osdi with ``pre_osdi`` and runs it and the netlist on the same decks at 27 C and at 2.85 V and 3.45 V, which the fit did not use, with the temperature sweep from -40 C to 120 C in steps of 10 C. It refuses an .osdi that is not the one that ``make model`` compiled from the .va, and it writes build/bandgap/model_check.json. The table below sets the model beside the transistor-level block in the run of ``make model-check WORKERS=4`` at commit d220c6b.
 
 .. list-table::
    :header-rows: 1
@@ -1283,58 +1283,58 @@ The fit of ``make model WORKERS=2`` at commit 0b64224 is given in the table belo
      - Limit of the miss
    * - VREF at 27 C
      - 2.85 V
-     - 350.027 mV
-     - 350.027 mV
+     - 350.876 mV
+     - 350.876 mV
      - 1 mV
    * -
      - 3.45 V
-     - 350.023 mV
-     - 350.023 mV
+     - 350.871 mV
+     - 350.871 mV
      - 1 mV
    * - slope from -40 C to 120 C
      - 2.85 V
-     - -2.987 uV/K
-     - -2.981 uV/K
+     - 0.758 uV/K
+     - 0.763 uV/K
      - 10 %
    * -
      - 3.45 V
-     - -2.987 uV/K
-     - -2.998 uV/K
+     - 0.758 uV/K
+     - 0.746 uV/K
      - 10 %
    * - supply current at 27 C
      - 2.85 V
-     - 10.471 uA
-     - 10.471 uA
+     - 10.470 uA
+     - 10.469 uA
      - 5 %
    * -
      - 3.45 V
-     - 10.577 uA
-     - 10.577 uA
+     - 10.575 uA
+     - 10.575 uA
      - 5 %
-   * - supply current at -40 C
+   * - supply current at 120 C
      - 2.85 V
-     - 8.094 uA
-     - 8.105 uA
+     - 13.540 uA
+     - 13.522 uA
      - 5 %
    * - PSRR at 10 kHz
      - 2.85 V
-     - 90.29 dB
-     - 90.33 dB
+     - 88.93 dB
+     - 88.96 dB
      - 3 dB
    * -
      - 3.45 V
-     - 88.22 dB
-     - 88.09 dB
+     - 86.74 dB
+     - 86.65 dB
      - 3 dB
    * - settling time
      - 2.85 V
-     - 6.22 us
-     - 6.30 us
+     - 6.73 us
+     - 6.73 us
      - 20 %
    * -
      - 3.45 V
-     - 5.48 us
-     - 5.51 us
+     - 5.28 us
+     - 5.21 us
      - 20 %
 
-Every figure holds. The largest relative misses are 1.2 % of the settling time at 2.85 V, 0.37 % of the slope at 3.45 V and 0.13 % of the supply current at -40 C and 2.85 V. The model reproduces the block at tt only, with no process or resistor corner and no mismatch. ``make model`` took 11 s and ``make model-check`` 15 s on two cores in that run.
+Every figure holds. The largest relative misses are 1.6 % of the slope and 1.2 % of the settling time at 3.45 V, and 0.13 % of the supply current at 120 C and 2.85 V. The slope of this block is near zero, so its limit of 10 % is a small absolute figure, 0.08 uV/K, and a block whose mean slope came still closer to zero would fail the check rather than pass it falsely. The model reproduces the block at tt only, with no process or resistor corner and no mismatch. ``make model-check`` took 9 s on four cores in that run, and on the earlier block with equal lengths ``make model`` took 11 s and ``make model-check`` 15 s on two.
