@@ -12,6 +12,9 @@ from seawall.tables import SECTION_GRID, default_workers
 STAGES = ("build", "size", "check-spec")
 VIEWS  = ("netlist", "layout", "lef")
 
+DATASHEET_DEFAULTS = {"build": Path("build"), "config": None, "checks": None,
+                      "pending": Path("signoff/pending"), "commit": None, "out": Path("doc/datasheets")}
+
 
 def worker_count(text):
     try:
@@ -21,6 +24,16 @@ def worker_count(text):
     if value < 1:
         raise argparse.ArgumentTypeError(f"workers must be at least 1, not {value}")
     return value
+
+
+def datasheet_command(args):
+    """The command as the datasheet quotes it, without the worker count that cannot change it."""
+    words = ["seawall", "datasheet", args.block, "--run", args.run.as_posix()]
+    for name, default in DATASHEET_DEFAULTS.items():
+        value = getattr(args, "build_dir" if name == "build" else name)
+        if value != default:
+            words += [f"--{name}", value.as_posix() if isinstance(value, Path) else str(value)]
+    return " ".join(words)
 
 
 def lvs_summary(result):
@@ -128,6 +141,15 @@ def main(argv=None):
     stage = block_stage("model-check", "hold the compiled model against the block in ngspice")
     stage.add_argument("--workers", type=worker_count, default=1, help="ngspice runs at once")
 
+    stage = block_stage("datasheet", "write the datasheet of a block from its sign-off run")
+    stage.add_argument("--run", type=Path, required=True, help="the folder of the signoff run")
+    stage.add_argument("--config", type=Path, default=None, help="signoff/BLOCK.toml by default")
+    stage.add_argument("--checks", type=Path, default=None, help="BUILD/BLOCK/checks.json by default")
+    stage.add_argument("--pending", type=Path, default=DATASHEET_DEFAULTS["pending"])
+    stage.add_argument("--commit", default=None, help="the commit of the run, HEAD by default")
+    stage.add_argument("--out", type=Path, default=DATASHEET_DEFAULTS["out"], help="folder of the datasheet")
+    stage.add_argument("--workers", type=worker_count, default=None, help="ngspice runs at once, one a core by default")
+
     stage = commands.add_parser("tables", help="sweep the gm/ID tables unless they are current")
     table_options(stage)
     stage.add_argument("--force", action="store_true", help="sweep even when the tables are current")
@@ -174,6 +196,9 @@ def main(argv=None):
             for name, row in rows.items():
                 print(f"{name:{width}} on the KLayout extraction: VREF at 27 C {row['vref_27c_v'] * 1e3:7.2f} mV, "
                       f"VREF {row['vref_v'] * 1e3:7.2f} mV, IDD {row['idd_a'] * 1e6:6.2f} uA")
+        elif args.command == "datasheet":
+            for path in flow.datasheet(args, datasheet_command(args)):
+                print(path)
         elif args.command == "check":
             result = flow.check(args.block, args.build_dir)
             print(summary(result))

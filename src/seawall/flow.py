@@ -19,7 +19,7 @@ from seawall.lvs import check_cells
 from seawall.model_check import run_model_check
 from seawall.netlist import NetlistError, write_lvs_netlists, write_netlists
 from seawall.sizing import SizingError, write_sizing
-from seawall.tables import TableError, build_tables, load_tables, point_rate
+from seawall.tables import TableError, build_tables, default_workers, load_tables, point_rate
 from seawall.veriloga import CELL, ModelError, write_model
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "write.py"
@@ -182,6 +182,20 @@ def extracted_rows(name, build_dir):
         raise FlowError(f"kpex-corners: {error}") from None
     result.write_text(json.dumps({"netlist": f"{name}.kpex.spice", "corners": rows}, indent=1, sort_keys=True) + "\n")
     return rows
+
+
+def datasheet(args, command):
+    # matplotlib loads only for this stage
+    from seawall.datasheet import DatasheetError, write_datasheet
+
+    out = block_dir(args.build_dir, args.block)
+    try:
+        return write_datasheet(args.block, args.run, args.out, out / "datasheet", command,
+                               configuration_path=args.config, checks_path=args.checks or out / "checks.json",
+                               pending_path=args.pending, commit=args.commit,
+                               workers=args.workers or default_workers())
+    except DatasheetError as error:
+        raise FlowError(f"datasheet: {error}") from None
 
 
 def check(name, build_dir):

@@ -1,0 +1,950 @@
+# ---------------------------------------------------------------------------
+# datasheet.py   datasheet of a block from its sign-off run
+# ---------------------------------------------------------------------------
+
+import csv
+import dataclasses
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from fnmatch import fnmatch
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt
+
+from seawall.kit import KIT, RESULT, pdk_root
+
+SOFTWARE    = "seawall.datasheet"
+FIGURE_SIZE = (10.0, 4.4)
+DPI         = 120
+COLOURMAP   = "tab10"
+DIGITS      = 5
+AGREEMENT   = 1e-6
+TABLE_HEAD  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
+
+# the blocks of the project, so that a project item of one block stays out of
+# the datasheet of another
+PROJECT_BLOCKS = ("bandgap", "shunt", "ota")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Blocks described
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Curve:
+    row: str
+    name: str
+    title: str
+    axis: str
+    scale: str
+    change_unit: str
+    change_factor: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Block:
+    title: str
+    design: tuple
+    ports: tuple
+    curves: tuple
+
+
+BANDGAP = Block(
+    title="Bandgap reference",
+    design=(
+        "The cell bandgap is an all-MOS voltage reference for the 3.3 V domain of IHP SG13G2, the circuit "
+        "of section 2.2 of *Design and preliminary results of a shunt voltage regulator for a HV-CMOS "
+        "sensor in a 150 nm process* ported to the sg13_hv devices. Two diode-connected "
+        "sg13_hv_nmos at a size ratio of 8 set a PTAT current of about 1 uA through R1, and the same "
+        "current through R2 adds a PTAT voltage to the VGS of a third diode M3. Their sum VBG has zero "
+        "slope near 795 mV in this kit, so a ratio divider R3, R4 takes VREF from VBG.",
+        "A PMOS-input folded cascode holds the top of M1 and the top of R1 at one voltage by driving the "
+        "gate line GATE of the cascoded PMOS mirrors, and CC from the gate line to VDD sets the dominant "
+        "pole of the loop. A start-up pulls the gate line down until a copy of the M3 current shows that "
+        "the core carries current. The sizing and the layout are described in the Bandgap sizing record, "
+        "doc/bandgap.rst.",
+    ),
+    ports=(
+        ("VDD",  "supply", "positive supply, {supply}"),
+        ("VSS",  "ground", "ground, the substrate guard ring and every dummy device"),
+        ("VREF", "output", "reference voltage, {vref} at 27 C, taken from the divider with no buffer"),
+    ),
+    curves=(
+        Curve(row="drift", name="vref_temperature", title="VREF against temperature",
+              axis="temperature (C)", scale="temp-sweep", change_unit="mV", change_factor=1e3),
+        Curve(row="line", name="vref_supply", title="VREF against supply",
+              axis="VDD (V)", scale="v-sweep", change_unit="uV", change_factor=1e6),
+    ),
+)
+
+BLOCKS = {"bandgap": BANDGAP}
+
+
+# ---------------------------------------------------------------------------
+# Field access with the file named
+# ---------------------------------------------------------------------------
+
+def field(document, path, kind, wanted, *names):
+    value = document
+    for depth, name in enumerate(names):
+        if not isinstance(value, dict):
+            raise DatasheetError(f"{path}: {'.'.join(names[:depth]) or 'the file'} is not a table of fields")
+        if name not in value:
+            raise DatasheetError(f"{path}: field {'.'.join(names[:depth + 1])} is missing")
+        value = value[name]
+    if not kind(value):
+        raise DatasheetError(f"{path}: field {'.'.join(names)} is {value!r}, not {wanted}")
+    return value
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def is_text(value):
+    return isinstance(value, str)
+
+
+def is_table(value):
+    return isinstance(value, dict)
+
+
+def is_list(value):
+    return isinstance(value, list)
+
+
+def is_flag(value):
+    return isinstance(value, bool)
+
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file is missing")
+    try:
+        document = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot be read as JSON ({error})") from None
+    if not isinstance(document, dict):
+        raise DatasheetError(f"{path}: does not hold a table of fields")
+    return document
+
+
+# ---------------------------------------------------------------------------
+# Configuration
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    figure: str
+    unit: str
+    about: str
+    minimum: float = None
+    maximum: float = None
+    stretch: bool = False
+
+    @property
+    def bench(self):
+        return self.figure.rpartition(".")[0]
+
+    @property
+    def quantity(self):
+        return self.figure.rpartition(".")[2].lower()
+
+    def margin(self, value):
+        # as signoff judges a row, the least distance inside either bound
+        bounds = [(1, self.minimum), (-1, self.maximum)]
+        return min([sign * (value - bar) for sign, bar in bounds if bar is not None], default=0)
+
+
+@dataclasses.dataclass
+class Configuration:
+    path: Path
+    corners: list
+    rows: list
+    ports: dict
+
+
+def read_toml(path, root):
+    path = Path(path)
+    full = path if path.is_absolute() else Path(root) / path
+    if not full.is_file():
+        raise DatasheetError(f"{path}: file is missing")
+    try:
+        return tomllib.loads(full.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot be read as TOML ({error})") from None
+
+
+def gathered(path, root, seen=()):
+    """The entries of a configuration and of every file it includes, in order."""
+    document = read_toml(path, root)
+    includes = document.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise DatasheetError(f"{path}: field include is {includes!r}, not a path or a list of paths")
+    entries = {"corner": [], "spec": [], "cell": []}
+    for name in includes:
+        if name in seen:
+            raise DatasheetError(f"{path}: include {name} includes itself")
+        for key, more in gathered(name, root, (*seen, str(path))).items():
+            entries[key] += more
+    for key in entries:
+        more = document.get(key, [])
+        if not isinstance(more, list) or not all(isinstance(entry, dict) for entry in more):
+            raise DatasheetError(f"{path}: field {key} is not a list of [[{key}]] tables")
+        entries[key] += more
+    return entries
+
+
+def read_configuration(path, root="."):
+    entries = gathered(path, root)
+    corners = []
+    for entry in entries["corner"]:
+        name = field(entry, path, is_text, "a name", "name")
+        corners.append({"name": name,
+                        "process": field(entry, path, is_text, "a process section", "process"),
+                        "vdd": field(entry, path, is_number, "a number of volts", "vdd"),
+                        "temp": field(entry, path, is_number, "a number of degrees", "temp"),
+                        "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ")})
+    if not corners:
+        raise DatasheetError(f"{path}: holds no [[corner]]")
+
+    rows = []
+    for entry in entries["spec"]:
+        name = field(entry, path, is_text, "a name", "name")
+        where = f"spec row {name}"
+        for bound in ("min", "max"):
+            if bound in entry and not is_number(entry[bound]):
+                raise DatasheetError(f"{path}: field {bound} of the {where} is {entry[bound]!r}, not a number")
+        rows.append(Row(name=name, figure=str(entry.get("figure", "")), unit=str(entry.get("unit", "")),
+                        about=str(entry.get("about", "")) or name, minimum=entry.get("min"),
+                        maximum=entry.get("max"), stretch=bool(entry.get("stretch", False))))
+    if not rows:
+        raise DatasheetError(f"{path}: holds no [[spec]] row")
+
+    ports = {}
+    for entry in entries["cell"]:
+        ports[field(entry, path, is_text, "a name", "name")] = str(entry.get("ports", "")).split()
+    return Configuration(path=Path(path), corners=corners, rows=rows, ports=ports)
+
+
+def typical_corner(configuration):
+    for corner in configuration.corners:
+        if corner["process"] == "tt" and corner["res"] == "typ" and corner["cap"] == "typ":
+            return corner
+    raise DatasheetError(f"{configuration.path}: no [[corner]] is typical in process, resistors and capacitors")
+
+
+# ---------------------------------------------------------------------------
+# Sign-off run
+# ---------------------------------------------------------------------------
+
+def read_report(path):
+    report = read_json(path)
+    field(report, path, is_text, "a version", "version")
+    field(report, path, is_text, "a verdict", "verdict")
+    field(report, path, is_flag, "true or false", "release")
+    field(report, path, is_list, "a list of checks", "not_run")
+    field(report, path, is_table, "a table of files", "inputs")
+    checks = field(report, path, is_table, "a table of checks", "checks")
+    for name in checks:
+        field(report, path, is_text, "a status", "checks", name, "status")
+        items = field(report, path, is_list, "a list of items", "checks", name, "items")
+        for index, item in enumerate(items):
+            for key in ("name", "status", "text"):
+                if not isinstance(item, dict) or not isinstance(item.get(key), str):
+                    raise DatasheetError(f"{path}: field checks.{name}.items[{index}].{key} is missing or not text")
+        notes = field(report, path, is_list, "a list of notes", "checks", name, "notes")
+        if not all(isinstance(note, str) for note in notes):
+            raise DatasheetError(f"{path}: field checks.{name}.notes holds a note that is not text")
+    return report
+
+
+def split_cells(line):
+    cells = re.split(r"(?<!\\)\|", line.strip())
+    return [cell.strip().replace(r"\|", "|") for cell in cells[1:-1]]
+
+
+def read_table(path, configuration):
+    """Each row of spec/table.md by the row name it stands for."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or split_cells(lines[0]) != TABLE_HEAD:
+        raise DatasheetError(f"{path}: the heading is not | {' | '.join(TABLE_HEAD)} |")
+    by_about = {row.about: row.name for row in configuration.rows}
+    table = {}
+    for number, line in enumerate(lines[2:], start=3):
+        cells = split_cells(line)
+        if len(cells) != len(TABLE_HEAD):
+            raise DatasheetError(f"{path}:{number}: has {len(cells)} cells, not {len(TABLE_HEAD)}")
+        entry = dict(zip(TABLE_HEAD, cells))
+        if entry["Row"] not in by_about:
+            raise DatasheetError(f"{path}:{number}: row {entry['Row']!r} is no [[spec]] row of {configuration.path}")
+        status = entry["Status"].removesuffix(" (stretch)")
+        worst = None
+        if entry["Worst"]:
+            try:
+                worst = float(entry["Worst"])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: Worst {entry['Worst']!r} is not a number") from None
+        table[by_about[entry["Row"]]] = {"status": status, "worst": worst, "where": entry["Where"]}
+    return table
+
+
+def read_values(path, configuration):
+    """Each value of spec/values.csv as (value, where, netlist) by row name, in the file's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file is missing")
+    rows = {row.name: row for row in configuration.rows}
+    values = {}
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        if next(reader, None) != VALUES_HEAD:
+            raise DatasheetError(f"{path}: the heading is not {','.join(VALUES_HEAD)}")
+        for number, cells in enumerate(reader, start=2):
+            if len(cells) != len(VALUES_HEAD):
+                raise DatasheetError(f"{path}:{number}: has {len(cells)} fields, not {len(VALUES_HEAD)}")
+            name, where, text, unit, netlist = cells
+            if name not in rows:
+                raise DatasheetError(f"{path}:{number}: row {name!r} is no [[spec]] row of {configuration.path}")
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{number}: value {text!r} of row {name} is not a finite number")
+            if unit != rows[name].unit:
+                raise DatasheetError(f"{path}:{number}: unit {unit!r} of row {name} is not {rows[name].unit!r}")
+            values.setdefault(name, []).append((value, where, netlist))
+    return values
+
+
+def worst(row, values):
+    """The value with the least margin to the row's limits, the first of equals."""
+    return min(values, key=lambda entry: row.margin(entry[0]))
+
+
+def corner_of(where):
+    return re.split(r"[ ,]", where, maxsplit=1)[0]
+
+
+def typical(row, values, corner):
+    at_typical = [entry for entry in values if corner_of(entry[1]) == corner]
+    if at_typical:
+        return worst(row, at_typical)
+    if len(values) == 1:
+        return values[0]
+    return None
+
+
+# ---------------------------------------------------------------------------
+# Own checks
+# ---------------------------------------------------------------------------
+
+def read_checks(path):
+    checks = read_json(path)
+    devices = field(checks, path, is_list, "a list of devices", "operating_point", "devices")
+    field(checks, path, is_number, "a fraction", "operating_point", "tolerance")
+    for index, device in enumerate(devices):
+        if not isinstance(device, dict) or not isinstance(device.get("passed"), bool):
+            raise DatasheetError(f"{path}: field operating_point.devices[{index}].passed is missing")
+    field(checks, path, is_flag, "true or false", "operating_point", "passed")
+    for name in field(checks, path, is_table, "a table of corners", "corners"):
+        for figure in ("predicted_vref_27c_v", "simulated_vref_27c_v", "predicted_idd_a", "simulated_idd_a"):
+            field(checks, path, is_number, "a number", "corners", name, figure)
+        field(checks, path, is_flag, "true or false", "corners", name, "passed")
+    field(checks, path, is_number, "a number of volts", "symbolic_model", "tolerance_v")
+    for name in field(checks, path, is_table, "a table of corners", "symbolic_model", "corners"):
+        for figure in ("symbolic_vref_v", "simulated_vref_v"):
+            field(checks, path, is_number, "a number", "symbolic_model", "corners", name, figure)
+        field(checks, path, is_flag, "true or false", "symbolic_model", "corners", name, "passed")
+    for group in ("guard_ring", "lvs"):
+        for name, cell in field(checks, path, is_table, "a table of cells", group, "cells").items():
+            field(checks, path, is_flag, "true or false", group, "cells", name, "passed")
+            if not cell["passed"]:
+                field(checks, path, is_text, "text", group, "cells", name, "error")
+            elif group == "lvs":
+                for figure in ("schematic_devices", "nets", "pins"):
+                    field(checks, path, is_number, "a count", group, "cells", name, figure)
+                field(checks, path, is_text, "a mode", group, "cells", name, "mode")
+    field(checks, path, is_flag, "true or false", "passed")
+    return checks
+
+
+def same_views(checks, checks_path, report, report_path):
+    """The device counts of the own LVS and of signoff's, which differ when the two are of other views."""
+    items = {item["name"]: item["text"] for item in report["checks"].get("lvs", {}).get("items", [])}
+    for cell, row in checks["lvs"]["cells"].items():
+        match = re.match(r"(\d+) devices", items.get(cell, ""))
+        if row["passed"] and match and int(match.group(1)) != row["schematic_devices"]:
+            raise DatasheetError(f"{checks_path}: field lvs.cells.{cell}.schematic_devices is "
+                                 f"{row['schematic_devices']}, and {report_path} matched {match.group(1)} "
+                                 f"devices of {cell}, so the two are not of the same views")
+
+
+# ---------------------------------------------------------------------------
+# Pending list and commit
+# ---------------------------------------------------------------------------
+
+def read_pending(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise DatasheetError(f"{path}:{number}: row {parts[0]} gives no reason")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def bears_on(key, block):
+    parts = key.split(":")
+    name = parts[0]
+    if fnmatch(block, name) or name.startswith(f"{block}-"):
+        return True
+    others = [other for other in PROJECT_BLOCKS if other != block]
+    return name == "seawall" and not any(part in others for part in parts[1:])
+
+
+def git(root, *arguments):
+    try:
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    except OSError as error:
+        raise DatasheetError(f"git cannot be run ({error})") from None
+    if result.returncode != 0:
+        raise DatasheetError(f"git {' '.join(arguments)} failed in {root}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def run_commit(named, report, report_path, root):
+    """The commit of the run, whose committed files must be the ones that the run read."""
+    commit = named or git(root, "rev-parse", "--short", "HEAD").strip()
+    inputs = report["inputs"]
+    if not inputs:
+        return commit
+    tracked = set(git(root, "ls-tree", "-r", "--name-only", commit, "--", *inputs).split())
+    differing = []
+    for name in sorted(tracked):
+        blob = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=root, capture_output=True, check=True).stdout
+        if hashlib.sha256(blob).hexdigest() != inputs[name]:
+            differing.append(name)
+    if differing:
+        raise DatasheetError(f"{report_path}: field inputs holds {', '.join(differing)} other than at commit "
+                             f"{commit}, so the run is not of that commit")
+    return commit
+
+
+# ---------------------------------------------------------------------------
+# Curves from the decks of the run
+# ---------------------------------------------------------------------------
+
+INCLUDE = re.compile(r"^(\.include\s+)(['\"]?)([^'\"\s]+)\2\s*$", re.IGNORECASE)
+
+
+def curve_deck(deck_path, data_name):
+    """The run's deck with its includes made whole and the swept VREF written out."""
+    lines, ends = [], 0
+    for line in Path(deck_path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(3)).is_absolute():
+            line = f"{match.group(1)}{(deck_path.parent / match.group(3)).resolve()}"
+        if line.strip().lower() == ".endc":
+            ends += 1
+            lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {data_name} v(vref)"]
+        lines.append(line)
+    if ends != 1:
+        raise DatasheetError(f"{deck_path}: holds {ends} .endc lines, not one control section")
+    return "\n".join(lines) + "\n"
+
+
+def netlist_note(deck_path):
+    """The cell line of the run's cells.spice, such as 'bandgap, extracted by Magic'."""
+    path = deck_path.parent / "cells.spice"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file is missing")
+    with open(path, errors="replace") as stream:
+        heading = [next(stream, "") for _ in range(2)]
+    return heading[1][1:].strip() if heading[1].startswith("*") else "not named in its cells.spice"
+
+
+def read_curve(path, scale):
+    lines = Path(path).read_text().splitlines() if Path(path).is_file() else []
+    if not lines or lines[0].split() != [scale, "v(vref)"]:
+        raise DatasheetError(f"{path}: holds no columns {scale} and v(vref)")
+    points = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            x, y = (float(word) for word in line.split())
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+        points.append((x, y))
+    if len(points) < 2:
+        raise DatasheetError(f"{path}: holds fewer than two points")
+    return points
+
+
+def rerun(deck_path, run_dir, spice_dir, row, expected, scale):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "curve.txt").unlink(missing_ok=True)
+    (run_dir / "deck.sp").write_text(curve_deck(deck_path, "curve.txt"))
+    # the run's own start-up file, so that the models load as signoff loaded them
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(spice_dir).resolve()), PDK=KIT,
+                       PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    if result.returncode != 0 or any(line.lstrip().lower().startswith("error") for line in log.splitlines()):
+        raise DatasheetError(f"{deck_path}: the run again in {run_dir} failed, see its ngspice.log")
+
+    printed = [float(match.group(2)) for match in map(RESULT.match, result.stdout.splitlines())
+               if match and match.group(1).lower() == row.quantity]
+    if len(printed) != 1 or not math.isclose(printed[0], expected, rel_tol=AGREEMENT, abs_tol=1e-12):
+        found = ", ".join(f"{value:.10g}" for value in printed) or "nothing"
+        raise DatasheetError(f"{deck_path}: the run again printed {row.quantity} = {found} against "
+                             f"{expected:.10g} in spec/values.csv, so the folder is not of that run")
+    return read_curve(run_dir / "curve.txt", scale)
+
+
+def run_curves(block, configuration, values, run, scratch, workers):
+    """{curve name: {corner: points}} and the netlist notes, for each curve whose row was measured."""
+    rows = {row.name: row for row in configuration.rows}
+    jobs, notes = {}, {}
+    for curve in block.curves:
+        row = rows.get(curve.row)
+        if row is None or curve.row not in values:
+            continue
+        for value, where, _ in values[curve.row]:
+            deck = Path(run) / "spec" / row.bench / where / "run.sp"
+            if not deck.is_file():
+                raise DatasheetError(f"{deck}: file is missing, so the {row.bench} bench at {where} "
+                                     f"cannot be run again")
+            notes.setdefault(curve.name, set()).add(netlist_note(deck))
+            jobs[(curve.name, where)] = (deck, Path(scratch) / row.bench / where, Path(run) / "spice",
+                                         row, value, curve.scale)
+    if jobs and not (Path(run) / "spice" / ".spiceinit").is_file():
+        raise DatasheetError(f"{Path(run) / 'spice' / '.spiceinit'}: file is missing")
+    if jobs and shutil.which("ngspice") is None:
+        raise DatasheetError("ngspice is not on PATH, so the curves cannot be drawn")
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        done = {key: pool.submit(rerun, *job) for key, job in jobs.items()}
+        curves = {}
+        for (name, where), future in done.items():
+            curves.setdefault(name, {})[where] = future.result()
+    return curves, {name: sorted(found) for name, found in notes.items()}
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def draw(curve, points, footer):
+    colourmap = matplotlib.colormaps[COLOURMAP]
+    figure, (level, change) = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI)
+    figure.subplots_adjust(left=0.08, right=0.98, bottom=0.2, top=0.8, wspace=0.28)
+
+    for index, (corner, curve_points) in enumerate(points.items()):
+        x = [point[0] for point in curve_points]
+        y = [point[1] for point in curve_points]
+        colour = colourmap(index % colourmap.N)
+        level.plot(x, [value * 1e3 for value in y], color=colour, linewidth=1.3, label=corner)
+        change.plot(x, [(value - y[0]) * curve.change_factor for value in y], color=colour, linewidth=1.3)
+
+    level.set_ylabel("VREF (mV)")
+    level.set_title("VREF", fontsize=10)
+    change.set_ylabel(f"change of VREF ({curve.change_unit})")
+    change.set_title("change from the first point of the sweep", fontsize=10)
+    for axes in (level, change):
+        axes.set_xlabel(curve.axis)
+        axes.grid(True, color="0.85", linewidth=0.6)
+
+    figure.legend(loc="upper center", bbox_to_anchor=(0.5, 0.93), ncol=min(len(points), 7),
+                  frameon=False, fontsize=9)
+    figure.suptitle(curve.title, y=0.98, fontsize=12)
+    figure.text(0.01, 0.015, footer, fontsize=7, color="0.35")
+    return figure
+
+
+def render_figure(curve, points, footer, path):
+    # the default style keeps a local matplotlibrc from changing size or crop
+    with plt.style.context("default"):
+        figure = draw(curve, points, footer)
+        try:
+            # no Software entry, so the bytes depend on the curves alone
+            figure.savefig(path, format="png", dpi=DPI, metadata={"Software": None})
+        finally:
+            plt.close(figure)
+
+
+# ---------------------------------------------------------------------------
+# Text
+# ---------------------------------------------------------------------------
+
+def number(value):
+    if value == 0:
+        return "0"
+    decimals = max(0, DIGITS - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:,.{decimals}f}"
+
+
+def quantity(value, unit):
+    return f"{number(value)} {unit}".strip()
+
+
+def bound(value, unit):
+    return f"{value:,g} {unit}".strip()
+
+
+def limit_text(row):
+    if row.minimum is not None and row.maximum is not None:
+        return f"{bound(row.minimum, row.unit)} to {bound(row.maximum, row.unit)}"
+    if row.maximum is not None:
+        return f"at most {bound(row.maximum, row.unit)}"
+    if row.minimum is not None:
+        return f"at least {bound(row.minimum, row.unit)}"
+    return "no limit"
+
+
+def where_text(where):
+    where = re.sub(r"\btemp=([-+\d.e]+)", r"at \1 C", where)
+    return re.sub(r"\bvdd=([-+\d.e]+)", r"at \1 V", where)
+
+
+def table(heading, rows):
+    lines = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    lines += ["| " + " | ".join(cell.replace("|", r"\|") for cell in row) + " |" for row in rows]
+    return lines
+
+
+def verdict(passed):
+    return "holds" if passed else "misses"
+
+
+def reason_not_measured(row, report):
+    spec = report["checks"].get("spec")
+    if spec is None:
+        return "the run left the spec check out"
+    for item in spec["items"]:
+        if item["name"] == row.name:
+            return item["text"]
+    prefix = f"stretch row {row.name}, "
+    for note in spec["notes"]:
+        if note.startswith(prefix):
+            return note[len(prefix):]
+    return "the report holds no value for it"
+
+
+@dataclasses.dataclass
+class Sheet:
+    block: str
+    description: Block
+    configuration: Configuration
+    report: dict
+    table: dict
+    values: dict
+    checks: dict
+    pending: list
+    pending_path: str
+    run: str
+    commit: str = ""
+    command: str = ""
+    curves: dict = dataclasses.field(default_factory=dict)
+    notes: dict = dataclasses.field(default_factory=dict)
+
+
+def spec_rows(sheet, stretch):
+    corner = typical_corner(sheet.configuration)["name"]
+    rows = []
+    for row in sheet.configuration.rows:
+        if row.stretch != stretch:
+            continue
+        found = sheet.values.get(row.name)
+        if not found:
+            rows.append([row.name, row.about, limit_text(row), "not measured", "not measured", "none",
+                         "not measured"])
+            continue
+        worst_value, worst_where, _ = worst(row, found)
+        middle = typical(row, found, corner)
+        rows.append([row.name, row.about, limit_text(row),
+                     quantity(middle[0], row.unit) if middle else f"not at {corner}",
+                     quantity(worst_value, row.unit), where_text(worst_where),
+                     sheet.table[row.name]["status"]])
+    return rows
+
+
+def check_rows(sheet):
+    checks, order = sheet.checks, [corner["name"] for corner in sheet.configuration.corners]
+    point = checks["operating_point"]
+    held = sum(device["passed"] for device in point["devices"])
+    rows = [["operating point at mos_tt, 27 C and 3.3 V",
+             f"{held} of {len(point['devices'])} devices within {point['tolerance'] * 100:g} % of ngspice in ID and gm",
+             verdict(point["passed"])]]
+    corners = sorted(checks["corners"].items(), key=lambda item: (item[0] not in order, order.index(item[0])
+                                                                  if item[0] in order else 0, item[0]))
+    for name, row in corners:
+        rows.append([f"closed loop at {name}",
+                     f"VREF at 27 C predicted {row['predicted_vref_27c_v'] * 1e3:.2f} mV and simulated "
+                     f"{row['simulated_vref_27c_v'] * 1e3:.2f} mV, IDD predicted {row['predicted_idd_a'] * 1e6:.2f} uA "
+                     f"and simulated {row['simulated_idd_a'] * 1e6:.2f} uA", verdict(row["passed"])])
+    model = checks["symbolic_model"]
+    for name, row in model["corners"].items():
+        rows.append([f"symbolic model at {name}",
+                     f"{row['symbolic_vref_v'] * 1e3:.2f} mV against {row['simulated_vref_v'] * 1e3:.2f} mV "
+                     f"simulated, within {model['tolerance_v'] * 1e3:g} mV required", verdict(row["passed"])])
+    for name, row in checks["guard_ring"]["cells"].items():
+        rows.append([f"guard ring of {name}",
+                     "a closed ptap ring on VSS around the diode array" if row["passed"] else row["error"],
+                     verdict(row["passed"])])
+    for name, row in checks["lvs"]["cells"].items():
+        text = (f"match in {row['mode']} mode, {row['schematic_devices']} devices, {row['nets']} nets and "
+                f"{row['pins']} pins" if row["passed"] else row["error"])
+        rows.append([f"KLayout LVS of {name}", text, verdict(row["passed"])])
+    return rows
+
+
+def signoff_rows(report):
+    rows = []
+    for name, check in report["checks"].items():
+        items = check["items"]
+        missed = [f"{item['name']}: {item['text']}" for item in items if item["status"] != "pass"]
+        passed = len(items) - len(missed)
+
+        # a check with no items, such as one not applicable, says why in its first note
+        if not items:
+            missed = check["notes"][:1]
+        rows.append([name, check["status"], f"{passed} of {len(items)}", " and ".join(missed) or "none"])
+    return rows
+
+
+def netlists_text(sheet):
+    schematic = [name for name, found in sheet.values.items() if any(entry[2] != "layout" for entry in found)]
+    if not schematic:
+        return "The run measured every row on the netlist extracted from the layout."
+    return (f"The run measured the rows {', '.join(schematic)} on the schematic and the others on the netlist "
+            f"extracted from the layout.")
+
+
+def run_command(configuration, report):
+    command = f"signoff run {configuration.path.as_posix()}"
+    return command + " --release" * report["release"]
+
+
+def render(sheet):
+    description, configuration, report = sheet.description, sheet.configuration, sheet.report
+    corners = configuration.corners
+    typical_point = typical_corner(configuration)
+    supply = f"{min(c['vdd'] for c in corners):g} V to {max(c['vdd'] for c in corners):g} V at the corners"
+    limits = {row.name: limit_text(row) for row in configuration.rows}
+    binding = [row for row in configuration.rows if not row.stretch]
+    stretch = [row for row in configuration.rows if row.stretch]
+    unmeasured = [row for row in configuration.rows if row.name not in sheet.values]
+    pending = [(key, reason) for key, reason in sheet.pending if bears_on(key, sheet.block)]
+
+    lines = ["<!--", f"{sheet.block}.md   datasheet of the {description.title.lower()}", "-->", "",
+             f"# {description.title} datasheet", "",
+             f"This datasheet is generated by `{sheet.command}` from the sign-off run in {sheet.run} at commit "
+             f"{sheet.commit}, which `{run_command(configuration, report)}` made and judged "
+             f"{report['verdict'].upper()}. It is written again from each run and never edited by hand.", ""]
+
+    # design and ports
+    lines += ["## 1 Design", ""]
+    for paragraph in description.design:
+        lines += [paragraph, ""]
+    lines += ["## 2 Ports", "", f"The ports of the cell {sheet.block} are listed in the table below.", ""]
+    ports = configuration.ports.get(sheet.block)
+    if ports is not None and ports != [port[0] for port in description.ports]:
+        raise DatasheetError(f"{configuration.path}: the cell {sheet.block} has the ports {' '.join(ports)}, "
+                             f"and the datasheet describes {' '.join(port[0] for port in description.ports)}")
+    try:
+        functions = [text.format(supply=supply, **limits) for _, _, text in description.ports]
+    except KeyError as error:
+        raise DatasheetError(f"{configuration.path}: holds no row {error.args[0]}, which the ports of "
+                             f"{sheet.block} name") from None
+    lines += table(["Port", "Kind", "Function"],
+                   [[name, kind, function] for (name, kind, _), function in zip(description.ports, functions)])
+    lines += [""]
+
+    # specification
+    lines += ["## 3 Specification", "",
+              f"Every row is held at each corner of the table below. {netlists_text(sheet)} The typical "
+              f"corner is {typical_point['name']}.", ""]
+    lines += table(["Corner", "Process", "Resistors", "Capacitors", "VDD", "Temperature"],
+                   [[c["name"], c["process"], c["res"], c["cap"], f"{c['vdd']:g} V", f"{c['temp']:g} C"]
+                    for c in corners])
+    heading = ["Row", "Quantity", "Limit", f"Typical ({typical_point['name']})", "Worst", "Corner of the worst",
+               "Status"]
+    lines += ["", f"The {len(binding)} binding rows are given in the table below with their limits, their value "
+              f"at {typical_point['name']}, and their worst value over the corners with the corner where it "
+              f"falls.", ""]
+    lines += table(heading, spec_rows(sheet, False))
+    lines += ["", "## 4 Stretch rows", "",
+              f"The {len(stretch)} stretch rows are measured in the same run and gate nothing. They are given "
+              f"in the table below.", ""]
+    lines += table(heading, spec_rows(sheet, True))
+    lines += [""]
+
+    # curves
+    lines += ["## 5 VREF against temperature and supply", ""]
+    rows = {row.name: row for row in configuration.rows}
+    for curve in description.curves:
+        points = sheet.curves.get(curve.name)
+        if not points:
+            lines += [f"{curve.title} is not drawn, because the run did not measure the row {curve.row}.", ""]
+            continue
+        bench = rows[curve.row].bench
+        lines += [f"The figure below shows {curve.title} at the {len(points)} corners where the run measured "
+                  f"the row {curve.row}. Each curve is a new ngspice run of the deck that the run left for its "
+                  f"{bench} bench at that corner, with its models, options and netlist, which the run's "
+                  f"cells.spice names as {' and '.join(sheet.notes[curve.name])}. Each of these runs must print "
+                  f"the figure of the row that the run printed at its corner, or no datasheet is written. The "
+                  f"right-hand chart shows the change of VREF from the first point of the sweep.", "",
+                  f"![{curve.title}]({sheet.block}_{curve.name}.png)", ""]
+
+    # own checks
+    lines += ["## 6 Own checks", "",
+              f"`make check` holds the sized block against ngspice and its layouts against their guard ring "
+              f"and their netlists, and writes checks.json, which judged the whole "
+              f"{'passed' if sheet.checks['passed'] else 'failed'}. Its checks are given in the table below.", ""]
+    lines += table(["Check", "Result", "Verdict"], check_rows(sheet))
+    lines += [""]
+
+    # sign-off checks and what was not run
+    lines += ["## 7 Sign-off checks", "",
+              f"The run judged the checks of the table below and ended {report['verdict'].upper()}.", ""]
+    lines += table(["Check", "Status", "Items passed", "Items not passed"], signoff_rows(report))
+    lines += ["", "## 8 Not run or open", ""]
+    if unmeasured:
+        lines += ["The run gave no value for the rows of the table below.", ""]
+        lines += table(["Row", "Reason"], [[row.name, reason_not_measured(row, report)] for row in unmeasured])
+        lines += [""]
+    else:
+        lines += ["The run measured every row of the specification.", ""]
+    if report["not_run"]:
+        lines += [f"The run left out the checks {', '.join(map(str, report['not_run']))}.", ""]
+    lines += [f"The items of {sheet.pending_path} that bear on the block are given in the table below, each "
+              f"with its reason. The block's own rows and every project item that names no other block are "
+              f"among them.", ""]
+    lines += table(["Item", "Reason"], pending or [["none", "the list holds no item of the block"]])
+    lines += [""]
+
+    # run
+    lines += ["## 9 Run", "", "The run that the datasheet is made from is given in the table below.", ""]
+    lines += table(["Field", "Value"],
+                   [["commit", sheet.commit], ["command", f"`{run_command(configuration, report)}`"],
+                    ["verdict", report["verdict"].upper()], ["signoff version", report["version"]],
+                    ["run folder", sheet.run], ["datasheet command", f"`{sheet.command}`"]])
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+def spare(out_dir, name):
+    handle, temporary = tempfile.mkstemp(dir=out_dir, prefix=f".{name}.")
+    os.close(handle)
+    return Path(temporary)
+
+
+def agree(run, configuration, spec_table, values):
+    """spec/table.md and spec/values.csv must give each row alike, as two files of one run do."""
+    table_path, values_path = run / "spec" / "table.md", run / "spec" / "values.csv"
+    for row in configuration.rows:
+        listed = spec_table.get(row.name)
+        if row.name in values and (listed is None or listed["worst"] is None):
+            raise DatasheetError(f"{table_path}: gives no worst value of row {row.name}, which {values_path} holds")
+        if row.name not in values and listed is not None and listed["worst"] is not None:
+            raise DatasheetError(f"{values_path}: holds no value of row {row.name}, which {table_path} gives")
+        if row.name in values:
+            value, where, _ = worst(row, values[row.name])
+            if listed["where"] != where or not math.isclose(float(f"{value:.5g}"), listed["worst"], rel_tol=1e-9):
+                raise DatasheetError(f"{table_path}: gives the worst of row {row.name} as {listed['worst']:g} at "
+                                     f"{listed['where']}, and {values_path} gives {value:.5g} at {where}")
+
+
+def read_sheet(block, run, configuration_path=None, checks_path=None, pending_path="signoff/pending", root="."):
+    """Everything the datasheet says but the commit and the curves, checked for agreement."""
+    if block not in BLOCKS:
+        raise DatasheetError(f"no datasheet is described for {block}, only for {', '.join(BLOCKS)}")
+    run = Path(run)
+    configuration = read_configuration(Path(configuration_path or f"signoff/{block}.toml"), root)
+    checks_path = Path(checks_path or f"build/{block}/checks.json")
+
+    report = read_report(run / "report.json")
+    spec_table = read_table(run / "spec" / "table.md", configuration)
+    values = read_values(run / "spec" / "values.csv", configuration)
+    agree(run, configuration, spec_table, values)
+    checks = read_checks(checks_path)
+    same_views(checks, checks_path, report, run / "report.json")
+    return Sheet(block=block, description=BLOCKS[block], configuration=configuration, report=report,
+                 table=spec_table, values=values, checks=checks, pending=read_pending(pending_path),
+                 pending_path=Path(pending_path).as_posix(), run=run.as_posix())
+
+
+def write_datasheet(block, run, out_dir, scratch, command, configuration_path=None, checks_path=None,
+                    pending_path="signoff/pending", commit=None, workers=1, root="."):
+    """Reads the run whole, runs the curves, and only then moves the datasheet and its figures in."""
+    sheet = read_sheet(block, run, configuration_path, checks_path, pending_path, root)
+    sheet.command = command
+    sheet.commit = run_commit(commit, sheet.report, Path(run) / "report.json", root)
+    sheet.curves, sheet.notes = run_curves(sheet.description, sheet.configuration, sheet.values, run, scratch,
+                                           workers)
+    text = render(sheet)
+
+    out_dir = Path(out_dir)
+    try:
+        out_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise DatasheetError(f"{out_dir}: folder cannot be made ({error})") from None
+
+    # written beside their targets and moved in only when all are whole
+    targets, staged = {}, {}
+    try:
+        markdown = out_dir / f"{block}.md"
+        staged[markdown] = spare(out_dir, markdown.name)
+        staged[markdown].write_text(text)
+        for curve in sheet.description.curves:
+            path = out_dir / f"{block}_{curve.name}.png"
+            targets[path] = curve.name in sheet.curves
+            if targets[path]:
+                staged[path] = spare(out_dir, path.name)
+                footer = (f"{SOFTWARE} from the sign-off run at commit {sheet.commit}, "
+                          f"{' and '.join(sheet.notes[curve.name])}")
+                render_figure(curve, sheet.curves[curve.name], footer, staged[path])
+        for path, temporary in staged.items():
+            os.chmod(temporary, 0o644)
+            os.replace(temporary, path)
+        for path, drawn in targets.items():
+            if not drawn:
+                path.unlink(missing_ok=True)
+    finally:
+        for temporary in staged.values():
+            temporary.unlink(missing_ok=True)
+    return [markdown, *(path for path, drawn in targets.items() if drawn)]
