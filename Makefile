@@ -11,8 +11,9 @@ SEAWALL      := PYTHONPATH=src $(PYTHON) -m seawall.cli
 SPEC         := specs/bandgap.py
 BLOCK        := bandgap
 WORKERS      := $(shell nproc)
+DATASHEETS   := doc/datasheets
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet test signoff clean
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -91,6 +92,15 @@ test: $(VENV)/bin/python
 
 signoff:
 	signoff run signoff/$(BLOCK).toml
+
+# ---------------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------------
+
+# CI writes into build/ with DATASHEETS=build/datasheets and leaves the committed
+# one alone. COMMIT names the commit of an older run once the tree has moved on.
+datasheet:
+	$(SEAWALL) datasheet $(BLOCK) --run build/signoff/$(BLOCK) --out $(DATASHEETS) --workers $(WORKERS) $(if $(COMMIT),--commit $(COMMIT))
 
 # ---------------------------------------------------------------------------
 # Crossings, outside CI
