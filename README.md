@@ -35,6 +35,8 @@ The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands th
 
 `make extract` runs klayout-pex 0.11.1 on each laid-out cell with its 2.5D engine in RC mode and the MIM capacitors kept as devices, and seawall.extraction converts each netlist into build/bandgap/CELL.kpex.spice. klayout-pex needs Python 3.12 or later, so the Makefile installs it on first use into an environment of its own, .kpex/, on python3.13. The converted netlist has the cell's ports in the schematic's order, the kit devices with their parameters, and the probed nets GATE and VBG under their own names. klayout-pex names a net only from a text label and then makes it a port, so it reads a copy of the GDS with the probe labels on the text datatype too, and the conversion takes them out of the port list again. signoff takes the KLayout extraction of bandgap_core, which signoff/bandgap.toml names, and each planted fault extracts that cell again in its copy. It refuses that of bandgap, whose rows therefore stay measured on Magic's extraction, and `signoff sim` refuses it as well. In their place `make kpex-corners` runs the closed loop of `make check` on the KLayout netlist of the whole block at every locked corner and prints VREF and the supply current, gating nothing (Bandgap sizing record, section 12).
 
+`make datasheet` writes the datasheet of the bandgap, doc/datasheets/bandgap.md, from the sign-off run in build/signoff/bandgap and the build/bandgap/checks.json of `make check`. It gives every row of the specification with its limit, its value at tt, its worst value over the corners and the corner of the worst, reading the values of each corner from the run's spec/values.csv and the status of each row from its spec/table.md, and a row that the run did not measure is printed as not measured. The stretch rows, the own checks with their verdicts, the checks of the run, the items of signoff/pending that bear on the block and the commit and command of the run follow. Two figures beside it draw VREF against temperature and against the supply at each corner. Their curves come from new ngspice runs of the decks that the run left for its temp and line benches, with the run's own netlist, which is Magic's R and C extraction of the layout, and each of these runs must print the same drift or line figure as the run did. A run whose committed inputs differ from its commit, a missing file or field, or a spec/table.md that gives another worst value is refused with the file named, and the datasheet and its figures are moved into place only when all of them are whole. `.ci/run` writes the datasheet of its own run into build/datasheets/ after the sign-off runs and fails when it cannot, so the committed one is never overwritten there.
+
 ## 2 Set-up
 
 A fresh machine needs the tools of the table below on PATH and the process kit ihp-sg13g2 under $PDK_ROOT, which defaults to /opt/pdk.
@@ -61,7 +63,7 @@ make test
 
 Every KLayout run that loads the kit's PCells gets a temporary folder of its own, because the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and two runs started together would delete each other's files.
 
-The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, and python3.13 with its venv module where they are missing, builds every view from source, runs `make extract`, `make check` and `make test`, runs `signoff run` on every configuration under signoff/ and prints signoff/pending. It stops at once when `signoff` or `openvaf` is missing, because it cannot install either. After `make check` it runs `make model` and `make model-check`.
+The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, and python3.13 with its venv module where they are missing, builds every view from source, runs `make extract`, `make check` and `make test`, runs `signoff run` on every configuration under signoff/, writes the datasheet of the bandgap run into build/datasheets/ and prints signoff/pending. It stops at once when `signoff` or `openvaf` is missing, because it cannot install either. After `make check` it runs `make model` and `make model-check`.
 
 ## 3 Sign-off
 
@@ -83,16 +85,16 @@ The repository is laid out as in the table below.
 
 | Path | Holds |
 |---|---|
-| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the KLayout LVS of lvs, the sympy model of symbolic, the Verilog-A model of veriloga with its check in model_check, and the charts of plot |
+| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the KLayout LVS of lvs, the sympy model of symbolic, the Verilog-A model of veriloga with its check in model_check, the charts of plot and the datasheet of datasheet |
 | src/seawall/layout/ | the layout writers that KLayout runs: drawing primitives, placement pieces and one floorplan a cell |
 | specs/           | one specification module a block |
 | benches/         | the ngspice benches of each block under benches/NAME/ |
 | signoff/         | the sign-off configurations, the locked limits copies and the pending list |
 | views/           | committed small views of each block, the netlists, the LEF and the Verilog-A model, compared with the built ones at sign-off |
-| doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, the crossings report, and later the datasheets |
+| doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, the crossings report, and the datasheets under doc/datasheets/ |
 | tests/           | the pytest tests |
-| tests/cases/     | inputs written for the tests, such as the refused specifications, a sizing case and a stand-in for run_lvs.py |
-| tests/fixtures/  | files taken from elsewhere, the LVS section of a signoff report.json whose device counts the KLayout LVS is compared with |
+| tests/cases/     | inputs written for the tests, such as the refused specifications, a sizing case, a stand-in for run_lvs.py and a stand-in sign-off run for the datasheet |
+| tests/fixtures/  | files taken from elsewhere, the LVS section of a signoff report.json whose device counts the KLayout LVS is compared with, and the report, tables and checks.json of a bandgap sign-off run that the datasheet reads |
 | tests/faults/    | the planted fault patches, diode_ratio_one on the instance writer and startup_device_open on the layout writer, and a patch that the tests apply to check the tran bench |
 | Makefile         | the targets of section 5 |
 | .ci/run          | the CI job |
@@ -123,4 +125,5 @@ The Makefile offers the targets in the table below. Each writes only under build
 | model-check | holds the compiled model against the netlist in ngspice and writes build/bandgap/model_check.json |
 | test        | runs the pytest suite |
 | signoff     | runs `signoff run signoff/bandgap.toml` |
+| datasheet   | writes doc/datasheets/bandgap.md and its two figures from the sign-off run in build/signoff/bandgap, or into the folder that DATASHEETS names |
 | clean       | removes build/ |
