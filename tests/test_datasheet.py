@@ -2,14 +2,16 @@
 # test_datasheet.py   datasheet written from sign-off runs
 # ---------------------------------------------------------------------------
 
+import hashlib
 import shutil
+import subprocess
 
 import pytest
 from PIL import Image
 
 from conftest import CASES, REPOSITORY, seawall
-from seawall.datasheet import (DatasheetError, Row, bears_on, check_rows, number, read_sheet, signoff_rows,
-                               spec_rows, worst)
+from seawall.datasheet import (DatasheetError, Row, bears_on, check_rows, number, read_sheet, run_commit,
+                               signoff_rows, spec_rows, worst)
 
 CASE         = CASES / "datasheet"
 FIXTURE      = REPOSITORY / "tests" / "fixtures" / "signoff_bandgap_run"
@@ -259,6 +261,26 @@ def test_checks_of_other_views_are_refused():
     with pytest.raises(DatasheetError, match=r"schematic_devices is 500, .* matched 531 devices of bandgap"):
         read_sheet("bandgap", FIXTURE, REPOSITORY / "signoff" / "bandgap.toml", CASE / "checks.json",
                    CASE / "pending", root=REPOSITORY)
+
+
+# ---------------------------------------------------------------------------
+# Commit of the run
+# ---------------------------------------------------------------------------
+
+def test_run_of_another_commit_is_refused():
+    shown = subprocess.run(["git", "show", "HEAD:signoff/bandgap.limits.toml"], cwd=REPOSITORY, capture_output=True)
+    if shown.returncode != 0:
+        pytest.skip("the tree is no git clone")
+    digest = hashlib.sha256(shown.stdout).hexdigest()
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPOSITORY, capture_output=True,
+                          text=True).stdout.strip()
+
+    report = {"inputs": {"signoff/bandgap.limits.toml": digest, "build/bandgap/bandgap.gds": "0" * 64}}
+    assert run_commit(None, report, "report.json", REPOSITORY) == head
+
+    report["inputs"]["signoff/bandgap.limits.toml"] = "0" * 64
+    with pytest.raises(DatasheetError, match=r"report.json: field inputs holds signoff/bandgap.limits.toml other"):
+        run_commit(None, report, "report.json", REPOSITORY)
 
 
 # ---------------------------------------------------------------------------

@@ -793,8 +793,8 @@ def render(sheet):
 
     # specification
     lines += ["## 3 Specification", "",
-              f"Every row is held at each corner of the table below. {netlists_text(sheet)} The typical "
-              f"corner is {typical_point['name']}.", ""]
+              f"The rows are held at the corners of the table below, of which {typical_point['name']} is "
+              f"the typical one. {netlists_text(sheet)}", ""]
     lines += table(["Corner", "Process", "Resistors", "Capacitors", "VDD", "Temperature"],
                    [[c["name"], c["process"], c["res"], c["cap"], f"{c['vdd']:g} V", f"{c['temp']:g} C"]
                     for c in corners])
