@@ -25,14 +25,15 @@ import matplotlib.pyplot as plt
 
 from seawall.kit import KIT, RESULT, pdk_root
 
-SOFTWARE    = "seawall.datasheet"
-FIGURE_SIZE = (10.0, 4.4)
-DPI         = 120
-COLOURMAP   = "tab10"
-DIGITS      = 5
-AGREEMENT   = 1e-6
-TABLE_HEAD  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
+SOFTWARE       = "seawall.datasheet"
+FIGURE_SIZE    = (10.0, 4.4)
+DPI            = 120
+COLOURMAP      = "tab10"
+LEGEND_COLUMNS = 7
+DIGITS         = 5
+AGREEMENT      = 1e-6
+TABLE_HEAD     = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEAD    = ["row", "where", "value", "unit", "netlist"]
 
 # the blocks of the project, so that a project item of one block stays out of
 # the datasheet of another
@@ -170,7 +171,7 @@ class Row:
         return self.figure.rpartition(".")[2].lower()
 
     def margin(self, value):
-        # as signoff judges a row, the least distance inside either bound
+        """The least distance inside either bound, as signoff judges a row."""
         bounds = [(1, self.minimum), (-1, self.maximum)]
         return min([sign * (value - bar) for sign, bar in bounds if bar is not None], default=0)
 
@@ -535,6 +536,8 @@ def rerun(deck_path, run_dir, spice_dir, row, expected, scale):
 def run_curves(block, configuration, values, run, scratch, workers):
     """{curve name: {corner: points}} and the netlist notes, for each curve whose row was measured."""
     rows = {row.name: row for row in configuration.rows}
+
+    # decks of the measured corners
     jobs, notes = {}, {}
     for curve in block.curves:
         row = rows.get(curve.row)
@@ -553,6 +556,7 @@ def run_curves(block, configuration, values, run, scratch, workers):
     if jobs and shutil.which("ngspice") is None:
         raise DatasheetError("ngspice is not on PATH, so the curves cannot be drawn")
 
+    # runs
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         done = {key: pool.submit(rerun, *job) for key, job in jobs.items()}
         curves = {}
@@ -570,6 +574,7 @@ def draw(curve, points, footer):
     figure, (level, change) = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI)
     figure.subplots_adjust(left=0.08, right=0.98, bottom=0.2, top=0.8, wspace=0.28)
 
+    # one colour a corner
     for index, (corner, curve_points) in enumerate(points.items()):
         x = [point[0] for point in curve_points]
         y = [point[1] for point in curve_points]
@@ -577,6 +582,7 @@ def draw(curve, points, footer):
         level.plot(x, [value * 1e3 for value in y], color=colour, linewidth=1.3, label=corner)
         change.plot(x, [(value - y[0]) * curve.change_factor for value in y], color=colour, linewidth=1.3)
 
+    # axes
     level.set_ylabel("VREF (mV)")
     level.set_title("VREF", fontsize=10)
     change.set_ylabel(f"change of VREF ({curve.change_unit})")
@@ -585,7 +591,8 @@ def draw(curve, points, footer):
         axes.set_xlabel(curve.axis)
         axes.grid(True, color="0.85", linewidth=0.6)
 
-    figure.legend(loc="upper center", bbox_to_anchor=(0.5, 0.93), ncol=min(len(points), 7),
+    # legend and source
+    figure.legend(loc="upper center", bbox_to_anchor=(0.5, 0.93), ncol=min(len(points), LEGEND_COLUMNS),
                   frameon=False, fontsize=9)
     figure.suptitle(curve.title, y=0.98, fontsize=12)
     figure.text(0.01, 0.015, footer, fontsize=7, color="0.35")
@@ -593,11 +600,11 @@ def draw(curve, points, footer):
 
 
 def render_figure(curve, points, footer, path):
-    # the default style keeps a local matplotlibrc from changing size or crop
+    # The default style keeps a local matplotlibrc from changing size or crop, and
+    # without a Software entry the bytes depend on the curves alone.
     with plt.style.context("default"):
         figure = draw(curve, points, footer)
         try:
-            # no Software entry, so the bytes depend on the curves alone
             figure.savefig(path, format="png", dpi=DPI, metadata={"Software": None})
         finally:
             plt.close(figure)
@@ -897,10 +904,13 @@ def read_sheet(block, run, configuration_path=None, checks_path=None, pending_pa
     configuration = read_configuration(Path(configuration_path or f"signoff/{block}.toml"), root)
     checks_path = Path(checks_path or f"build/{block}/checks.json")
 
+    # files of the run
     report = read_report(run / "report.json")
     spec_table = read_table(run / "spec" / "table.md", configuration)
     values = read_values(run / "spec" / "values.csv", configuration)
     agree(run, configuration, spec_table, values)
+
+    # own checks
     checks = read_checks(checks_path)
     same_views(checks, checks_path, report, run / "report.json")
     return Sheet(block=block, description=BLOCKS[block], configuration=configuration, report=report,
@@ -912,12 +922,15 @@ def write_datasheet(block, run, out_dir, scratch, command, configuration_path=No
                     pending_path="signoff/pending", commit=None, workers=1, root="."):
     """Reads the run whole, runs the curves, and only then moves the datasheet and its figures in."""
     sheet = read_sheet(block, run, configuration_path, checks_path, pending_path, root)
+
+    # commit, curves and text
     sheet.command = command
     sheet.commit = run_commit(commit, sheet.report, Path(run) / "report.json", root)
     sheet.curves, sheet.notes = run_curves(sheet.description, sheet.configuration, sheet.values, run, scratch,
                                            workers)
     text = render(sheet)
 
+    # output folder
     out_dir = Path(out_dir)
     try:
         out_dir.mkdir(parents=True, exist_ok=True)
