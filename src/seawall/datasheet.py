@@ -75,7 +75,9 @@ BANDGAP = Block(
         "sensor in a 150 nm process* ported to the sg13_hv devices. Two diode-connected "
         "sg13_hv_nmos at a size ratio of 8 set a PTAT current of about 1 uA through R1, and the same "
         "current through R2 adds a PTAT voltage to the VGS of a third diode M3. Their sum VBG has zero "
-        "slope near 795 mV in this kit, so a ratio divider R3, R4 takes VREF from VBG.",
+        "slope near 0.8 V in this kit, so a ratio divider R3, R4 takes VREF from VBG. The units of M2 "
+        "are drawn at 0.6 um against 1 um for M1, so that the threshold difference of the pair cancels "
+        "most of the threshold spread of M3 over the process sections.",
         "A PMOS-input folded cascode holds the top of M1 and the top of R1 at one voltage by driving the "
         "gate line GATE of the cascoded PMOS mirrors, and CC from the gate line to VDD sets the dominant "
         "pole of the loop. A start-up pulls the gate line down until a copy of the M3 current shows that "
