@@ -81,8 +81,7 @@ BANDGAP = Block(
         "A PMOS-input folded cascode holds the top of M1 and the top of R1 at one voltage by driving the "
         "gate line GATE of the cascoded PMOS mirrors, and CC from the gate line to VDD sets the dominant "
         "pole of the loop. A start-up pulls the gate line down until a copy of the M3 current shows that "
-        "the core carries current. The sizing and the layout are described in the Bandgap sizing record, "
-        "doc/bandgap.rst.",
+        "the core carries current. The sizing and the layout are described in the Bandgap sizing record.",
     ),
     ports=(
         ("VDD",  "supply", "positive supply, {supply}"),
