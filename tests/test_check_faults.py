@@ -65,7 +65,7 @@ def test_heading_names_its_tests(tmp_path):
     patch.write_text("Deliberate test bug for an example.\n"
                      "Caught by tests/test_sizing.py::test_gain_bound.\n"
                      "Caught by tests/test_checks.py::test_corner_holds\n\n"
-                     "--- a/src/seawall/sizing.py\n+++ b/src/seawall/sizing.py\n"
+                     "--- a/src/seawall/sizing/common.py\n+++ b/src/seawall/sizing/common.py\n"
                      "Caught by tests/test_elsewhere.py::test_not_a_heading.\n")
 
     assert caught_by(patch) == ["tests/test_sizing.py::test_gain_bound", "tests/test_checks.py::test_corner_holds"]

@@ -6,28 +6,30 @@ import json
 import math
 import re
 from dataclasses import dataclass, replace
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from conftest import REPOSITORY, seawall
 from seawall.kit import KitError, run_ngspice, spiceinit
-from seawall.sizing import (
+from seawall.sizing import LookupFailure, SizingError, write_sizing
+from seawall.sizing.bandgap import (
     GM_ID_LEAST,
+    CoreSizing,
+    calibrate_sheets,
+    check_release,
+    check_weak_inversion,
+    size_block,
+)
+from seawall.sizing.common import (
     NMOS,
     SATURATION_SPARE,
-    CoreSizing,
-    LookupFailure,
-    SizingError,
-    calibrate_sheets,
     check_gain,
     check_output_range,
-    check_release,
     check_saturation,
-    check_weak_inversion,
     middle_of,
     nearest_odd,
-    size_block,
 )
 from seawall.spec import Quantity, load_corners, load_limits, load_spec
 from seawall.tables import GridError, TableError, load_tables
@@ -502,6 +504,13 @@ def test_sizing_refuses_a_mirror_that_cannot_stay_saturated(spec, tables, corner
 @pytest.mark.parametrize("value, odd", [(25.4, 25), (26.1, 27), (47.2, 47), (46.0, 45), (1.2, 1)])
 def test_nearest_odd(value, odd):
     assert nearest_odd(value) == odd
+
+
+def test_sizing_refuses_a_topology_it_does_not_know(corners, tmp_path):
+    with pytest.raises(SizingError, match="^no sizing is known for the topology 'shunt_regulator', "
+                                          "only for all_mos_bandgap$"):
+        write_sizing(SimpleNamespace(topology="shunt_regulator"), corners, tmp_path, {})
+    assert not list(tmp_path.iterdir())
 
 
 # ---------------------------------------------------------------------------

@@ -1,12 +1,8 @@
 # ---------------------------------------------------------------------------
-# sizing.py   bandgap sized from its equations and the tables
+# bandgap.py   bandgap sized from its equations and the tables
 # ---------------------------------------------------------------------------
 
-import json
 import math
-import numbers
-import os
-import tempfile
 from collections.abc import Mapping
 from dataclasses import replace
 from pathlib import Path
@@ -15,26 +11,41 @@ import numpy as np
 
 from seawall.calibration import CalibrationError, calibrate
 from seawall.core import KELVIN, Condition, CoreError, Diodes, slope_at, solve
+from seawall.sizing.common import (
+    FINGER_WIDTH,
+    NARROWEST,
+    NMOS,
+    PMOS,
+    TYPICAL,
+    DeviceLookups,
+    LookupFailure,
+    SizingError,
+    at_corners,
+    check_gain,
+    check_output_range,
+    check_saturation,
+    device,
+    failed_lookup,
+    finite,
+    greatest_of,
+    least_of,
+    lookup_failure,
+    middle_of,
+    mim_capacitor,
+    nearest_odd,
+    quoted,
+    saturation_voltage,
+    save_sizing,
+    thermal_voltage,
+)
 from seawall.symbolic import SymbolicError, evaluate, sensitivities
 from seawall.tables import TableError
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
-NMOS             = "sg13_hv_nmos"
-PMOS             = "sg13_hv_pmos"
-TYPICAL          = "tt"
-TYPICAL_SECTION  = "mos_tt"
 GM_ID_LEAST      = 20.0
-FINGER_WIDTH     = 10e-6
 MOST_FINGERS     = 48
-WIDTH_GRID       = 0.05e-6
-
-# narrowest device, so that the 10 um tables still describe it
-NARROWEST        = 1e-6
-SATURATION_SPARE = 0.05
 CASCODE_RATIOS   = tuple(range(2, 17))
 STACK_UNITS      = tuple(range(1, 9))
 RELEASE_MOST     = 0.8
-NOMINAL_VDS      = 0.8
 SLOPE_STEPS      = 40
 DIODE_PASSES     = 4
 DIVIDER_SEARCH   = 8
@@ -47,10 +58,6 @@ SWITCH_LENGTH    = 8e-6
 PULL_UP_WIDTH    = 0.5e-6
 PULL_UP_LENGTH   = 50e-6
 
-# MIM density of the kit's cap_typ section, in F per square metre
-MIM_DENSITY      = 1.5e-3
-MIM_SIDE_MOST    = 40e-6
-
 # corners at which the symbolic model is written and held against ngspice
 SYMBOLIC_CORNERS = ("tt", "ff_hot")
 
@@ -61,80 +68,9 @@ CROSSINGS = (
 )
 
 
-class SizingError(Exception):
-    pass
-
-
-class LookupFailure(SizingError):
-    """A table lookup that failed, as opposed to a bound that was missed."""
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN_OVER_Q * (celsius + KELVIN)
-
-
-def nearest_odd(value):
-    lower = 2 * math.floor((value - 1) / 2) + 1
-    return lower if value - lower <= lower + 2 - value else lower + 2
-
-
-def on_grid(width):
-    return round(max(WIDTH_GRID, round(width / WIDTH_GRID) * WIDTH_GRID), 12)
-
-
-def fingers_for(width):
-    return max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
-
-
-def device(model, width, length, fingers=None):
-    width = on_grid(width)
-    return {"model": model, "w": width, "l": length, "fingers": fingers or fingers_for(width)}
-
-
-def quoted(error):
-    return SizingError(str(error))
-
-
-def failed_lookup(error):
-    return LookupFailure(str(error))
-
-
 # ---------------------------------------------------------------------------
 # Bounds
 # ---------------------------------------------------------------------------
-
-def least_of(values):
-    """Worst (least) entry of a mapping, the first of equals."""
-    return min(values.items(), key=lambda item: item[1])
-
-
-def greatest_of(values):
-    """Worst (greatest) entry of a mapping, the first of equals."""
-    return max(values.items(), key=lambda item: item[1])
-
-
-def at_corners(values, corners, name, figure):
-    """Entries of a mapping in the order of the expected corners, refusing a gap."""
-    corners = tuple(corners)
-    if not corners:
-        raise SizingError(f"{name}: no corners are given at which to hold the {figure}")
-    if not isinstance(values, Mapping) or not values:
-        raise SizingError(f"{name}: no {figure} at any corner, where {' '.join(corners)} are expected")
-    missing = [corner for corner in corners if corner not in values]
-    if missing:
-        raise SizingError(f"{name}: no {figure} at {' '.join(missing)}")
-    unknown = [str(corner) for corner in values if corner not in corners]
-    if unknown:
-        raise SizingError(f"{name}: {figure} at {' '.join(unknown)}, which is not one of {' '.join(corners)}")
-    return [(corner, values[corner]) for corner in corners]
-
-
-def finite(value, name, corner, figure):
-    """A figure as a float, refusing NaN, infinity and anything not a number."""
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise SizingError(f"{name}: {figure} at {corner} is {value}, not a finite number")
-    return float(value)
-
 
 def check_weak_inversion(gm_id, corners):
     """gm_id maps corner to device to gm/ID in per volt."""
@@ -148,45 +84,6 @@ def check_weak_inversion(gm_id, corners):
                               f"not above the bound of {GM_ID_LEAST:g}")
 
 
-def check_gain(gains, bound, corners):
-    """gains maps corner to DC gain in dB."""
-    if isinstance(bound, bool) or not isinstance(bound, numbers.Real) or not math.isfinite(bound):
-        raise SizingError(f"amplifier: DC gain bound of {bound} dB is not a finite number")
-    values = {corner: finite(value, "amplifier", corner, "DC gain")
-              for corner, value in at_corners(gains, corners, "amplifier", "DC gain")}
-    corner, value = least_of(values)
-    if value < bound:
-        raise SizingError(f"amplifier: DC gain is {value:.2f} dB at {corner}, below the bound of {bound:g} dB")
-
-
-def check_output_range(ranges, corners):
-    """ranges maps corner to (least output, gate line, greatest output) in volts."""
-    for corner, entry in at_corners(ranges, corners, "amplifier", "output range"):
-        if not isinstance(entry, (tuple, list)) or len(entry) != 3:
-            raise SizingError(f"amplifier: output range at {corner} is {entry}, "
-                              f"not a least output, gate line and greatest output")
-        low, gate, high = (finite(value, "amplifier", corner, figure)
-                           for value, figure in zip(entry, ("least output", "gate line", "greatest output")))
-        if not low <= gate <= high:
-            raise SizingError(f"amplifier: output range {low:.3f} V to {high:.3f} V misses the gate line "
-                              f"at {gate:.3f} V at {corner}")
-
-
-def check_saturation(figures, corners):
-    """figures maps corner to device to (VDS, saturation voltage) in volts."""
-    for corner, devices in at_corners(figures, corners, "saturated devices", "VDS"):
-        if not isinstance(devices, Mapping) or not devices:
-            raise SizingError(f"saturated devices: no VDS at {corner}")
-        for name, entry in devices.items():
-            if not isinstance(entry, (tuple, list)) or len(entry) != 2:
-                raise SizingError(f"{name}: bias at {corner} is {entry}, not a VDS and a saturation voltage")
-            vds = finite(entry[0], name, corner, "VDS")
-            vdsat = finite(entry[1], name, corner, "saturation voltage")
-            if vds < vdsat + SATURATION_SPARE:
-                raise SizingError(f"{name}: VDS of {vds:.3f} V at {corner} is below its saturation voltage "
-                                  f"{vdsat:.3f} V plus {SATURATION_SPARE:g} V")
-
-
 def check_release(fractions, corners):
     """fractions maps corner to the release point as a fraction of the core current."""
     values = {corner: finite(value, "start-up", corner, "release fraction")
@@ -195,22 +92,6 @@ def check_release(fractions, corners):
     if value >= RELEASE_MOST:
         raise SizingError(f"start-up: releases at {value:.2f} of the core current at {corner}, "
                           f"not below the bound of {RELEASE_MOST:g}")
-
-
-def lookup_failure(name, length, error):
-    """A failed table lookup as a refusal naming the length and the axis at fault."""
-    axis = getattr(error, "axis", None)
-    where = f" on its {axis} axis" if axis else ""
-    return SizingError(f"{name}: the table lookup at L = {length * 1e6:g} um fails{where} ({error})")
-
-
-def middle_of(values):
-    """Middle of the greatest and least entries of a mapping."""
-    return (max(values.values()) + min(values.values())) / 2
-
-
-def saturation_voltage(gm_id):
-    return 2.0 / gm_id
 
 
 # ---------------------------------------------------------------------------
@@ -464,51 +345,16 @@ class CoreSizing:
 # Mirrors, amplifier, biases and start-up
 # ---------------------------------------------------------------------------
 
-class BlockSizing:
+class BlockSizing(DeviceLookups):
     """Every device around the core, biased at each corner from the tables."""
 
     def __init__(self, spec, tables, corners, core, pull_up_sheet):
+        super().__init__(tables, core.nominal)
         self.spec = spec
-        self.nmos = tables[NMOS]
-        self.pmos = tables[PMOS]
         self.corners = corners
         self.core = core
         self.pull_up_sheet = pull_up_sheet
         self.typical = core.typical
-
-    # -----------------------------------------------------------------------
-    # Lookups
-    # -----------------------------------------------------------------------
-
-    def figures(self, table, corner, item, vgs, vds, vsb=0.0, units=1):
-        """Totals of one device at a bias, from the per-um table."""
-        try:
-            point = table.at(corner.section, corner.temperature, item["l"], vgs, vds, vsb)
-        except TableError as error:
-            raise failed_lookup(error) from None
-        width_um = item["w"] * 1e6 * units
-        return {"vgs": vgs, "vds": vds, "vsb": vsb, "id": point["id"] * width_um,
-                "gm": point["gm"] * width_um, "gds": point["gds"] * width_um, "gm_id": point["gm_id"]}
-
-    def gate_for(self, table, corner, item, current, vds, vsb=0.0):
-        density = current / (item["w"] * 1e6)
-        try:
-            return table.vgs_at(corner.section, corner.temperature, item["l"], density, vds, vsb)
-        except TableError as error:
-            raise failed_lookup(error) from None
-
-    def diode_gate(self, table, corner, item, current):
-        try:
-            return table.diode(corner.section, corner.temperature, item["l"], current / (item["w"] * 1e6))["vgs"]
-        except TableError as error:
-            raise failed_lookup(error) from None
-
-    def width_at(self, table, gm_id, length, current):
-        try:
-            density = table.density_at(TYPICAL_SECTION, self.core.nominal, length, gm_id, NOMINAL_VDS)
-        except TableError as error:
-            raise failed_lookup(error) from None
-        return current / density * 1e-6
 
     # -----------------------------------------------------------------------
     # Units
@@ -683,11 +529,7 @@ class BlockSizing:
         check_release(fractions, self.core.names)
 
     def size_compensation(self):
-        target = self.spec.compensation.si
-        units = max(1, math.ceil(target / (MIM_DENSITY * MIM_SIDE_MOST ** 2) - 1e-9))
-        side = on_grid(math.sqrt(target / (units * MIM_DENSITY)))
-        self.compensation = {"model": "cap_cmim", "w": side, "l": side, "units": units,
-                             "farads": units * MIM_DENSITY * side * side}
+        self.compensation = mim_capacitor(self.spec.compensation.si)
 
     # -----------------------------------------------------------------------
     # All corners
@@ -772,16 +614,6 @@ def figures_model(key):
 # ---------------------------------------------------------------------------
 # sizing.json
 # ---------------------------------------------------------------------------
-
-def rounded(value):
-    if isinstance(value, float):
-        return float(f"{value:.9g}")
-    if isinstance(value, dict):
-        return {key: rounded(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [rounded(item) for item in value]
-    return value
-
 
 def size_block(spec, tables, corners, sheets):
     """Every device of the bandgap, with its predictions."""
@@ -976,13 +808,4 @@ def write_sizing(spec, corners, out_dir, tables):
     result = {"block": spec.name, "kit": spec.kit, "topology": spec.topology,
               "generator": "seawall.sizing from the gm/ID tables at the locked corners"}
     result.update(size_block(spec, tables, corners, sheets))
-
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / "sizing.json"
-    handle, temporary = tempfile.mkstemp(dir=out_dir, prefix=".sizing.")
-    with os.fdopen(handle, "w") as stream:
-        json.dump(rounded(result), stream, indent=1, sort_keys=True)
-        stream.write("\n")
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, path)
-    return path
+    return save_sizing(result, out_dir)
