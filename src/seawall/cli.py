@@ -131,6 +131,8 @@ def main(argv=None):
     for command in VIEWS:
         block_stage(command, f"write the {command} views from sizing.json")
     block_stage("lvs", "match each laid-out cell to its netlist with the kit's KLayout deck")
+    stage = block_stage("nodesets", "write the nodesets of the working point from the module's own start")
+    stage.add_argument("--workers", type=worker_count, default=None, help="ngspice runs at once, one a core by default")
     stage = block_stage("extract", "extract R and C of each laid-out cell with klayout-pex")
     stage.add_argument("--kpex", type=Path, default=Path(".kpex/bin/kpex"), help="the kpex command")
     stage.add_argument("--cell", action="append", dest="cells", help="a laid-out cell, every one by default")
@@ -181,6 +183,8 @@ def main(argv=None):
             flow.layout(args.block, args.build_dir)
         elif args.command == "lef":
             flow.abstract(args.block, args.build_dir)
+        elif args.command == "nodesets":
+            print(flow.nodesets(args.block, args.build_dir, args.workers))
         elif args.command == "lvs":
             result = flow.lvs(args.block, args.build_dir)
             print("\n".join(lvs_summary(result)))

@@ -21,6 +21,7 @@ from seawall.netlist import NetlistError, write_lvs_netlists, write_netlists
 from seawall.sizing import SizingError, write_sizing
 from seawall.tables import TableError, build_tables, default_workers, load_tables, point_rate
 from seawall.veriloga import CELL, ModelError, write_model
+from seawall.working_point import write_nodesets
 
 LAYOUT_SCRIPT = Path(__file__).parent / "layout" / "write.py"
 LOG_TAIL      = 15
@@ -224,6 +225,19 @@ def model_check(name, build_dir, workers=1):
         return run_model_check(block_dir(build_dir, name), workers)
     except (CheckError, ModelError, KitError) as error:
         raise FlowError(f"model-check: {error}") from None
+
+
+def nodesets(name, build_dir, workers=None):
+    out = block_dir(build_dir, name)
+    cells = [cell for cell in cells_of(out, "nodesets") if cell.subcells]
+    if not cells:
+        raise FlowError(f"nodesets: {name} has no cell that instantiates another")
+    try:
+        sizing = read_json(out / "sizing.json", "sizing file")
+        body = [f".include {(out / f'{cells[0].name}.spice').resolve()}"]
+        return write_nodesets(out, cells[0], sizing, body, workers or default_workers())
+    except (CheckError, KeyError, TypeError) as error:
+        raise FlowError(f"nodesets: {error}") from None
 
 
 def build_block(spec, corners, build_dir, tables=None, workers=None):

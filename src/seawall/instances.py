@@ -39,6 +39,7 @@ class Cell:
     nets:      dict
     instances: list = field(default_factory=list)
     drawn:     bool = True
+    subcells:  list = field(default_factory=list)
 
     def as_dict(self):
         return {
@@ -324,7 +325,130 @@ def bandgap_block(sizing):
     return cell
 
 
+# ---------------------------------------------------------------------------
+# Shunt regulator module
+# ---------------------------------------------------------------------------
+
+def tapped_chain(prefix, unit, segments, start_net, end_net, taps, group):
+    """Segments in series from one net to another, with named nets after some of them."""
+    links = chain(prefix, unit, segments, start_net, end_net, group)
+    renamed = {f"{prefix}_{index}": name for index, name in taps.items()}
+    for link in links:
+        link.nets = {terminal: renamed.get(net, net) for terminal, net in link.nets.items()}
+    return links
+
+
+def shunt_module(sizing):
+    reference = sizing.get("reference")
+    if not isinstance(reference, dict) or not isinstance(reference.get("sizing"), dict):
+        raise InstanceError("sizing.json: field reference.sizing is missing")
+    bandgap = bandgap_block(reference["sizing"])
+    bandgap.drawn = False
+
+    shunt = unit_of(sizing, "shunt_unit")
+    pair = unit_of(sizing, "pair")
+    load = unit_of(sizing, "load")
+    diode = unit_of(sizing, "bias_diode")
+    source = unit_of(sizing, "source_unit")
+    reference_unit = unit_of(sizing, "reference")
+    clamp = unit_of(sizing, "clamp")
+    compare = unit_of(sizing, "compare_pair")
+    compare_load = unit_of(sizing, "compare_load")
+    logic_n = unit_of(sizing, "logic_n")
+    logic_p = unit_of(sizing, "logic_p")
+    ratio = count(sizing, "devices", "valid_ratio")
+
+    nets = {"output": "VOUT", "ground": "VSS", "drive": "GDRV", "gates": "GSH", "reference": "VREF",
+            "feedback": "FB", "ready_tap": "TAPH", "not_ready": "NRDY", "ready": "RDY"}
+    cell = Cell("shunt", ["VOUT", "VSS", "GDRV", "GSH"], nets, subcells=[bandgap])
+
+    # bandgap supplied from VOUT
+    cell.instances.append(Instance(name="BG", device="cell", model=bandgap.name, w=0.0, l=0.0, fingers=1,
+                                   nets={"VDD": "VOUT", "VSS": "VSS", "VREF": "VREF"},
+                                   group="reference", role="bandgap"))
+
+    # feedback divider, the ready tap inside R5
+    divider = resistor_unit(sizing, "divider_unit")
+    upper = count(sizing, "resistors", "R5", "segments")
+    lower = count(sizing, "resistors", "R6", "segments")
+    tap = count(sizing, "resistors", "R5", "ready_tap")
+    if not 0 < tap < upper:
+        raise InstanceError(f"sizing.json: field resistors.R5.ready_tap is {tap}, not inside R5's {upper} segments")
+    cell.instances += tapped_chain("R5", divider, upper, "VOUT", "FB", {upper - tap: "TAPH"}, "divider")
+    cell.instances += chain("R6", divider, lower, "FB", "VSS", "divider")
+
+    # bias from a pull-up chain into a diode, mirrored to a PMOS reference
+    pull_up = resistor_unit(sizing, "pull_up_unit")
+    cell.instances += chain("RB", pull_up, count(sizing, "resistors", "RB", "segments"), "VOUT", "NB", "bias")
+    cell.instances += [mos("MB1", "nmos", diode, "NB", "NB", "VSS", "VSS", "bias", "diode"),
+                       mos("MB2", "nmos", diode, "PB", "NB", "VSS", "VSS", "bias", "leg"),
+                       mos("MB3", "pmos", reference_unit, "PB", "PB", "VOUT", "VOUT", "bias", "diode")]
+
+    # error amplifier, the pair in the n-well on VOUT
+    cell.instances += [mos("MPT", "pmos", source, "TAIL", "PB", "VOUT", "VOUT", "amplifier", "tail"),
+                       mos("MEA1", "pmos", pair, "X", "FB", "TAIL", "VOUT", "amplifier", "pair"),
+                       mos("MEA2", "pmos", pair, "GDRV", "VREF", "TAIL", "VOUT", "amplifier", "pair"),
+                       mos("MEN1", "nmos", load, "X", "X", "VSS", "VSS", "amplifier", "load"),
+                       mos("MEN2", "nmos", load, "GDRV", "X", "VSS", "VSS", "amplifier", "load")]
+
+    # ready once VOUT is above its level, the tap then above VREF
+    cell.instances += [mos("MPC", "pmos", source, "CT", "PB", "VOUT", "VOUT", "ready", "tail"),
+                       mos("MR1", "pmos", compare, "RO", "VREF", "CT", "VOUT", "ready", "pair"),
+                       mos("MR2", "pmos", compare, "Y", "TAPH", "CT", "VOUT", "ready", "pair"),
+                       mos("MRN1", "nmos", compare_load, "Y", "Y", "VSS", "VSS", "ready", "load"),
+                       mos("MRN2", "nmos", compare_load, "RO", "Y", "VSS", "VSS", "ready", "load")]
+
+    # and once VREF is above n UT ln(ratio), from a wider VREF side and a wider sink
+    wide = dict(compare, w=on_grid(compare["w"] * 2), fingers=2)
+    sink = dict(compare_load, w=on_grid(compare_load["w"] * ratio / 4), fingers=max(1, ratio // 8))
+    narrow = dict(compare_load, w=on_grid(compare_load["w"] / 2))
+    cell.instances += [mos("MPC2", "pmos", source, "CQ", "PB", "VOUT", "VOUT", "ready", "tail"),
+                       mos("MQ1", "pmos", wide, "Z", "VREF", "CQ", "VOUT", "ready", "pair"),
+                       mos("MQ2", "pmos", compare, "RO1", "VSS", "CQ", "VOUT", "ready", "pair"),
+                       mos("MQN1", "nmos", narrow, "Z", "Z", "VSS", "VSS", "ready", "load"),
+                       mos("MQN2", "nmos", sink, "RO1", "Z", "VSS", "VSS", "ready", "load")]
+
+    # both conditions pull NRDY low, and RDY is its inverse
+    pull = dict(source)
+    cell.instances += [mos("MPU", "pmos", pull, "NRDY", "VSS", "VOUT", "VOUT", "ready", "pull_up"),
+                       mos("MIN", "nmos", logic_n, "NRDY", "RO", "NS", "VSS", "ready", "logic"),
+                       mos("MIN1", "nmos", logic_n, "NS", "RO1", "VSS", "VSS", "ready", "logic"),
+                       mos("MIP2", "pmos", logic_p, "RDY", "NRDY", "VOUT", "VOUT", "ready", "logic"),
+                       mos("MIN2", "nmos", dict(logic_n, w=logic_p["w"]), "RDY", "NRDY", "VSS", "VSS",
+                           "ready", "logic")]
+
+    # hold: a copy of the RH current pulls the gate line low until RDY shorts its diode
+    cell.instances += chain("RH", pull_up, count(sizing, "resistors", "RH", "segments"), "VOUT", "HB", "startup")
+    cell.instances += [mos("MHD", "nmos", diode, "HB", "HB", "VSS", "VSS", "startup", "diode"),
+                       mos("MHK", "nmos", logic_n, "HB", "RDY", "VSS", "VSS", "startup", "switch"),
+                       mos("MH", "nmos", diode, "GDRV", "HB", "VSS", "VSS", "startup", "hold")]
+
+    # clamp: diodes from VOUT into the gate line until ready
+    stack = "VOUT"
+    for index in range(1, count(sizing, "devices", "clamp_diodes") + 1):
+        below = f"C{index}"
+        cell.instances.append(mos(f"MD{index}", "nmos", clamp, stack, stack, below, "VSS", "startup", "clamp"))
+        stack = below
+    cell.instances.append(mos("MCS", "nmos", logic_n, stack, "NRDY", "GDRV", "VSS", "startup", "switch"))
+
+    # Miller capacitor, top plate on the gate line
+    side_w = on_grid(number(sizing, "capacitors", "CM", "w"))
+    side_l = on_grid(number(sizing, "capacitors", "CM", "l"))
+    for index in range(count(sizing, "capacitors", "CM", "units")):
+        cell.instances.append(Instance(name=f"CM_{index + 1}", device="cmim", model="cap_cmim",
+                                       w=side_w, l=side_l, fingers=1, nets={"p": "GDRV", "n": "VOUT"},
+                                       group="compensation", role="cm"))
+
+    # shunt device, its gates on their own port
+    for index in range(count(sizing, "devices", "MSH", "units")):
+        cell.instances.append(mos(f"MSH_{index + 1}", "nmos", shunt, "VOUT", "GSH", "VSS", "VSS", "shunt", "shunt"))
+    cell.drawn = False
+    return cell
+
+
 def build_cells(sizing):
+    if sizing.get("topology") == "shunt_regulator":
+        return [shunt_module(sizing)]
     return [bandgap_core(sizing), bandgap_block(sizing)]
 
 

@@ -21,7 +21,18 @@ def micron(value):
     return f"{round(value * 1e6, 4):g}u"
 
 
-def device_line(item):
+def cell_line(item, ports):
+    if item.model not in ports:
+        raise NetlistError(f"instance {item.name}: no subcircuit {item.model} is written with it")
+    missing = [port for port in ports[item.model] if port not in item.nets]
+    if missing:
+        raise NetlistError(f"instance {item.name}: no net for port {' '.join(missing)} of {item.model}")
+    return f"X{item.name} {' '.join(item.nets[port] for port in ports[item.model])} {item.model}"
+
+
+def device_line(item, ports=None):
+    if item.device == "cell":
+        return cell_line(item, ports or {})
     if item.device not in TERMINALS:
         raise NetlistError(f"instance {item.name}: no netlist form for device {item.device}")
     nets = " ".join(item.nets[terminal] for terminal in TERMINALS[item.device])
@@ -39,12 +50,20 @@ def subcircuit(cell, heading, line=device_line):
     return "\n".join(lines)
 
 
+def hierarchy(cell, heading):
+    """The subcircuits that a cell instantiates, then the cell, in one text."""
+    ports = {sub.name: sub.ports for sub in cell.subcells}
+    texts = [subcircuit(sub, heading if index == 0 else []) for index, sub in enumerate(cell.subcells)]
+    texts.append(subcircuit(cell, [] if texts else heading, lambda item: device_line(item, ports)))
+    return "\n".join(texts)
+
+
 def write_netlists(cells, out_dir, source="sizing.json"):
     written = []
     for cell in cells:
         path = Path(out_dir) / f"{cell.name}.spice"
         heading = [f"* {cell.name}.spice", f"* Written by seawall.netlist from {source}. Do not edit."]
-        path.write_text(subcircuit(cell, heading))
+        path.write_text(hierarchy(cell, heading) if cell.subcells else subcircuit(cell, heading))
         written.append(path)
     return written
 

@@ -2,12 +2,13 @@
 # __init__.py   sizing of a block, picked by its topology
 # ---------------------------------------------------------------------------
 
-from seawall.sizing import bandgap
+from seawall.sizing import bandgap, shunt
 from seawall.sizing.common import LookupFailure, SizingError
 
 # topology of a spec against the module that sizes it
 BLOCKS = {
     "all_mos_bandgap": bandgap,
+    "shunt_regulator": shunt,
 }
 
 

@@ -21,6 +21,7 @@ from seawall.spec.common import (
     load_limits,
     load_spec,
 )
+from seawall.spec.shunt import SHUNT_TOPOLOGIES, ShuntSpec
 
 # classes that the SPEC of a spec module may be
-BLOCK_SPECS = (BandgapSpec,)
+BLOCK_SPECS = (BandgapSpec, ShuntSpec)

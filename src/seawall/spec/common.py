@@ -70,6 +70,8 @@ UNITS = {
     "1/V":  ("efficiency",  0),
     "pF":   ("capacitance", -12),
     "fF":   ("capacitance", -15),
+    "%":    ("fraction",    -2),
+    "deg":  ("angle",        0),
 }
 
 
