@@ -10,10 +10,12 @@ PYTHON       := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 SEAWALL      := PYTHONPATH=src $(PYTHON) -m seawall.cli
 SPEC         := specs/bandgap.py
 BLOCK        := bandgap
+SHUNT_SPEC   := specs/shunt.py
+SHUNT        := shunt
 WORKERS      := $(shell nproc)
 DATASHEETS   := doc/datasheets
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet test signoff clean
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet test signoff clean shunt shunt-views-build
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -34,6 +36,12 @@ table-rate: $(VENV)/bin/python
 
 all: tables
 	$(SEAWALL) build $(SPEC) --workers $(WORKERS)
+	$(MAKE) --no-print-directory shunt
+
+# the module instantiates the bandgap, so it is sized after it
+shunt:
+	$(SEAWALL) build $(SHUNT_SPEC) --workers $(WORKERS)
+	$(SEAWALL) nodesets $(SHUNT) --workers $(WORKERS)
 
 size:
 	$(SEAWALL) size $(SPEC)
@@ -50,11 +58,17 @@ lef:
 # the planted faults rebuild through this target after patching the writers
 views-build: netlist layout lef
 
+# the module's planted fault rebuilds its netlist and the nodesets of its working point
+shunt-views-build:
+	$(SEAWALL) netlist $(SHUNT)
+	$(SEAWALL) nodesets $(SHUNT) --workers $(WORKERS)
+
 # refresh the committed views after a change of sizing or layout
 views: all
 	$(MAKE) --no-print-directory model
 	cp $(filter-out %.kpex.spice,$(wildcard build/$(BLOCK)/*.spice)) build/$(BLOCK)/*.lef views/$(BLOCK)/
 	cp build/$(BLOCK)/$(BLOCK).va views/$(BLOCK)/
+	cp build/$(SHUNT)/$(SHUNT).spice views/$(SHUNT)/
 
 # ---------------------------------------------------------------------------
 # Verilog-A model
@@ -69,6 +83,7 @@ model:
 
 check:
 	$(SEAWALL) check $(BLOCK)
+	$(SEAWALL) check $(SHUNT)
 
 lvs:
 	$(SEAWALL) lvs $(BLOCK)
@@ -92,6 +107,7 @@ test: $(VENV)/bin/python
 
 signoff:
 	signoff run signoff/$(BLOCK).toml
+	signoff run signoff/$(SHUNT).toml
 
 # ---------------------------------------------------------------------------
 # Datasheet

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -29,31 +30,46 @@ def caught_by(patch):
     return nodes
 
 
-def patched_tree(tmp_path, patch):
-    copy = tmp_path / "copy"
-    for folder in COPIED:
-        shutil.copytree(REPOSITORY / folder, copy / folder,
-                        ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    shutil.copy(REPOSITORY / "pyproject.toml", copy / "pyproject.toml")
-    result = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)],
-                            cwd=copy, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return copy
-
-
 # ---------------------------------------------------------------------------
 # Each fault fails the tests that it names
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("patch", sorted(CHECK_FAULTS.glob("*.patch")), ids=lambda path: path.stem)
-def test_named_tests_catch_the_fault(tmp_path, patch):
-    nodes = caught_by(patch)
-    assert nodes, f"{patch.name} names no test that catches it"
+PATCHES = sorted(CHECK_FAULTS.glob("*.patch"))
 
-    copy = patched_tree(tmp_path, patch)
+
+def run_named_tests(patch, root):
+    """The patch applied to a copy and the tests it names run there, or the failed patch."""
+    nodes = caught_by(patch)
+    if not nodes:
+        return nodes, None, None
+    copy = root / patch.stem / "copy"
+    for folder in COPIED:
+        shutil.copytree(REPOSITORY / folder, copy / folder,
+                        ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    shutil.copy(REPOSITORY / "pyproject.toml", copy / "pyproject.toml")
+    patched = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)],
+                             cwd=copy, capture_output=True, text=True)
+    if patched.returncode != 0:
+        return nodes, patched, None
     environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
     run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *nodes],
                          cwd=copy, env=environment, capture_output=True, text=True)
+    return nodes, patched, run
+
+
+@pytest.fixture(scope="module")
+def fault_runs(tmp_path_factory):
+    """Every planted fault run at once, one copy a core, since each runs its own pytest."""
+    root = tmp_path_factory.mktemp("check_faults")
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        return dict(zip(PATCHES, pool.map(lambda patch: run_named_tests(patch, root), PATCHES)))
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
+def test_named_tests_catch_the_fault(fault_runs, patch):
+    nodes, patched, run = fault_runs[patch]
+    assert nodes, f"{patch.name} names no test that catches it"
+    assert patched.returncode == 0, patched.stdout + patched.stderr
 
     # exit code 1 means that tests ran and failed, unlike a collection or usage error
     assert run.returncode == 1, run.stdout[-3000:] + run.stderr[-3000:]

@@ -507,9 +507,9 @@ def test_nearest_odd(value, odd):
 
 
 def test_sizing_refuses_a_topology_it_does_not_know(corners, tmp_path):
-    with pytest.raises(SizingError, match="^no sizing is known for the topology 'shunt_regulator', "
-                                          "only for all_mos_bandgap$"):
-        write_sizing(SimpleNamespace(topology="shunt_regulator"), corners, tmp_path, {})
+    with pytest.raises(SizingError, match="^no sizing is known for the topology 'integrator_ota', "
+                                          "only for all_mos_bandgap, shunt_regulator$"):
+        write_sizing(SimpleNamespace(topology="integrator_ota"), corners, tmp_path, {})
     assert not list(tmp_path.iterdir())
 
 

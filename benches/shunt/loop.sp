@@ -18,12 +18,12 @@ II 0 gsh dc 0 ac 0
 .control
 * voltage injection, then current injection
 alter vi acmag = 1
-ac dec 10 1m 100g
+ac dec 5 1m 100g
 let v_voltage = v(gsh)
 let i_voltage = i(vi)
 alter vi acmag = 0
 alter ii acmag = 1
-ac dec 10 1m 100g
+ac dec 5 1m 100g
 let v_current = v(gsh)
 let i_current = i(vi)
 
@@ -35,6 +35,6 @@ meas ac loop_gain_db find gain_db at=1m
 meas ac unity_hz when gain_db=0 fall=last
 meas ac phase_at_unity find phase_deg when gain_db=0 fall=last
 let phase_margin_deg = 180 + phase_at_unity
-print loop_gain_db unity_hz phase_margin_deg
+print phase_margin_deg
 .endc
 .end

@@ -47,7 +47,27 @@ def lvs_summary(result):
     return lines
 
 
+def shunt_summary(result):
+    point = result["operating_point"]
+    missed = [f"{row['device']} at {row['iin_a'] * 1e3:g} mA" for row in point["devices"] if not row["passed"]]
+    lines = [f"operating point: {len(point['devices']) - len(missed)} of {len(point['devices'])} device points "
+             f"within {point['tolerance']:.0%}" + (f", missed by {', '.join(missed)}" if missed else "")]
+    for name, row in result["loop"]["points"].items():
+        verdict = "holds" if row["passed"] else "misses"
+        lines.append(f"loop at {name}: phase margin {row['measured']['phase_margin_deg']:.1f} deg against "
+                     f"{row['predicted']['phase_margin_deg']:.1f} deg predicted, unity at "
+                     f"{row['measured']['unity_hz']:.4g} Hz against {row['predicted']['unity_hz']:.4g} Hz, {verdict}")
+    load = result["load_line"]
+    verdict = "holds" if load["passed"] else "misses"
+    lines.append(f"load line from 1 mA to 10 mA: {load['swept_v'] * 1e3:.3f} mV swept against "
+                 f"{load['predicted_v'] * 1e3:.3f} mV from the loop gain, {verdict}")
+    lines.append("checks passed" if result["passed"] else "checks failed")
+    return "\n".join(lines)
+
+
 def summary(result):
+    if result.get("cell") == "shunt":
+        return shunt_summary(result)
     point = result["operating_point"]
     missed = [row["device"] for row in point["devices"] if not row["passed"]]
     lines = [f"operating point: {len(point['devices']) - len(missed)} of {len(point['devices'])} devices "

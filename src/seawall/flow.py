@@ -18,6 +18,7 @@ from seawall.lef import LefError, write_lef
 from seawall.lvs import check_cells
 from seawall.model_check import run_model_check
 from seawall.netlist import NetlistError, write_lvs_netlists, write_netlists
+from seawall.shunt_checks import run_checks as run_shunt_checks
 from seawall.sizing import SizingError, write_sizing
 from seawall.tables import TableError, build_tables, default_workers, load_tables, point_rate
 from seawall.veriloga import CELL, ModelError, write_model
@@ -90,6 +91,11 @@ def size(spec, corners, build_dir, tables=None, workers=None):
 
 def netlist(name, build_dir):
     out = block_dir(build_dir, name)
+
+    # a refused sizing leaves no netlist, nodesets or LVS form of an earlier one
+    for stale in [*out.glob("*.spice"), *out.glob("lvs/*.spice")]:
+        if not stale.name.endswith(".kpex.spice"):
+            stale.unlink()
     cells = cells_of(out, "netlist")
     try:
         written = write_netlists(cells, out, source=f"{name}/sizing.json")
@@ -200,8 +206,11 @@ def datasheet(args, command):
 
 
 def check(name, build_dir):
+    out = block_dir(build_dir, name)
     try:
-        return run_checks(block_dir(build_dir, name))
+        if read_json(out / "sizing.json", "sizing file").get("topology") == "shunt_regulator":
+            return run_shunt_checks(out)
+        return run_checks(out)
     except CheckError as error:
         raise FlowError(f"check: {error}") from None
 

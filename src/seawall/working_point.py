@@ -75,21 +75,41 @@ def class_corners(sizing):
     return chosen
 
 
+def sweep_deck(body, corner, nets, start, least, greatest):
+    """From the working point at the least current, whose nets are nodeset, along the input current."""
+    lines = ["* seawall working point of the shunt module along its input current", *corner_libraries(corner),
+             f".temp {corner['temperature_c']:g}", "", *body, "",
+             f"IIN 0 vout dc {least:g}", "XDUT vout 0 gdrv gsh shunt", "VJOIN gdrv gsh 0",
+             ".nodeset " + " ".join(f"v({net})={start[net]:.6g}" for net in nets),
+             ".options klu rshunt=1e15 reltol=1e-5",
+             "", ".control", "set num_threads=1", f"shell rm -f {RESULTS}",
+             f"dc iin {least:g} {greatest:g} {(greatest - least) / 36:g}", "let last = length(v(vout)) - 1"]
+    for index, net in enumerate(nets):
+        lines += [f"let node_{index} = v({net})[last]", echo(f"node_{index}", f"node_{index}")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def measure(sizing, body, nets, run_dir, workers=1):
-    """Net voltages at the end of the start, by class and input current."""
-    currents = [point["iin_a"] for point in sizing["operating_point"]["points"]]
+    """Net voltages by class at the least current, from the start, and at the greatest, along a sweep."""
+    least, greatest = (point["iin_a"] for point in sizing["operating_point"]["points"])
     chosen = class_corners(sizing)
+    names = [f"node_{index}" for index in range(len(nets))]
 
-    def one(job):
-        tag, current = job
+    def one(tag):
         corner = sizing["corners"][chosen[tag]]
-        values = run_deck(start_deck(body, corner, current, nets), Path(run_dir) / f"{chosen[tag]}_{current:g}",
-                          [f"node_{index}" for index in range(len(nets))])
-        return job, {net: values[f"node_{index}"] for index, net in enumerate(nets)}
+        started = run_deck(start_deck(body, corner, least, nets), Path(run_dir) / f"{chosen[tag]}_start", names)
+        start = {net: started[f"node_{index}"] for index, net in enumerate(nets)}
+        swept = run_deck(sweep_deck(body, corner, nets, start, least, greatest),
+                         Path(run_dir) / f"{chosen[tag]}_sweep", names)
+        return [((tag, least), start),
+                ((tag, greatest), {net: swept[f"node_{index}"] for index, net in enumerate(nets)})]
 
-    jobs = [(tag, current) for tag, _ in CLASSES for current in currents]
+    values = {}
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        return dict(pool.map(one, jobs)), chosen, currents
+        for pairs in pool.map(one, [tag for tag, _ in CLASSES]):
+            values.update(pairs)
+    return values, chosen, (least, greatest)
 
 
 def parameter(net):
@@ -102,7 +122,8 @@ def nodeset_text(values, chosen, currents):
     nets = list(values[("typical", least)])
     lines = [f"* {NODESETS}",
              f"* Written by seawall.working_point from the start of the module at {chosen['low']}, "
-             f"{chosen['typical']} and {chosen['high']}, at {least * 1e3:g} mA and {greatest * 1e3:g} mA. Do not edit.",
+             f"{chosen['typical']} and {chosen['high']} at {least * 1e3:g} mA, swept on to {greatest * 1e3:g} mA. "
+             "Do not edit.",
              "* The corner's vdd picks the class: 2.7 V for the cold, 3.6 V for the hot and 3.3 V for the rest.",
              f"* A bench's iin picks the current, {least * 1e3:g} mA below {split * 1e3:.3g} mA.", ""]
 

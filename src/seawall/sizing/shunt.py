@@ -76,8 +76,19 @@ def mos_coefficients(path=None):
             match = re.search(rf"^\.param\s+{parameter}\s*=\s*(\S+)", text, re.M)
             if match is None:
                 raise SizingError(f"{path.name}: no parameter {parameter}")
-            found[f"{kind}_{name}"] = {"value": float(match.group(1)), "file": path.name, "parameter": parameter}
+            found[f"{kind}_{name}"] = {"value": coefficient(match.group(1), path, parameter), "file": path.name,
+                                       "parameter": parameter}
     return found
+
+
+def coefficient(text, path, parameter):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"{path.name}: {parameter} is {text!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{path.name}: {parameter} is {text!r}, not a positive number")
+    return value
 
 
 def rppd_coefficient(path=None):
@@ -91,7 +102,8 @@ def rppd_coefficient(path=None):
     match = re.search(r"^\+\s*smm_rsh\s*=\s*([0-9.eE+-]+)", text[start:end], re.M)
     if match is None:
         raise SizingError(f"{path.name}: rppd has no smm_rsh")
-    return {"value": float(match.group(1)), "file": path.name, "parameter": "smm_rsh of rppd"}
+    return {"value": coefficient(match.group(1), path, "smm_rsh of rppd"), "file": path.name,
+            "parameter": "smm_rsh of rppd"}
 
 
 # ---------------------------------------------------------------------------
@@ -106,6 +118,14 @@ def whole_divider(gain):
             return round(total) - lower, lower
     raise SizingError(f"divider: no whole count of units up to {MOST_LOWER_UNITS} below the tap gives a gain "
                       f"of {gain:.6g}")
+
+
+def target_of(spec, row, bound):
+    """A bound of one of the spec's targets, which the sizing cannot do without."""
+    for target in spec.targets:
+        if target.row == row and getattr(target, bound) is not None:
+            return getattr(target, bound)
+    raise SizingError(f"targets: the spec gives no {bound} for the row {row}, which the sizing holds")
 
 
 def check_budget(lines, budgets, total):
@@ -539,16 +559,16 @@ class ShuntSizing(DeviceLookups):
         self.loops = {corner.name: {point_name(load, current): self.loop_point(corner, self.tail_ratio, load, current)
                                     for load in LOADS for current in (self.least, self.greatest)}
                       for corner in self.corners}
-        stability = next(target for target in spec.targets if target.row == "stability")
+        stability = target_of(spec, "stability", "min")
         check_phase_margins({name: {point: entry["phase_margin_deg"] for point, entry in points.items()}
-                             for name, points in self.loops.items()}, stability.min)
+                             for name, points in self.loops.items()}, stability)
 
         # regulation budget
         self.regulation = self.budget()
-        regulation = next(target for target in spec.targets if target.row == "regulation")
+        regulation = target_of(spec, "regulation", "max")
         budgets = {"static": spec.static_budget.si, "load": spec.load_budget.si,
                    "offset": self.gain * spec.offset_budget.si}
-        check_budget(self.regulation["lines_v"], budgets, regulation.max / 100 * spec.vout.si)
+        check_budget(self.regulation["lines_v"], budgets, regulation / 100 * spec.vout.si)
 
         # start-up clamp against the ready level and the supply ceiling
         self.ready = {corner.name: self.ready_levels(corner) for corner in self.corners}
