@@ -33,19 +33,19 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - A PMOS pair with an NMOS mirror load tops out near 1.3 V while the mirror gate line has to sit near 2.55 V, so the loop never closes and VREF and idd both leave their limits.
      - A PMOS-input folded cascode drives the gate line from its PMOS cascode side, with the input pair in its own n-well. The tables reach VSB = 2.4 V, and the sizing refuses an output range that misses VDD minus VSG at ss_cold and ff_hot. The shunt device is sized 0.1 V below the error amplifier ceiling.
-     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value (tests/test_tables.py::test_lookup_just_outside_raises, test_gm_id_above_the_curve_raises). The bandgap amplifier is a PMOS-input folded cascode with its output on the PMOS cascode side and its pair in its own n-well (tests/test_instances.py::test_input_pair_sits_in_its_own_well). The sizing refuses an output range that misses the gate line and a gain below 56 dB at any corner (tests/test_sizing.py::test_output_range_bound, test_gain_bound, test_sizing_refuses_a_gain_bound_just_past_its_least_corner, test_sizing_refuses_a_mirror_that_cannot_stay_saturated, test_every_corner_holds_its_bounds). ``make check`` holds MP1 and every other device within 10 % of the ngspice operating point at tt with the amplifier output held, and runs the closed loop at ss_cold and ff_hot (Bandgap sizing record, sections 5 and 6). The dc bench of ``signoff run`` holds VREF after extraction at every locked corner, ss_cold and ff_hot among them (Bandgap sizing record, section 10). The shunt part of the fix comes with the shunt module.
+     - Partly built. The gm/ID tables sweep VSB up to 2.4 V, and a lookup just outside any axis raises an error naming the axis and the value (tests/test_tables.py::test_lookup_just_outside_raises, test_gm_id_above_the_curve_raises). The bandgap amplifier is a PMOS-input folded cascode with its output on the PMOS cascode side and its pair in its own n-well (tests/test_instances.py::test_input_pair_sits_in_its_own_well). The sizing refuses an output range that misses the gate line and a gain below 56 dB at any corner (tests/test_sizing.py::test_output_range_bound, test_gain_bound, test_sizing_refuses_a_gain_bound_just_past_its_least_corner, test_sizing_refuses_a_mirror_that_cannot_stay_saturated, test_every_corner_holds_its_bounds). ``make check`` holds MP1 and every other device within 10 % of the ngspice operating point at tt with the amplifier output held, and runs the closed loop at ss_cold and ff_hot (Bandgap sizing record, sections 5 and 6). The dc bench of ``signoff run`` holds VREF after extraction at every locked corner, ss_cold and ff_hot among them (Bandgap sizing record, section 10). For the shunt module the error amplifier's pair sits in the n-well on VOUT, which lifts its ceiling to 1.58 V at ss_cold, and the sizing refuses a shunt VGS at 10 mA less than 0.1 V below that ceiling at any corner (tests/test_shunt_sizing.py::test_gate_just_past_the_ceiling_fails). ``make check`` holds the amplifier and the shunt device within 10 % of the ngspice operating point at 1 mA and 10 mA (Shunt regulator module sizing record, section 6).
    * - DR2
      - Shunt loop has no compensation over 10 pF to 10 uF
      - critical
      - As the load runs from 10 pF to 10 uF the output pole sweeps across the gate pole, and half of the fourteen load and current points fall below 45 degrees of phase margin.
      - A Miller capacitor of about 20 pF from VOUT to the shunt gate, the error amplifier gm sized at 10 uF and 1 mA, the right-half-plane zero checked at 10 pF and 10 mA, and a loop-gain probe in series with the shunt gate terminal so that every loop is broken.
-     - Not built yet. The loop bench at all fourteen points and seven corners comes with the shunt module.
+     - Built on the schematic. CM is 20.0 pF of cmim from VOUT to GDRV, the tail current is sized at 10 uF and 1 mA for 55 deg at every corner, the right-half-plane zero is written at every point, and the two-node model predicts the margin at all fourteen points and refuses one below 45 deg (tests/test_shunt_sizing.py). The loop bench puts a Tian probe between GDRV and GSH, and ``signoff run`` in ``.ci/run`` at commit 097ce41 measures all 98 points on the schematic with a least margin of 51.3 deg at ff_hot, 10 uF and 1 mA. ``make check`` holds the two ends of the row within 10 deg of the model at tt in that run, 64.5 deg against 65.3 deg and 86.5 deg against 91.6 deg (Shunt regulator module sizing record, section 4). The row stays open after extraction until the module is laid out.
    * - DR3
      - Shunt module has a wrong stable state at start-up
      - critical
      - Until the bandgap runs VREF is zero, so the error amplifier turns the shunt fully on and holds VOUT near 1.2 V, where the bandgap cannot start.
      - A clamp of sg13_hv_nmos diodes drives the shunt gate from VOUT until the bandgap reports ready, and the error amplifier output is held low until then.
-     - Not built yet. The start-up bench, held as a goal at 10 pF and 10 uF, comes with the shunt module.
+     - Built on the schematic. A hold pulls the gate line low and a stack of two sg13_hv_nmos diodes drives it from VOUT until RDY, which needs VREF above n UT ln 32 and VOUT above about 1.55 V. The sizing places the clamp 0.1 V above that level and 0.1 V below 3.6 V at every corner. The start-up bench steps the input current from 0 to 1 mA and to 10 mA in 1 us into 10 pF and 10 uF at ss_cold and ff_hot, and its goals hold the peak at 3.553 V at most and the final VOUT within 0.15 % of its set point in ``.ci/run`` at commit 097ce41 (Shunt regulator module sizing record, section 5). An operating point from zero is not run, because Newton lands in the wrong state of the ready logic. The benches start from nodesets of the state that the module reaches by its own start (Shunt regulator module sizing record, section 7).
    * - DR4
      - VREF window is nearly filled by process spread
      - critical
@@ -69,7 +69,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - major
      - A fault written into the specification either crashes the build or is undone by the sizing, and a settle time taken against the run's own final value passes a core that never started.
      - Each fault patches the instance writer after sizing or the layout writer, and its entry rebuilds the views in the faulted copy. The regulation bench uses the specified G = 9.4286, and the start-up bench settles against the working operating point.
-     - Built for the bandgap. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build`` (tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout). The whole cell takes over the core's instances, so the patch reaches its netlist too, and ``signoff run`` catches it on the drift row, 90.0 mV at ss_cold against 2.6 mV on the clean schematic. The tran bench settles against the working operating point found with a nodeset on the gate line and prints the stop time when VREF never enters the 1 % band (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The startup_device_open patch leaves the drain stub of MSU out of the layout while the netlist keeps the device (tests/test_faults.py::test_startup_device_open_reaches_the_layout_only), its entry rebuilds the views in the copy, and ``signoff run`` catches it on the start-up row at every corner. The divider_resistor_halved fault comes with the shunt module.
+     - Built for the bandgap. The diode_ratio_one patch acts on the instance writer after sizing, and its entry rebuilds netlist, layout and LEF through ``make views-build`` (tests/test_faults.py::test_diode_ratio_one_reaches_netlist_and_layout). The whole cell takes over the core's instances, so the patch reaches its netlist too, and ``signoff run`` catches it on the drift row, 90.0 mV at ss_cold against 2.6 mV on the clean schematic. The tran bench settles against the working operating point found with a nodeset on the gate line and prints the stop time when VREF never enters the 1 % band (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). The startup_device_open patch leaves the drain stub of MSU out of the layout while the netlist keeps the device (tests/test_faults.py::test_startup_device_open_reaches_the_layout_only), its entry rebuilds the views in the copy, and ``signoff run`` catches it on the start-up row at every corner. The divider_resistor_halved patch draws every R5 segment at half length in the instance writer (tests/test_shunt_checks.py::test_divider_resistor_halved_reaches_the_netlist), its entry rebuilds the netlist and the nodesets in the copy, and ``signoff run`` catches it on the regulation row. The regulation bench holds VOUT against 9.4286 times the VREF at 1 mA.
 
 3 Second review of the plan
 ===========================
@@ -87,16 +87,16 @@ A second review of the plan found the two cases below. Both were found by readin
    * - 1
      - shunt regulation
      - An offset budget of about 1 mV sigma for the error amplifier, and an own check that holds the regulation row over mismatch samples.
-     - Not built yet, listed in signoff/pending under shunt:spec:regulation.
+     - Built on the schematic. The sizing refuses an input offset above 0.5 mV sigma, and the regulation_mismatch row holds the regulation figure on 30 fixed-seed samples at tt, 0.368 % at most in ``.ci/run`` at commit 097ce41. The row stays open after extraction until the module is laid out.
    * - 2
      - shunt regulation and stability
      - The module is laid out in this release with 10 mA routes and the divider sensing VOUT at its pin, and both shunt rows are held on the extracted netlist with DRC and LVS.
-     - Not built yet, listed in signoff/pending under shunt:drc.
+     - Not built yet. The module has no layout, so drc, lvs, pex and lef have nothing to judge, and the shunt rows stay open after extraction in signoff/pending.
 
 3.1 Error amplifier offset
 --------------------------
 
-The plan measures the regulation row at each corner without mismatch, so the row can pass while the offset of the error amplifier alone breaks the 1 % limit. A 1 % band is 33 mV at VOUT, and the divider gain of 9.43 brings it down to about 3.5 mV at the amplifier input. With an offset of 2.5 mV sigma that margin is only 1.4 sigma, and about one die in six would miss the row. An offset of about 1 mV sigma puts the margin near 3.5 sigma, and the own check, once built, holds the row over mismatch samples with that offset included.
+The plan measures the regulation row at each corner without mismatch, so the row can pass while the offset of the error amplifier alone breaks the 1 % limit. A 1 % band is 33 mV at VOUT, and the divider gain of 9.43 brings it down to about 3.5 mV at the amplifier input. With an offset of 2.5 mV sigma that margin is only 1.4 sigma, and about one die in six would miss the row. An offset of about 1 mV sigma puts the margin near 3.5 sigma. The module is now sized for 0.5 mV sigma, 0.478 mV by the sizing, and the regulation_mismatch row holds the regulation figure on 30 fixed-seed samples with that offset included.
 
 3.2 Metal between the output pin and the divider
 ------------------------------------------------
@@ -106,7 +106,7 @@ The plan sized the shunt module at netlist level only, where the wiring between 
 4 Review of the changed shunt plan
 ==================================
 
-The fixes of DR8 and DR9 changed the shunt plan, and one more review of the changed parts found the three cases below (Seawall sizer design review, section 4). All three concern the shunt module, which is not built yet, so none of them is covered by a test or a run. Each stays open in signoff/pending under the rows named in the table.
+The fixes of DR8 and DR9 changed the shunt plan, and one more review of the changed parts found the three cases below (Seawall sizer design review, section 4). The module is built at netlist level, so the parts of the fixes that concern its netlist and its benches are covered, and the parts that concern its layout wait for it.
 
 .. list-table::
    :header-rows: 1
@@ -121,14 +121,14 @@ The fixes of DR8 and DR9 changed the shunt plan, and one more review of the chan
      - Regulation budget spends the 1 % twice and leaves out the divider
      - critical
      - One budget for the deviation at every current, with a static line of 4 mV at a DC gain of at least 300, a load line of 5 mV, an offset of 0.5 mV sigma and a divider of 2 um by 20 um units, the random lines counted at 4 sigma. The sizing writes each line and refuses a sum above 33 mV.
-     - Not built yet, open under shunt:spec:regulation, shunt:spec:regulation_mismatch and seawall:shunt:sizing.
+     - Built. The sizing writes the static, load, offset and divider lines and refuses each past its own limit and their sum past 33 mV (tests/test_shunt_sizing.py, the check_budget cases). For specs/shunt.py they are 2.48 mV, 1.68 mV, 4.51 mV sigma and 2.80 mV sigma, 25.4 mV in all. ``signoff run`` in ``.ci/run`` at commit 097ce41 gives a worst regulation of 0.212 % over the seven corners and 0.368 % over 30 samples on the schematic (Shunt regulator module sizing record, section 3).
    * - DR11
      - Loop-gain probe has no place in the extracted netlist
      - major
      - The loop break is two ports, GDRV and GSH, drawn apart and labelled in the top cell. The loop bench puts its probe between them and the other benches join them with a 0 V source.
-     - Not built yet, open under shunt:spec:stability and shunt:lvs.
+     - Built at netlist level. GDRV and GSH are ports of the cell, the loop bench places its Tian probe between them and the other benches join them with a 0 V source. Drawing them apart and labelling them comes with the layout, open under shunt:spec:stability.
    * - DR12
      - Kelvin sense covers VOUT but not ground, and the bench cannot see a ground error
      - major
      - A star ground at the VSS pin, with the shunt source on its own track and the bandgap ground, the foot of R6 and the amplifier return on another. The regulation bench holds VOUT against 9.4286 times the VREF at 1 mA and prints the change of VREF over the sweep.
-     - Not built yet, open under shunt:spec:regulation and shunt:drc.
+     - The bench part is built. The regulation bench holds VOUT against 9.4286 times the VREF at 1 mA and prints the change of VREF over the sweep, below 0.1 uV at every corner on the schematic in that run. The star ground and its test variant with 0.5 ohm shared come with the layout, open under shunt:spec:regulation.

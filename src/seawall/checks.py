@@ -314,10 +314,15 @@ def run_checks(block_dir, cell="bandgap"):
               "passed": (operating_point["passed"] and symbolic["passed"] and rings["passed"] and lvs["passed"]
                          and all(row["passed"] for row in corners.values()))}
 
+    return write_checks(block_dir, result)
+
+
+def write_checks(block_dir, result):
+    """checks.json of a block, replaced whole."""
     handle, temporary = tempfile.mkstemp(dir=block_dir, prefix=".checks.")
     with os.fdopen(handle, "w") as stream:
         json.dump(result, stream, indent=1, sort_keys=True)
         stream.write("\n")
     os.chmod(temporary, 0o644)
-    os.replace(temporary, block_dir / "checks.json")
+    os.replace(temporary, Path(block_dir) / "checks.json")
     return result

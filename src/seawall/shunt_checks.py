@@ -2,11 +2,8 @@
 # shunt_checks.py   sized shunt module held against ngspice
 # ---------------------------------------------------------------------------
 
-import json
 import math
-import os
 import re
-import tempfile
 from pathlib import Path
 
 from seawall.checks import (
@@ -19,6 +16,7 @@ from seawall.checks import (
     key,
     read_json,
     run_deck,
+    write_checks,
 )
 from seawall.kit import KitError, run_ngspice
 
@@ -208,11 +206,4 @@ def run_checks(block_dir):
     result = {"cell": CELL, "generator": "seawall.shunt_checks against ngspice",
               "operating_point": operating_point, "loop": loop, "load_line": load_line,
               "passed": operating_point["passed"] and loop["passed"] and load_line["passed"]}
-
-    handle, temporary = tempfile.mkstemp(dir=block_dir, prefix=".checks.")
-    with os.fdopen(handle, "w") as stream:
-        json.dump(result, stream, indent=1, sort_keys=True)
-        stream.write("\n")
-    os.chmod(temporary, 0o644)
-    os.replace(temporary, block_dir / "checks.json")
-    return result
+    return write_checks(block_dir, result)

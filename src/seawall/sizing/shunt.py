@@ -426,6 +426,8 @@ class ShuntSizing(DeviceLookups):
         """Every current drawn from VOUT but the shunt's, in amperes."""
         vout = self.vout(corner)
         bias = self.bias_current(corner)
+
+        # the amplifier's tail and the tails of the two ready comparators
         sources = bias / ratio * 3
         drive = min(vout, self.pmos.grid.vgs_stop)
         pull_up = self.figures(self.pmos, corner, self.source_unit, drive, drive - LOGIC_LOW)["id"]
@@ -603,17 +605,16 @@ def predictions(sizing, current):
     shunt_current = current - sizing.quiescent(corner, ratio)
     shunt = sizing.shunt_point(corner, shunt_current)
     amplifier = sizing.amplifier(corner, tail, shunt["vgs"])
-    lookups = sizing
-    nb = lookups.diode_gate(sizing.nmos, corner, sizing.bias_diode, bias)
+    nb = sizing.diode_gate(sizing.nmos, corner, sizing.bias_diode, bias)
     source = sizing.source_unit
     reference = dict(source, w=source["w"] * ratio, fingers=ratio)
-    vsg = lookups.diode_gate(sizing.pmos, corner, reference, bias)
-    unit_shunt = lookups.figures(sizing.nmos, corner, sizing.shunt_unit, shunt["vgs"], sizing.shunt_vds(corner))
+    vsg = sizing.diode_gate(sizing.pmos, corner, reference, bias)
+    unit_shunt = sizing.figures(sizing.nmos, corner, sizing.shunt_unit, shunt["vgs"], sizing.shunt_vds(corner))
     return {
-        "MB1":   saturated(NMOS, lookups.figures(sizing.nmos, corner, sizing.bias_diode, nb, nb)),
-        "MB2":   saturated(NMOS, lookups.figures(sizing.nmos, corner, sizing.bias_diode, nb, vout - vsg)),
-        "MB3":   saturated(PMOS, lookups.figures(sizing.pmos, corner, reference, vsg, vsg)),
-        "MPT":   saturated(PMOS, lookups.figures(sizing.pmos, corner, source, vsg, vout - amplifier["tail_v"])),
+        "MB1":   saturated(NMOS, sizing.figures(sizing.nmos, corner, sizing.bias_diode, nb, nb)),
+        "MB2":   saturated(NMOS, sizing.figures(sizing.nmos, corner, sizing.bias_diode, nb, vout - vsg)),
+        "MB3":   saturated(PMOS, sizing.figures(sizing.pmos, corner, reference, vsg, vsg)),
+        "MPT":   saturated(PMOS, sizing.figures(sizing.pmos, corner, source, vsg, vout - amplifier["tail_v"])),
         "MEA1":  saturated(PMOS, amplifier["pair"]),
         "MEA2":  saturated(PMOS, amplifier["pair"]),
         "MEN1":  saturated(NMOS, amplifier["diode"]),

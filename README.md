@@ -23,11 +23,13 @@ Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centr
 | VBG | top of R2, whose foot is M3, the bandgap voltage before the divider |
 | VSS | ground, the guard ring and every dummy device |
 
-The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GATE and VBG are labelled in its top cell for probing. Its layout places the core as a subcell and the other devices in rows of single-finger units beside it: the NMOS sinks, biases and start-up switch, the start-up sense, the input pair as ABBA in its own n-well on TAIL, and three rows of interdigitated PMOS mirrors and cascodes inside an ntap ring on VDD. The divider, the start-up pull-up and the three CC units stand in a second column. Each row has a channel of Metal3 tracks above it, every terminal reaches its track on a Metal2 stub, and a Metal4 bus for each column joins the tracks of one net, with the nodes of high impedance placed away from VDD behind VSS. The placement pieces sit in src/seawall/layout/pieces.py and each cell has one floorplan there (Bandgap sizing record, section 9). The shunt regulator module and the OTA follow in later steps.
+The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GATE and VBG are labelled in its top cell for probing. Its layout places the core as a subcell and the other devices in rows of single-finger units beside it: the NMOS sinks, biases and start-up switch, the start-up sense, the input pair as ABBA in its own n-well on TAIL, and three rows of interdigitated PMOS mirrors and cascodes inside an ntap ring on VDD. The divider, the start-up pull-up and the three CC units stand in a second column. Each row has a channel of Metal3 tracks above it, every terminal reaches its track on a Metal2 stub, and a Metal4 bus for each column joins the tracks of one net, with the nodes of high impedance placed away from VDD behind VSS. The placement pieces sit in src/seawall/layout/pieces.py and each cell has one floorplan there (Bandgap sizing record, section 9).
 
 The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the seven locked corners, and every binding row is met there. The units of M2 are drawn at 0.6 um against 1 um for M1, so the threshold difference of the pair falls at the slow corners as VGS3 rises, and VREF stays between 347.5 mV and 352.4 mV over all seven corners after extraction, where equal lengths spread it over 45 mV. Three design changes were built and measured to that end, and the record of each stands in the Bandgap sizing record, section 14. `make crossings` runs the dc and tran benches once at the crossings beside the locked corners and writes the crossings report to doc/, outside CI.
 
-`make check` holds the sized block against ngspice and its layouts against their guard ring and their netlists. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array, and the cell must match its own netlist in the kit's KLayout LVS deck. It writes build/bandgap/checks.json and fails when any of these misses.
+The second block is the shunt regulator module of the same paper, section 2.3, sized for 10 mA per module and specified in specs/shunt.py. An input current flows into VOUT, a divider of 59 and 7 unit rppd segments returns VOUT divided by G = 9.4286 to a PMOS-input error amplifier, and the amplifier drives an sg13_hv_nmos shunt device of 27 units that sinks what the module does not use. The bandgap cell is supplied from VOUT and gives VREF. A 20 pF Miller capacitor from VOUT to the gate line holds the loop stable from 10 pF to 10 uF, and until VREF is valid and VOUT has passed about 1.55 V a hold pulls the gate line low while two NMOS diodes clamp VOUT into it. The sizing draws the tail current of the amplifier from the 10 uF, 1 mA end, predicts the phase margin at the fourteen points of the stability row from a two-node model, writes the regulation budget line by line and refuses a sum above 33 mV. The cell shunt has the ports VOUT, VSS, GDRV and GSH, the last two being the two sides of the loop break, which the level above joins. It is held at netlist level in this step, and its layout follows later. Newton finds its working point only from close by, so `make all` starts the module in ngspice at a cold, a typical and a hot corner and writes the nodesets that the benches under benches/shunt/ include. The module, its predictions and its runs are described in the Shunt regulator module sizing record.
+
+`make check` holds the sized block against ngspice and its layouts against their guard ring and their netlists. Every predicted ID and gm must lie within 10 % of an operating point at mos_tt, 27 C and 3.3 V, the predicted VREF and supply current within 2 mV and 10 % of a closed-loop run at every locked corner, and the sympy model of VREF within 2 mV of that run at tt and ff_hot. In the GDS of each laid-out cell a closed ptap ring on VSS must surround the diode array, and the cell must match its own netlist in the kit's KLayout LVS deck. It writes build/bandgap/checks.json and fails when any of these misses. For the shunt module it holds the predicted ID and gm within 10 % of the closed module at tt, 1 mA and 10 mA, the phase margin of the loop bench within 10 deg of the two-node model at 10 uF, 1 mA and at 10 pF, 10 mA, with the unity crossing within 20 % at 10 uF, and the load line that the loop gain predicts within 20 % of the swept one. It writes build/shunt/checks.json.
 
 The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands the kit's run_lvs.py the GDS of each laid-out cell and an LVS form of its netlist, build/bandgap/lvs/CELL.lvs.spice. The form is written from the same instances as the netlist, with the M, R and C lines that the deck's reader turns into devices, because the deck makes an empty subcircuit of every X line. Every device that a layout draws stands in its instance list, the dummies of the rows and resistor banks included, so that both sides hold the same devices. Ports are labelled on the text datatype of their metal as well as on the pin datatype, since the deck takes port names only from text, and the probed nets GATE and VBG keep labels on the drawing datatype, which make no ports. Both cells match in deep mode, where the deck flattens the core into the whole cell because the whole cell's netlist holds the core's devices directly, so no cell needs a flat run. In deep mode the deck keeps a device whose terminals all sit on one net, so the LVS form keeps the shorted dummies too. run_lvs.py exits with 0 after a mismatch, so the verdict is read from the .lvsdb through KLayout's Python API and from the deck's log, and a cell passes only when both report a match and the runner exited with 0. checks.json records for each cell the mode, the devices of the schematic, the combined devices, nets and pins that matched, and the run time, which was 3.4 s for bandgap_core and 4.2 s for bandgap in `.ci/run` at commit 59e297a.
 
@@ -77,7 +79,9 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in the run of attempt 3 (Bandgap sizing record, section 14) signoff's LVS matched 531 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the shunt module, the stretch row of area and the project items not yet built.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in the run of attempt 3 (Bandgap sizing record, section 14) signoff's LVS matched 531 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the stretch row of area and the project items not yet built.
+
+The shunt module is judged by `signoff run signoff/shunt.toml`, which ends in SIGNOFF OPEN. The module has no layout yet, so drc, lvs, pex and lef have nothing to judge, and the three binding rows are measured on the schematic only, where all three are met. They stay open in signoff/pending until the layout is extracted. The start-up at ss_cold and ff_hot is held by two goals on stretch rows of signoff/shunt.toml, the planted fault divider_resistor_halved is caught on the regulation row, and the committed netlist equals the built one.
 
 ## 4 Repository
 
@@ -85,17 +89,17 @@ The repository is laid out as in the table below.
 
 | Path | Holds |
 |---|---|
-| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the guard ring check of guard_ring, the KLayout LVS of lvs, the sympy model of symbolic, the Verilog-A model of veriloga with its check in model_check, the charts of plot and the datasheet of datasheet |
+| src/seawall/     | the package, with the stages spec, tables, calibration, core, sizing, instances, netlist, lef and checks, the shunt module's checks of shunt_checks and its nodesets of working_point, the guard ring check of guard_ring, the KLayout LVS of lvs, the sympy model of symbolic, the Verilog-A model of veriloga with its check in model_check, the charts of plot and the datasheet of datasheet |
 | src/seawall/layout/ | the layout writers that KLayout runs: drawing primitives, placement pieces and one floorplan a cell |
 | specs/           | one specification module a block |
 | benches/         | the ngspice benches of each block under benches/NAME/ |
 | signoff/         | the sign-off configurations, the locked limits copies and the pending list |
 | views/           | committed small views of each block, the netlists, the LEF and the Verilog-A model, compared with the built ones at sign-off |
-| doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, the crossings report, and the datasheets under doc/datasheets/ |
+| doc/             | the design review record, the description of the gm/ID tables with one of their charts, the bandgap sizing record, the shunt regulator module sizing record, the crossings report, and the datasheets under doc/datasheets/ |
 | tests/           | the pytest tests |
 | tests/cases/     | inputs written for the tests, such as the refused specifications, a sizing case, a stand-in for run_lvs.py and a stand-in sign-off run for the datasheet |
 | tests/fixtures/  | files taken from elsewhere, the LVS section of a signoff report.json whose device counts the KLayout LVS is compared with, and the report, tables and checks.json of a bandgap sign-off run that the datasheet reads |
-| tests/faults/    | the planted fault patches, diode_ratio_one on the instance writer and startup_device_open on the layout writer, and a patch that the tests apply to check the tran bench |
+| tests/faults/    | the planted fault patches, diode_ratio_one and divider_resistor_halved on the instance writer and startup_device_open on the layout writer, and a patch that the tests apply to check the tran bench |
 | Makefile         | the targets of section 5 |
 | .ci/run          | the CI job |
 
@@ -105,7 +109,9 @@ The Makefile offers the targets in the table below. Each writes only under build
 
 | Target | Action |
 |---|---|
-| all         | sweeps the tables unless current, sizes the bandgap from specs/bandgap.py and writes every view, creating .venv on first use |
+| all         | sweeps the tables unless current, sizes the bandgap from specs/bandgap.py and writes every view, then runs shunt, creating .venv on first use |
+| shunt       | sizes the shunt module from specs/shunt.py, writes its netlist and the nodesets of its working point into build/shunt/ |
+| shunt-views-build | writes the module's netlist and nodesets again from an existing sizing.json, the rebuild step of its planted fault |
 | tables      | sweeps the gm/ID tables into build/tables/ unless they are current |
 | plot-tables | draws gm/ID and gm/gds of both devices against ID/W into build/tables/plots/ |
 | table-rate  | times one swept deck against one ngspice run a point on a small subset |
@@ -114,16 +120,16 @@ The Makefile offers the targets in the table below. Each writes only under build
 | layout      | writes the GDS of each laid-out cell through KLayout |
 | lef         | writes the LEF abstract of each laid-out cell from its GDS |
 | views-build | runs netlist, layout and lef on an existing sizing.json, the rebuild step of the planted faults |
-| check       | holds the sized bandgap against ngspice, runs the KLayout LVS and writes build/bandgap/checks.json |
+| check       | holds the sized bandgap against ngspice, runs the KLayout LVS and writes build/bandgap/checks.json, then holds the shunt module and writes build/shunt/checks.json |
 | lvs         | runs the KLayout LVS of each laid-out cell alone |
 | extract     | extracts R and C of each laid-out cell with klayout-pex into build/bandgap/CELL.kpex.spice, installing klayout-pex into .kpex/ on first use |
 | kpex-corners | prints VREF and the supply current of the whole block's KLayout extraction at every locked corner |
 | extract-signed | extracts again only the cells whose KLayout extraction signoff takes, the step that follows views-build in the planted faults |
 | crossings   | runs the dc and tran benches at the crossings beside the locked corners and writes doc/crossings.rst, outside CI |
-| views       | runs all and model and copies the built SPICE, LEF and Verilog-A into views/bandgap/ |
+| views       | runs all and model and copies the built SPICE, LEF and Verilog-A into views/bandgap/ and the shunt netlist into views/shunt/ |
 | model       | fits the Verilog-A model to ngspice runs of the netlist and compiles it with openvaf into build/bandgap/bandgap.osdi |
 | model-check | holds the compiled model against the netlist in ngspice and writes build/bandgap/model_check.json |
 | test        | runs the pytest suite |
-| signoff     | runs `signoff run signoff/bandgap.toml` |
+| signoff     | runs `signoff run` on signoff/bandgap.toml and signoff/shunt.toml |
 | datasheet   | writes doc/datasheets/bandgap.md and its two figures from the sign-off run in build/signoff/bandgap, or into the folder that DATASHEETS names |
 | clean       | removes build/ |
