@@ -39,7 +39,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - critical
      - As the load runs from 10 pF to 10 uF the output pole sweeps across the gate pole, and half of the fourteen load and current points fall below 45 degrees of phase margin.
      - A Miller capacitor of about 20 pF from VOUT to the shunt gate, the error amplifier gm sized at 10 uF and 1 mA, the right-half-plane zero checked at 10 pF and 10 mA, and a loop-gain probe in series with the shunt gate terminal so that every loop is broken.
-     - Built on the schematic. CM is 20.0 pF of cmim from VOUT to GDRV, the tail current is sized at 10 uF and 1 mA for 55 deg at every corner, the right-half-plane zero is written at every point, and the two-node model predicts the margin at all fourteen points and refuses one below 45 deg (tests/test_shunt_sizing.py). The loop bench puts a Tian probe between GDRV and GSH, and ``signoff run`` in ``.ci/run`` at commit 097ce41 measures all 98 points on the schematic with a least margin of 51.3 deg at ff_hot, 10 uF and 1 mA. ``make check`` holds the two ends of the row within 10 deg of the model at tt in that run, 64.5 deg against 65.3 deg and 86.5 deg against 91.6 deg (Shunt regulator module sizing record, section 4). The row stays open after extraction until the module is laid out.
+     - Built on the schematic. CM is 20.0 pF of cmim from VOUT to GDRV, the tail current is sized at 10 uF and 1 mA for 55 deg at every corner, the right-half-plane zero is written at every point and refused below ten times the main crossing at 10 pF and 10 mA (tests/test_shunt_sizing.py::test_zero_just_past_the_spread_fails), and the two-node model predicts the margin at all fourteen points and refuses one below 45 deg (tests/test_shunt_sizing.py). The loop bench puts a Tian probe between GDRV and GSH, and ``signoff run`` in ``.ci/run`` at commit 097ce41 measures all 98 points on the schematic with a least margin of 51.3 deg at ff_hot, 10 uF and 1 mA. ``make check`` holds the two ends of the row within 10 deg of the model at tt in that run, 64.5 deg against 65.3 deg and 86.5 deg against 91.6 deg (Shunt regulator module sizing record, section 4). The row stays open after extraction until the module is laid out.
    * - DR3
      - Shunt module has a wrong stable state at start-up
      - critical

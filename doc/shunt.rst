@@ -229,7 +229,7 @@ The loop bench breaks the loop between GDRV and GSH with a Tian probe and gives 
      - 91.6 deg
      - 86.4 deg
 
-At 10 uF the output pole lies below the main crossing near 300 Hz, so the margin is that of the gate-line pole against the output pole. At 10 pF the local path through CM crosses near 1 GHz with one pole, and the right-half-plane zero gm/CM of the shunt, 0.88 GHz at 10 mA and tt, lies beyond the 300 Hz of the main loop. The model leaves out the drain junction of the shunt device, which adds to the load at 1 GHz, so its crossing there lies 23 % above the measured 1.019 GHz at tt.
+At 10 uF the output pole lies below the main crossing near 300 Hz, so the margin is that of the gate-line pole against the output pole. At 10 pF the local path through CM crosses near 1 GHz with one pole. The main loop there crosses at gm beta / CM of the error amplifier, 166 Hz at tt, and the right-half-plane zero gm/CM of the shunt lies at 0.88 GHz at 10 mA. The sizing refuses a zero less than ten times the main crossing at any corner, and its least ratio for specs/shunt.py is 3.5 million at ff_hot (tests/test_shunt_sizing.py, the check_zero cases). The model leaves out the drain junction of the shunt device, which adds to the load at 1 GHz, so its crossing there lies 23 % above the measured 1.019 GHz at tt.
 
 ``make check`` runs the loop bench at tt at both ends and holds the margin within 10 deg of the model at both and the crossing within 20 % at 10 uF. It also takes the loop gain at 1 mA and 10 mA, 80.57 dB and 79.36 dB, with the model's open-loop resistance at VOUT, integrates Rol / (1 + T) as a power of the current, and holds that prediction of the load line, 0.646 mV, within 20 % of the swept 0.587 mV.
 

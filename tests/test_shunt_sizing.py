@@ -24,6 +24,7 @@ from seawall.sizing.shunt import (
     check_ceiling,
     check_clamp,
     check_phase_margins,
+    check_zero,
     loop_gain,
     margin_of,
     mos_coefficients,
@@ -201,6 +202,42 @@ def test_clamp_just_inside_passes(first, low, high):
 def test_clamp_just_past_fails(first, low, high, wording):
     with pytest.raises(SizingError, match=f"^clamp: holds VOUT at .* V at ff_hot, not 0.1 V {wording}"):
         check_clamp(ordered(clamp_levels(low, high), first), READY, SUPPLY, MARGIN)
+
+
+# ---------------------------------------------------------------------------
+# Right-half-plane zero
+# ---------------------------------------------------------------------------
+
+UNITIES = {"tt": 170.0, "ff_hot": 260.0}
+SPREAD  = 10.0
+
+
+def zeros(offset):
+    return {"tt": 8.8e8, "ff_hot": SPREAD * UNITIES["ff_hot"] * (1 + offset)}
+
+
+@pytest.mark.parametrize("first", ["tt", "ff_hot"])
+def test_zero_just_inside_the_spread_passes(first):
+    check_zero(ordered(zeros(1e-3), first), UNITIES, SPREAD)
+
+
+@pytest.mark.parametrize("first", ["tt", "ff_hot"])
+def test_zero_just_past_the_spread_fails(first):
+    with pytest.raises(SizingError, match=r"^loop: the right-half-plane zero at 2597 Hz at ff_hot is not 10 times"):
+        check_zero(ordered(zeros(-1e-3), first), UNITIES, SPREAD)
+
+
+@pytest.mark.parametrize("table", ["zeros", "unities"])
+def test_nan_zero_or_crossing_fails(table):
+    values = {"zeros": zeros(1e-3), "unities": dict(UNITIES)}
+    values[table]["ff_hot"] = float("nan")
+    with pytest.raises(SizingError, match="at ff_hot"):
+        check_zero(values["zeros"], values["unities"], SPREAD)
+
+
+def test_zero_without_its_crossing_fails():
+    with pytest.raises(KeyError, match="ff_hot"):
+        check_zero(zeros(1e-3), {"tt": UNITIES["tt"]}, SPREAD)
 
 
 # ---------------------------------------------------------------------------

@@ -47,6 +47,9 @@ PULL_UP_WIDTH    = 0.5e-6
 PULL_UP_LENGTH   = 50e-6
 TAIL_RATIOS      = range(4, 61)
 
+# least ratio of the right-half-plane zero to the crossing of the divider path
+ZERO_SPREAD      = 10.0
+
 # drain of the NAND pull-down at its low level, a nodeset only
 LOGIC_LOW        = 0.08
 
@@ -154,6 +157,15 @@ def check_phase_margins(margins, least):
     if worst[0] < least:
         raise SizingError(f"loop: predicted phase margin of {worst[0]:.1f} deg at {worst[1]} {worst[2]}, below "
                           f"{least:g} deg")
+
+
+def check_zero(zeros, unities, spread):
+    """The right-half-plane zero gm/CM at least spread times above the main loop's crossing at every corner."""
+    for corner, zero in zeros.items():
+        unity = unities[corner]
+        if not zero >= spread * unity:
+            raise SizingError(f"loop: the right-half-plane zero at {zero:.4g} Hz at {corner} is not {spread:g} times "
+                              f"the main crossing at {unity:.4g} Hz")
 
 
 def check_ceiling(gates, ceilings, margin):
@@ -389,6 +401,7 @@ class ShuntSizing(DeviceLookups):
         gain_db, unity, margin = margin_of(loop_gain(point, MODEL_FREQUENCIES), MODEL_FREQUENCIES)
         return {"model": point, "loop_gain_db": gain_db, "unity_hz": unity, "phase_margin_deg": margin,
                 "rhp_zero_hz": shunt["gm"] / (2 * math.pi * self.compensation["farads"]),
+                "main_unity_hz": point["gm1"] * self.beta / (2 * math.pi * self.compensation["farads"]),
                 "open_loop_ohms": 1 / g2, "vout_v": vout}
 
     def size_tail(self):
@@ -565,6 +578,11 @@ class ShuntSizing(DeviceLookups):
         check_phase_margins({name: {point: entry["phase_margin_deg"] for point, entry in points.items()}
                              for name, points in self.loops.items()}, stability)
 
+        # right-half-plane zero at the 10 pF, 10 mA end
+        end = point_name(self.loads[0], self.greatest)
+        check_zero({name: points[end]["rhp_zero_hz"] for name, points in self.loops.items()},
+                   {name: points[end]["main_unity_hz"] for name, points in self.loops.items()}, ZERO_SPREAD)
+
         # regulation budget
         self.regulation = self.budget()
         regulation = target_of(spec, "regulation", "max")
@@ -683,7 +701,7 @@ def size_module(spec, tables, corners, reference, sheets, coefficients):
                                              "tail_v": end["amplifier"]["tail_v"]}
                      for current, end in ends.items()},
             "loop": {point: {key: entry[key] for key in ("loop_gain_db", "unity_hz", "phase_margin_deg",
-                                                         "rhp_zero_hz", "open_loop_ohms")}
+                                                         "rhp_zero_hz", "main_unity_hz", "open_loop_ohms")}
                      for point, entry in sizing.loops[corner.name].items()},
             "ready": sizing.ready[corner.name],
             "clamp_v": list(sizing.clamp[corner.name]),
