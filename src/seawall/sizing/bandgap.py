@@ -22,6 +22,7 @@ from seawall.sizing.common import (
     SizingError,
     at_corners,
     check_gain,
+    check_inputs,
     check_output_range,
     check_saturation,
     device,
@@ -798,11 +799,7 @@ def calibrate_sheets(spec, run_dir):
 
 def write_sizing(spec, corners, out_dir, tables):
     out_dir = Path(out_dir)
-    missing = [device for device in (NMOS, PMOS) if device not in tables]
-    if missing:
-        raise SizingError(f"the tables hold no {', '.join(missing)}")
-    if not any(corner.name == TYPICAL for corner in corners):
-        raise SizingError(f"the corners hold no {TYPICAL}")
+    check_inputs(tables, corners)
 
     sheets = calibrate_sheets(spec, out_dir / "runs")
     result = {"block": spec.name, "kit": spec.kit, "topology": spec.topology,

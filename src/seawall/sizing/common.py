@@ -145,6 +145,15 @@ def check_saturation(figures, corners):
                                   f"{vdsat:.3f} V plus {SATURATION_SPARE:g} V")
 
 
+def check_inputs(tables, corners):
+    """Both device tables and the typical corner present."""
+    missing = [kind for kind in (NMOS, PMOS) if kind not in tables]
+    if missing:
+        raise SizingError(f"the tables hold no {', '.join(missing)}")
+    if not any(corner.name == TYPICAL for corner in corners):
+        raise SizingError(f"the corners hold no {TYPICAL}")
+
+
 def lookup_failure(name, length, error):
     """A failed table lookup as a refusal naming the length and the axis at fault."""
     axis = getattr(error, "axis", None)

@@ -17,6 +17,7 @@ from seawall.sizing.common import (
     TYPICAL,
     DeviceLookups,
     SizingError,
+    check_inputs,
     device,
     failed_lookup,
     finite,
@@ -769,11 +770,7 @@ def read_reference(out_dir, name):
 
 def write_sizing(spec, corners, out_dir, tables):
     out_dir = Path(out_dir)
-    missing = [kind for kind in (NMOS, PMOS) if kind not in tables]
-    if missing:
-        raise SizingError(f"the tables hold no {', '.join(missing)}")
-    if not any(corner.name == TYPICAL for corner in corners):
-        raise SizingError(f"the corners hold no {TYPICAL}")
+    check_inputs(tables, corners)
 
     reference = read_reference(out_dir, spec.reference)
     try:
