@@ -8,7 +8,7 @@ import shutil
 import pytest
 
 from conftest import REPOSITORY, seawall
-from seawall.checks import (CheckError, cell_body, check_symbolic, compare_operating_point, corner_holds,
+from seawall.checks import (CheckError, cell_body, read_json, check_symbolic, compare_operating_point, corner_holds,
                             read_results)
 
 CURRENT = 1e-6
@@ -292,3 +292,34 @@ def test_damaged_sizing(sized, tmp_path):
     assert result.returncode != 0
     assert "sizing.json" in result.stderr
     assert not (block / "checks.json").exists()
+
+
+# ---------------------------------------------------------------------------
+# JSON reader shared with the datasheet
+# ---------------------------------------------------------------------------
+
+class ReaderError(Exception):
+    pass
+
+
+@pytest.mark.parametrize("text, message", [
+    (None,        "report is missing"),
+    ("{\"a\": ",  "report cannot be read as JSON"),
+    ("[1, 2]",    "report does not hold an object"),
+], ids=["missing", "garbled", "not_an_object"])
+def test_reader_refuses_with_the_callers_error(tmp_path, text, message):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+
+    with pytest.raises(ReaderError, match=message):
+        read_json(path, "report", ReaderError)
+    with pytest.raises(CheckError, match=message):
+        read_json(path, "report")
+
+
+def test_reader_returns_the_object(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"verdict": "pass"}')
+
+    assert read_json(path, "report", ReaderError) == {"verdict": "pass"}

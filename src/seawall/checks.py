@@ -34,16 +34,17 @@ class CheckError(Exception):
 # Inputs
 # ---------------------------------------------------------------------------
 
-def read_json(path, what):
+def read_json(path, what, error=CheckError):
+    """The object of a JSON file, refused with the error class of the caller."""
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"{path}: {what} is missing")
+        raise error(f"{path}: {what} is missing")
     try:
         document = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path}: {what} cannot be read ({error})") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as reason:
+        raise error(f"{path}: {what} cannot be read as JSON ({reason})") from None
     if not isinstance(document, dict):
-        raise CheckError(f"{path}: {what} does not hold an object")
+        raise error(f"{path}: {what} does not hold an object")
     return document
 
 

@@ -5,7 +5,6 @@
 import csv
 import dataclasses
 import hashlib
-import json
 import math
 import os
 import re
@@ -23,6 +22,7 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt
 
+from seawall.checks import read_json
 from seawall.kit import KIT, RESULT, pdk_root
 
 SOFTWARE       = "seawall.datasheet"
@@ -30,8 +30,10 @@ FIGURE_SIZE    = (10.0, 4.4)
 DPI            = 120
 COLOURMAP      = "tab10"
 LEGEND_COLUMNS = 7
-DIGITS         = 5
 AGREEMENT      = 1e-6
+AGREEMENT_ZERO = 1e-12
+SAME_WORST     = 1e-9
+DIGEST         = re.compile(r"[0-9a-f]{64}")
 TABLE_HEAD     = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEAD    = ["row", "where", "value", "unit", "netlist"]
 
@@ -65,6 +67,7 @@ class Block:
     design: tuple
     ports: tuple
     curves: tuple
+    resolutions: dict
 
 
 BANDGAP = Block(
@@ -94,6 +97,24 @@ BANDGAP = Block(
         Curve(row="line", name="vref_supply", title="VREF against supply",
               axis="VDD (V)", scale="v-sweep", change_unit="uV", change_factor=1e6),
     ),
+
+    # Each figure is given to the step that its bench resolves, a power of ten
+    # in the row's unit. The spans of the line bench are a few uV, and ngspice
+    # holds node voltages to its vntol of 1 uV, so line keeps one more digit
+    # than the other voltages. The sigma of 30 mismatch samples is known to
+    # about 13 %, so mismatch keeps one digit less.
+    resolutions={
+        "vref":          (0.01,  "mV"),
+        "drift":         (0.01,  "mV"),
+        "line":          (0.001, "mV"),
+        "psrr":          (0.1,   "dB"),
+        "idd":           (0.01,  "uA"),
+        "startup":       (0.01,  "us"),
+        "psrr_1meg":     (0.1,   "dB"),
+        "mismatch":      (0.1,   "mV"),
+        "area":          (1,     "um2"),
+        "digital_noise": (0.01,  "mV"),
+    },
 )
 
 BLOCKS = {"bandgap": BANDGAP}
@@ -134,19 +155,6 @@ def is_list(value):
 
 def is_flag(value):
     return isinstance(value, bool)
-
-
-def read_json(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: file is missing")
-    try:
-        document = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DatasheetError(f"{path}: cannot be read as JSON ({error})") from None
-    if not isinstance(document, dict):
-        raise DatasheetError(f"{path}: does not hold a table of fields")
-    return document
 
 
 # ---------------------------------------------------------------------------
@@ -261,7 +269,7 @@ def typical_corner(configuration):
 # ---------------------------------------------------------------------------
 
 def read_report(path):
-    report = read_json(path)
+    report = read_json(path, "file", DatasheetError)
     field(report, path, is_text, "a version", "version")
     field(report, path, is_text, "a verdict", "verdict")
     field(report, path, is_flag, "true or false", "release")
@@ -291,26 +299,36 @@ def read_table(path, configuration):
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: file is missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or split_cells(lines[0]) != TABLE_HEAD:
+    lines = [(number, line) for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1)
+             if line.strip()]
+    if not lines or split_cells(lines[0][1]) != TABLE_HEAD:
         raise DatasheetError(f"{path}: the heading is not | {' | '.join(TABLE_HEAD)} |")
-    by_about = {row.about: row.name for row in configuration.rows}
+    by_about = {row.about: row for row in configuration.rows}
     table = {}
-    for number, line in enumerate(lines[2:], start=3):
+    for number, line in lines[2:]:
         cells = split_cells(line)
         if len(cells) != len(TABLE_HEAD):
             raise DatasheetError(f"{path}:{number}: has {len(cells)} cells, not {len(TABLE_HEAD)}")
         entry = dict(zip(TABLE_HEAD, cells))
-        if entry["Row"] not in by_about:
+        row = by_about.get(entry["Row"])
+        if row is None:
             raise DatasheetError(f"{path}:{number}: row {entry['Row']!r} is no [[spec]] row of {configuration.path}")
+        if row.name in table:
+            raise DatasheetError(f"{path}:{number}: row {entry['Row']!r} is given a second time")
         status = entry["Status"].removesuffix(" (stretch)")
+
+        # worst value, which a row not measured leaves empty
         worst = None
         if entry["Worst"]:
             try:
                 worst = float(entry["Worst"])
             except ValueError:
                 raise DatasheetError(f"{path}:{number}: Worst {entry['Worst']!r} is not a number") from None
-        table[by_about[entry["Row"]]] = {"status": status, "worst": worst, "where": entry["Where"]}
+            if not math.isfinite(worst):
+                raise DatasheetError(f"{path}:{number}: Worst {entry['Worst']!r} is not finite")
+            if entry["Unit"] != row.unit:
+                raise DatasheetError(f"{path}:{number}: unit {entry['Unit']!r} of row {row.name} is not {row.unit!r}")
+        table[row.name] = {"status": status, "worst": worst, "where": entry["Where"]}
     return table
 
 
@@ -334,9 +352,9 @@ def read_values(path, configuration):
             try:
                 value = float(text)
             except ValueError:
-                value = math.nan
+                raise DatasheetError(f"{path}:{number}: value {text!r} of row {name} is not a number") from None
             if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{number}: value {text!r} of row {name} is not a finite number")
+                raise DatasheetError(f"{path}:{number}: value {text!r} of row {name} is not finite")
             if unit != rows[name].unit:
                 raise DatasheetError(f"{path}:{number}: unit {unit!r} of row {name} is not {rows[name].unit!r}")
             values.setdefault(name, []).append((value, where, netlist))
@@ -352,11 +370,12 @@ def corner_of(where):
     return re.split(r"[ ,]", where, maxsplit=1)[0]
 
 
-def typical(row, values, corner):
+def typical(row, values, corner, corners):
+    """The worst value at the typical corner, or the one value of a row measured at no corner."""
     at_typical = [entry for entry in values if corner_of(entry[1]) == corner]
     if at_typical:
         return worst(row, at_typical)
-    if len(values) == 1:
+    if len(values) == 1 and corner_of(values[0][1]) not in corners:
         return values[0]
     return None
 
@@ -366,7 +385,7 @@ def typical(row, values, corner):
 # ---------------------------------------------------------------------------
 
 def read_checks(path):
-    checks = read_json(path)
+    checks = read_json(path, "file", DatasheetError)
     devices = field(checks, path, is_list, "a list of devices", "operating_point", "devices")
     field(checks, path, is_number, "a fraction", "operating_point", "tolerance")
     for index, device in enumerate(devices):
@@ -397,10 +416,20 @@ def read_checks(path):
 
 def same_views(checks, checks_path, report, report_path):
     """The device counts of the own LVS and of signoff's, which differ when the two are of other views."""
-    items = {item["name"]: item["text"] for item in report["checks"].get("lvs", {}).get("items", [])}
-    for cell, row in checks["lvs"]["cells"].items():
-        match = re.match(r"(\d+) devices", items.get(cell, ""))
-        if row["passed"] and match and int(match.group(1)) != row["schematic_devices"]:
+    cells = checks["lvs"]["cells"]
+    if not cells:
+        raise DatasheetError(f"{checks_path}: field lvs.cells holds no cell, so the own checks cannot be matched "
+                             f"to the views of the run")
+    if "lvs" not in report["checks"]:
+        raise DatasheetError(f"{report_path}: holds no lvs check, so the own checks of {', '.join(cells)} cannot "
+                             f"be matched to the views of the run")
+    items = {item["name"]: item["text"] for item in report["checks"]["lvs"]["items"]}
+    for cell, row in cells.items():
+        match = re.match(r"(\d+) devices\b", items.get(cell, ""))
+        if match is None:
+            raise DatasheetError(f"{report_path}: the lvs check gives no device count for {cell}, so the own "
+                                 f"checks of {cell} cannot be matched to the views of the run")
+        if row["passed"] and int(match.group(1)) != row["schematic_devices"]:
             raise DatasheetError(f"{checks_path}: field lvs.cells.{cell}.schematic_devices is "
                                  f"{row['schematic_devices']}, and {report_path} matched {match.group(1)} "
                                  f"devices of {cell}, so the two are not of the same views")
@@ -446,11 +475,21 @@ def git(root, *arguments):
 
 def run_commit(named, report, report_path, root):
     """The commit of the run, whose committed files must be the ones that the run read."""
-    commit = named or git(root, "rev-parse", "--short", "HEAD").strip()
     inputs = report["inputs"]
     if not inputs:
-        return commit
-    tracked = set(git(root, "ls-tree", "-r", "--name-only", commit, "--", *inputs).split())
+        raise DatasheetError(f"{report_path}: field inputs is empty, so the run cannot be tied to a commit")
+    for name, digest in inputs.items():
+        if not isinstance(digest, str) or not DIGEST.fullmatch(digest):
+            raise DatasheetError(f"{report_path}: field inputs.{name} is {digest!r}, not a SHA-256 digest")
+    commit = git(root, "rev-parse", "--short", f"{named or 'HEAD'}^{{commit}}").strip()
+
+    # A folder named in the inputs lists every file below it, so only the
+    # named files are compared.
+    listed = git(root, "ls-tree", "-r", "-z", "--name-only", commit, "--", *inputs).split("\0")
+    tracked = set(listed) & set(inputs)
+    if not tracked:
+        raise DatasheetError(f"{report_path}: field inputs names no file tracked at commit {commit}, so the run "
+                             f"cannot be tied to it")
     differing = []
     for name in sorted(tracked):
         blob = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=root, capture_output=True, check=True).stdout
@@ -527,7 +566,7 @@ def rerun(deck_path, run_dir, spice_dir, row, expected, scale):
 
     printed = [float(match.group(2)) for match in map(RESULT.match, result.stdout.splitlines())
                if match and match.group(1).lower() == row.quantity]
-    if len(printed) != 1 or not math.isclose(printed[0], expected, rel_tol=AGREEMENT, abs_tol=1e-12):
+    if len(printed) != 1 or not math.isclose(printed[0], expected, rel_tol=AGREEMENT, abs_tol=AGREEMENT_ZERO):
         found = ", ".join(f"{value:.10g}" for value in printed) or "nothing"
         raise DatasheetError(f"{deck_path}: the run again printed {row.quantity} = {found} against "
                              f"{expected:.10g} in spec/values.csv, so the folder is not of that run")
@@ -615,15 +654,24 @@ def render_figure(curve, points, footer, path):
 # Text
 # ---------------------------------------------------------------------------
 
-def number(value):
-    if value == 0:
-        return "0"
-    decimals = max(0, DIGITS - 1 - math.floor(math.log10(abs(value))))
-    return f"{value:,.{decimals}f}"
+def resolution(row, block):
+    """The step to which the block's datasheet gives the figures of a row."""
+    if row.name not in block.resolutions:
+        raise DatasheetError(f"row {row.name} has no resolution in the datasheet of the {block.title.lower()}, "
+                             f"so its figures cannot be given")
+    step, unit = block.resolutions[row.name]
+    if unit != row.unit:
+        raise DatasheetError(f"row {row.name} is in {row.unit or 'no unit'}, and the datasheet of the "
+                             f"{block.title.lower()} resolves it in {unit}")
+    return step
 
 
-def quantity(value, unit):
-    return f"{number(value)} {unit}".strip()
+def quantity(value, step, unit):
+    exponent = round(math.log10(step))
+
+    # adding zero turns a negative zero after rounding into zero
+    rounded = round(value, -exponent) + 0.0
+    return f"{rounded:,.{max(0, -exponent)}f} {unit}".strip()
 
 
 def bound(value, unit):
@@ -689,6 +737,7 @@ class Sheet:
 
 def spec_rows(sheet, stretch):
     corner = typical_corner(sheet.configuration)["name"]
+    corners = {entry["name"] for entry in sheet.configuration.corners}
     rows = []
     for row in sheet.configuration.rows:
         if row.stretch != stretch:
@@ -698,11 +747,12 @@ def spec_rows(sheet, stretch):
             rows.append([row.name, row.about, limit_text(row), "not measured", "not measured", "none",
                          "not measured"])
             continue
+        step = resolution(row, sheet.description)
         worst_value, worst_where, _ = worst(row, found)
-        middle = typical(row, found, corner)
+        middle = typical(row, found, corner, corners)
         rows.append([row.name, row.about, limit_text(row),
-                     quantity(middle[0], row.unit) if middle else f"not at {corner}",
-                     quantity(worst_value, row.unit), where_text(worst_where),
+                     quantity(middle[0], step, row.unit) if middle else f"not at {corner}",
+                     quantity(worst_value, step, row.unit), where_text(worst_where),
                      sheet.table[row.name]["status"]])
     return rows
 
@@ -779,7 +829,7 @@ def render(sheet):
              f"# {description.title} datasheet", "",
              f"This datasheet is generated by `{sheet.command}` from the sign-off run in {sheet.run} at commit "
              f"{sheet.commit}, which `{run_command(configuration, report)}` made and judged "
-             f"{report['verdict'].upper()}. It is written again from each run and never edited by hand.", ""]
+             f"{report['verdict'].upper()}. It is written again from each run and is not edited.", ""]
 
     # design and ports
     lines += ["## 1 Design", ""]
@@ -892,7 +942,8 @@ def agree(run, configuration, spec_table, values):
             raise DatasheetError(f"{values_path}: holds no value of row {row.name}, which {table_path} gives")
         if row.name in values:
             value, where, _ = worst(row, values[row.name])
-            if listed["where"] != where or not math.isclose(float(f"{value:.5g}"), listed["worst"], rel_tol=1e-9):
+            if listed["where"] != where or not math.isclose(float(f"{value:.5g}"), listed["worst"],
+                                                            rel_tol=SAME_WORST):
                 raise DatasheetError(f"{table_path}: gives the worst of row {row.name} as {listed['worst']:g} at "
                                      f"{listed['where']}, and {values_path} gives {value:.5g} at {where}")
 
@@ -904,6 +955,13 @@ def read_sheet(block, run, configuration_path=None, checks_path=None, pending_pa
     run = Path(run)
     configuration = read_configuration(Path(configuration_path or f"signoff/{block}.toml"), root)
     checks_path = Path(checks_path or f"build/{block}/checks.json")
+
+    # resolution of each row
+    for row in configuration.rows:
+        try:
+            resolution(row, BLOCKS[block])
+        except DatasheetError as error:
+            raise DatasheetError(f"{configuration.path}: {error}") from None
 
     # files of the run
     report = read_report(run / "report.json")

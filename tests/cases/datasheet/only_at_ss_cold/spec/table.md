@@ -1,0 +1,9 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VREF at 27 C | at least 330, at most 370 | 331.13 | mV | ff_hot temp=27 | 331.13 | 368.14 | met |
+| VREF span from -40 C to 120 C | at most 12 | 1.2519 | mV | ss_cold | 1.13 | 1.2519 | met |
+| VREF span for VDD from 2.7 V to 3.6 V | at most 5 | 0.8991 | mV | tt | 0.89628 | 0.8991 | met |
+| least PSRR of VREF from 1 Hz to 10 kHz | at least 50 | 59.5 | dB | ff_hot | 59.5 | 62.4 | met |
+| supply current at VDD = 3.6 V | at most 30 | 15.81 | uA | ff_hot vdd=3.6 | 7.34 | 15.81 | met |
+| PSRR of VREF at 1 MHz | at least 30 | 49.5 | dB | ss_cold | 49.5 | 49.5 | met (stretch) |
+| bounding box of the block | at most 40000 | 1.0411e+05 | um2 | the bounding box of bandgap | 1.0411e+05 | 1.0411e+05 | missed (stretch) |
