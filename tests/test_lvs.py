@@ -173,9 +173,11 @@ def test_shorted_dummies_stay_in_the_deep_form(block, tmp_path):
 # Verdicts that must not be taken from the runner
 # ---------------------------------------------------------------------------
 
-def stand_in(block, tmp_path, monkeypatch, behaviour, source):
+def stand_in(block, tmp_path, monkeypatch, behaviour, source, database=None):
     monkeypatch.setenv("LVS_STAND_IN", behaviour)
     monkeypatch.setenv("LVS_STAND_IN_SOURCE", str(source))
+    if database is not None:
+        monkeypatch.setenv("LVS_STAND_IN_DATABASE", str(database))
     return run_core(block, tmp_path / behaviour, script=STAND_IN)
 
 
@@ -207,6 +209,54 @@ def test_runner_that_crashes_after_a_match_fails(block, matched, tmp_path, monke
     row = stand_in(block, tmp_path, monkeypatch, "crash", block / "lvs" / "bandgap_core")
     assert not row["passed"]
     assert "exited with 1" in row["error"]
+
+
+# ---------------------------------------------------------------------------
+# Database against a matched log
+# ---------------------------------------------------------------------------
+
+def matched_log_with(block, tmp_path, monkeypatch, behaviour, database=None):
+    row = stand_in(block, tmp_path, monkeypatch, behaviour, block / "lvs" / "bandgap_core", database)
+    assert row["exit_code"] == 0, row.get("error")
+    assert log_verdict(row["log"], "bandgap_core")
+    return row
+
+
+def test_matched_log_with_a_mismatched_database_fails(block, matched, mismatch, tmp_path, monkeypatch):
+    row = matched_log_with(block, tmp_path, monkeypatch, "copy", database=mismatch[1])
+    assert not row["passed"]
+    assert ("LVS of bandgap_core: the database reports that the netlists do not match, with 7 of 8 combined "
+            "devices, 4 of 6 nets and 4 of 4 pins matched") == row["error"]
+
+
+@pytest.mark.parametrize("behaviour, counts", [
+    ("unmatched_device", "7 of 8 combined devices, 6 of 6 nets and 4 of 4 pins"),
+    ("unmatched_net",    "8 of 8 combined devices, 5 of 6 nets and 4 of 4 pins"),
+    ("unmatched_pin",    "8 of 8 combined devices, 6 of 6 nets and 3 of 4 pins"),
+], ids=["device", "net", "pin"])
+def test_database_item_left_unmatched_fails(block, matched, tmp_path, monkeypatch, behaviour, counts):
+    # The circuit stays marked a match, so only the counts can fail it.
+    row = matched_log_with(block, tmp_path, monkeypatch, behaviour)
+    assert not row["passed"]
+    assert f"the database reports that the netlists do not match, with {counts} matched" in row["error"]
+
+
+def test_database_with_a_mismatched_circuit_fails(block, matched, tmp_path, monkeypatch):
+    row = matched_log_with(block, tmp_path, monkeypatch, "mismatched_circuit")
+    assert not row["passed"]
+    assert "the database reports that the netlists do not match, with 8 of 8 combined devices" in row["error"]
+
+
+@pytest.mark.parametrize("behaviour, pins, passed", [
+    ("no_pins", 0, False),
+    ("one_pin", 1, True),
+], ids=["no_pin", "one_pin"])
+def test_database_needs_at_least_one_pin(block, matched, tmp_path, monkeypatch, behaviour, pins, passed):
+    row = matched_log_with(block, tmp_path, monkeypatch, behaviour)
+    assert row["pins"] == pins
+    assert row["passed"] is passed, row.get("error")
+    if not passed:
+        assert "6 of 6 nets and 0 of 0 pins matched" in row["error"]
 
 
 # ---------------------------------------------------------------------------
