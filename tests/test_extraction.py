@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import json
+import re
 
 import klayout.db as db
 import pytest
 
 from seawall import checks
+from seawall.kit import run_ngspice
 
 from seawall.extraction import (
     ExtractionError,
@@ -94,6 +96,18 @@ def test_netlist_without_resistors_is_refused():
         convert(CORE.replace("Rext_1 \\$10 \\$10.$2.Metal1 2.79\n", ""), "bandgap_core", CORE_PORTS)
 
 
+def test_netlist_without_capacitors_is_refused():
+    text = "\n".join(line for line in CORE.splitlines() if not line.startswith("Cext"))
+    with pytest.raises(ExtractionError, match="bandgap_core holds no capacitor, so it is no R and C extraction"):
+        convert(text, "bandgap_core", CORE_PORTS)
+
+
+def test_netlist_with_one_capacitor_is_taken():
+    text = "\n".join(line for line in CORE.splitlines() if not line.startswith("Cext_1"))
+    _, counts = convert(text, "bandgap_core", CORE_PORTS)
+    assert counts == {"X": 2, "R": 1, "C": 1}
+
+
 def test_netlist_without_devices_is_refused():
     text = "\n".join(line for line in CORE.splitlines() if not line.startswith(("X", "+")))
     with pytest.raises(ExtractionError, match="holds no device"):
@@ -109,8 +123,10 @@ def test_netlist_without_devices_is_refused():
     (CORE.replace("Cext_2 \\$10 VSS 1.5f", "Cext_2 \\$10 VSS"), "is not NAME NODE NODE VALUE"),
     (CORE.replace("Cext_2 \\$10 VSS 1.5f", "Lext_2 \\$10 VSS 1n"), "is no device, resistor or capacitor"),
     (CORE.replace("b=0 m=1", "b=0 m=2"), "has m=2"),
+    (CORE.replace("VSS 1.5f", "VSS 1.5x"), "element Cext_2 has no readable value, '1.5x' is not a SPICE number"),
+    (CORE.replace("Metal1 2.79", "Metal1 R2"), "element Rext_1 has no readable value, 'R2' is not a SPICE number"),
 ], ids=["empty", "two_subcircuits", "other_cell", "no_ends", "other_device", "short_element", "inductor",
-        "multiplier"])
+        "multiplier", "capacitor_suffix", "resistor_word"])
 def test_garbled_netlist_is_refused(text, message):
     with pytest.raises(ExtractionError, match=message):
         convert(text, "bandgap_core", CORE_PORTS)
@@ -134,19 +150,74 @@ def test_unreadable_netlist_is_refused(tmp_path):
 
 def test_total_capacitance_against_a_hand_sum():
     text, _ = convert(CORE, "bandgap_core", CORE_PORTS)
-    assert total_capacitance(text) == pytest.approx(2.0e-15)
+    assert total_capacitance(text) == pytest.approx(2.0e-15, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("text, value", [
-    ("0.5f", 0.5e-15), ("2p", 2e-12), ("1meg", 1e6), ("3.3", 3.3), ("1e-15", 1e-15), ("4.7kOhm", 4.7e3),
-])
+@pytest.mark.parametrize("name", ["Cext_1", "Cext_2"])
+def test_total_capacitance_counts_a_lowercase_capacitor(name):
+    text, counts = convert(CORE.replace(name, name.lower()), "bandgap_core", CORE_PORTS)
+    assert name.lower() + " " in text
+    assert counts["C"] == 2
+    assert total_capacitance(text) == pytest.approx(2.0e-15, rel=1e-9, abs=0)
+
+
+def test_total_capacitance_refuses_a_netlist_without_capacitors():
+    text, _ = convert(CORE, "bandgap_core", CORE_PORTS)
+    with pytest.raises(ExtractionError, match="the converted netlist holds no capacitor"):
+        total_capacitance("\n".join(line for line in text.splitlines() if not line.startswith("C")))
+
+
+def test_total_capacitance_refuses_a_garbled_capacitor():
+    text, _ = convert(CORE, "bandgap_core", CORE_PORTS)
+    with pytest.raises(ExtractionError, match=r"line 7 of the converted netlist, 'Cext_1 n10', is no capacitor"):
+        total_capacitance(text.replace("Cext_1 n10 n8.P1.GatPoly 0.5f", "Cext_1 n10"))
+
+
+# scale suffixes in either case, some with unit letters
+SPICE_NUMBERS = [
+    ("3.3",     3.3),     ("1e-15",   1e-15),   ("1.5e-3k", 1.5),     (".5",      0.5),
+    ("2t",      2e12),    ("2T",      2e12),    ("1g",      1e9),     ("1G",      1e9),
+    ("1meg",    1e6),     ("1MEG",    1e6),     ("1Meg",    1e6),     ("1mega",   1e6),
+    ("4.7k",    4.7e3),   ("4.7kOhm", 4.7e3),   ("1m",      1e-3),    ("1M",      1e-3),
+    ("1me",     1e-3),    ("1mil",    25.4e-6), ("1MIL",    25.4e-6), ("1mils",   25.4e-6),
+    ("2.5u",    2.5e-6),  ("7n",      7e-9),    ("2p",      2e-12),   ("10pF",    10e-12),
+    ("10PF",    10e-12),  ("0.5f",    0.5e-15), ("3F",      3e-15),   ("50a",     50e-18),
+    ("50A",     50e-18),
+]
+
+
+@pytest.mark.parametrize("text, value", SPICE_NUMBERS, ids=[text for text, _ in SPICE_NUMBERS])
 def test_spice_number(text, value):
-    assert spice_number(text) == pytest.approx(value)
+    assert spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
-def test_spice_number_refuses_a_word():
-    with pytest.raises(ExtractionError, match="not a SPICE number"):
-        spice_number("VSS")
+def test_spice_number_reads_as_ngspice(tmp_path):
+    lines = ["* scale suffixes", "V1 top 0 1"]
+    lines += [f"C{index} top 0 {text}" for index, (text, _) in enumerate(SPICE_NUMBERS)]
+    lines += [".control", "set num_threads=1", "op"]
+    for index in range(len(SPICE_NUMBERS)):
+        lines += [f"let value{index} = @c{index}[capacitance]", f"print value{index}"]
+    lines += [".endc", ".end"]
+    names = [f"value{index}" for index in range(len(SPICE_NUMBERS))]
+    read = run_ngspice("\n".join(lines) + "\n", tmp_path / "suffixes", names)
+
+    for index, (text, value) in enumerate(SPICE_NUMBERS):
+        assert read[f"value{index}"] == pytest.approx(value, rel=1e-6, abs=0), text
+        assert spice_number(text) == pytest.approx(read[f"value{index}"], rel=1e-6, abs=0), text
+
+
+@pytest.mark.parametrize("text, letters", [
+    ("50x", "x"), ("2.79Ohm", "Ohm"), ("5V", "V"), ("1.5e", "e"), ("1.5e-3b", "b"),
+])
+def test_spice_number_refuses_an_unknown_suffix(text, letters):
+    with pytest.raises(ExtractionError, match=f"'{text}' is not a SPICE number, since '{letters}' starts with no"):
+        spice_number(text)
+
+
+@pytest.mark.parametrize("text", ["VSS", "", "e3", "1..2", "1e+", "+"])
+def test_spice_number_refuses_a_word(text):
+    with pytest.raises(ExtractionError, match=f"'{re.escape(text)}' is not a SPICE number$"):
+        spice_number(text)
 
 
 # ---------------------------------------------------------------------------

@@ -19,7 +19,10 @@ TEXT_DATATYPE = 25
 DRAWING       = 0
 SUBCKT        = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
 ENDS          = re.compile(r"^\.ends\b", re.IGNORECASE)
-SUFFIXES      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER        = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)")
+SUFFIXES      = {"meg": 1e6,   "mil": 25.4e-6,
+                 "t":   1e12,  "g":   1e9,   "k": 1e3,   "m": 1e-3,  "u": 1e-6,
+                 "n":   1e-9,  "p":   1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class ExtractionError(Exception):
@@ -184,6 +187,10 @@ def convert(text, cell, ports, probes=(), source="klayout-pex"):
         elif kind in ("R", "C"):
             if len(tokens) != 4:
                 raise ExtractionError(f"the extracted element {tokens[0]} is not NAME NODE NODE VALUE")
+            try:
+                spice_number(tokens[3])
+            except ExtractionError as error:
+                raise ExtractionError(f"the extracted element {tokens[0]} has no readable value, {error}") from None
             tokens = [tokens[0], node(tokens[1]), node(tokens[2]), tokens[3]]
         else:
             raise ExtractionError(f"the extracted line {line[:60]!r} is no device, resistor or capacitor")
@@ -191,6 +198,8 @@ def convert(text, cell, ports, probes=(), source="klayout-pex"):
         body.append(" ".join(tokens))
     if counts["R"] == 0:
         raise ExtractionError(f"the extracted subcircuit {cell} holds no resistor, so it is no R and C extraction")
+    if counts["C"] == 0:
+        raise ExtractionError(f"the extracted subcircuit {cell} holds no capacitor, so it is no R and C extraction")
     if counts["X"] == 0:
         raise ExtractionError(f"the extracted subcircuit {cell} holds no device")
 
@@ -216,18 +225,41 @@ def read_extraction(path, cell, ports, probes=()):
 
 def total_capacitance(text):
     """Sum of the capacitors of a converted netlist, in farad."""
-    total = 0.0
-    for line in text.splitlines():
-        if line.startswith("C"):
-            total += spice_number(line.split()[3])
+    total, count = 0.0, 0
+    for number, line in enumerate(text.splitlines(), 1):
+        if line[:1] not in ("C", "c"):
+            continue
+        tokens = line.split()
+        if len(tokens) != 4:
+            raise ExtractionError(f"line {number} of the converted netlist, {line[:60]!r}, "
+                                  f"is no capacitor NAME NODE NODE VALUE")
+        total += spice_number(tokens[3])
+        count += 1
+    if count == 0:
+        raise ExtractionError("the converted netlist holds no capacitor")
     return total
 
 
 def spice_number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    """A SPICE value in base units, with the scale suffixes that ngspice reads.
+
+    ngspice passes over letters it does not know as a unit, so "50x" is 50 to
+    it. Such a suffix is refused here, so that a garbled value cannot pass as a
+    plain number.
+    """
+    found = NUMBER.fullmatch(text.lower())
     if found is None:
         raise ExtractionError(f"{text!r} is not a SPICE number")
-    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+    number, letters = found.groups()
+    if not letters:
+        return float(number)
+
+    # meg and mil before m, then any unit letters after the suffix
+    suffix = next((key for key in SUFFIXES if letters.startswith(key)), None)
+    if suffix is None:
+        unknown = text[found.start(2):]
+        raise ExtractionError(f"{text!r} is not a SPICE number, since {unknown!r} starts with no scale suffix")
+    return float(number) * SUFFIXES[suffix]
 
 
 def extract_cell(kpex, cell, ports, block_dir):
