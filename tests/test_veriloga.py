@@ -13,12 +13,13 @@ import pytest
 from conftest import CASES, seawall
 from seawall.checks import CheckError
 from seawall.model_check import compare, compiled_model, measure
-from seawall.veriloga import (AC_RUN, FIT_RUNS, LEVEL_RUN, LEVEL_SUPPLIES, LINE_RUN, START_RUNS, SUPPLIES,
-                              TEMPERATURE_RUN, TEMPERATURES, Model, ModelError, compile_model, fit_model, fit_psrr,
-                              fit_start, grid, model_text, read_data, refuse_misses)
+from seawall.veriloga import (AC_RUN, FIT_RUNS, LEVEL_RUN, LEVEL_SUPPLIES, LINE_RUN, START_RUNS, START_SUPPLIES,
+                              SUPPLIES, TEMPERATURE_RUN, TEMPERATURES, Model, ModelError, compile_model, fit_misses,
+                              fit_model, fit_psrr, fit_start, grid, model_text, read_data, refuse_misses)
 
 FIGURES_CASE = CASES / "model_check_figures.json"
 START_CASE   = CASES / "bandgap_start_runs.json"
+FIT_CASE     = CASES / "bandgap_model_fit.json"
 WORKERS      = "2"
 
 # limits of the model check, and bounds of the fit against its own runs
@@ -170,6 +171,41 @@ def test_model_with_the_supply_current_doubled_fails(checked, tmp_path):
     osdi = variant(block, tmp_path / "doubled", double)
 
     assert failed_rows(block, osdi, tmp_path / "runs") == {"idd_a", "idd_sweep_a"}
+
+
+def test_measure_of_the_model_against_a_hand_calculation(tmp_path):
+    fit = json.loads(FIT_CASE.read_text())
+    va = tmp_path / "bandgap.va"
+    va.write_text(model_text(fit, "bandgap", "0" * 64))
+    osdi = compile_model(va, tmp_path / "bandgap.osdi")
+
+    figures = measure(Model(osdi), tmp_path / "runs", workers=int(WORKERS))["3.45"]
+
+    # At 27 C and 3.45 V, x is 0.02 and y is 0.15. The temperature terms of
+    # vref_mv add -0.0178986 mV and the supply terms -0.0029930 mV to its
+    # constant of 350.89176 mV, and idd_ua comes to 10.5753110 uA.
+    assert figures["vref_v"] == pytest.approx(0.3508708685, abs=10e-9)
+    assert figures["idd_a"] == pytest.approx(10.5753110e-6, rel=1e-6)
+
+    # x is -0.65 at -40 C and 0.95 at 120 C, where vref_mv is 350.0865267 mV
+    # and 350.2077792 mV and idd_ua is 8.5618587 uA and 13.6457072 uA. The
+    # slope is the difference of 0.1212525 mV over 160 K.
+    assert figures["slope_v_per_k"] == pytest.approx(0.7578282e-6, rel=1e-4)
+    assert figures["idd_sweep_a"][0] == pytest.approx(8.5618587e-6, rel=1e-6)
+    assert figures["idd_sweep_a"][-1] == pytest.approx(13.6457072e-6, rel=1e-6)
+
+    # The gain from VDD to VREF at 10 kHz holds the derivative of vref_mv in y
+    # at 0.15, -0.0289599 mV/V, in phase, and line_slope x f / pole_hz,
+    # -1.261e-5 x 2.8352708 = -3.5752764e-5, in quadrature. Its magnitude is
+    # 4.6010169e-5, a rejection of 86.74292 dB.
+    assert figures["psrr_db"] == pytest.approx(86.74292, abs=1e-3)
+
+    # VDD crosses the level of 1.22 V at 0.3536232 us. After the delay of
+    # 1.10095 us, the time constant of 0.8187 us takes VREF into 1 % in
+    # 3.7702532 us more, 5.2248260 us in all. The tran run keeps steps of up to
+    # 50 ns and takes the sample after the last one outside the band, so its
+    # figure may come up to one step late.
+    assert 5.2148 <= figures["settle_us"] <= 5.2848
 
 
 def checked_copy(block, folder):
@@ -437,6 +473,56 @@ def test_fit_that_misses_its_runs_is_refused(run, name, figure):
 
     with pytest.raises(ModelError, match=f"^{figure}: the fit misses its own runs"):
         fit_model(runs)
+
+
+# The fit of the smooth block is held while one point of its runs is raised,
+# the first or the last, so that the worst miss comes first or last in turn.
+ENDS = [0, -1]
+
+
+def raised_gain(index, rise_db):
+    runs = synthetic_runs()
+    fit = fit_model(runs)
+    runs[AC_RUN]["gain"] = runs[AC_RUN]["gain"].copy()
+    runs[AC_RUN]["gain"][index] *= 10 ** (rise_db / 20)
+    return fit_misses(runs, fit)
+
+
+def raised_settling(index, rise):
+    runs = synthetic_runs()
+    fit = fit_model(runs)
+    run = runs[START_RUNS[START_SUPPLIES[index]]]
+    run["settle_us"] *= 1 + rise
+    return fit_misses(runs, fit)
+
+
+@pytest.mark.parametrize("index", ENDS, ids=["worst first", "worst last"])
+def test_gain_raised_at_one_frequency_is_refused(index):
+    with pytest.raises(ModelError, match="^PSRR: the fit misses its own runs by 3.00 dB"):
+        refuse_misses(raised_gain(index, 3.0))
+
+
+@pytest.mark.parametrize("index", ENDS, ids=["worst first", "worst last"])
+def test_gain_raised_inside_the_bound_is_taken(index):
+    misses = raised_gain(index, 1.9)
+
+    assert misses["psrr_db"] == pytest.approx(1.9, abs=1e-6)
+    refuse_misses(misses)
+
+
+# a settling 20 % longer misses the fit by about a sixth
+@pytest.mark.parametrize("index", ENDS, ids=["worst first", "worst last"])
+def test_settling_raised_at_one_supply_is_refused(index):
+    with pytest.raises(ModelError, match=r"^start-up settling: the fit misses its own runs by 16\.\d%"):
+        refuse_misses(raised_settling(index, 0.20))
+
+
+@pytest.mark.parametrize("index", ENDS, ids=["worst first", "worst last"])
+def test_settling_raised_inside_the_bound_is_taken(index):
+    misses = raised_settling(index, 0.04)
+
+    assert 0.03 < misses["settle"] < MISSES["settle"]
+    refuse_misses(misses)
 
 
 def test_psrr_without_a_pole_is_refused():

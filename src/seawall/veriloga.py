@@ -25,10 +25,9 @@ RESULTS                = "results.txt"
 LIBRARIES              = (".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ")
 GATE_BELOW_VDD         = 0.8
 
-# At the default reltol of 1e-3 the Newton iterations stop up to about 0.1 mV
-# from the solution, and VREF over a temperature sweep jumps by that much from
-# point to point. The dc and ac decks therefore tighten it, and the tran decks
-# keep the default of benches/bandgap/tran.sp.
+# The dc and ac decks tighten reltol to 1e-5, as the temperature bench does,
+# so that the stopping error of Newton stays out of the fitted VREF. The tran
+# decks keep the default of benches/bandgap/tran.sp.
 OPERATING_POINT_RELTOL = 1e-5
 
 # fit runs
@@ -399,13 +398,13 @@ def line_at(terms, supply):
 
 
 def settle_miss(runs, start):
-    worst = 0.0
+    misses = []
     for supply in START_SUPPLIES:
         _, settle = start_times(start["level_v"], line_at(start["delay_us"], supply),
                                 line_at(start["time_constant_us"], supply), supply)
         measured = runs[START_RUNS[supply]]["settle_us"]
-        worst = max(worst, abs(settle - measured) / measured)
-    return worst
+        misses.append(abs(settle - measured) / measured)
+    return float(np.max(misses))
 
 
 def fit_model(runs):
