@@ -64,7 +64,7 @@ The units of M2 are drawn at 0.6 um and M1 at 1 um since commit 0a5aa59, so that
    * - Divider ratio
      - R3 and R4 are the segment counts that centre VREF on the middle of the highest and lowest VREF predicted at the seven locked corners at 27 C.
    * - Mirrors and amplifier
-     - The mirror, sink and pair units are set by their gm/ID at 1 uA. The PMOS cascode diode is the narrowest fraction of the mirror unit, and the NMOS stack the fewest sink units, that keep every cascoded device saturated with 50 mV to spare at every corner. The DC gain must reach 56 dB and the output range must cover the gate line at every corner.
+     - The mirror, sink and pair units are set by their gm/ID at 1 uA. The PMOS cascode diode is the narrowest fraction of the mirror unit, and the NMOS stack the fewest sink units, that keep every cascoded device saturated with 50 mV to spare at every corner. The DC gain is the gm of the pair times the resistance at GATE, where the two cascoded sides stand in parallel with the drain-to-bulk conductance of MNC1 and MPC1. It must reach 56 dB and the output range must cover the gate line at every corner.
    * - Start-up
      - RSU carries 0.5 uA at 3.3 V, and MSD copies the M3 current with enough fingers that it releases at 0.4 of that current at mos_tt. The release fraction must stay below 0.8 at every corner.
    * - CC
@@ -236,6 +236,51 @@ The sizing writes its predictions for each corner to sizing.json. Those of commi
      - 10.5
 
 The least gm/ID of the core diodes is 20.06 per volt (M3 at ff_hot). The seven locked corners span 44.9 mV of VREF at 27 C around a centre of 350.00 mV, which is more than the window of 40 mV. The prediction therefore misses the row by 2.5 mV at ss_cold_resbcs and by 2.5 mV at ff_hot_reswcs, the two corners where the resistor section runs against the transistor section, as DR4 expects. The crossings ss with res bcs and ff with res wcs at 27 C and 3.3 V give the same VREF as those two corners. The residual slope of VBG at mos_tt and 27 C is +8.2 uV/K after R2 is rounded to an odd count.
+
+The Gain column above was written from the cascode figures of the tables alone. At ff_hot and ff_hot_reswcs MNC1 has 2.3 V across it, and the current that impact ionisation drives from its drain into the substrate leaves GATE without passing through the cascode. Run alone at its ff_hot bias, MNC1 puts 0.18 nA into its bulk, with a slope of 1.1 nS against the 0.56 nS of the whole NMOS side from the cascode figures. The tables hold this current only within ID, so the sizing runs MNC1 and MPC1 alone at their bias at each corner, drives the drain at 1 Hz and sets the real part of the bulk current in parallel with GATE.
+
+tests/test_amplifier.py holds the gain at each locked corner within 3 dB of ngspice, with the loop broken at the pair gates and the gates of MPT, MPB1 and MPB2 held at the closed-loop gate line. The table below gives the prediction without and with the bulk current against that run, on the design of commit 0c70366.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Without bulk (dB)
+     - With bulk (dB)
+     - Held bias (dB)
+   * - tt
+     - 98.64
+     - 96.39
+     - 97.37
+   * - ss_cold
+     - 98.96
+     - 98.96
+     - 98.66
+   * - ff_hot
+     - 86.88
+     - 79.24
+     - 81.88
+   * - ss_cold_resbcs
+     - 98.88
+     - 98.88
+     - 98.33
+   * - ff_hot_reswcs
+     - 87.59
+     - 77.73
+     - 79.71
+   * - sf
+     - 98.96
+     - 96.44
+     - 97.36
+   * - fs
+     - 98.30
+     - 96.27
+     - 97.28
+
+The prediction now lies between 2.6 dB below and 0.6 dB above the run. It falls furthest below at ff_hot, where MI1 and MPC1 sit near 0.3 V, between the VDS rows of 0.2 V and 0.4 V, and the tables give them up to three times the gds of the model at that bias.
+
+With the bias lines left on GATE, MPT, MPB1 and MPB2 feed GATE back in phase and cancel nearly all of its conductance, so the gain in place reads 142 dB at tt and says little of the amplifier. At ss_cold and ss_cold_resbcs they cancel more than all of it, and GATE follows the input in phase, 0.13 rad and 0.08 rad at 1 mHz against pi in the held runs. The test therefore also holds the phase of each held run within 0.1 rad of pi.
 
 5 Predicted against simulated VREF
 ==================================

@@ -3,12 +3,22 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 
 import pytest
 
 from conftest import REPOSITORY, seawall
 from seawall.checks import RESULTS, CheckError, cell_body, corner_libraries, echo, run_deck
+from seawall.core import Condition
+from seawall.kit import KitError
+from seawall.sizing import SizingError
+from seawall.sizing import bandgap as sizing_module
+from seawall.sizing.bandgap import bulk_conductances, bulk_deck
+from seawall.sizing.common import NMOS, PMOS
+from seawall.spec import load_corners, load_limits
 
+LIMITS              = REPOSITORY / "signoff" / "bandgap.limits.toml"
+LOCKED              = {corner.name: corner for corner in load_corners(load_limits(LIMITS))}
 TYPICAL             = "tt"
 PAIR                = {"XMI1": ("VA", "IA"), "XMI2": ("VB", "IB")}
 CORE_MIRRORS        = ("XMP1", "XMP2", "XMP3")
@@ -26,6 +36,7 @@ HOLD_PASSES         = 4
 RELEASE_STEPS       = 2000
 
 GAIN_TOLERANCE_DB   = 3.0
+PHASE_TOLERANCE     = 0.1
 PLATEAU_DB          = 0.1
 HELD_OFFSET_V       = 1e-4
 RELEASE_TOLERANCE   = 0.10
@@ -47,19 +58,19 @@ def block(tmp_path_factory, tables_dir):
 @pytest.fixture(scope="module")
 def emitted_loop(block, tmp_path_factory):
     sizing, body = block
-    corner = sizing["corners"][TYPICAL]
+    corner = corner_of(sizing, TYPICAL)
     values = run_deck(loop_deck(body, corner), tmp_path_factory.mktemp("emitted_loop"),
                       ("gain_db", "plateau_db", "unity_hz"))
     return sizing, values
 
 
-@pytest.fixture(scope="module")
-def held_loop(block, tmp_path_factory):
+@pytest.fixture(scope="module", params=list(LOCKED))
+def held_loop(request, block, tmp_path_factory):
     sizing, body = block
-    corner = sizing["corners"][TYPICAL]
-    values = run_deck(loop_deck(body, corner, BIAS_ON_GATE), tmp_path_factory.mktemp("held_loop"),
-                      ("gain_db", "plateau_db", "gate_offset_v"))
-    return sizing, values
+    corner = corner_of(sizing, request.param)
+    values = run_deck(loop_deck(body, corner, BIAS_ON_GATE), tmp_path_factory.mktemp(f"held_loop_{request.param}"),
+                      ("gain_db", "plateau_db", "phase_rad", "gate_offset_v"))
+    return corner, values
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +85,13 @@ def start_up(block, tmp_path_factory):
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
+
+def corner_of(sizing, name):
+    corners = sizing.get("corners")
+    if not isinstance(corners, dict) or not isinstance(corners.get(name), dict):
+        raise CheckError(f"sizing.json: corners.{name} is missing")
+    return corners[name]
+
 
 def rewired(body, held=()):
     """Body with the pair gates moved to IA and IB and the held gates to GHELD."""
@@ -127,9 +145,11 @@ def loop_deck(body, corner, held=()):
         "", ".control", "set num_threads=1", f"shell rm -f {RESULTS}", *settle,
         f"ac dec 10 {LOWEST:g} {HIGHEST:g}",
         "let gain = mag(v(GATE) / (v(IA) - v(IB)))",
+        "let phase = ph(v(GATE) / (v(IA) - v(IB)))",
         "let loop = mag((v(VA) - v(VB)) / (v(IA) - v(IB)))",
         f"let gain_low = db(gain[{PLATEAU_INDEX}])", "let plateau = db(gain[0])",
-        echo("gain_db", "gain_low"), echo("plateau_db", "plateau"),
+        f"let phase_low = phase[{PLATEAU_INDEX}]",
+        echo("gain_db", "gain_low"), echo("plateau_db", "plateau"), echo("phase_rad", "phase_low"),
         "meas ac unity_hz when loop=1 fall=1", echo("unity_hz", "unity_hz"),
         ".endc", ".end", ""])
 
@@ -161,6 +181,10 @@ def gain_holds(predicted_db, simulated_db):
     return abs(predicted_db - simulated_db) <= GAIN_TOLERANCE_DB
 
 
+def inverts(phase_rad):
+    return abs(math.remainder(phase_rad - math.pi, 2 * math.pi)) <= PHASE_TOLERANCE
+
+
 def within(predicted, simulated, tolerance):
     return abs(predicted - simulated) <= tolerance * abs(simulated)
 
@@ -170,14 +194,18 @@ def within(predicted, simulated, tolerance):
 # ---------------------------------------------------------------------------
 
 def test_dc_gain_against_the_amplifier_on_held_bias(held_loop):
-    # At tt and 27 C every device of the amplifier sits on a section, temperature
-    # and length row of the tables, so only the VGS and VDS interpolation errs
-    # and 3 dB covers it, half of the 6 dB of a factor of 2 in gain.
-    sizing, values = held_loop
+    # At every locked corner each device of the amplifier sits on a section,
+    # temperature and length row of the tables, so only the VGS and VDS
+    # interpolation errs and 3 dB covers it, half of the 6 dB of a factor of 2.
+    # It errs most at ff_hot, where MI1 and MPC1 sit near 0.3 V between the VDS
+    # rows of 0.2 V and 0.4 V and take up to three times their gds, which puts
+    # the prediction some 2.6 dB low there.
+    corner, values = held_loop
 
     assert values["gate_offset_v"] < HELD_OFFSET_V
     assert values["plateau_db"] == pytest.approx(values["gain_db"], abs=PLATEAU_DB)
-    assert gain_holds(sizing["corners"][TYPICAL]["gain_db"], values["gain_db"]), values
+    assert inverts(values["phase_rad"]), values
+    assert gain_holds(corner["gain_db"], values["gain_db"]), values
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the sizing's gain holds the bias lines that GATE drives "
@@ -228,6 +256,13 @@ def test_gain_tolerance(predicted, simulated, holds):
     assert gain_holds(predicted, simulated) is holds
 
 
+@pytest.mark.parametrize("phase, holds", [(math.pi, True), (-math.pi, True), (math.pi - 0.0999, True),
+                                           (-math.pi + 0.0999, True), (math.pi - 0.1001, False),
+                                           (-math.pi + 0.1001, False), (0.12, False), (0.0, False)])
+def test_phase_tolerance(phase, holds):
+    assert inverts(phase) is holds
+
+
 @pytest.mark.parametrize("predicted, holds", [(1.2999, True), (0.7001, True), (1.3001, False), (0.6999, False)])
 def test_unity_tolerance(predicted, holds):
     assert within(predicted, 1.0, UNITY_TOLERANCE) is holds
@@ -248,6 +283,33 @@ BODY = ["XMP1 D1 GATE VDD VDD sg13_hv_pmos w=16u l=4u ng=2",
         "XMI1 F1 VA TAIL TAIL sg13_hv_pmos w=20u l=2u ng=2",
         "XMI2 F2 VB TAIL TAIL sg13_hv_pmos w=20u l=2u ng=2",
         "XCC_1 GATE VDD cap_cmim w=33u l=33u"]
+
+
+def test_sizing_holds_every_locked_corner(block):
+    sizing, _ = block
+
+    assert set(sizing["corners"]) == set(LOCKED)
+
+
+def test_corner_missing_from_the_sizing_fails():
+    sizing = {"corners": {"tt": {"gain_db": 96.0}}}
+
+    with pytest.raises(CheckError, match="corners.ff_hot is missing"):
+        corner_of(sizing, "ff_hot")
+
+
+def test_corners_carry_the_sections_of_their_locked_rows(block):
+    sizing, _ = block
+
+    for name, locked in LOCKED.items():
+        assert corner_libraries(corner_of(sizing, name)) == [f".lib cornerMOShv.lib mos_{locked.process}",
+                                                             f".lib cornerRES.lib res_{locked.res}",
+                                                             f".lib cornerCAP.lib cap_{locked.cap}"]
+
+
+def test_corner_without_its_capacitor_section_is_refused():
+    with pytest.raises(CheckError, match="no cap section"):
+        corner_libraries({"process": "ss", "res": "bcs"})
 
 
 def test_break_moves_only_the_pair_gates():
@@ -293,3 +355,70 @@ def test_start_up_without_its_sense_device_fails():
     with pytest.raises(CheckError, match="no XMSD for the start-up"):
         release_deck(body, {"process": "tt", "res": "typ", "temperature_c": 27.0, "vdd_v": 3.3,
                             "gate_v": 2.5, "ctat_current_a": 9e-7})
+
+
+# ---------------------------------------------------------------------------
+# Bulk current of the output cascodes
+# ---------------------------------------------------------------------------
+
+CORNER   = Condition("ff_hot", "ff", 120.0, 3.6, "bcs", "bcs")
+SINK     = {"model": NMOS, "w": 1.75e-6, "l": 4e-6, "fingers": 1}
+MIRROR   = {"model": PMOS, "w": 16.35e-6, "l": 4e-6, "fingers": 2}
+CASCODES = {"MNC1": (NMOS, SINK, {"vgs": 0.95, "vds": 2.27, "vsb": 0.68}),
+            "MPC1": (PMOS, MIRROR, {"vgs": 0.82, "vds": 0.30, "vsb": 0.35})}
+
+
+def test_bulk_deck_sets_each_cascode_at_its_bias():
+    lines = bulk_deck(CORNER, CASCODES).splitlines()
+
+    assert ".lib cornerMOShv.lib mos_ff" in lines and ".temp 120" in lines
+    assert "VD_mnc1 D_mnc1 0 dc 2.950000 ac 1" in lines
+    assert "VG_mnc1 G_mnc1 0 1.630000" in lines
+    assert "VS_mnc1 S_mnc1 0 0.680000" in lines
+    assert "XMNC1 D_mnc1 G_mnc1 S_mnc1 B_mnc1 sg13_hv_nmos w=1.7500u l=4.0000u ng=1" in lines
+
+
+def test_bulk_deck_negates_the_pmos():
+    lines = bulk_deck(CORNER, CASCODES).splitlines()
+
+    assert "VD_mpc1 D_mpc1 0 dc -0.650000 ac 1" in lines
+    assert "VG_mpc1 G_mpc1 0 -1.170000" in lines
+    assert "VS_mpc1 S_mpc1 0 -0.350000" in lines
+
+
+def test_bulk_conductance_of_the_cascodes_at_ff_hot(tmp_path):
+    # MNC1 with 2.27 V across it carries some 0.2 nA of impact ionisation
+    # current into the substrate, whose slope is about 1.1 nS. MPC1 with
+    # 0.3 V across it carries almost none.
+    values = bulk_conductances(CORNER, CASCODES, tmp_path)
+
+    assert 0.5e-9 < values["MNC1"] < 2e-9
+    assert 0 <= values["MPC1"] < 0.1 * values["MNC1"]
+
+
+@pytest.mark.parametrize("value, refused", [(-1e-18, True), (0.0, False), (1e-18, False)])
+def test_bulk_conductance_below_zero_is_refused(monkeypatch, tmp_path, value, refused):
+    figures = {"mnc1_bulk_s": 1e-9, "mpc1_bulk_s": value}
+    monkeypatch.setattr(sizing_module, "run_ngspice", lambda deck, run_dir, names: figures)
+
+    if refused:
+        with pytest.raises(SizingError, match="MPC1: drain-to-bulk conductance of -1e-18 S at ff_hot is below zero"):
+            bulk_conductances(CORNER, CASCODES, tmp_path)
+    else:
+        assert bulk_conductances(CORNER, CASCODES, tmp_path) == {"MNC1": 1e-9, "MPC1": value}
+
+
+def test_bulk_run_that_prints_no_value_fails(monkeypatch, tmp_path):
+    def printed_nothing(deck, run_dir, names):
+        raise KitError(f"{run_dir}: ngspice printed no value for {', '.join(names)}")
+    monkeypatch.setattr(sizing_module, "run_ngspice", printed_nothing)
+
+    with pytest.raises(SizingError, match="printed no value for mnc1_bulk_s, mpc1_bulk_s"):
+        bulk_conductances(CORNER, CASCODES, tmp_path)
+
+
+def test_bulk_conductance_of_an_unknown_model_fails(tmp_path):
+    cascodes = {"MNC1": ("sg13_hv_xmos", SINK, CASCODES["MNC1"][2])}
+
+    with pytest.raises(SizingError, match="bulk_ff_hot: ngspice exited with 1"):
+        bulk_conductances(CORNER, cascodes, tmp_path)

@@ -90,9 +90,12 @@ def read_results(path, names):
 
 
 def corner_libraries(corner):
+    missing = [key for key in ("process", "res", "cap") if not isinstance(corner.get(key), str)]
+    if missing:
+        raise CheckError(f"sizing.json: a corner has no {' or '.join(missing)} section")
     return [f".lib cornerMOShv.lib mos_{corner['process']}",
             f".lib cornerRES.lib res_{corner['res']}",
-            f".lib cornerCAP.lib cap_{corner.get('cap', corner['res'])}"]
+            f".lib cornerCAP.lib cap_{corner['cap']}"]
 
 
 def run_deck(deck, run_dir, names):
@@ -226,7 +229,7 @@ def extracted_corners(sizing, body, run_dir):
     for name, corner in corners.items():
         try:
             deck = closed_loop_deck(body, corner, EXTRACTED_OPTIONS)
-        except (KeyError, TypeError, ValueError) as error:
+        except (KeyError, TypeError, ValueError, CheckError) as error:
             raise CheckError(f"sizing.json: corner {name} is malformed ({error!r})") from None
         values = run_deck(deck, Path(run_dir) / name, ("vref_row_v", "vref_v", "idd_a"))
         rows[name] = {"vref_27c_v": values["vref_row_v"], "vref_v": values["vref_v"], "idd_a": values["idd_a"]}

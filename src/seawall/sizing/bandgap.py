@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import tempfile
 from collections.abc import Mapping
 from dataclasses import replace
 from pathlib import Path
@@ -11,6 +12,7 @@ import numpy as np
 
 from seawall.calibration import CalibrationError, calibrate
 from seawall.core import KELVIN, Condition, CoreError, Diodes, slope_at, solve
+from seawall.kit import KitError, run_ngspice
 from seawall.sizing.common import (
     FINGER_WIDTH,
     NARROWEST,
@@ -58,6 +60,10 @@ SWITCH_WIDTH     = 1e-6
 SWITCH_LENGTH    = 8e-6
 PULL_UP_WIDTH    = 0.5e-6
 PULL_UP_LENGTH   = 50e-6
+
+# output cascodes, whose drains sit on GATE
+OUTPUT_CASCODES  = ("MNC1", "MPC1")
+BULK_FREQUENCY   = 1.0
 
 # corners at which the symbolic model is written and held against ngspice
 SYMBOLIC_CORNERS = ("tt", "ff_hot")
@@ -343,19 +349,58 @@ class CoreSizing:
 
 
 # ---------------------------------------------------------------------------
+# Bulk current of the output cascodes
+# ---------------------------------------------------------------------------
+
+def bulk_deck(corner, cascodes):
+    """Each cascode alone at its bias, with its drain driven at ac."""
+    lines = [f"* seawall drain-to-bulk conductance of the output cascodes at {corner.name}",
+             f".lib cornerMOShv.lib {corner.section}", f".temp {corner.temperature:g}", ""]
+    reads = []
+    for name, (model, item, figures) in cascodes.items():
+        # the pmos sits with its bulk at ground and every voltage negated
+        sign = -1 if model == PMOS else 1
+        net = name.lower()
+        lines += [f"VD_{net} D_{net} 0 dc {sign * (figures['vsb'] + figures['vds']):.6f} ac 1",
+                  f"VG_{net} G_{net} 0 {sign * (figures['vsb'] + figures['vgs']):.6f}",
+                  f"VS_{net} S_{net} 0 {sign * figures['vsb']:.6f}",
+                  f"VB_{net} B_{net} 0 0",
+                  f"X{name} D_{net} G_{net} S_{net} B_{net} {model} "
+                  f"w={item['w'] * 1e6:.4f}u l={item['l'] * 1e6:.4f}u ng={item['fingers']}"]
+        reads += [f"let {net}_bulk_s = real(i(VB_{net}))", f"print {net}_bulk_s"]
+    return "\n".join([*lines, "", ".control", "set num_threads=1",
+                      f"ac lin 1 {BULK_FREQUENCY:g} {BULK_FREQUENCY:g}", *reads, ".endc", ".end", ""])
+
+
+def bulk_conductances(corner, cascodes, run_dir):
+    """Conductance from the drain of each cascode to its bulk, in siemens."""
+    names = {name: f"{name.lower()}_bulk_s" for name in cascodes}
+    try:
+        values = run_ngspice(bulk_deck(corner, cascodes), Path(run_dir) / f"bulk_{corner.name}", names.values())
+    except KitError as error:
+        raise quoted(error) from None
+    for name, key in names.items():
+        if values[key] < 0:
+            raise SizingError(f"{name}: drain-to-bulk conductance of {values[key]:.3g} S at {corner.name} "
+                              f"is below zero")
+    return {name: values[key] for name, key in names.items()}
+
+
+# ---------------------------------------------------------------------------
 # Mirrors, amplifier, biases and start-up
 # ---------------------------------------------------------------------------
 
 class BlockSizing(DeviceLookups):
     """Every device around the core, biased at each corner from the tables."""
 
-    def __init__(self, spec, tables, corners, core, pull_up_sheet):
+    def __init__(self, spec, tables, corners, core, pull_up_sheet, run_dir=None):
         super().__init__(tables, core.nominal)
         self.spec = spec
         self.corners = corners
         self.core = core
         self.pull_up_sheet = pull_up_sheet
         self.typical = core.typical
+        self.run_dir = run_dir
 
     # -----------------------------------------------------------------------
     # Units
@@ -483,14 +528,26 @@ class BlockSizing(DeviceLookups):
     # Amplifier figures
     # -----------------------------------------------------------------------
 
-    def gain(self, biased):
-        """DC gain of the folded cascode from its small-signal figures."""
+    def gate_bulk(self, corner, biased, run_dir):
+        """Drain-to-bulk conductance of each output cascode at a corner."""
+        units = {"MNC1": (NMOS, self.sink), "MPC1": (PMOS, self.mirror)}
+        cascodes = {name: (*units[name], biased["devices"][name]) for name in OUTPUT_CASCODES}
+        return bulk_conductances(corner, cascodes, run_dir)
+
+    def gain(self, biased, bulk):
+        """DC gain of the folded cascode from its small-signal figures and the bulk currents on GATE."""
         devices = biased["devices"]
         load, up = devices["MPL"], devices["MPC1"]
         sink, down, pair = devices["MN"], devices["MNC1"], devices["MI"]
 
+        # The drain-to-bulk current of the cascodes, impact ionisation in MNC1
+        # at the hot corners, leaves GATE without passing through them and is
+        # not raised by their gain. The tables do not part it from ID, so each
+        # cascode is run alone. It is counted in parallel on the upper side.
+        cascoded = (1 + up["gm"] / up["gds"]) / load["gds"] + 1 / up["gds"]
+        upward = 1 / (1 / cascoded + sum(bulk.values()))
+
         # the sinks are two units each
-        upward = (1 + up["gm"] / up["gds"]) / load["gds"] + 1 / up["gds"]
         below = 1 / (2 * sink["gds"] + pair["gds"])
         downward = (1 + down["gm"] / down["gds"]) * below + 1 / down["gds"]
         output = upward * downward / (upward + downward)
@@ -540,13 +597,16 @@ class BlockSizing(DeviceLookups):
         self.size_units()
         self.size_cascode_biases()
 
+        # a sizing without a build folder runs its cascodes in a temporary one
         self.at_corner, gains, ranges = {}, {}, {}
-        for corner in self.corners:
-            biased = self.bias(corner)
-            gains[corner.name], output = self.gain(biased)
-            ranges[corner.name] = self.output_range(biased, corner)
-            self.at_corner[corner.name] = {"biased": biased, "gain_db": gains[corner.name],
-                                           "output_ohms": output, "output_range_v": ranges[corner.name]}
+        with tempfile.TemporaryDirectory(prefix="seawall_bulk_") as scratch:
+            for corner in self.corners:
+                biased = self.bias(corner)
+                bulk = self.gate_bulk(corner, biased, self.run_dir or scratch)
+                gains[corner.name], output = self.gain(biased, bulk)
+                ranges[corner.name] = self.output_range(biased, corner)
+                self.at_corner[corner.name] = {"biased": biased, "gain_db": gains[corner.name],
+                                               "output_ohms": output, "output_range_v": ranges[corner.name]}
         check_output_range(ranges, self.core.names)
         check_gain(gains, self.spec.amplifier_gain.si, self.core.names)
 
@@ -616,10 +676,10 @@ def figures_model(key):
 # sizing.json
 # ---------------------------------------------------------------------------
 
-def size_block(spec, tables, corners, sheets):
+def size_block(spec, tables, corners, sheets, run_dir=None):
     """Every device of the bandgap, with its predictions."""
     core = CoreSizing(spec, tables[NMOS], corners, sheets["unit"], sheets["divider"]).run()
-    block = BlockSizing(spec, tables, corners, core, sheets["pull_up"]).run()
+    block = BlockSizing(spec, tables, corners, core, sheets["pull_up"], run_dir).run()
     typical = core.solutions[TYPICAL]
     nominal = core.nominal
     unit_ohms = core.unit.at("typ", nominal)
@@ -641,6 +701,7 @@ def size_block(spec, tables, corners, sheets):
             "temperature_c":     corner.temperature,
             "vdd_v":             corner.vdd,
             "res":               corner.res,
+            "cap":               corner.cap,
             "vref_27c_v":        core.vref_at[corner.name],
             "vbg_v":             solved["vbg_v"],
             "vref_v":            core.ratio * solved["vbg_v"],
@@ -804,5 +865,5 @@ def write_sizing(spec, corners, out_dir, tables):
     sheets = calibrate_sheets(spec, out_dir / "runs")
     result = {"block": spec.name, "kit": spec.kit, "topology": spec.topology,
               "generator": "seawall.sizing from the gm/ID tables at the locked corners"}
-    result.update(size_block(spec, tables, corners, sheets))
+    result.update(size_block(spec, tables, corners, sheets, out_dir / "runs"))
     return save_sizing(result, out_dir)
