@@ -501,6 +501,27 @@ The VREF that the sizing predicts at 27 C is set against the dc bench of the sam
 
 The planted fault diode_ratio_one, M2 drawn as one unit, raised the drift to 90.0 mV at ss_cold in the same run, so ``signoff run`` counted it as caught.
 
+The temp bench runs at a reltol of 1e-5, as the decks of the Verilog-A model do. Its cost and gain were measured with ``signoff sim signoff/bandgap.toml temp --corner tt`` on the tree that made the change, once at the default reltol of 1e-3 and once at 1e-5, each on the schematic and on Magic's extraction. The table below gives the two settings side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Netlist at tt
+     - Drift at 1e-3
+     - Drift at 1e-5
+     - Largest step, 1e-3 and 1e-5
+   * - schematic
+     - 0.91405 mV
+     - 0.91495 mV
+     - 190.2 uV and 195.7 uV
+   * - extraction
+     - 0.91807 mV
+     - 0.92283 mV
+     - 194.4 uV and 199.9 uV
+
+The largest step between two points 5 C apart lies at -40 C in every run and follows the slope of VREF, not the solver. At the default setting every point lay 3.9 uV to 5.5 uV below the tight run. The tight setting took about 7 % more Newton iterations and no measurable extra time in these runs.
+
 9 Layout
 ========
 
