@@ -103,7 +103,7 @@ extract-signed: $(KPEX)/bin/kpex
 	$(SEAWALL) extract $(BLOCK) --kpex $(KPEX)/bin/kpex $(foreach cell,$(KPEX_CELLS),--cell $(cell))
 
 test: $(VENV)/bin/python
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -n $(WORKERS) --dist loadgroup
 
 signoff:
 	signoff run signoff/$(BLOCK).toml

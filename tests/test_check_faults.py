@@ -7,11 +7,10 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import REPOSITORY
+from conftest import REPOSITORY, SHARED
 
 CHECK_FAULTS = REPOSITORY / "tests" / "faults" / "checks"
 COPIED       = ("src", "tests", "specs", "signoff", "benches", "views", "doc")
@@ -37,12 +36,12 @@ def caught_by(patch):
 PATCHES = sorted(CHECK_FAULTS.glob("*.patch"))
 
 
-def run_named_tests(patch, root):
+def run_named_tests(patch, root, shared):
     """The patch applied to a copy and the tests it names run there, or the failed patch."""
     nodes = caught_by(patch)
     if not nodes:
         return nodes, None, None
-    copy = root / patch.stem / "copy"
+    copy = root / "copy"
     for folder in COPIED:
         shutil.copytree(REPOSITORY / folder, copy / folder,
                         ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
@@ -51,23 +50,17 @@ def run_named_tests(patch, root):
                              cwd=copy, capture_output=True, text=True)
     if patched.returncode != 0:
         return nodes, patched, None
-    environment = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    environment = dict(os.environ, PYTHONPATH=str(copy / "src"), **{SHARED: str(shared)})
     run = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", *nodes],
                          cwd=copy, env=environment, capture_output=True, text=True)
     return nodes, patched, run
 
 
-@pytest.fixture(scope="module")
-def fault_runs(tmp_path_factory):
-    """Every planted fault run at once, one copy a core, since each runs its own pytest."""
-    root = tmp_path_factory.mktemp("check_faults")
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        return dict(zip(PATCHES, pool.map(lambda patch: run_named_tests(patch, root), PATCHES)))
-
-
+# each fault runs its own pytest in its own copy, so the workers take them one by one
+@pytest.mark.spread
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
-def test_named_tests_catch_the_fault(fault_runs, patch):
-    nodes, patched, run = fault_runs[patch]
+def test_named_tests_catch_the_fault(patch, tmp_path, shared):
+    nodes, patched, run = run_named_tests(patch, tmp_path, shared)
     assert nodes, f"{patch.name} names no test that catches it"
     assert patched.returncode == 0, patched.stdout + patched.stderr
 

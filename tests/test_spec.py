@@ -59,7 +59,7 @@ def test_good_spec_loads(good):
     assert good.name == "bandgap"
     assert good.kit == "ihp-sg13g2"
     assert good.supply == Range(2.7, 3.3, 3.6, "V")
-    assert good.branch_current.si == pytest.approx(1e-6)
+    assert good.branch_current.si == pytest.approx(1e-6, abs=0)
     assert good.vref.si == pytest.approx(0.35)
     assert [target.row for target in good.targets] == [
         "vref", "drift", "line", "psrr", "idd", "startup",
@@ -146,7 +146,7 @@ def test_garbled_limits_are_refused(tmp_path):
     ],
 )
 def test_quantity_gives_base_units(value, unit, si):
-    assert Quantity(value, unit).si == pytest.approx(si, rel=1e-12)
+    assert Quantity(value, unit).si == pytest.approx(si, rel=1e-12, abs=0)
 
 
 def test_quantity_knows_its_dimension():
