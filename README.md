@@ -61,7 +61,7 @@ make all
 make test
 ```
 
-`make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make check` then holds them against ngspice. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv. The Python packages klayout, numpy, matplotlib and sympy come from PyPI and are installed into .venv with the package. klayout-pex is not one of them, since it needs a newer Python than the package and lives in .kpex/ on python3.13.
+`make all` runs the main job. It creates .venv on first use, installs the package into it, sweeps the gm/ID tables into build/tables/ unless they are current, and builds the bandgap views from specs/bandgap.py under build/bandgap/. `make check` then holds them against ngspice. The sweep uses one worker a core, and `make all WORKERS=2` sets another count. `make test` runs the pytest suite in the same .venv with one pytest-xdist worker a core. Each test file stays on one worker, so that its fixtures are built once, while the planted faults of the own checks go to the workers one by one, and the swept tables and the built case are shared by every worker. The Python packages klayout, numpy, matplotlib and sympy come from PyPI and are installed into .venv with the package, and pytest with pytest-xdist for the tests. klayout-pex is not one of them, since it needs a newer Python than the package and lives in .kpex/ on python3.13.
 
 Every KLayout run that loads the kit's PCells gets a temporary folder of its own, because the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and two runs started together would delete each other's files.
 
@@ -79,7 +79,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF OPEN. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in the run of attempt 3 (Bandgap sizing record, section 14) signoff's LVS matched 531 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row is met after extraction at all seven corners, and both planted faults are caught. What keeps the run open is listed in signoff/pending. It holds the stretch row of area and the project items not yet built.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF PASS, as it did in `.ci/run` at commit 097ce41. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in the run of attempt 3 (Bandgap sizing record, section 14) signoff's LVS matched 531 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row is met after extraction at all seven corners, and both planted faults are caught. The stretch row of area is missed, and it stays in signoff/pending with the project items not yet built, so the project is not released.
 
 The shunt module is judged by `signoff run signoff/shunt.toml`, which ends in SIGNOFF OPEN. The module has no layout yet, so drc, lvs, pex and lef have nothing to judge, and the three binding rows are measured on the schematic only, where all three are met. They stay open in signoff/pending until the layout is extracted. The start-up at ss_cold and ff_hot is held by two goals on stretch rows of signoff/shunt.toml, the planted fault divider_resistor_halved is caught on the regulation row, and the committed netlist equals the built one.
 
