@@ -63,7 +63,7 @@ The findings DR1 to DR7 are listed in the table below, most serious first. DR8 a
      - major
      - With CC from the gate line to VSS, a 1 us supply ramp leaves the mirrors hard on so that the core starts without its start-up device, and the fixed gate line lets PSRR at 10 kHz fall to between 22 dB and 37 dB.
      - CC sits between VDD and the gate line, the amplifier keeps a DC gain of at least 56 dB at every corner after extraction, and the start-up pulls the gate line down against CC. The gate line is labelled in the top cell.
-     - Built. CC sits between the gate line and VDD, and the start-up switch MSU pulls the gate line down (tests/test_instances.py::test_gate_line_reaches_every_mirror_gate). The gain bound of 56 dB at every corner is covered by tests/test_sizing.py::test_gain_bound and test_sizing_refuses_a_gain_bound_just_past_its_least_corner. The predicted gain is held within 3 dB of an ac run of the amplifier with its bias lines held at tt, and the predicted release fraction and unity-gain frequency are held against the start-up and the loop (tests/test_amplifier.py). On the build of commit 9520fe2 those decks gave 97.4 dB against the predicted 98.6 dB. The gain of the amplifier in place, where the gate line also drives MPT, MPB1 and MPB2, came out at 142.9 dB there and is kept as a listed miss (tests/test_amplifier.py::test_dc_gain_against_the_amplifier_in_place). In ``signoff run`` the tran bench on the clean schematic settles within 7.1 us at every locked corner, and the ac bench gives a least PSRR to 10 kHz of 89.8 dB at tt and 81.1 dB at ff_hot (Bandgap sizing record, section 8). On a copy whose netlist lacks MSU the same tran bench at tt prints its stop time (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). After extraction ``signoff run`` gives a least PSRR of 62.2 dB and a start-up within 9.2 us at every corner of that run, and 62.2 dB and 9.6 us over the seven corners of the run at commit 1fbfd18 (Bandgap sizing record, section 11), and on the copy whose layout leaves MSU unconnected the start-up row reads 100 us at every corner (Bandgap sizing record, section 10).
+     - Built. CC sits between the gate line and VDD, and the start-up switch MSU pulls the gate line down (tests/test_instances.py::test_gate_line_reaches_every_mirror_gate). The gain bound of 56 dB at every corner is covered by tests/test_sizing.py::test_gain_bound and test_sizing_refuses_a_gain_bound_just_past_its_least_corner. The predicted gain, which counts the drain-to-bulk current of the output cascodes, is held within 3 dB of an ac run of the amplifier with its bias lines held at each of the seven locked corners, with the phase of each run within 0.1 rad of pi, and the predicted release fraction and unity-gain frequency are held against the start-up and the loop (tests/test_amplifier.py). On the design of commit 0c70366 the prediction lay between 2.6 dB below and 0.6 dB above those runs (Bandgap sizing record, section 4). The gain of the amplifier in place, where the gate line also drives MPT, MPB1 and MPB2, came out at 142.9 dB there and is kept as a listed miss (tests/test_amplifier.py::test_dc_gain_against_the_amplifier_in_place). In ``signoff run`` the tran bench on the clean schematic settles within 7.1 us at every locked corner, and the ac bench gives a least PSRR to 10 kHz of 89.8 dB at tt and 81.1 dB at ff_hot (Bandgap sizing record, section 8). On a copy whose netlist lacks MSU the same tran bench at tt prints its stop time (tests/test_faults.py::test_tran_bench_sees_a_missing_startup_switch). After extraction ``signoff run`` gives a least PSRR of 62.2 dB and a start-up within 9.2 us at every corner of that run, and 62.2 dB and 9.6 us over the seven corners of the run at commit 1fbfd18 (Bandgap sizing record, section 11), and on the copy whose layout leaves MSU unconnected the start-up row reads 100 us at every corner (Bandgap sizing record, section 10).
    * - DR7
      - Planted faults as planned cannot be caught
      - major
