@@ -15,7 +15,7 @@ SHUNT        := shunt
 WORKERS      := $(shell nproc)
 DATASHEETS   := doc/datasheets
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet test signoff clean shunt shunt-views-build
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet test signoff clean shunt shunt-views-build budget-check
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -87,6 +87,11 @@ check:
 
 lvs:
 	$(SEAWALL) lvs $(BLOCK)
+
+# The mismatch budget against 600 sample runs and its ten-sigma runs, some
+# minutes a core, so it stays out of check and out of CI.
+budget-check:
+	PYTHONPATH=src $(PYTHON) -m seawall.budget $(BLOCK) --workers $(WORKERS)
 
 model-check:
 	$(SEAWALL) model-check $(BLOCK) --workers $(WORKERS)

@@ -1404,3 +1404,340 @@ The fit of ``make views WORKERS=4`` at commit d220c6b, for the block with the un
      - 20 %
 
 Every figure holds. The largest relative misses are 1.6 % of the slope and 1.2 % of the settling time at 3.45 V, and 0.13 % of the supply current at 120 C and 2.85 V. The slope of this block is near zero, so its limit of 10 % is a small absolute figure, 0.08 uV/K, and a block whose mean slope came still closer to zero would fail the check rather than pass it falsely. The model reproduces the block at tt only, with no process or resistor corner and no mismatch. ``make model-check`` took 9 s on four cores in that run, and on the earlier block with equal lengths ``make model`` took 11 s and ``make model-check`` 15 s on two.
+
+
+16 Mismatch budget of VREF
+==========================
+
+The sizing writes the sigma of VREF at tt and 27 C into sizing.json under the key ``mismatch``, one line a device group. Each line holds one term for every device side and every mismatch parameter of the kit, and each term is the kit's coefficient scaled to the size of that side times the sensitivity of VREF to it. A line is the root sum of squares of its terms, and the budget is the root sum of squares of its lines. The netlist and the layout do not read the record, and ``make netlist`` gives views/bandgap/bandgap.spice and bandgap_core.spice byte for byte with it in place.
+
+16.1 Coefficients
+-----------------
+
+The coefficients are read from the kit's model files, and each term names its file and parameter. They are listed in the table below. The threshold and mobility terms fall with the square root of the gate area of a side, the width and length terms with its width and length, and a side of several like instances, such as the two sink units on F1 or the eight units of M2, is divided once more by the square root of their count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 38 16 16
+
+   * - File
+     - Parameter
+     - nmos
+     - pmos
+   * - sg13g2_moshv_mismatch.lib
+     - sg13g2_hv_KIND_delvto_mm, threshold
+     - 7 mV um
+     - 4.5 mV um
+   * - sg13g2_moshv_mismatch.lib
+     - sg13g2_hv_KIND_factuo_mm, mobility
+     - 0.5 % um
+     - 0.4 % um
+   * - sg13g2_moshv_mismatch.lib
+     - sg13g2_hv_KIND_dw_mm and _dl_mm, width and length
+     - 3 nm
+     - 3 nm
+   * - resistors_mod_mismatch.lib
+     - smm_rsh of rppd, sheet
+     - 1.5 % um
+     -
+   * - resistors_mod_mismatch.lib
+     - smm_w and smm_l of rppd, width and length
+     - 0.01 um^1.5
+     -
+
+The reader of these files lies in seawall.sizing.common, and the shunt sizing takes its offset and divider coefficients from the same reader, with its sizing.json unchanged byte for byte.
+
+16.2 Sensitivities
+------------------
+
+The sensitivities come from the sizing's own small-signal equations of the closed loop at tt, not from dc runs. The amplifier holds VA plus its input offset equal to VB, so an offset reaches VREF through the net loop resistance R1 + 1/g2 - 1/g1, 66.19 kOhm, and through the impedance at VBG, R2 + 1/g3 in parallel with the divider, 376.9 kOhm. This gives 2.450 V/V, the offset sensitivity of the sympy model to four digits. A current error at a folding node is referred to the input through the transconductance of the pair, a mirror error enters as a current into VA, VB or VBG, and a resistor enters through R1 in the loop, through R2 in the CTAT branch and through the ratio of the divider. A threshold term is counted as a shift of the gate, and a mobility, width or length term as a relative change of the drain current. The start-up is off in normal operation and draws no current from the core, so its line carries a sensitivity of zero.
+
+16.3 Lines
+----------
+
+The lines at tt are given in the table below, largest first. The coefficient column gives the threshold sigma of each side at its size, or the sheet sigma of each resistor, and the sensitivity column the sensitivity of VREF to it. The mobility, width and length terms add at most 2 % to the variance of a MOS line, and the width term of rppd adds a third to a half to that of a resistor line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 24 12 12
+
+   * - Line
+     - Coefficient at size
+     - Sensitivity
+     - Value (mV)
+     - Variance
+   * - amplifier sinks MN1 and MN2
+     - 1.871 mV a side
+     - +2.453, -2.453 V/V
+     - 6.540
+     - 68.1 %
+   * - M1 against M2
+     - 0.990 mV (M1), 0.452 mV (M2)
+     - -2.434, +2.419 V/V
+     - 2.664
+     - 11.3 %
+   * - input pair MI1 and MI2
+     - 0.717 mV a side
+     - +2.450, -2.450 V/V
+     - 2.509
+     - 10.0 %
+   * - mirrors MP1 to MP3
+     - 0.556 mV each
+     - -1.069, +3.009, -1.940 V/V
+     - 2.099
+     - 7.0 %
+   * - amplifier loads MPL1 and MPL2
+     - 0.556 mV a side
+     - +1.834, -1.834 V/V
+     - 1.457
+     - 3.4 %
+   * - R1 against R2
+     - 0.092 % (R1), 0.041 % (R2)
+     - -168.5, +131.1 mV per unit
+     - 0.199
+     - 0.06 %
+   * - M3
+     - 0.434 mV
+     - -0.410 V/V
+     - 0.179
+     - 0.05 %
+   * - R3 against R4
+     - 0.022 % (R3), 0.025 % (R4)
+     - -190.9, +207.0 mV per unit
+     - 0.093
+     - 0.01 %
+   * - start-up MSU and MSD
+     - 2.475 mV (MSU), 0.369 mV (MSD)
+     - 0
+     - 0
+     - 0
+   * - sum
+     -
+     -
+     - 7.923
+     -
+
+The sinks are the largest line, as section 4.4 of the plan expects, and with M1, M2 and the input pair made perfect 7.03 mV would remain. The tail, the cascodes and the bias devices reach VREF only through cascoded or common paths and are not lines of the budget.
+
+16.4 Budget against runs
+------------------------
+
+``make budget-check`` holds the record against runs with seawall.budget, and writes build/bandgap/budget.json. It is not part of ``make check`` or of CI. The holds are the ones of the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Hold
+     - Rule
+   * - sum
+     - within 20 % of the sigma of VREF over 300 fixed-seed samples of ``signoff sim signoff/bandgap.toml dc --corner tt --schematic --samples 300``, read sample by sample from the run logs
+   * - line
+     - each line above 2 % of the variance within 20 % of half the VREF step between dc runs of the closed loop that move its group up and down by ten sigma, at reltol 1e-5
+   * - sinks alone
+     - the sink line within 20 % of the sigma of 300 own samples at tt, seeds 1 to 300, with the kit's mismatch sections and mismatch on the sinks alone
+
+A ten-sigma run moves every term of a line along the line's own direction, each by ten sigma times its share of the line, so that a linear VREF steps by ten times the line. A threshold is moved by a dc source in series with the gate of each instance, a current by the width of each instance and a resistance by the length of each segment. The kit switches mismatch per device through the instance parameter mm_ok of its MOS and resistor subcircuits, so the sinks-alone decks set mm_ok=0 on every other MOS device and resistor of the netlist. A run that fails, a missing or garbled run log, a sample missing from the count or a record whose line is not the sum of its terms fails the check.
+
+The run of ``make budget-check WORKERS=4`` on a build from commit a24b680 with the budget's sources added is given in the table below, with the ratio of each run to its budget. The time of a sample hold is the wall time of its 300 runs on four cores, and that of a ten-sigma hold the sum of its two runs, each on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 10 12
+
+   * - Hold
+     - Budget (mV)
+     - Run (mV)
+     - Ratio
+     - Time (s)
+   * - sum, 300 samples
+     - 7.923
+     - 7.901
+     - 0.997
+     - 73
+   * - sinks alone, 300 samples
+     - 6.540
+     - 6.480
+     - 0.991
+     - 84
+   * - amplifier sinks, ten sigma
+     - 6.540
+     - 6.737
+     - 1.030
+     - 1.7
+   * - M1 against M2, ten sigma
+     - 2.664
+     - 2.662
+     - 0.999
+     - 2.7
+   * - input pair, ten sigma
+     - 2.509
+     - 2.507
+     - 0.999
+     - 3.0
+   * - mirrors, ten sigma
+     - 2.099
+     - 2.094
+     - 0.998
+     - 2.9
+   * - amplifier loads, ten sigma
+     - 1.457
+     - 1.479
+     - 1.015
+     - 2.7
+
+Every hold is met. The first 30 samples of the same run give 7.485 mV on the schematic, and the 30 samples of the last sign-off run gave 7.56 mV on the extraction (section 14), both inside the 13 % standard error of a 30-sample sigma. Ten sigma of the sinks moves VREF from 278.1 mV to 412.8 mV, and the run still lies within 3 % of the linear line. The lines R1 against R2, M3, R3 against R4 and the start-up lie below 2 % of the variance and are listed as computed and not run. The whole target took 161 s on four cores, 414 s of processor time, and adds nothing to CI.
+
+17 Loop gain
+============
+
+The bandgap loop runs from the gate line through MP1 and MP2 into both inputs of the amplifier and returns to the gate line at the amplifier output. ``make check`` breaks it at that output with a Tian probe on the schematic at each of the seven locked corners, and the sizing predicts the same figures from a two-pole model. The devices on either side of the probe are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Side of the probe
+     - Devices
+   * - AOUT, the amplifier output
+     - drains of MNC1 and MPC1, the output cascodes of the folded cascode
+   * - GATE, the rest of the gate line
+     - gates of MP1 to MP3, of the tail sources MPT_1 and MPT_2 and of the bias devices MPB1 and MPB2, the capacitor CC and the drain of the start-up switch MSU
+
+src/seawall/loop.py builds each deck from the body of build/bandgap/bandgap.spice with the two output drains moved to AOUT. A 0 V source from GATE to AOUT keeps the loop closed at dc, so ngspice finds the closed-loop operating point from the nodeset of the gate line, and an ac current source into GATE gives the second injection. Two ac runs from 0.1 mHz to 1 GHz at 20 points a decade inject first a voltage and then a current, and the loop gain follows from the four probe vectors by Tian's double-injection formula. Both input paths of the amplifier and the feedback of the bias devices on GATE therefore lie inside the loop gain. Each corner is one ngspice run with one thread.
+
+The DC loop gain is read at 0.1 mHz and must stay within 0.1 dB over the lowest decade. The unity-gain frequency is the first fall of the loop gain through 0 dB, and the phase margin is 180 deg plus its phase there. A probe output that is missing, holds a line that is not a row of nine numbers or holds a number that is not finite fails the check with the line at fault, and so do a loop whose phase at 0.1 mHz lies 90 deg or more from zero and a loop that never falls through unity.
+
+The sizing writes loop_gain_db, loop_unity_hz and phase_margin_deg under each corner of sizing.json, and the terms that give them under the corner's loop entry. A rise of the gate line lowers the mirror current into both inputs, which moves VB by R1 + 1/gm2 and VA by 1/gm1 times the change, and the amplifier output follows the difference. The loop gain is therefore
+
+   T(s) = T0 (1 - s/z) / ((1 + s/p1) (1 + s/p2)),   T0 = gm(MI) gm(MP) (R1 + 1/gm2 - 1/gm1) Rout,
+
+with p1 = 1 / (2 pi Rout Cgate) and p2 = gm(MPL) / (2 pi CX2). Only the VB path passes the load mirror MPL1 and MPL2, so the pole at X2 acts on one term of the difference, which gives a right-half-plane zero at z = p2 (R1 + 1/gm2 - 1/gm1) gm1. Rout is the output resistance of the amplifier of section 4 with the bulk current of its output cascodes. Cgate holds CC at the corner's capacitor section, the cgg of the seven PMOS gates on the gate line from the tables at their bias, and the drains of MNC1, MPC1 and MSU. CX2 holds the gates of MPL1 and MPL2 and the drains of MNC2 and MPC2. The tables hold cgg but no drain capacitance, so the sizing runs each of these drains alone at its corner bias, drives it at 1 Hz and takes the capacitance from the imaginary part of its current. CC takes the cmim area term of the section (0.9, 1.0 or 1.1 times 1.5 fF/um2) and the sidewall term of 40 aF/um, which no section scales. The terms at tt are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term at tt
+     - Symbol
+     - Value
+   * - CC at cap_typ
+     -
+     - 5.021 pF
+   * - seven PMOS gates on the gate line
+     -
+     - 1.284 pF
+   * - drains of MNC1, MPC1 and MSU
+     -
+     - 6.9 fF
+   * - gate line
+     - Cgate
+     - 6.312 pF
+   * - gates of MPL1 and MPL2 with the drains of MNC2 and MPC2
+     - CX2
+     - 373.3 fF
+   * - R1, 1/gm2 and 1/gm1
+     -
+     - 68.74 kOhm, 33.91 kOhm, 36.46 kOhm
+   * - net loop resistance
+     - R1 + 1/gm2 - 1/gm1
+     - 66.19 kOhm
+   * - gm of MI, MP and MPL
+     -
+     - 15.99 uS, 11.96 uS, 11.96 uS
+   * - output resistance of the amplifier
+     - Rout
+     - 4.13 GOhm
+   * - dominant pole, load-mirror pole and zero
+     - p1, p2, z
+     - 6.11 Hz, 5.10 MHz, 9.26 MHz
+
+The unity-gain frequency is found by bisection of the magnitude of T on a log scale, and the phase margin is 180 deg less the lag of the two poles and the zero there. A net loop resistance at or below zero, which would make the loop positive, and a figure that is not a finite number above zero are refused with the corner at fault.
+
+The table below sets the probe beside the prediction at every locked corner. The runs were made with ``make all`` and ``make check`` on the tree of commit a24b680 with the changes of this section, which leave bandgap.spice and bandgap_core.spice byte-identical to those of views/bandgap/ and the layouts unchanged under strmcmp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 13 13 14 14 13 14
+
+   * - Corner
+     - DC gain, probe
+     - DC gain, predicted
+     - Unity, probe
+     - Unity, predicted
+     - Margin, probe
+     - Margin, predicted
+   * - tt
+     - 95.37 dB
+     - 94.37 dB
+     - 316.9 kHz
+     - 318.8 kHz
+     - 81.1 deg
+     - 84.5 deg
+   * - ss_cold
+     - 96.06 dB
+     - 96.28 dB
+     - 234.8 kHz
+     - 234.8 kHz
+     - 82.3 deg
+     - 85.2 deg
+   * - ff_hot
+     - 80.08 dB
+     - 77.37 dB
+     - 387.9 kHz
+     - 388.1 kHz
+     - 79.7 deg
+     - 83.7 deg
+   * - ss_cold_resbcs
+     - 95.11 dB
+     - 95.63 dB
+     - 253.3 kHz
+     - 254.4 kHz
+     - 82.5 deg
+     - 85.4 deg
+   * - ff_hot_reswcs
+     - 78.54 dB
+     - 76.49 dB
+     - 362.3 kHz
+     - 362.7 kHz
+     - 79.4 deg
+     - 83.4 deg
+   * - sf
+     - 95.10 dB
+     - 94.15 dB
+     - 296.5 kHz
+     - 298.2 kHz
+     - 81.1 deg
+     - 84.5 deg
+   * - fs
+     - 95.50 dB
+     - 94.46 dB
+     - 334.8 kHz
+     - 336.6 kHz
+     - 81.0 deg
+     - 84.4 deg
+
+The check holds the prediction at tt within 20 % of the unity-gain frequency and 10 deg of the phase margin, and it passes there with 0.6 % and 3.4 deg. At the other corners the figures are recorded in checks.json and printed, not held. The prediction finds the unity-gain frequency within 0.6 % at every corner and reads the margin 2.9 deg to 4.0 deg high. The model leaves out the poles at VA, NPAIR and the cascode nodes PL1 and PL2, each of which adds lag of this kind. Its DC gain lies between 2.7 dB below and 0.5 dB above the probe, much as the amplifier gain of section 4 lies against its held-bias runs. The least margin is 79.4 deg at ff_hot_reswcs, so no corner lies below 45 deg. The figure of predicted.loop_unity_hz in sizing.json, which takes CC alone and R1 alone, reads 418.1 kHz at tt, 32 % above the probe.
+
+Which path of the loop is positive was found by holding one pair gate at its operating point. The gate of MI1 or MI2 is moved to a net joined to its input by a choke of 1e12 H and held to ground by 1e6 F, so it keeps its dc bias and stands still from far below the sweep upwards. The runs were made at tt by ``PYTHONPATH=src python -m seawall.loop build/bandgap`` on the same build, and their results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - Input held
+     - Loop gain at 0.1 mHz
+     - Phase
+     - Loop
+   * - VA, the gate of MI1
+     - 99.18 dB
+     - 0.0 deg
+     - negative
+   * - VB, the gate of MI2
+     - 90.17 dB
+     - 180.0 deg
+     - positive
+
+The path through M1 and MI1, which reaches MNC1 without the load mirror, is therefore the positive loop, and the path through R1, M2, MI2 and the load mirror is the negative one. The two gains, 90,990 and 32,250, stand in a ratio of 2.82, as (R1 + 1/gm2) gm1 does with the terms at tt, and their difference of 58,740, or 95.38 dB, is the loop gain of the whole loop to within 0.01 dB.
+
+The loop section adds 12.8 s to ``seawall check bandgap`` on one core, which took 33.5 s in all, and the drain runs add 0.5 s to the sizing. tests/test_loop.py holds the bounds of the comparison, the pick of the least margin, the refusal of a garbled probe output, the double-injection formula on a loop whose return ratio is known in closed form and in ngspice, and the prediction against a hand calculation. The loop is measured on the schematic only, because the extracted netlist is flat and offers no branch for the probe.

@@ -304,18 +304,23 @@ def run_checks(block_dir, cell="bandgap"):
     body = cell_body(block_dir / f"{cell}.spice", cell)
     runs = block_dir / "checks"
 
+    # the loop check builds on the helpers of this module
+    from seawall.loop import check_loop
+
     try:
         operating_point = check_operating_point(sizing, body, runs / "operating_point")
         corners = check_corners(sizing, body, runs / "corners")
         symbolic = check_symbolic(sizing, corners)
+        loop = check_loop(sizing, body, runs / "loop")
         rings = check_guard_rings(block_dir, GUARDED_CELLS)
         lvs = check_cells(block_dir, GUARDED_CELLS)
     except (KeyError, TypeError, AttributeError) as error:
         raise CheckError(f"{block_dir / 'sizing.json'}: a figure is missing or malformed ({error!r})") from None
     result = {"cell": cell, "generator": "seawall.checks against ngspice",
               "operating_point": operating_point, "corners": corners, "symbolic_model": symbolic,
-              "guard_ring": rings, "lvs": lvs,
-              "passed": (operating_point["passed"] and symbolic["passed"] and rings["passed"] and lvs["passed"]
+              "loop": loop, "guard_ring": rings, "lvs": lvs,
+              "passed": (operating_point["passed"] and symbolic["passed"] and loop["passed"] and rings["passed"]
+                         and lvs["passed"]
                          and all(row["passed"] for row in corners.values()))}
 
     return write_checks(block_dir, result)

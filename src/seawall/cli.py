@@ -65,6 +65,23 @@ def shunt_summary(result):
     return "\n".join(lines)
 
 
+def loop_summary(loop):
+    lines = []
+    width = max((len(name) for name in loop["corners"]), default=0)
+    for name, row in loop["corners"].items():
+        measured, predicted = row["measured"], row["predicted"]
+        lines.append(f"loop at {name:{width}}: {measured['loop_gain_db']:6.2f} dB, unity at "
+                     f"{measured['loop_unity_hz'] / 1e3:6.1f} kHz, phase margin "
+                     f"{measured['phase_margin_deg']:5.1f} deg, predicted {predicted['loop_gain_db']:6.2f} dB, "
+                     f"{predicted['loop_unity_hz'] / 1e3:6.1f} kHz, {predicted['phase_margin_deg']:5.1f} deg")
+    least = loop["least_margin"]
+    verdict = "holds" if loop["passed"] else "misses"
+    lines.append(f"loop prediction at {loop['held_corner']} {verdict} within {loop['unity_tolerance']:.0%} of "
+                 f"the unity crossing and {loop['margin_tolerance_deg']:g} deg of the margin, least margin "
+                 f"{least['phase_margin_deg']:.1f} deg at {least['corner']}")
+    return lines
+
+
 def summary(result):
     if result.get("cell") == "shunt":
         return shunt_summary(result)
@@ -80,6 +97,7 @@ def summary(result):
         verdict = "holds" if row["passed"] else "misses"
         lines.append(f"symbolic model at {name}: {row['symbolic_vref_v'] * 1e3:.2f} mV against "
                      f"{row['simulated_vref_v'] * 1e3:.2f} mV, {verdict}")
+    lines += loop_summary(result["loop"])
     for cell, row in result["guard_ring"]["cells"].items():
         lines.append(f"guard ring of {cell}: " + ("closed on VSS around the diode array" if row["passed"]
                                                    else row["error"]))

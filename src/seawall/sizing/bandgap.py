@@ -15,6 +15,7 @@ from seawall.core import KELVIN, Condition, CoreError, Diodes, slope_at, solve
 from seawall.kit import KitError, run_ngspice
 from seawall.sizing.common import (
     FINGER_WIDTH,
+    MIM_DENSITY,
     NARROWEST,
     NMOS,
     PMOS,
@@ -35,8 +36,10 @@ from seawall.sizing.common import (
     lookup_failure,
     middle_of,
     mim_capacitor,
+    mos_coefficients,
     nearest_odd,
     quoted,
+    resistor_coefficients,
     saturation_voltage,
     save_sizing,
     thermal_voltage,
@@ -673,6 +676,194 @@ def figures_model(key):
 
 
 # ---------------------------------------------------------------------------
+# Loop gain at each corner
+# ---------------------------------------------------------------------------
+
+# gates on the gate line and on the load mirror, against the bias entry of each
+GATE_LINE_GATES  = (("MP1", "MP"), ("MP2", "MP"), ("MP3", "MP"), ("MPT_1", "MP"), ("MPT_2", "MP"),
+                    ("MPB1", "MPB1"), ("MPB2", "MP"))
+LOAD_GATES       = (("MPL1", "MPL"), ("MPL2", "MPL"))
+GATE_LINE_DRAINS = ("MNC1", "MPC1", "MSU")
+LOAD_DRAINS      = ("MNC2", "MPC2")
+DRAIN_FREQUENCY  = 1.0
+UNITY_DECADES    = 30
+UNITY_STEPS      = 100
+
+# Area factor of cmim in each capacitor section. The sidewall term of
+# cmim_core stays at 40 aF per um in every section.
+MIM_SECTIONS     = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+MIM_EDGE         = 40e-12
+
+LOOP_OUTPUTS     = ("loop_gain_db", "loop_unity_hz", "phase_margin_deg")
+LOOP_FIGURES     = ("pair_gm_s", "mirror_gm_s", "load_gm_s", "r1_ohms", "m1_ohms", "m2_ohms",
+                    "output_ohms", "gate_line_f", "load_node_f")
+
+
+def compensation_at(compensation, section):
+    """CC in farads at a capacitor section of the kit."""
+    if section not in MIM_SECTIONS:
+        raise SizingError(f"CC: capacitor section {section!r} is not one of {' '.join(MIM_SECTIONS)}")
+    width, length = compensation["w"], compensation["l"]
+    unit = MIM_DENSITY * MIM_SECTIONS[section] * width * length + MIM_EDGE * 2 * (width + length)
+    return compensation["units"] * unit
+
+
+def gate_capacitance(table, corner, item, figures):
+    try:
+        point = table.at(corner.section, corner.temperature, item["l"], figures["vgs"], figures["vds"],
+                         figures.get("vsb", 0.0))
+    except TableError as error:
+        raise failed_lookup(error) from None
+    return point["cgg"] * item["w"] * 1e6
+
+
+def gate_line_capacitance(table, corner, biased, mirror, compensation, drains):
+    """CC, the PMOS gates and the drains on the gate line, in farads."""
+    gates = sum(gate_capacitance(table, corner, mirror, biased["devices"][key]) for _, key in GATE_LINE_GATES)
+    drain = sum(drains[name] for name in GATE_LINE_DRAINS)
+    cc = compensation_at(compensation, corner.cap)
+    return {"cc_f": cc, "gates_f": gates, "drains_f": drain, "total_f": cc + gates + drain}
+
+
+def load_node_capacitance(table, corner, biased, mirror, drains):
+    """Gates of the load mirror and the drains on its diode side, in farads."""
+    gates = sum(gate_capacitance(table, corner, mirror, biased["devices"][key]) for _, key in LOAD_GATES)
+    drain = sum(drains[name] for name in LOAD_DRAINS)
+    return {"gates_f": gates, "drains_f": drain, "total_f": gates + drain}
+
+
+def drain_deck(corner, drains):
+    """Each device alone at its bias, with its drain driven at ac."""
+    lines = [f"* seawall drain capacitance of the loop devices at {corner.name}",
+             f".lib cornerMOShv.lib {corner.section}", f".temp {corner.temperature:g}", ""]
+    reads = []
+    for name, (model, item, figures) in drains.items():
+        # the pmos sits with its bulk at ground and every voltage negated
+        sign = -1 if model == PMOS else 1
+        net = name.lower()
+        vsb = figures.get("vsb", 0.0)
+        lines += [f"VD_{net} D_{net} 0 dc {sign * (vsb + figures['vds']):.6f} ac 1",
+                  f"VG_{net} G_{net} 0 {sign * (vsb + figures['vgs']):.6f}",
+                  f"VS_{net} S_{net} 0 {sign * vsb:.6f}",
+                  f"VB_{net} B_{net} 0 0",
+                  f"X{name} D_{net} G_{net} S_{net} B_{net} {model} "
+                  f"w={item['w'] * 1e6:.4f}u l={item['l'] * 1e6:.4f}u ng={item['fingers']}"]
+        reads += [f"let {net}_drain_f = -imag(i(VD_{net})) / (2 * pi * {DRAIN_FREQUENCY:g})", f"print {net}_drain_f"]
+    return "\n".join([*lines, "", ".control", "set num_threads=1",
+                      f"ac lin 1 {DRAIN_FREQUENCY:g} {DRAIN_FREQUENCY:g}", *reads, ".endc", ".end", ""])
+
+
+def drain_capacitances(corner, drains, run_dir):
+    """Capacitance of each drain to its other terminals, in farads."""
+    names = {name: f"{name.lower()}_drain_f" for name in drains}
+    try:
+        values = run_ngspice(drain_deck(corner, drains), Path(run_dir) / f"drain_{corner.name}", names.values())
+    except KitError as error:
+        raise quoted(error) from None
+    for name, key in names.items():
+        if values[key] <= 0:
+            raise SizingError(f"{name}: drain capacitance of {values[key]:.3g} F at {corner.name} is not above zero")
+    return {name: values[key] for name, key in names.items()}
+
+
+def loop_drains(block, biased):
+    devices = biased["devices"]
+    # the start-up switch is off once the core carries its current
+    switch = {"vgs": 0.0, "vds": biased["nodes"]["GATE"], "vsb": 0.0}
+    return {"MNC1": (NMOS, block.sink, devices["MNC1"]), "MPC1": (PMOS, block.mirror, devices["MPC1"]),
+            "MSU":  (NMOS, block.switch, switch),
+            "MNC2": (NMOS, block.sink, devices["MNC2"]), "MPC2": (PMOS, block.mirror, devices["MPC2"])}
+
+
+def diode_resistances(core, corner):
+    """1/gm of M1 and of the eight units of M2 together, each with its gds, in ohms."""
+    current = core.solutions[corner.name]["branch_current_a"]
+    diodes = core.diodes
+    try:
+        small = core.table.diode(corner.section, corner.temperature, diodes.unit_length,
+                                 current / diodes.unit_width)
+        large = core.table.diode(corner.section, corner.temperature, diodes.large_length,
+                                 current / (diodes.ratio * diodes.unit_width))
+    except TableError as error:
+        raise failed_lookup(error) from None
+    return (1 / ((small["gm"] + small["gds"]) * diodes.unit_width),
+            1 / ((large["gm"] + large["gds"]) * diodes.ratio * diodes.unit_width))
+
+
+def two_pole_loop(figures, corner):
+    """DC gain, unity-gain frequency and phase margin of the loop from its two poles and zero.
+
+    Both inputs of the amplifier see the mirror current, VB through R1 and M2
+    and VA through M1, so the loop takes the difference. Only the VB path
+    passes the load mirror, whose pole therefore turns the difference into a
+    right-half-plane zero above it.
+    """
+    values = {name: finite(figures.get(name), "loop", corner, name) for name in LOOP_FIGURES}
+    low = [name for name, value in values.items() if value <= 0]
+    if low:
+        raise SizingError(f"loop: {' '.join(low)} at {corner} not above zero")
+
+    net = values["r1_ohms"] + values["m2_ohms"] - values["m1_ohms"]
+    if net <= 0:
+        raise SizingError(f"loop: net loop resistance R1 + 1/gm2 - 1/gm1 is {net:.4g} ohm at {corner}, "
+                          f"so the loop is positive")
+    gain = values["pair_gm_s"] * values["mirror_gm_s"] * net * values["output_ohms"]
+    if gain <= 1:
+        raise SizingError(f"loop: DC loop gain of {gain:.3g} at {corner} is not above one")
+    dominant = 1 / (2 * math.pi * values["output_ohms"] * values["gate_line_f"])
+    load = values["load_gm_s"] / (2 * math.pi * values["load_node_f"])
+    zero = load * net / values["m1_ohms"]
+
+    def magnitude(frequency):
+        return gain * abs(1 - 1j * frequency / zero) / abs((1 + 1j * frequency / dominant)
+                                                           * (1 + 1j * frequency / load))
+
+    # unity bracketed by decades from the dominant pole, then bisected on a log scale
+    below, above = dominant * 1e-6, dominant
+    for _ in range(UNITY_DECADES):
+        if magnitude(above) < 1:
+            break
+        below, above = above, 10 * above
+    else:
+        raise SizingError(f"loop: no unity-gain frequency within {UNITY_DECADES} decades above "
+                          f"{dominant:.3g} Hz at {corner}")
+    for _ in range(UNITY_STEPS):
+        middle = math.sqrt(below * above)
+        below, above = (middle, above) if magnitude(middle) >= 1 else (below, middle)
+    unity = math.sqrt(below * above)
+
+    lag = math.atan(unity / dominant) + math.atan(unity / load) + math.atan(unity / zero)
+    return {"loop_gain_db": 20 * math.log10(gain), "loop_unity_hz": unity,
+            "phase_margin_deg": 180 - math.degrees(lag), "net_loop_ohms": net,
+            "dominant_pole_hz": dominant, "load_pole_hz": load, "zero_hz": zero}
+
+
+def predict_loops(core, block):
+    """The two-pole loop at every corner, with the drains run alone at each corner's bias."""
+    loops = {}
+    with tempfile.TemporaryDirectory(prefix="seawall_drain_") as scratch:
+        for corner in block.corners:
+            entry = block.at_corner[corner.name]
+            biased, devices = entry["biased"], entry["biased"]["devices"]
+            drains = drain_capacitances(corner, loop_drains(block, biased), block.run_dir or scratch)
+            gate_line = gate_line_capacitance(block.pmos, corner, biased, block.mirror, block.compensation, drains)
+            load_node = load_node_capacitance(block.pmos, corner, biased, block.mirror, drains)
+            m1, m2 = diode_resistances(core, corner)
+            figures = {"pair_gm_s":   devices["MI"]["gm"],
+                       "mirror_gm_s": devices["MP"]["gm"],
+                       "load_gm_s":   devices["MPL"]["gm"],
+                       "r1_ohms":     core.solutions[corner.name]["r1_ohms"],
+                       "m1_ohms":     m1,
+                       "m2_ohms":     m2,
+                       "output_ohms": entry["output_ohms"],
+                       "gate_line_f": gate_line["total_f"],
+                       "load_node_f": load_node["total_f"]}
+            loops[corner.name] = {**two_pole_loop(figures, corner.name), "figures": figures,
+                                  "gate_line": gate_line, "load_node": load_node, "drains_f": drains}
+    return loops
+
+
+# ---------------------------------------------------------------------------
 # sizing.json
 # ---------------------------------------------------------------------------
 
@@ -680,6 +871,7 @@ def size_block(spec, tables, corners, sheets, run_dir=None):
     """Every device of the bandgap, with its predictions."""
     core = CoreSizing(spec, tables[NMOS], corners, sheets["unit"], sheets["divider"]).run()
     block = BlockSizing(spec, tables, corners, core, sheets["pull_up"], run_dir).run()
+    loops = predict_loops(core, block)
     typical = core.solutions[TYPICAL]
     nominal = core.nominal
     unit_ohms = core.unit.at("typ", nominal)
@@ -714,6 +906,11 @@ def size_block(spec, tables, corners, sheets, run_dir=None):
             "release_fraction":  block.release[corner.name],
             "idd_a":             idd,
             "nodes_v":           biased["biased"]["nodes"],
+            "loop_gain_db":      loops[corner.name]["loop_gain_db"],
+            "loop_unity_hz":     loops[corner.name]["loop_unity_hz"],
+            "phase_margin_deg":  loops[corner.name]["phase_margin_deg"],
+            "loop":              {name: value for name, value in loops[corner.name].items()
+                                  if name not in LOOP_OUTPUTS},
         }
 
     return {
@@ -787,6 +984,7 @@ def size_block(spec, tables, corners, sheets, run_dir=None):
                                        "temperature_c": condition.temperature, "vref_v": value}
                       for condition, value in zip(CROSSINGS, core.vref_crossings.values())},
         "sensitivities": spread_entry(core),
+        "mismatch":      mismatch_entry(core, block),
         "symbolic": {name: symbolic_entry(core.symbolic_parameters(condition))
                      for name, condition in ((corner.name, corner) for corner in corners)
                      if name in SYMBOLIC_CORNERS},
@@ -867,3 +1065,203 @@ def write_sizing(spec, corners, out_dir, tables):
               "generator": "seawall.sizing from the gm/ID tables at the locked corners"}
     result.update(size_block(spec, tables, corners, sheets, out_dir / "runs"))
     return save_sizing(result, out_dir)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch budget of VREF
+# ---------------------------------------------------------------------------
+
+MOS_MISMATCH_NAMES = ("delvto", "factuo", "dw", "dl")
+RPPD_MISMATCH      = ("smm_rsh", "smm_w", "smm_l")
+SENSITIVITY_SOURCE = "small-signal equations of the closed loop at tt, from the sizing's own figures"
+
+# Each line is a group of sides, and a side is a set of like instances that
+# the kit draws apart but that carry one sensitivity between them.
+MISMATCH_GROUPS = (
+    ("sinks",    "amplifier sinks MN1 and MN2", (("MN1", NMOS), ("MN2", NMOS))),
+    ("pair",     "M1 against M2",               (("M1", NMOS), ("M2", NMOS))),
+    ("input",    "input pair MI1 and MI2",      (("MI1", PMOS), ("MI2", PMOS))),
+    ("loads",    "amplifier loads MPL1, MPL2",  (("MPL1", PMOS), ("MPL2", PMOS))),
+    ("mirrors",  "mirrors MP1 to MP3",          (("MP1", PMOS), ("MP2", PMOS), ("MP3", PMOS))),
+    ("ctat",     "M3",                          (("M3", NMOS),)),
+    ("branch",   "R1 against R2",               (("R1", "rppd"), ("R2", "rppd"))),
+    ("divider",  "R3 against R4",               (("R3", "rppd"), ("R4", "rppd"))),
+    ("startup",  "start-up MSU and MSD",        (("MSU", NMOS), ("MSD", NMOS))),
+)
+
+
+def mismatch_coefficients(mos_path=None, resistor_path=None):
+    """The kit's mismatch coefficients that the budget reads, each with its file and parameter."""
+    try:
+        return {"mos": mos_coefficients(mos_path, MOS_MISMATCH_NAMES),
+                "rppd": resistor_coefficients("rppd", RPPD_MISMATCH, resistor_path)}
+    except KitError as error:
+        raise quoted(error) from None
+
+
+def side_sensitivities(figures):
+    """dVREF per unit of relative current of each MOS side, and of relative resistance of each resistor.
+
+    The amplifier holds VA + u = VB, where u is its input offset, and an
+    offset reaches VREF through the net loop resistance R1 + 1/g2 - 1/g1 and
+    the impedance at VBG, R2 + 1/g3 in parallel with the divider.
+    """
+    current, ctat, vbg, ratio = (figures[name] for name in ("branch_current_a", "ctat_current_a", "vbg_v", "ratio"))
+    r1, r2, r3, r4 = (figures[name] for name in ("r1_ohms", "r2_ohms", "r3_ohms", "r4_ohms"))
+    m1, m2, m3 = (figures[name] for name in ("m1_ohms", "m2_ohms", "m3_ohms"))
+    divider = r3 + r4
+    ctat_branch = r2 + m3
+    at_vbg = ctat_branch * divider / (ctat_branch + divider)
+    to_ctat = divider / (ctat_branch + divider)
+    net = r1 + m2 - m1
+    if net <= 0:
+        raise SizingError(f"mismatch: net loop resistance R1 + 1/g2 - 1/g1 is {net:.4g} ohm, not above zero")
+    offset = ratio * at_vbg / net
+    referred = offset / figures["pair_gm_s"]
+    sink, load, pair = figures["sink_current_a"], figures["load_current_a"], figures["pair_current_a"]
+    return {
+        "MI1":  -referred * pair,          "MI2":  referred * pair,
+        "MN1":  referred * sink,           "MN2":  -referred * sink,
+        "MPL1": -referred * load,          "MPL2": referred * load,
+        "M1":   -offset * current * m1,    "M2":   offset * current * m2,
+        "MP1":  offset * current * m1,     "MP2":  -offset * current * (r1 + m2),
+        "MP3":  ratio * at_vbg * current,
+        "M3":   -ratio * to_ctat * ctat * m3,
+        "R1":   -offset * current * r1,
+        "R2":   ratio * to_ctat * ctat * r2,
+        "R3":   vbg * (-ratio * (1 - ratio) + ratio * at_vbg * r3 / divider ** 2),
+        "R4":   vbg * (ratio * (1 - ratio) + ratio * at_vbg * r4 / divider ** 2),
+        "MSU":  0.0,                       "MSD":  0.0,
+    }, {"offset_v_per_v": offset, "net_loop_ohms": net, "vbg_ohms": at_vbg}
+
+
+def mos_terms(side, model, size, sensitivity, gm_id, coefficients):
+    """Threshold, mobility, width and length terms of one MOS side."""
+    kind = "nmos" if model == NMOS else "pmos"
+    units = len(size["instances"])
+    area_um2 = size["w"] * size["l"] * 1e12
+    # a gate shift of v moves the drain current by gm v, up in an nmos and down in a pmos
+    gate = sensitivity * gm_id * (1 if model == NMOS else -1)
+    spreads = {"delvto": ("threshold", 1 / math.sqrt(area_um2), gate),
+               "factuo": ("current", 1 / math.sqrt(area_um2), sensitivity),
+               "dw":     ("current", 1 / size["w"], sensitivity),
+               "dl":     ("current", 1 / size["l"], sensitivity)}
+    terms = []
+    for name, (quantity, scale, slope) in spreads.items():
+        entry = coefficients["mos"][f"{kind}_{name}"]
+        sigma = entry["value"] * scale / math.sqrt(units)
+        terms.append({"side": side, "devices": size["instances"], "quantity": quantity, "file": entry["file"],
+                      "parameter": entry["parameter"], "coefficient": entry["value"], "sigma": sigma,
+                      "sensitivity_v": slope, "value_v": abs(sigma * slope)})
+    return terms
+
+
+def resistor_terms(side, size, sensitivity, coefficients):
+    """Sheet, width and length terms of one resistor side, each as a relative change of its resistance."""
+    units = len(size["instances"])
+    width_um, length_um = size["w"] * 1e6, size["l"] * 1e6
+    spreads = {"smm_rsh": 0.01 / math.sqrt(width_um * length_um),
+               "smm_w":   1 / (math.sqrt(length_um) * width_um),
+               "smm_l":   1 / (math.sqrt(width_um) * length_um)}
+    terms = []
+    for name, scale in spreads.items():
+        entry = coefficients["rppd"][name]
+        sigma = entry["value"] * scale / math.sqrt(units)
+        terms.append({"side": side, "devices": size["instances"], "quantity": "resistance", "file": entry["file"],
+                      "parameter": entry["parameter"], "coefficient": entry["value"], "sigma": sigma,
+                      "sensitivity_v": sensitivity, "value_v": abs(sigma * sensitivity)})
+    return terms
+
+
+def mismatch_budget(figures, sizes, coefficients):
+    """Sigma of VREF by device group, each line the root sum of squares of its terms."""
+    slopes, loop = side_sensitivities(figures)
+    lines = {}
+    for name, title, sides in MISMATCH_GROUPS:
+        terms = []
+        for side, model in sides:
+            if side not in sizes:
+                raise SizingError(f"mismatch: {title} has no size for {side}")
+            if model == "rppd":
+                terms += resistor_terms(side, sizes[side], slopes[side], coefficients)
+            else:
+                terms += mos_terms(side, model, sizes[side], slopes[side], figures["gm_id"][side], coefficients)
+        value = math.sqrt(sum(term["value_v"] ** 2 for term in terms))
+        lines[name] = {"title": title, "terms": terms, "value_v": value}
+    total = math.sqrt(sum(line["value_v"] ** 2 for line in lines.values()))
+    for line in lines.values():
+        line["share"] = line["value_v"] ** 2 / total ** 2
+    largest = max(lines, key=lambda name: lines[name]["value_v"])
+    return {"corner": TYPICAL, "sensitivities_from": SENSITIVITY_SOURCE, "loop": loop, "figures": figures,
+            "sizes": sizes, "lines": lines, "sum_v": total, "largest": largest}
+
+
+def mismatch_sizes(core, block):
+    """Instances of each side and the size of one of them, widths and lengths in metres."""
+    spec, diodes = core.spec, core.diodes
+
+    def side(prefix, count, item):
+        names = [prefix] if count is None else [f"{prefix}_{index}" for index in range(1, count + 1)]
+        return {"instances": names, "w": item["w"], "l": item["l"]}
+
+    unit = {"w": diodes.unit_width * 1e-6, "l": diodes.unit_length}
+    large = {"w": diodes.unit_width * 1e-6, "l": diodes.large_length}
+    ctat = {"w": diodes.ctat_width * 1e-6, "l": diodes.ctat_length}
+    resistor = {"w": spec.resistor_width.si, "l": core.unit.length}
+    divider = {"w": spec.divider_width.si, "l": core.divider.length}
+    return {
+        "MN1": side("MN1", 2, block.sink),   "MN2": side("MN2", 2, block.sink),
+        "M1":  side("M1", None, unit),       "M2":  side("M2", diodes.ratio, large),
+        "MI1": side("MI1", None, block.pair), "MI2": side("MI2", None, block.pair),
+        "MPL1": side("MPL1", None, block.mirror), "MPL2": side("MPL2", None, block.mirror),
+        "MP1": side("MP1", None, block.mirror), "MP2": side("MP2", None, block.mirror),
+        "MP3": side("MP3", None, block.mirror),
+        "M3":  side("M3", 1, ctat),
+        "R1":  side("R1", spec.r1_segments, resistor), "R2": side("R2", core.r2_segments, resistor),
+        "R3":  side("R3", core.r3_segments, divider), "R4": side("R4", core.r4_segments, divider),
+        "MSU": side("MSU", None, block.switch), "MSD": side("MSD", None, block.sense),
+    }
+
+
+def mismatch_figures(core, block):
+    """Currents, resistances and gm/ID at tt that the sensitivities take."""
+    corner = core.typical
+    solved = core.solutions[TYPICAL]
+    devices = block.at_corner[TYPICAL]["biased"]["devices"]
+    diodes = core.diodes
+    current, ctat = solved["branch_current_a"], solved["ctat_current_a"]
+
+    def diode(length, width_um, through):
+        try:
+            point = core.table.diode(corner.section, corner.temperature, length, through / width_um)
+        except TableError as error:
+            raise lookup_failure("mismatch", length, error) from None
+        return 1 / ((point["gm"] + point["gds"]) * width_um), point["gm"] * width_um / through
+
+    m1_ohms, m1_gm_id = diode(diodes.unit_length, diodes.unit_width, current)
+    m2_ohms, m2_gm_id = diode(diodes.large_length, diodes.ratio * diodes.unit_width, current)
+    m3_ohms, m3_gm_id = diode(diodes.ctat_length, diodes.ctat_width, ctat)
+    r1, r2, _ = core.resistances(corner, core.r2_segments, core.divider_segments)
+    per_divider = core.divider.at(corner.res, corner.temperature)
+
+    def gm_id(name):
+        return devices[name]["gm"] / devices[name]["id"]
+
+    # the sinks are two units a side
+    return {
+        "branch_current_a": current, "ctat_current_a": ctat, "vbg_v": solved["vbg_v"], "ratio": core.ratio,
+        "r1_ohms": r1, "r2_ohms": r2, "r3_ohms": core.r3_segments * per_divider,
+        "r4_ohms": core.r4_segments * per_divider,
+        "m1_ohms": m1_ohms, "m2_ohms": m2_ohms, "m3_ohms": m3_ohms,
+        "pair_gm_s": devices["MI"]["gm"], "pair_current_a": devices["MI"]["id"],
+        "sink_current_a": 2 * devices["MN"]["id"], "load_current_a": devices["MPL"]["id"],
+        "gm_id": {"MN1": gm_id("MN"), "MN2": gm_id("MN"), "M1": m1_gm_id, "M2": m2_gm_id,
+                  "MI1": gm_id("MI"), "MI2": gm_id("MI"), "MPL1": gm_id("MPL"), "MPL2": gm_id("MPL"),
+                  "MP1": gm_id("MP"), "MP2": gm_id("MP"), "MP3": gm_id("MP"), "M3": m3_gm_id,
+                  "MSU": 0.0, "MSD": 0.0},
+    }
+
+
+def mismatch_entry(core, block, coefficients=None):
+    coefficients = coefficients or mismatch_coefficients()
+    return mismatch_budget(mismatch_figures(core, block), mismatch_sizes(core, block), coefficients)

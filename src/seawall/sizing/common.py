@@ -6,11 +6,13 @@ import json
 import math
 import numbers
 import os
+import re
 import tempfile
 from collections.abc import Mapping
 from pathlib import Path
 
 from seawall.core import KELVIN
+from seawall.kit import model_file
 from seawall.tables import TableError
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -223,6 +225,66 @@ def mim_capacitor(capacitance):
     side = on_grid(math.sqrt(capacitance / (units * MIM_DENSITY)))
     return {"model": "cap_cmim", "w": side, "l": side, "units": units,
             "farads": units * MIM_DENSITY * side * side}
+
+
+# ---------------------------------------------------------------------------
+# Kit mismatch coefficients
+# ---------------------------------------------------------------------------
+
+MOS_MISMATCH      = "sg13g2_moshv_mismatch.lib"
+RESISTOR_MISMATCH = "resistors_mod_mismatch.lib"
+MOS_KINDS         = ("nmos", "pmos")
+MOS_PARAMETERS    = ("delvto", "factuo")
+
+
+def mos_coefficients(path=None, names=MOS_PARAMETERS):
+    """Coefficients of the hv devices, delvto in V um, factuo in um, dw and dl in m."""
+    path = Path(path) if path else model_file(MOS_MISMATCH)
+    text = path.read_text()
+    found = {}
+    for kind in MOS_KINDS:
+        for name in names:
+            parameter = f"sg13g2_hv_{kind}_{name}_mm"
+            match = re.search(rf"^\.param\s+{parameter}\s*=\s*(\S+)", text, re.M)
+            if match is None:
+                raise SizingError(f"{path.name}: no parameter {parameter}")
+            found[f"{kind}_{name}"] = {"value": coefficient(match.group(1), path, parameter), "file": path.name,
+                                       "parameter": parameter}
+    return found
+
+
+def coefficient(text, path, parameter):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SizingError(f"{path.name}: {parameter} is {text!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{path.name}: {parameter} is {text!r}, not a positive number")
+    return value
+
+
+def resistor_coefficients(model, names, path=None):
+    """Mismatch parameters of one resistor subcircuit, smm_rsh in per cent um, smm_w and smm_l in um^1.5."""
+    path = Path(path) if path else model_file(RESISTOR_MISMATCH)
+    text = path.read_text()
+    start = text.find(f".subckt {model}")
+    end = text.find(f".ends {model}", start)
+    if start < 0 or end < 0:
+        raise SizingError(f"{path.name}: no subcircuit {model}")
+    found = {}
+    for name in names:
+        match = re.search(rf"^\+\s*{name}\s*=\s*([0-9.eE+-]+)", text[start:end], re.M)
+        if match is None:
+            raise SizingError(f"{path.name}: {model} has no {name}")
+        parameter = f"{name} of {model}"
+        found[name] = {"value": coefficient(match.group(1), path, parameter), "file": path.name,
+                       "parameter": parameter}
+    return found
+
+
+def rppd_coefficient(path=None):
+    """Relative sheet mismatch of rppd, in per cent um, from its subcircuit."""
+    return resistor_coefficients("rppd", ("smm_rsh",), path)["smm_rsh"]
 
 
 # ---------------------------------------------------------------------------

@@ -4,16 +4,17 @@
 
 import json
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
 from seawall.calibration import CalibrationError, calibrate
-from seawall.kit import KitError, model_file
+from seawall.kit import KitError
 from seawall.sizing.common import (
+    MOS_MISMATCH,
     NMOS,
     PMOS,
+    RESISTOR_MISMATCH,
     TYPICAL,
     DeviceLookups,
     SizingError,
@@ -22,7 +23,9 @@ from seawall.sizing.common import (
     failed_lookup,
     finite,
     mim_capacitor,
+    mos_coefficients,
     quoted,
+    rppd_coefficient,
     saturation_voltage,
     save_sizing,
     thermal_voltage,
@@ -59,55 +62,6 @@ MODEL_FREQUENCIES = np.logspace(-4, 11, 3001)
 
 # points of the stability row: load capacitance in F, input current in A
 LOADS    = (10e-12, 100e-12, 1e-9, 10e-9, 100e-9, 1e-6, 10e-6)
-
-
-# ---------------------------------------------------------------------------
-# Kit mismatch coefficients
-# ---------------------------------------------------------------------------
-
-MOS_MISMATCH      = "sg13g2_moshv_mismatch.lib"
-RESISTOR_MISMATCH = "resistors_mod_mismatch.lib"
-
-
-def mos_coefficients(path=None):
-    """Threshold and mobility coefficients of the hv devices, in V um and um."""
-    path = Path(path) if path else model_file(MOS_MISMATCH)
-    text = path.read_text()
-    found = {}
-    for kind in ("nmos", "pmos"):
-        for name in ("delvto", "factuo"):
-            parameter = f"sg13g2_hv_{kind}_{name}_mm"
-            match = re.search(rf"^\.param\s+{parameter}\s*=\s*(\S+)", text, re.M)
-            if match is None:
-                raise SizingError(f"{path.name}: no parameter {parameter}")
-            found[f"{kind}_{name}"] = {"value": coefficient(match.group(1), path, parameter), "file": path.name,
-                                       "parameter": parameter}
-    return found
-
-
-def coefficient(text, path, parameter):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SizingError(f"{path.name}: {parameter} is {text!r}, not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise SizingError(f"{path.name}: {parameter} is {text!r}, not a positive number")
-    return value
-
-
-def rppd_coefficient(path=None):
-    """Relative sheet mismatch of rppd, in per cent um, from its subcircuit."""
-    path = Path(path) if path else model_file(RESISTOR_MISMATCH)
-    text = path.read_text()
-    start = text.find(".subckt rppd")
-    end = text.find(".ends rppd", start)
-    if start < 0 or end < 0:
-        raise SizingError(f"{path.name}: no subcircuit rppd")
-    match = re.search(r"^\+\s*smm_rsh\s*=\s*([0-9.eE+-]+)", text[start:end], re.M)
-    if match is None:
-        raise SizingError(f"{path.name}: rppd has no smm_rsh")
-    return {"value": coefficient(match.group(1), path, "smm_rsh of rppd"), "file": path.name,
-            "parameter": "smm_rsh of rppd"}
 
 
 # ---------------------------------------------------------------------------
