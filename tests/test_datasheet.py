@@ -11,10 +11,11 @@ import subprocess
 import pytest
 from PIL import Image
 
-from conftest import CASES, REPOSITORY, seawall
-from seawall.datasheet import (BANDGAP, DatasheetError, Row, agree, bears_on, check_rows, quantity, read_checks,
-                               read_configuration, read_sheet, read_table, read_values, rerun, resolution,
-                               run_commit, same_views, signoff_rows, spec_rows, worst)
+from conftest import CASES, REPOSITORY, SIZING_CASE, seawall
+from seawall.datasheet import (BANDGAP, DatasheetError, Row, agree, bears_on, check_rows, inside_window,
+                               largest_lines, least_margin, quantity, read_checks, read_configuration, read_samples,
+                               read_sheet, read_sizing, read_table, read_values, rerun, resolution, run_commit,
+                               same_loop, same_views, signoff_rows, spec_rows, worst)
 
 CASE         = CASES / "datasheet"
 FIXTURE      = REPOSITORY / "tests" / "fixtures" / "signoff_bandgap_run"
@@ -32,12 +33,20 @@ IDENTITY     = ("-c", "user.name=datasheet case", "-c", "user.email=case@seawall
 RERUN        = 1e-6
 RERUN_ZERO   = 1e-12
 SAME_WORST   = 1e-9
+BUDGET_SUM   = 1e-6
+SAMPLE_SIGMA = 1e-6
+SIGMA_OF_SIX = "4.23092740030678"
 
 
 def case_run(tmp_path, variant=None):
     """The stand-in run, with the files of a variant laid over it."""
     run = tmp_path / "run"
     shutil.copytree(CASE / "run", run)
+
+    # the sample logs are committed as run.txt, since the project ignores *.log
+    for log in run.rglob("run.txt"):
+        log.rename(log.with_name("run.log"))
+
     if variant is not None:
         for path in (CASE / variant).rglob("*"):
             if path.is_file():
@@ -94,6 +103,10 @@ def row_of(text, name):
     return [cell.strip() for cell in lines[0].strip("|").split("|")]
 
 
+def section(text, title):
+    return text.split(f"\n## {title}\n")[1].split("\n## ")[0]
+
+
 # ---------------------------------------------------------------------------
 # Stand-in run
 # ---------------------------------------------------------------------------
@@ -146,12 +159,12 @@ def test_own_checks_with_verdicts(written):
 
 def test_pending_items_of_the_block_only(written):
     _, text = written
-    section = text.split("## 8 Not run or open")[1].split("## 9 Run")[0]
+    items = section(text, "10 Not run or open")
 
     for key in ("bandgap:spec:vref", "seawall:datasheet", "seawall:bandgap:area"):
-        assert f"| {key} |" in section
+        assert f"| {key} |" in items
     for key in ("shunt:drc", "seawall:shunt:sizing", "seawall:ota"):
-        assert f"| {key} |" not in section
+        assert f"| {key} |" not in items
 
 
 def test_curves_name_their_netlist(written):
@@ -193,8 +206,7 @@ def test_missing_row_is_printed_as_not_measured(tmp_path, repository):
     specification = text.split("## 4 Stretch rows")[0]
     assert row_of(specification, "psrr") == ["psrr", "least PSRR of VREF from 1 Hz to 10 kHz", "at least 50 dB",
                                     "not measured", "not measured", "none", "not measured"]
-    section = text.split("## 8 Not run or open")[1]
-    assert "| psrr | the report holds no value for it |" in section
+    assert "| psrr | the report holds no value for it |" in section(text, "10 Not run or open")
 
 
 @pytest.mark.parametrize("variant", ["worst_last", "worst_first"])
@@ -246,7 +258,7 @@ def test_garbled_report_is_named_and_writes_nothing(tmp_path, repository):
 
 
 @pytest.mark.parametrize("name", ["report.json", "spec/table.md", "spec/values.csv", "spec/temp/ss_cold/run.sp",
-                                  "spice/.spiceinit"])
+                                  "spice/.spiceinit", "spec/dc/tt_temp_27_sample_6/run.log"])
 def test_missing_file_is_named(tmp_path, name, repository):
     run = case_run(tmp_path)
     (run / name).unlink()
@@ -299,9 +311,18 @@ def test_table_and_values_of_other_runs_are_refused(tmp_path, repository):
 # A real run
 # ---------------------------------------------------------------------------
 
-def test_real_report_reads_whole():
-    sheet = read_sheet("bandgap", FIXTURE, REPOSITORY / "signoff" / "bandgap.toml", FIXTURE / "checks.json",
-                       CASE / "pending", root=REPOSITORY)
+def real_checks(tmp_path):
+    """The checks of the real run with the loop of a later build, since the run predates the probe."""
+    checks = json.loads((FIXTURE / "checks.json").read_text())
+    checks["loop"] = json.loads((CASE / "loop_seven_corners.json").read_text())
+    path = tmp_path / "checks.json"
+    path.write_text(json.dumps(checks))
+    return path
+
+
+def test_real_report_reads_whole(tmp_path):
+    sheet = read_sheet("bandgap", FIXTURE, REPOSITORY / "signoff" / "bandgap.toml", real_checks(tmp_path),
+                       CASE / "pending", root=REPOSITORY, sizing_path=SIZING_CASE)
     rows = {row[0]: row for row in spec_rows(sheet, False) + spec_rows(sheet, True)}
 
     assert rows["vref"][3:] == ["351.17 mV", "347.53 mV", "ff_hot_reswcs at 27 C", "met"]
@@ -312,6 +333,7 @@ def test_real_report_reads_whole():
     assert ["KLayout LVS of bandgap", "match in deep mode, 531 devices, 25 nets and 3 pins", "holds"] \
         in check_rows(sheet)
     assert [row[:3] for row in signoff_rows(sheet.report)][-1] == ["faults", "error", "1 of 2"]
+    assert sheet.least[0] == "ff_hot_reswcs" and sheet.least[1] == pytest.approx(79.40732887555099)
 
 
 def test_checks_of_other_views_are_refused():
@@ -539,15 +561,16 @@ def test_unknown_commit_is_refused(repository):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, value, text", [
-    ("vref",      351.16748113,       "351.17 mV"),
-    ("drift",     4.27953,            "4.28 mV"),
-    ("line",      0.0081589,          "0.008 mV"),
-    ("line",      -0.0004,            "0.000 mV"),
-    ("psrr",      60.957,             "61.0 dB"),
-    ("idd",       16.6523,            "16.65 uA"),
-    ("startup",   9.8459,             "9.85 us"),
-    ("mismatch",  7.559260024442863,  "7.6 mV"),
-    ("area",      114632.966,         "114,633 um2"),
+    ("vref",           351.16748113,       "351.17 mV"),
+    ("drift",          4.27953,            "4.28 mV"),
+    ("line",           0.0081589,          "0.008 mV"),
+    ("line",           -0.0004,            "0.000 mV"),
+    ("psrr",           60.957,             "61.0 dB"),
+    ("idd",            16.6523,            "16.65 uA"),
+    ("startup",        9.8459,             "9.85 us"),
+    ("mismatch",       7.559260024442863,  "7.6 mV"),
+    ("area",           114632.966,         "114,633 um2"),
+    ("loop_overshoot", 28.349,             "28.3 %"),
 ])
 def test_figure_is_given_to_the_resolution_of_its_bench(name, value, text):
     row = {row.name: row for row in read_configuration(REPOSITORY / "signoff" / "bandgap.toml", REPOSITORY).rows}[name]
@@ -573,3 +596,267 @@ def test_configuration_with_an_unknown_row_writes_nothing():
     with pytest.raises(DatasheetError, match=r"bandgap.unknown_row.toml: row gain has no resolution"):
         read_sheet("bandgap", CASE / "run", CASE / "bandgap.unknown_row.toml", CASE / "checks.json",
                    CASE / "pending", root=REPOSITORY)
+
+
+# ---------------------------------------------------------------------------
+# Loop
+# ---------------------------------------------------------------------------
+
+def test_loop_at_every_corner_beside_its_prediction(written):
+    _, text = written
+    loop = section(text, "6 Loop")
+
+    assert row_of(loop, "tt") == ["tt", "95.4 dB", "94.4 dB", "316.9 kHz", "318.8 kHz", "81.1 deg", "84.5 deg"]
+    assert row_of(loop, "ss_cold")[5:] == ["82.3 deg", "85.2 deg"]
+    assert row_of(loop, "ff_hot")[5:] == ["79.7 deg", "83.7 deg"]
+    assert "The least phase margin is 79.7 deg, at ff_hot. No corner falls below 45 deg." in loop
+    assert "the row loop_overshoot of section 4 holds the extracted block" in loop
+    assert row_of(text, "loop probe at tt against the prediction")[2] == "holds"
+
+
+def test_loop_overshoot_is_given_like_every_row(written):
+    _, text = written
+
+    assert row_of(section(text, "4 Stretch rows"), "loop_overshoot")[2:] == ["at most 28 %", "21.4 %", "24.6 %",
+                                                                             "ff_hot", "met"]
+
+
+@pytest.mark.parametrize("order", [["tt", "ss_cold", "ff_hot"], ["ff_hot", "ss_cold", "tt"]])
+def test_least_margin_in_either_order(order):
+    corners = read_checks(CASE / "checks.json")["loop"]["corners"]
+
+    assert least_margin(corners, order) == ("ff_hot", 79.7)
+
+
+def loop_of(tmp_path, change=lambda checks: None, sizing_change=lambda sizing: None):
+    checks = json.loads((CASE / "checks.json").read_text())
+    sizing = json.loads((CASE / "sizing.json").read_text())
+    change(checks)
+    sizing_change(sizing)
+    checks_path, sizing_path = tmp_path / "checks.json", tmp_path / "sizing.json"
+    checks_path.write_text(json.dumps(checks))
+    sizing_path.write_text(json.dumps(sizing))
+    return same_loop(read_checks(checks_path), checks_path, configuration(), read_sizing(sizing_path), sizing_path)
+
+
+def test_loop_of_the_case_is_taken(tmp_path):
+    assert loop_of(tmp_path) == ("ff_hot", 79.7)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda checks: checks.pop("loop"),
+     r"checks.json: field loop is missing"),
+    (lambda checks: checks["loop"]["corners"].pop("ss_cold"),
+     r"checks.json: field loop.corners.ss_cold is missing"),
+    (lambda checks: checks["loop"]["corners"]["tt"]["measured"].update(phase_margin_deg="81.1"),
+     r"field loop.corners.tt.measured.phase_margin_deg is '81.1', not a number"),
+    (lambda checks: checks["loop"]["corners"]["ff_hot"]["measured"].update(phase_margin_deg=float("nan")),
+     r"field loop.corners.ff_hot.measured.phase_margin_deg is nan, not a number"),
+    (lambda checks: checks["loop"]["corners"]["tt"]["predicted"].pop("loop_unity_hz"),
+     r"field loop.corners.tt.predicted.loop_unity_hz is missing"),
+    (lambda checks: checks["loop"]["corners"].update(fs=checks["loop"]["corners"]["tt"]),
+     r"field loop.corners holds fs, which .*bandgap.toml does not name as a \[\[corner\]\]"),
+    (lambda checks: checks["loop"]["least_margin"].update(corner="tt", phase_margin_deg=81.1),
+     r"field loop.least_margin gives 81.1 deg at tt, and loop.corners give 79.7 deg at ff_hot"),
+    (lambda checks: checks["loop"]["under_margin"].update(bound_deg=None),
+     r"field loop.under_margin.bound_deg is None, not a number of degrees"),
+    (lambda checks: checks["loop"].pop("passed"),
+     r"field loop.passed is missing"),
+])
+def test_loop_missing_or_garbled_is_refused_by_field(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        loop_of(tmp_path, change)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda sizing: sizing["corners"]["tt"].update(phase_margin_deg=80.0),
+     r"field loop.corners.tt.predicted.phase_margin_deg is 84.5, and .*sizing.json predicts 80, so the two are not"),
+    (lambda sizing: sizing["corners"].pop("ss_cold"),
+     r"sizing.json: field corners.ss_cold is missing"),
+])
+def test_loop_of_another_sizing_is_refused(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        loop_of(tmp_path, sizing_change=change)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch budget and samples
+# ---------------------------------------------------------------------------
+
+def test_budget_and_samples_beside_each_other(written):
+    _, text = written
+    mismatch = section(text, "7 Mismatch")
+
+    assert row_of(mismatch, "sinks") == ["sinks", "amplifier sinks MN1 and MN2", "6.54 mV", "76.1 %"]
+    assert row_of(mismatch, "pair")[2:] == ["2.66 mV", "12.6 %"]
+    assert row_of(mismatch, "input")[2:] == ["2.51 mV", "11.2 %"]
+    assert "| branch |" not in mismatch and "| ctat |" not in mismatch
+    assert "in spec/values.csv, and not the samples, so VREF of each sample is read from the log" in mismatch
+    assert row_of(mismatch, "predicted sigma of VREF at tt")[1] == "7.50 mV"
+    assert row_of(mismatch, "sigma of the 6 samples")[1] == "4.2 mV"
+    assert row_of(mismatch, "sigma of the samples over the prediction")[1] == "0.56"
+    assert row_of(mismatch, "lowest and highest sample")[1] == "343.86 mV and 355.43 mV"
+    assert row_of(mismatch, "samples within 330 mV to 370 mV, the limits of row vref")[1] == "6 of 6, 100.0 %"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_three_largest_lines_in_either_order(reverse):
+    lines = read_sizing(CASE / "sizing.json")["mismatch"]["lines"]
+    if reverse:
+        lines = dict(reversed(lines.items()))
+
+    assert largest_lines(lines) == ["sinks", "pair", "input"]
+
+
+def sizing_of(tmp_path, change):
+    sizing = json.loads((CASE / "sizing.json").read_text())
+    change(sizing)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    return read_sizing(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda sizing: sizing.pop("mismatch"),
+     r"sizing.json: field mismatch is missing"),
+    (lambda sizing: sizing["mismatch"].pop("sum_v"),
+     r"field mismatch.sum_v is missing"),
+    (lambda sizing: sizing["mismatch"]["lines"].clear(),
+     r"field mismatch.lines holds no line"),
+    (lambda sizing: sizing["mismatch"]["lines"]["sinks"].update(value_v="6.54e-3"),
+     r"field mismatch.lines.sinks.value_v is '6.54e-3', not a sigma of zero or more"),
+    (lambda sizing: sizing["mismatch"]["lines"]["pair"].update(value_v=-0.00266),
+     r"field mismatch.lines.pair.value_v is -0.00266, not a sigma of zero or more"),
+    (lambda sizing: sizing["mismatch"]["lines"]["input"].pop("title"),
+     r"field mismatch.lines.input.title is missing"),
+])
+def test_budget_missing_or_garbled_is_refused_by_field(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        sizing_of(tmp_path, change)
+
+
+@pytest.mark.parametrize("share", [0.9, -0.9])
+def test_budget_sum_within_its_agreement_is_taken(tmp_path, share):
+    sizing_of(tmp_path, lambda sizing: sizing["mismatch"].update(sum_v=sizing["mismatch"]["sum_v"] *
+                                                                  (1 + share * BUDGET_SUM)))
+
+
+@pytest.mark.parametrize("share", [1.1, -1.1])
+def test_budget_sum_just_past_its_agreement_is_refused(tmp_path, share):
+    with pytest.raises(DatasheetError, match=r"field mismatch.sum_v is 0.0074979\d* V, and the root sum of squares"):
+        sizing_of(tmp_path, lambda sizing: sizing["mismatch"].update(sum_v=sizing["mismatch"]["sum_v"] *
+                                                                      (1 + share * BUDGET_SUM)))
+
+
+def test_missing_sizing_beside_the_checks_is_named(tmp_path, repository):
+    shutil.copy(CASE / "checks.json", tmp_path / "checks.json")
+    result, out = datasheet(tmp_path, case_run(tmp_path), repository, None, "--checks", tmp_path / "checks.json")
+
+    assert result.returncode != 0
+    assert f"{tmp_path / 'sizing.json'}: file is missing" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("value, inside", [
+    (330.0, True), (370.0, True), (330.001, True), (369.999, True), (329.999, False), (370.001, False),
+])
+def test_sample_on_either_side_of_a_window_edge(value, inside):
+    window = {row.name: row for row in configuration().rows}["vref"]
+
+    assert inside_window(window, [350.0, value]) == ([350.0, value] if inside else [350.0])
+
+
+def samples_of(tmp_path, change=lambda run: None):
+    run = case_run(tmp_path)
+    change(run)
+    rows = configuration()
+    return read_samples(BANDGAP, rows, read_values(run / "spec" / "values.csv", rows), run)
+
+
+def replaced(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+SAMPLE_LOG = "spec/dc/tt_temp_27_sample_4/run.log"
+
+
+def test_samples_of_the_case_are_read_in_order(tmp_path):
+    samples = samples_of(tmp_path)
+
+    assert samples.values == [349.21, 352.74, 346.08, 355.43, 350.02, 343.86]
+    assert samples.notes == ["bandgap, a stand-in of one current source and two resistors"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda run: (run / SAMPLE_LOG).unlink(),
+     r"tt_temp_27_sample_4/run.log: file is missing"),
+    (lambda run: replaced(run / SAMPLE_LOG, "vref_mv = 3.5543000000e+02", "vref_mv = 3.55.43e+02"),
+     r"tt_temp_27_sample_4/run.log:5: cannot read 'vref_mv = 3.55.43e\+02' as a finite vref_mv"),
+    (lambda run: replaced(run / SAMPLE_LOG, "vref_mv = 3.5543000000e+02", "vref_mv = 1e999"),
+     r"tt_temp_27_sample_4/run.log:5: cannot read 'vref_mv = 1e999' as a finite vref_mv"),
+    (lambda run: replaced(run / SAMPLE_LOG, "vref_mv = 3.5543000000e+02\n", ""),
+     r"tt_temp_27_sample_4/run.log: prints vref_mv 0 times, not once"),
+    (lambda run: replaced(run / SAMPLE_LOG, "idd_ua", "vref_mv"),
+     r"tt_temp_27_sample_4/run.log: prints vref_mv 2 times, not once"),
+    (lambda run: replaced(run / SAMPLE_LOG, "3.5543000000e+02", "3.5544000000e+02"),
+     r"values.csv: gives the sigma of row mismatch as 4.2309274, and the logs of its 6 samples under .* give"),
+    (lambda run: replaced(run / "spec" / "values.csv", "sigma of 6 samples", "sigma of 5 samples"),
+     r"row mismatch is given at 'tt temp=27, sigma of 5 samples', which does not name the sigma of its 6"),
+])
+def test_samples_missing_or_garbled_are_refused_by_line(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        samples_of(tmp_path, change)
+
+
+@pytest.mark.parametrize("share", [0.9, -0.9])
+def test_sample_sigma_within_its_agreement_is_taken(tmp_path, share):
+    figure = repr(float(SIGMA_OF_SIX) * (1 + share * SAMPLE_SIGMA))
+
+    assert len(samples_of(tmp_path, lambda run: replaced(run / "spec" / "values.csv", SIGMA_OF_SIX, figure)).values) \
+        == 6
+
+
+@pytest.mark.parametrize("share", [1.1, -1.1])
+def test_sample_sigma_just_past_its_agreement_is_refused(tmp_path, share):
+    figure = repr(float(SIGMA_OF_SIX) * (1 + share * SAMPLE_SIGMA))
+
+    with pytest.raises(DatasheetError, match=r"values.csv: gives the sigma of row mismatch as 4.2309\d+, and the logs"):
+        samples_of(tmp_path, lambda run: replaced(run / "spec" / "values.csv", SIGMA_OF_SIX, figure))
+
+
+def test_samples_without_the_window_row_are_refused(tmp_path):
+    rows = configuration()
+    rows.rows = [row for row in rows.rows if row.name != "vref"]
+
+    with pytest.raises(DatasheetError, match=r"bandgap.toml: holds no row vref, which the mismatch section"):
+        read_samples(BANDGAP, rows, {}, case_run(tmp_path))
+
+
+@pytest.mark.parametrize("lines, message", [
+    ('samples = "thirty"\nstatistic = "sigma"', r"field samples of the spec row mismatch is 'thirty', not a count"),
+    ('samples = 1\nstatistic = "sigma"',        r"field samples of the spec row mismatch is 1, not a count of two"),
+    ('samples = 6',                             r"row mismatch takes the statistic None, and the datasheet holds only"),
+])
+def test_sample_row_without_a_count_or_statistic_is_refused(tmp_path, lines, message):
+    (tmp_path / "bandgap.toml").write_text((CASE / "bandgap.limits.toml").read_text())
+    replaced(tmp_path / "bandgap.toml", 'samples   = 6\nstatistic = "sigma"', lines)
+
+    with pytest.raises(DatasheetError, match=message):
+        rows = read_configuration(tmp_path / "bandgap.toml", REPOSITORY)
+        read_samples(BANDGAP, rows, {}, case_run(tmp_path))
+
+
+def test_run_without_the_sample_row_says_so(tmp_path, repository):
+    run = case_run(tmp_path)
+    for name, start in (("values.csv", "mismatch,"), ("table.md", "| sigma of VREF over mismatch samples")):
+        path = run / "spec" / name
+        path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                                if not line.startswith(start)))
+    result, out = datasheet(tmp_path, run, repository)
+    assert result.returncode == 0, result.stderr
+    mismatch = section((out / "bandgap.md").read_text(), "7 Mismatch")
+
+    assert "The run did not measure the row mismatch, so no sample of VREF is given." in mismatch
+    assert row_of(mismatch, "sinks")[2] == "6.54 mV"

@@ -9,6 +9,7 @@ import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import tempfile
 import tomllib
@@ -36,6 +37,9 @@ SAME_WORST     = 1e-9
 DIGEST         = re.compile(r"[0-9a-f]{64}")
 TABLE_HEAD     = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEAD    = ["row", "where", "value", "unit", "netlist"]
+LOOP_FIGURES   = ("loop_gain_db", "loop_unity_hz", "phase_margin_deg")
+LARGEST_LINES  = 3
+SAMPLES_WHERE  = re.compile(r"(.+), (\S+) of (\d+) samples")
 
 # the blocks of the project, so that a project item of one block stays out of
 # the datasheet of another
@@ -68,6 +72,9 @@ class Block:
     ports: tuple
     curves: tuple
     resolutions: dict
+    sample_row: str
+    window_row: str
+    loop_row: str
 
 
 BANDGAP = Block(
@@ -104,17 +111,21 @@ BANDGAP = Block(
     # than the other voltages. The sigma of 30 mismatch samples is known to
     # about 13 %, so mismatch keeps one digit less.
     resolutions={
-        "vref":          (0.01,  "mV"),
-        "drift":         (0.01,  "mV"),
-        "line":          (0.001, "mV"),
-        "psrr":          (0.1,   "dB"),
-        "idd":           (0.01,  "uA"),
-        "startup":       (0.01,  "us"),
-        "psrr_1meg":     (0.1,   "dB"),
-        "mismatch":      (0.1,   "mV"),
-        "area":          (1,     "um2"),
-        "digital_noise": (0.01,  "mV"),
+        "vref":           (0.01,  "mV"),
+        "drift":          (0.01,  "mV"),
+        "line":           (0.001, "mV"),
+        "psrr":           (0.1,   "dB"),
+        "idd":            (0.01,  "uA"),
+        "startup":        (0.01,  "us"),
+        "psrr_1meg":      (0.1,   "dB"),
+        "mismatch":       (0.1,   "mV"),
+        "area":           (1,     "um2"),
+        "digital_noise":  (0.01,  "mV"),
+        "loop_overshoot": (0.1,   "%"),
     },
+    sample_row="mismatch",
+    window_row="vref",
+    loop_row="loop_overshoot",
 )
 
 BLOCKS = {"bandgap": BANDGAP}
@@ -170,6 +181,8 @@ class Row:
     minimum: float = None
     maximum: float = None
     stretch: bool = False
+    samples: int = None
+    statistic: str = None
 
     @property
     def bench(self):
@@ -245,9 +258,13 @@ def read_configuration(path, root="."):
         for bound in ("min", "max"):
             if bound in entry and not is_number(entry[bound]):
                 raise DatasheetError(f"{path}: field {bound} of the {where} is {entry[bound]!r}, not a number")
+        samples = entry.get("samples")
+        if samples is not None and (isinstance(samples, bool) or not isinstance(samples, int) or samples < 2):
+            raise DatasheetError(f"{path}: field samples of the {where} is {samples!r}, not a count of two or more")
         rows.append(Row(name=name, figure=str(entry.get("figure", "")), unit=str(entry.get("unit", "")),
                         about=str(entry.get("about", "")) or name, minimum=entry.get("min"),
-                        maximum=entry.get("max"), stretch=bool(entry.get("stretch", False))))
+                        maximum=entry.get("max"), stretch=bool(entry.get("stretch", False)), samples=samples,
+                        statistic=entry.get("statistic")))
     if not rows:
         raise DatasheetError(f"{path}: holds no [[spec]] row")
 
@@ -410,8 +427,92 @@ def read_checks(path):
                 for figure in ("schematic_devices", "nets", "pins"):
                     field(checks, path, is_number, "a count", group, "cells", name, figure)
                 field(checks, path, is_text, "a mode", group, "cells", name, "mode")
+
+    # loop probe
+    for name in field(checks, path, is_table, "a table of corners", "loop", "corners"):
+        for side in ("predicted", "measured"):
+            for figure in LOOP_FIGURES:
+                field(checks, path, is_number, "a number", "loop", "corners", name, side, figure)
+    field(checks, path, is_text, "a corner", "loop", "least_margin", "corner")
+    field(checks, path, is_number, "a number of degrees", "loop", "least_margin", "phase_margin_deg")
+    field(checks, path, is_number, "a number of degrees", "loop", "under_margin", "bound_deg")
+    field(checks, path, is_text, "a corner", "loop", "held_corner")
+    field(checks, path, is_number, "a fraction", "loop", "unity_tolerance")
+    field(checks, path, is_number, "a number of degrees", "loop", "margin_tolerance_deg")
+    field(checks, path, is_flag, "true or false", "loop", "passed")
     field(checks, path, is_flag, "true or false", "passed")
     return checks
+
+
+def least_margin(corners, order):
+    """Corner and value of the least measured phase margin, the first of equals in the order given."""
+    return min(((name, corners[name]["measured"]["phase_margin_deg"]) for name in order), key=lambda item: item[1])
+
+
+def same_loop(checks, checks_path, configuration, sizing, sizing_path):
+    """The probe at every corner of the configuration, its least margin and its prediction of this sizing."""
+    loop = checks["loop"]
+    order = [corner["name"] for corner in configuration.corners]
+    for name in order:
+        field(checks, checks_path, is_table, "a table of figures", "loop", "corners", name)
+    others = sorted(set(loop["corners"]) - set(order))
+    if others:
+        raise DatasheetError(f"{checks_path}: field loop.corners holds {', '.join(others)}, which "
+                             f"{configuration.path} does not name as a [[corner]]")
+    if loop["held_corner"] not in order:
+        raise DatasheetError(f"{checks_path}: field loop.held_corner is {loop['held_corner']}, which "
+                             f"{configuration.path} does not name as a [[corner]]")
+
+    # the stored least against the corners
+    corner, margin = least_margin(loop["corners"], order)
+    named = loop["least_margin"]
+    if named["corner"] not in order or not math.isclose(
+            loop["corners"][named["corner"]]["measured"]["phase_margin_deg"], margin, rel_tol=SAME_WORST) \
+            or not math.isclose(named["phase_margin_deg"], margin, rel_tol=SAME_WORST):
+        raise DatasheetError(f"{checks_path}: field loop.least_margin gives {named['phase_margin_deg']:g} deg at "
+                             f"{named['corner']}, and loop.corners give {margin:g} deg at {corner}")
+
+    # prediction of the sizing beside the checks
+    for name in order:
+        for figure in LOOP_FIGURES:
+            predicted = field(sizing, sizing_path, is_number, "a number", "corners", name, figure)
+            held = loop["corners"][name]["predicted"][figure]
+            if not math.isclose(predicted, held, rel_tol=SAME_WORST):
+                raise DatasheetError(f"{checks_path}: field loop.corners.{name}.predicted.{figure} is {held:g}, "
+                                     f"and {sizing_path} predicts {predicted:g}, so the two are not of one sizing")
+    return corner, margin
+
+
+# ---------------------------------------------------------------------------
+# Mismatch budget of the sizing
+# ---------------------------------------------------------------------------
+
+def is_sigma(value):
+    return is_number(value) and value >= 0
+
+
+def read_sizing(path):
+    """The sizing record, its mismatch budget whole and summed as its lines."""
+    sizing = read_json(path, "file", DatasheetError)
+    field(sizing, path, is_table, "a table of corners", "corners")
+    field(sizing, path, is_text, "a corner", "mismatch", "corner")
+    total = field(sizing, path, is_sigma, "a sigma of zero or more", "mismatch", "sum_v")
+    lines = field(sizing, path, is_table, "a table of lines", "mismatch", "lines")
+    if not lines:
+        raise DatasheetError(f"{path}: field mismatch.lines holds no line")
+    for name in lines:
+        field(sizing, path, is_text, "a title", "mismatch", "lines", name, "title")
+        field(sizing, path, is_sigma, "a sigma of zero or more", "mismatch", "lines", name, "value_v")
+    summed = math.sqrt(sum(line["value_v"] ** 2 for line in lines.values()))
+    if not math.isclose(summed, total, rel_tol=AGREEMENT, abs_tol=AGREEMENT_ZERO):
+        raise DatasheetError(f"{path}: field mismatch.sum_v is {total:g} V, and the root sum of squares of "
+                             f"mismatch.lines is {summed:g} V")
+    return sizing
+
+
+def largest_lines(lines, count=LARGEST_LINES):
+    """The names of the largest lines of a budget, largest first, the first of equals first."""
+    return sorted(lines, key=lambda name: -lines[name]["value_v"])[:count]
 
 
 def same_views(checks, checks_path, report, report_path):
@@ -499,6 +600,97 @@ def run_commit(named, report, report_path, root):
         raise DatasheetError(f"{report_path}: field inputs holds {', '.join(differing)} other than at commit "
                              f"{commit}, so the run is not of that commit")
     return commit
+
+
+# ---------------------------------------------------------------------------
+# Mismatch samples of the run
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Samples:
+    row: Row
+    window: Row
+    where: str
+    values: list
+    notes: list
+
+
+STATISTICS = {"sigma":  statistics.stdev,
+              "3sigma": lambda values: 3 * statistics.stdev(values)}
+VOLTS      = {"V": 1.0, "mV": 1e-3, "uV": 1e-6}
+
+
+def sample_logs(row, where, run):
+    """The log of each sample's run, in the folders that signoff names after the corner and the sample."""
+    match = SAMPLES_WHERE.fullmatch(where)
+    if match is None or match.group(2) != row.statistic or int(match.group(3)) != row.samples:
+        raise DatasheetError(f"{run / 'spec' / 'values.csv'}: row {row.name} is given at {where!r}, which does "
+                             f"not name the {row.statistic} of its {row.samples} samples")
+    folder = re.sub(r"[ =]", "_", match.group(1))
+    return [run / "spec" / row.bench / f"{folder}_sample_{number}" / "run.log"
+            for number in range(1, row.samples + 1)]
+
+
+def sample_value(path, quantity):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: file is missing")
+    found = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        name, equals, _ = line.partition("=")
+        if not equals or name.strip().lower() != quantity:
+            continue
+        match = RESULT.match(line)
+        if match is None or not math.isfinite(float(match.group(2))):
+            raise DatasheetError(f"{path}:{number}: cannot read {line.strip()!r} as a finite {quantity}")
+        found.append(float(match.group(2)))
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: prints {quantity} {len(found)} times, not once")
+    return found[0]
+
+
+def read_samples(block, configuration, values, run):
+    """VREF of each mismatch sample from the logs of the run, which spec/values.csv does not list."""
+    rows = {row.name: row for row in configuration.rows}
+    for name in (block.sample_row, block.window_row):
+        if name not in rows:
+            raise DatasheetError(f"{configuration.path}: holds no row {name}, which the mismatch section of the "
+                                 f"datasheet reads")
+    row, window = rows[block.sample_row], rows[block.window_row]
+    if row.samples is None:
+        raise DatasheetError(f"{configuration.path}: row {row.name} gives no samples")
+    if row.statistic not in STATISTICS:
+        raise DatasheetError(f"{configuration.path}: row {row.name} takes the statistic {row.statistic!r}, and "
+                             f"the datasheet holds only {' and '.join(STATISTICS)} against the samples")
+    if row.unit not in VOLTS:
+        raise DatasheetError(f"{configuration.path}: row {row.name} is in {row.unit or 'no unit'}, not in "
+                             f"{', '.join(VOLTS)}, so its samples cannot be held to the budget in volts")
+    if (window.figure, window.unit) != (row.figure, row.unit):
+        raise DatasheetError(f"{configuration.path}: row {window.name} holds {window.figure} in {window.unit} and "
+                             f"row {row.name} {row.figure} in {row.unit}, so the samples cannot be held to the "
+                             f"window of {window.name}")
+    if row.name not in values:
+        return None
+
+    # the samples, which must give the figure of the run
+    values_path = Path(run) / "spec" / "values.csv"
+    if len(values[row.name]) != 1:
+        raise DatasheetError(f"{values_path}: holds {len(values[row.name])} values of row {row.name}, and the "
+                             f"datasheet reads the samples of one")
+    value, where, _ = values[row.name][0]
+    logs = sample_logs(row, where, Path(run))
+    found = [sample_value(log, row.quantity) for log in logs]
+    figure = STATISTICS[row.statistic](found)
+    if not math.isclose(figure, value, rel_tol=AGREEMENT, abs_tol=AGREEMENT_ZERO):
+        raise DatasheetError(f"{values_path}: gives the {row.statistic} of row {row.name} as {value:.10g}, and "
+                             f"the logs of its {row.samples} samples under {logs[0].parent.parent} give "
+                             f"{figure:.10g}, so the folders are not of that run")
+    return Samples(row=row, window=window, where=where, values=found,
+                   notes=sorted({netlist_note(log) for log in logs}))
+
+
+def inside_window(window, values):
+    """The values that meet the limits of a row, a value on a limit among them."""
+    return [value for value in values if window.margin(value) >= 0]
 
 
 # ---------------------------------------------------------------------------
@@ -731,8 +923,11 @@ class Sheet:
     run: str
     commit: str = ""
     command: str = ""
+    sizing: dict = dataclasses.field(default_factory=dict)
+    least: tuple = ()
     curves: dict = dataclasses.field(default_factory=dict)
     notes: dict = dataclasses.field(default_factory=dict)
+    samples: Samples = None
 
 
 def spec_rows(sheet, stretch):
@@ -776,6 +971,13 @@ def check_rows(sheet):
         rows.append([f"symbolic model at {name}",
                      f"{row['symbolic_vref_v'] * 1e3:.2f} mV against {row['simulated_vref_v'] * 1e3:.2f} mV "
                      f"simulated, within {model['tolerance_v'] * 1e3:g} mV required", verdict(row["passed"])])
+    loop = checks["loop"]
+    held = loop["corners"][loop["held_corner"]]
+    rows.append([f"loop probe at {loop['held_corner']} against the prediction",
+                 f"unity gain at {held['measured']['loop_unity_hz'] / 1e3:.1f} kHz against "
+                 f"{held['predicted']['loop_unity_hz'] / 1e3:.1f} kHz predicted, phase margin "
+                 f"{held['measured']['phase_margin_deg']:.1f} deg against {held['predicted']['phase_margin_deg']:.1f} "
+                 f"deg", verdict(loop["passed"])])
     for name, row in checks["guard_ring"]["cells"].items():
         rows.append([f"guard ring of {name}",
                      "a closed ptap ring on VSS around the diode array" if row["passed"] else row["error"],
@@ -785,6 +987,69 @@ def check_rows(sheet):
                 f"{row['pins']} pins" if row["passed"] else row["error"])
         rows.append([f"KLayout LVS of {name}", text, verdict(row["passed"])])
     return rows
+
+
+def loop_rows(sheet):
+    loop = sheet.checks["loop"]["corners"]
+    rows = []
+    for corner in sheet.configuration.corners:
+        measured, predicted = loop[corner["name"]]["measured"], loop[corner["name"]]["predicted"]
+        rows.append([corner["name"],
+                     f"{measured['loop_gain_db']:.1f} dB", f"{predicted['loop_gain_db']:.1f} dB",
+                     f"{measured['loop_unity_hz'] / 1e3:.1f} kHz", f"{predicted['loop_unity_hz'] / 1e3:.1f} kHz",
+                     f"{measured['phase_margin_deg']:.1f} deg", f"{predicted['phase_margin_deg']:.1f} deg"])
+    return rows
+
+
+def loop_text(sheet):
+    loop, rows = sheet.checks["loop"], {row.name: row for row in sheet.configuration.rows}
+    corner, margin = sheet.least
+    bound = loop["under_margin"]["bound_deg"]
+    under = [point["name"] for point in sheet.configuration.corners
+             if loop["corners"][point["name"]]["measured"]["phase_margin_deg"] < bound]
+    text = [f"The least phase margin is {margin:.1f} deg, at {corner}.",
+            f"The phase margin falls below {bound:g} deg at {', '.join(under)}." if under
+            else f"No corner falls below {bound:g} deg.",
+            f"The prediction is held at {loop['held_corner']}, where its unity-gain frequency must lie within "
+            f"{loop['unity_tolerance'] * 100:g} % of the probe and its phase margin within "
+            f"{loop['margin_tolerance_deg']:g} deg, and it {verdict(loop['passed'])}."]
+    overshoot = rows.get(sheet.description.loop_row)
+    if overshoot is not None:
+        section = 4 if overshoot.stretch else 3
+        text.append(f"The extracted netlist offers the probe no branch to break, so the row {overshoot.name} of "
+                    f"section {section} holds the extracted block to the overshoot of VB - VA after a current step "
+                    f"into the gate line.")
+    return " ".join(text)
+
+
+def budget_rows(sheet):
+    mismatch = sheet.sizing["mismatch"]
+    lines, total = mismatch["lines"], mismatch["sum_v"]
+    rows = []
+    for name in largest_lines(lines):
+        share = lines[name]["value_v"] ** 2 / total ** 2 if total else 0.0
+        rows.append([name, lines[name]["title"], f"{lines[name]['value_v'] * 1e3:.2f} mV", f"{share * 100:.1f} %"])
+    return rows
+
+
+def sample_rows(sheet):
+    samples, mismatch = sheet.samples, sheet.sizing["mismatch"]
+    row, window = samples.row, samples.window
+    step = resolution(window, sheet.description)
+    sigma = statistics.stdev(samples.values)
+    inside = inside_window(window, samples.values)
+    count = len(samples.values)
+    return [
+        [f"predicted sigma of VREF at {mismatch['corner']}", f"{mismatch['sum_v'] * 1e3:.2f} mV"],
+        [f"sigma of the {count} samples", quantity(sigma, resolution(row, sheet.description), row.unit)],
+        ["sigma of the samples over the prediction",
+         f"{sigma * VOLTS[row.unit] / mismatch['sum_v']:.2f}" if mismatch["sum_v"] else "no prediction"],
+        ["mean of the samples", quantity(statistics.fmean(samples.values), step, row.unit)],
+        ["lowest and highest sample", f"{quantity(min(samples.values), step, row.unit)} and "
+                                      f"{quantity(max(samples.values), step, row.unit)}"],
+        [f"samples within {limit_text(window)}, the limits of row {window.name}",
+         f"{len(inside)} of {count}, {len(inside) / count * 100:.1f} %"],
+    ]
 
 
 def signoff_rows(report):
@@ -885,8 +1150,43 @@ def render(sheet):
                   f"right-hand chart shows the change of VREF from the first point of the sweep.", "",
                   f"![{curve.title}]({sheet.block}_{curve.name}.png)", ""]
 
+    # loop
+    lines += ["## 6 Loop", "",
+              "`make check` breaks the loop at the amplifier output and measures it on the schematic with a Tian "
+              "probe at every corner. The table below gives its loop gain at the lowest frequency, its unity-gain "
+              "frequency and its phase margin, each beside the figure that the sizing predicts from its two-pole "
+              "model.", ""]
+    lines += table(["Corner", "Loop gain", "Predicted", "Unity gain", "Predicted", "Phase margin", "Predicted"],
+                   loop_rows(sheet))
+    lines += ["", loop_text(sheet), ""]
+
+    # mismatch
+    mismatch = sheet.sizing["mismatch"]
+    lines += ["## 7 Mismatch", "",
+              f"The sizing predicts the sigma of VREF at {mismatch['corner']} as a budget of "
+              f"{len(mismatch['lines'])} lines, one a device group, each the kit's mismatch coefficient for the "
+              f"group's devices and size times the sensitivity of VREF to the group. Their root sum of squares is "
+              f"{mismatch['sum_v'] * 1e3:.2f} mV, and the {LARGEST_LINES} largest lines are given in the table "
+              f"below with their share of the variance.", ""]
+    lines += table(["Line", "Devices", "Sigma of VREF", "Share"], budget_rows(sheet))
+    lines += [""]
+    samples = sheet.samples
+    if samples is None:
+        lines += [f"The run did not measure the row {sheet.description.sample_row}, so no sample of VREF is "
+                  f"given.", ""]
+    else:
+        lines += [f"The run gives the {samples.row.statistic} of the row {samples.row.name} over "
+                  f"{len(samples.values)} samples at {where_text(samples.where.split(',')[0])} in spec/values.csv, "
+                  f"and not the samples, so VREF of each sample is read from the log that the run left for it "
+                  f"under spec/{samples.row.bench}, on the netlist that its cells.spice names as "
+                  f"{' and '.join(samples.notes)}. The {samples.row.statistic} of those values must be the figure "
+                  f"of the run, or no datasheet is written. They are given in the table below beside the "
+                  f"prediction.", ""]
+        lines += table(["Figure", "Value"], sample_rows(sheet))
+        lines += [""]
+
     # own checks
-    lines += ["## 6 Own checks", "",
+    lines += ["## 8 Own checks", "",
               f"`make check` holds the sized block against ngspice and its layouts against their guard ring "
               f"and their netlists, and writes checks.json, which judged the whole "
               f"{'passed' if sheet.checks['passed'] else 'failed'}. Its checks are given in the table below.", ""]
@@ -894,10 +1194,10 @@ def render(sheet):
     lines += [""]
 
     # sign-off checks and what was not run
-    lines += ["## 7 Sign-off checks", "",
+    lines += ["## 9 Sign-off checks", "",
               f"The run judged the checks of the table below and ended {report['verdict'].upper()}.", ""]
     lines += table(["Check", "Status", "Items passed", "Items not passed"], signoff_rows(report))
-    lines += ["", "## 8 Not run or open", ""]
+    lines += ["", "## 10 Not run or open", ""]
     if unmeasured:
         lines += ["The run gave no value for the rows of the table below.", ""]
         lines += table(["Row", "Reason"], [[row.name, reason_not_measured(row, report)] for row in unmeasured])
@@ -913,7 +1213,7 @@ def render(sheet):
     lines += [""]
 
     # run
-    lines += ["## 9 Run", "", "The run that the datasheet is made from is given in the table below.", ""]
+    lines += ["## 11 Run", "", "The run that the datasheet is made from is given in the table below.", ""]
     lines += table(["Field", "Value"],
                    [["commit", sheet.commit], ["command", f"`{run_command(configuration, report)}`"],
                     ["verdict", report["verdict"].upper()], ["signoff version", report["version"]],
@@ -948,13 +1248,19 @@ def agree(run, configuration, spec_table, values):
                                      f"{listed['where']}, and {values_path} gives {value:.5g} at {where}")
 
 
-def read_sheet(block, run, configuration_path=None, checks_path=None, pending_path="signoff/pending", root="."):
-    """Everything the datasheet says but the commit and the curves, checked for agreement."""
+def read_sheet(block, run, configuration_path=None, checks_path=None, pending_path="signoff/pending", root=".",
+               sizing_path=None):
+    """Everything the datasheet says but the commit, the curves and the samples, checked for agreement.
+
+    The sizing record is read from beside the checks unless it is named, since
+    `make check` writes both into the block's build folder.
+    """
     if block not in BLOCKS:
         raise DatasheetError(f"no datasheet is described for {block}, only for {', '.join(BLOCKS)}")
     run = Path(run)
     configuration = read_configuration(Path(configuration_path or f"signoff/{block}.toml"), root)
     checks_path = Path(checks_path or f"build/{block}/checks.json")
+    sizing_path = Path(sizing_path or checks_path.parent / "sizing.json")
 
     # resolution of each row
     for row in configuration.rows:
@@ -972,15 +1278,20 @@ def read_sheet(block, run, configuration_path=None, checks_path=None, pending_pa
     # own checks
     checks = read_checks(checks_path)
     same_views(checks, checks_path, report, run / "report.json")
+
+    # sizing record
+    sizing = read_sizing(sizing_path)
+    least = same_loop(checks, checks_path, configuration, sizing, sizing_path)
     return Sheet(block=block, description=BLOCKS[block], configuration=configuration, report=report,
                  table=spec_table, values=values, checks=checks, pending=read_pending(pending_path),
-                 pending_path=Path(pending_path).as_posix(), run=run.as_posix())
+                 pending_path=Path(pending_path).as_posix(), run=run.as_posix(), sizing=sizing, least=least)
 
 
 def write_datasheet(block, run, out_dir, scratch, command, configuration_path=None, checks_path=None,
-                    pending_path="signoff/pending", commit=None, workers=1, root="."):
+                    pending_path="signoff/pending", commit=None, workers=1, root=".", sizing_path=None):
     """Reads the run whole, runs the curves, and only then moves the datasheet and its figures in."""
-    sheet = read_sheet(block, run, configuration_path, checks_path, pending_path, root)
+    sheet = read_sheet(block, run, configuration_path, checks_path, pending_path, root, sizing_path)
+    sheet.samples = read_samples(sheet.description, sheet.configuration, sheet.values, run)
 
     # commit, curves and text
     sheet.command = command

@@ -74,6 +74,17 @@ about   = "PSRR of VREF at 1 MHz"
 stretch = true
 
 [[spec]]
+name      = "mismatch"
+figure    = "dc.vref_mv"
+max       = 10
+unit      = "mV"
+about     = "sigma of VREF over mismatch samples at 27 C"
+at        = {temp = 27}
+samples   = 6
+statistic = "sigma"
+stretch   = true
+
+[[spec]]
 name    = "area"
 figure  = "bandgap.area_um2"
 max     = 40000

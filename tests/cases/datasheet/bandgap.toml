@@ -7,3 +7,11 @@ include = "tests/cases/datasheet/bandgap.limits.toml"
 [[cell]]
 name  = "bandgap"
 ports = "VDD VSS VREF"
+
+[[spec]]
+name    = "loop_overshoot"
+figure  = "step.overshoot_pct"
+max     = 28
+unit    = "%"
+about   = "overshoot of VB - VA after a current step into the gate line"
+stretch = true

@@ -7,3 +7,5 @@
 | supply current at VDD = 3.6 V | at most 30 | 15.81 | uA | ff_hot vdd=3.6 | 7.34 | 15.81 | met |
 | PSRR of VREF at 1 MHz | at least 30 | 49.5 | dB | ss_cold | 49.5 | 49.5 | met (stretch) |
 | bounding box of the block | at most 40000 | 1.0411e+05 | um2 | the bounding box of bandgap | 1.0411e+05 | 1.0411e+05 | missed (stretch) |
+| sigma of VREF over mismatch samples at 27 C | at most 10 | 4.2309 | mV | tt temp=27, sigma of 6 samples | 4.2309 | 4.2309 | met (stretch) |
+| overshoot of VB - VA after a current step into the gate line | at most 28 | 24.6 | % | ff_hot | 19.8 | 24.6 | met (stretch) |
