@@ -4,6 +4,7 @@
 
 import shutil
 import subprocess
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -53,13 +54,16 @@ TRAN_BENCH = REPOSITORY / "benches" / "bandgap" / "tran.sp"
 STOP_US    = 100.0
 
 
-def tran_at_tt(netlist, run_dir):
-    """The tran bench deck at tt, 27 C and 3.3 V, with the models and cell that signoff would supply."""
-    bench = TRAN_BENCH.read_text().splitlines()
-    deck = "\n".join([bench[0],
+def deck_at_tt(bench, netlist):
+    """A bench deck at tt, 27 C and 3.3 V, with the models and cell that signoff would supply."""
+    lines = bench.read_text().splitlines()
+    return "\n".join([lines[0],
                       ".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
-                      ".temp 27", ".param vdd=3.3", f".include {netlist}", *bench[1:], ""])
-    return run_ngspice(deck, run_dir, ("settle_us",))["settle_us"]
+                      ".temp 27", ".param vdd=3.3", f".include {netlist}", *lines[1:], ""])
+
+
+def tran_at_tt(netlist, run_dir):
+    return run_ngspice(deck_at_tt(TRAN_BENCH, netlist), run_dir, ("settle_us",))["settle_us"]
 
 
 @pytest.mark.parametrize("patch, settles", [(None, True), ("startup_switch_dropped.patch", False)],
@@ -108,3 +112,60 @@ def test_startup_device_open_reaches_the_layout_only(tmp_path):
     assert "XMSU " in netlists[1]
     # one stub of 0.3 um from the drain of MSU to its track, a few um long
     assert 0.5 < lost < 10
+
+
+# ---------------------------------------------------------------------------
+# Capacitor on the load mirror, run through the step bench
+# ---------------------------------------------------------------------------
+
+STEP_BENCH    = REPOSITORY / "benches" / "bandgap" / "step.sp"
+CONFIGURATION = REPOSITORY / "signoff" / "bandgap.toml"
+
+
+def overshoot_bound():
+    rows = tomllib.loads(CONFIGURATION.read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "loop_overshoot")
+
+
+def mim_units(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("bandgap")
+    return sum(instance.size() for instance in top.each_inst()
+               if layout.cell(instance.cell_index).name.split("$")[0] == "cmim")
+
+
+def test_loop_mirror_capacitor_reaches_netlist_and_layout(tmp_path):
+    source = patched_source(tmp_path, FAULTS / "loop_mirror_capacitor.patch")
+    build = tmp_path / "build"
+    block = block_from_case(build)
+    for stage in ("netlist", "layout"):
+        result = seawall(stage, "bandgap", "--build", build, source=source)
+        assert result.returncode == 0, result.stderr
+
+    lines = [line.split() for line in (block / "bandgap.spice").read_text().splitlines()]
+    compensation = [words for words in lines if words and words[0].startswith("XCC_")]
+    added = [words for words in lines if words and words[0].startswith("XCX_")]
+
+    assert [words[1:3] for words in added] == [["X2", "VDD"]] * 2
+    assert all(words[3:] == compensation[0][3:] for words in added)
+    assert mim_units(block / "bandgap.gds") == len(compensation) + len(added)
+
+
+@pytest.mark.parametrize("patch, fails", [(None, False), ("loop_mirror_capacitor.patch", True)],
+                         ids=["clean", "loop_mirror_capacitor"])
+def test_step_bench_sees_a_capacitor_on_the_load_mirror(tmp_path, patch, fails):
+    source = patched_source(tmp_path, FAULTS / patch) if patch else REPOSITORY / "src"
+    build = tmp_path / "build"
+    block = block_from_case(build)
+    result = seawall("netlist", "bandgap", "--build", build, source=source)
+    assert result.returncode == 0, result.stderr
+
+    deck = deck_at_tt(STEP_BENCH, block / "bandgap.spice")
+    overshoot = run_ngspice(deck, tmp_path / "step", ("overshoot_pct",))["overshoot_pct"]
+
+    # about 34 % with the fault at tt and none without it
+    if fails:
+        assert overshoot > overshoot_bound() + 3
+    else:
+        assert overshoot < 1

@@ -160,7 +160,7 @@ def test_bandgap_is_laid_out_around_its_core(built_case):
 
     assert top.name == "bandgap"
     assert "bandgap_core" in children
-    assert {"VDD", "VSS", "VREF", "GATE", "VBG"} <= labels
+    assert {"VDD", "VSS", "VREF", "GATE", "VBG", "VA", "VB"} <= labels
     assert "PIN VREF" in (built_case / "bandgap.lef").read_text()
 
 

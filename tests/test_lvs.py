@@ -95,7 +95,7 @@ def test_probes_keep_labels_that_make_no_port(block):
     layout.read(str(block / "bandgap.gds"))
     top = layout.cell("bandgap")
     drawing = {shape.text.string for shape in top.shapes(layout.find_layer(50, 0)).each() if shape.is_text()}
-    assert {"GATE", "VBG"} <= drawing
+    assert {"GATE", "VBG", "VA", "VB"} <= drawing
 
 
 def test_lvs_form_holds_the_netlist_devices_as_m_r_and_c(block):

@@ -13,7 +13,7 @@ from pathlib import Path
 from seawall.kit import KIT, KitError, pdk_root
 
 KPEX_VERSION  = "0.11.1"
-PROBES        = {"bandgap": ("GATE", "VBG")}
+PROBES        = {"bandgap": ("GATE", "VBG", "VA", "VB")}
 KIT_DEVICES   = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim")
 TEXT_DATATYPE = 25
 DRAWING       = 0

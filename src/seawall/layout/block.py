@@ -31,7 +31,7 @@ COLUMN_GAP    = 4.0
 WELL_SPACE    = 2.0
 CAP_GAP       = 3.0
 PORTS         = ("VDD", "VSS", "VREF")
-PROBES        = ("GATE", "VBG")
+PROBES        = ("GATE", "VBG", "VA", "VB")
 
 # rows of the left column, each a list of (instance, fingers) in drawn order
 MIRROR_ORDER  = ("MP1", "MP2", "MP3", "MPT_1", "MPT_2", "MPB1", "MPB2")
