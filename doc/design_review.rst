@@ -149,7 +149,7 @@ A review of the loop bench, the mismatch budget and the area plan of the bandgap
    * - DR13
      - An overshoot of VREF cannot show the loop's phase margin
      - VA and VB are labelled in the top cell as probe nets, like GATE and VBG. The step bench benches/bandgap/step.sp steps 5 nA into the gate line and prints the overshoot of v(VB) - v(VA) in per cent of its step, and the row loop_overshoot of signoff/bandgap.toml holds it to at most 28 %, the least overshoot that a margin of 45 degrees gives at any locked corner.
-     - Built on the schematic and the extraction. A Tian probe between the drains of MNC1 and MPC1 and the rest of the gate line gives a margin of 79.4 deg (ff_hot_reswcs) to 82.5 deg (ss_cold_resbcs) at the seven locked corners, and the step bench gives an overshoot under 0.0001 % at every one of them, on the schematic and after extraction. With capacitance added on X2 until the probe reads 45 deg, the step bench gives 28.3 % (ss_cold_resbcs) to 30.1 % (ff_hot_reswcs), and halving the step moves the figure by less than 0.2 % of itself. The planted fault loop_mirror_capacitor adds two MIM units of the size of a CC unit, 3.35 pF in all, from X2 to VDD in the instance writer and the layout writer (tests/test_faults.py::test_loop_mirror_capacitor_reaches_netlist_and_layout). It takes the margin to between 42.0 deg and 42.8 deg and the overshoot to between 32.3 % and 35.9 % on the schematic and between 33.1 % and 37.6 % after extraction, and the step bench at tt tells it from the clean netlist (tests/test_faults.py::test_step_bench_sees_a_capacitor_on_the_load_mirror). With the row made binding in a copy of the configuration, ``signoff run`` caught the fault on the row at all seven corners. The review's 4 pF and 30 deg do not go together on this loop. At tt, 4 pF takes 44 deg off the margin, and a loss of 30 deg takes about 2.5 pF, which leaves a margin of 50 deg that the row passes. The sign-off command plants a fault on binding rows only, so the entry is planted only at a release while the row is a stretch row (DR17).
+     - Built on the schematic and the extraction. A Tian probe between the drains of MNC1 and MPC1 and the rest of the gate line gives a margin of 79.4 deg (ff_hot_reswcs) to 82.5 deg (ss_cold_resbcs) at the seven locked corners, and the step bench gives an overshoot under 0.0001 % at every one of them, on the schematic and after extraction. With capacitance added on X2 until the probe reads 45 deg, the step bench gives 28.3 % (ss_cold_resbcs) to 30.1 % (ff_hot_reswcs), and halving the step moves the figure by less than 0.2 % of itself. The planted fault loop_mirror_capacitor adds two MIM units of the size of a CC unit, 3.35 pF in all, from X2 to VDD in the instance writer and the layout writer (tests/test_faults.py::test_loop_mirror_capacitor_reaches_netlist_and_layout). It takes the margin to between 42.0 deg and 42.8 deg and the overshoot to between 32.3 % and 35.9 % on the schematic and between 33.1 % and 37.6 % after extraction, and the step bench at tt tells it from the clean netlist (tests/test_faults.py::test_step_bench_sees_a_capacitor_on_the_load_mirror). With the row made binding in a copy of the configuration, ``signoff run`` caught the fault on the row at all seven corners. The review's 4 pF and 30 deg do not go together on this loop. At tt, 4 pF takes 44 deg off the margin, and a loss of 30 deg takes about 2.5 pF, which leaves a margin of 50 deg that the row passes. The sign-off command plants a fault on binding rows only, so the entry waited for the row to become binding (DR17).
    * - DR14
      - The budget's largest line is the amplifier sinks, not the diodes
      - The sizing writes the sigma of VREF at tt as lines, one a device group, each the kit's mismatch coefficient of the group's devices at their size, read from sg13g2_moshv_mismatch.lib and resistors_mod_mismatch.lib and named in the record, times the sensitivity of VREF to the group. The sinks MN1 and MN2 are the first line and the first place to spend area.
@@ -165,4 +165,4 @@ A review of the loop bench, the mismatch budget and the area plan of the bandgap
    * - DR17
      - A missed loop corner has no legal pending row
      - The row loop_overshoot lands with stretch = true and becomes binding in the commit whose sign-off run shows it met at all seven corners.
-     - The row stands in signoff/bandgap.toml outside the locked file with stretch = true, so a run prints it and it gates nothing. After extraction the step bench gives an overshoot under 0.0001 % at each of the seven corners, against the bound of 28 %. No whole sign-off run has shown the row met yet, so it is not binding, and its fault entry waits with it (DR13).
+     - Built. The row stood in signoff/bandgap.toml outside the locked file with stretch = true in commit 5cc3b21, whose sign-off run printed it and let it gate nothing. After extraction the step bench gives an overshoot under 0.0001 % at each of the seven corners, against the bound of 28 %. From the commit after it the row is binding and the fault loop_mirror_capacitor is planted in every sign-off run, where it must fail the row (DR13).
