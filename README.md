@@ -65,7 +65,7 @@ make test
 
 Every KLayout run that loads the kit's PCells gets a temporary folder of its own, because the kit's PCell library writes its preprocessed modules to fixed names in the temporary folder and two runs started together would delete each other's files.
 
-The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, and python3.13 with its venv module where they are missing, builds every view from source, runs `make extract`, `make check` and `make test`, runs `signoff run` on every configuration under signoff/, writes the datasheet of the bandgap run into build/datasheets/ and prints signoff/pending. It stops at once when `signoff` or `openvaf` is missing, because it cannot install either. After `make check` it runs `make model` and `make model-check`.
+The CI job .ci/run does the same on a clean machine. It installs whichever of ngspice, klayout, make, patch and python3 is missing with apt, and python3.13 with its venv module where they are missing, builds every view from source, runs `make extract`, `make check` and `make test`, runs `signoff run` on every configuration under signoff/, side by side, writes the datasheet of the bandgap run into build/datasheets/ and prints signoff/pending. It stops at once when `signoff` or `openvaf` is missing, because it cannot install either. After `make check` it runs `make model` and `make model-check`.
 
 ## 3 Sign-off
 
