@@ -1517,7 +1517,7 @@ The lines at tt are given in the table below, largest first. The coefficient col
      - 7.923
      -
 
-The sinks are the largest line, as section 4.4 of the plan expects, and with M1, M2 and the input pair made perfect 7.03 mV would remain. The tail, the cascodes and the bias devices reach VREF only through cascoded or common paths and are not lines of the budget.
+The sinks are the largest line, as Seawall sizer architecture, section 4.4, expects, and with M1, M2 and the input pair made perfect 7.03 mV would remain. The tail, the cascodes and the bias devices reach VREF only through cascoded or common paths and are not lines of the budget.
 
 16.4 Budget against runs
 ------------------------
