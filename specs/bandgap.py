@@ -55,15 +55,18 @@ SPEC = BandgapSpec(
     r1_segments    = 13,
 
     # divider segments
+    # rhigh has about five times the sheet of rppd, and the ratio of like
+    # units keeps VREF off its larger spread and temperature law.
+    divider_model  = "rhigh",
     divider_width  = Quantity(0.5, "um"),
     divider_length = Quantity(50, "um"),
 
     # mirrors and amplifier
     mirror_length  = Quantity(4, "um"),
     mirror_gm_id   = Quantity(12, "1/V"),
-    sink_length    = Quantity(4, "um"),
+    sink_length    = Quantity(8, "um"),
     sink_gm_id     = Quantity(8, "1/V"),
-    pair_length    = Quantity(2, "um"),
+    pair_length    = Quantity(4, "um"),
     pair_gm_id     = Quantity(16, "1/V"),
     amplifier_gain = Quantity(56, "dB"),
     compensation   = Quantity(5, "pF"),

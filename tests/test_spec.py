@@ -197,6 +197,8 @@ def test_missing_field_is_a_spec_error():
         ("vref",             Quantity(350, "mA")),
         ("resistor_width",   Quantity(1, "ohm")),
         ("r1_segments",      6),
+        ("divider_model",    "nokit_resistor"),
+        ("divider_model",    "cmim"),
         ("divider_width",    Quantity(0.5, "uA")),
         ("mirror_gm_id",     Quantity(12, "um")),
         ("pair_gm_id",       Quantity(-1, "1/V")),

@@ -205,8 +205,9 @@ ROW_DUMMIES = (
     ("MDL", "pmos", "mirror", "VDD",  "amplifier"),
 )
 
-# the divider is drawn in this many banks, each with a dummy segment at both sides
-DIVIDER_BANKS = 4
+# the divider is drawn in banks of at most this many segments, each with a
+# dummy segment at both sides
+DIVIDER_BANK_SEGMENTS = 80
 
 def mos(name, kind, unit, drain, gate, source, bulk, group, role):
     return Instance(
@@ -306,8 +307,10 @@ def bandgap_block(sizing):
 
     # output divider
     divider = resistor_unit(sizing, "divider_unit")
-    cell.instances += chain("R3", divider, count(sizing, "resistors", "R3", "segments"), "VBG", "VREF", "divider")
-    cell.instances += chain("R4", divider, count(sizing, "resistors", "R4", "segments"), "VREF", "VSS", "divider")
+    upper, lower = count(sizing, "resistors", "R3", "segments"), count(sizing, "resistors", "R4", "segments")
+    cell.instances += chain("R3", divider, upper, "VBG", "VREF", "divider")
+    cell.instances += chain("R4", divider, lower, "VREF", "VSS", "divider")
+    banks = -(-(upper + lower) // DIVIDER_BANK_SEGMENTS)
 
     # dummies at both ends of every row and bank, each shorted to its bulk net
     units = {"sink": sink, "sense": sense, "pair": pair, "mirror": mirror}
@@ -315,7 +318,7 @@ def bandgap_block(sizing):
         single = dict(units[unit], w=on_grid(units[unit]["w"] / units[unit]["fingers"]), fingers=1)
         for index in (1, 2):
             cell.instances.append(mos(f"{prefix}_{index}", kind, single, bulk, bulk, bulk, bulk, group, "dummy"))
-    for prefix, unit, banks, group in ((("RD4", divider, DIVIDER_BANKS, "divider"),
+    for prefix, unit, banks, group in ((("RD4", divider, banks, "divider"),
                                         ("RDSU", pull_up, 1, "startup"))):
         for index in range(2 * banks):
             cell.instances.append(Instance(name=f"{prefix}_{index + 1}", device=unit["device"],

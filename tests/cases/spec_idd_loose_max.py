@@ -48,6 +48,7 @@ SPEC = BandgapSpec(
     r1_segments    = 13,
 
     # divider segments
+    divider_model  = "rhigh",
     divider_width  = Quantity(0.5, "um"),
     divider_length = Quantity(50, "um"),
 

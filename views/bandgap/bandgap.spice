@@ -110,7 +110,13 @@ XR2_63 R2_62 R2_63 VSS rppd w=1u l=20.31u b=0
 XR2_64 R2_64 R2_63 VSS rppd w=1u l=20.31u b=0
 XR2_65 R2_64 R2_65 VSS rppd w=1u l=20.31u b=0
 XR2_66 R2_66 R2_65 VSS rppd w=1u l=20.31u b=0
-XR2_67 R2_66 VBG VSS rppd w=1u l=20.31u b=0
+XR2_67 R2_66 R2_67 VSS rppd w=1u l=20.31u b=0
+XR2_68 R2_68 R2_67 VSS rppd w=1u l=20.31u b=0
+XR2_69 R2_68 R2_69 VSS rppd w=1u l=20.31u b=0
+XR2_70 R2_70 R2_69 VSS rppd w=1u l=20.31u b=0
+XR2_71 R2_70 R2_71 VSS rppd w=1u l=20.31u b=0
+XR2_72 R2_72 R2_71 VSS rppd w=1u l=20.31u b=0
+XR2_73 R2_72 VBG VSS rppd w=1u l=20.31u b=0
 XRD_2 VSS VSS VSS rppd w=1u l=20.31u b=0
 XMP1 D1 GATE VDD VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMC1 VA VCP D1 VDD sg13_hv_pmos w=16.35u l=4u ng=2
@@ -122,25 +128,25 @@ XMPT_1 DT GATE VDD VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMCT_1 TAIL VCP DT VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMPT_2 DT GATE VDD VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMCT_2 TAIL VCP DT VDD sg13_hv_pmos w=16.35u l=4u ng=2
-XMI1 F1 VA TAIL TAIL sg13_hv_pmos w=19.7u l=2u ng=2
-XMI2 F2 VB TAIL TAIL sg13_hv_pmos w=19.7u l=2u ng=2
-XMN1_1 F1 VBN VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
-XMN1_2 F1 VBN VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
-XMN2_1 F2 VBN VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
-XMN2_2 F2 VBN VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
-XMNC1 GATE VCN F1 VSS sg13_hv_nmos w=1.75u l=4u ng=1
-XMNC2 X2 VCN F2 VSS sg13_hv_nmos w=1.75u l=4u ng=1
+XMI1 F1 VA TAIL TAIL sg13_hv_pmos w=40.9u l=4u ng=5
+XMI2 F2 VB TAIL TAIL sg13_hv_pmos w=40.9u l=4u ng=5
+XMN1_1 F1 VBN VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
+XMN1_2 F1 VBN VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
+XMN2_1 F2 VBN VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
+XMN2_2 F2 VBN VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
+XMNC1 GATE VCN F1 VSS sg13_hv_nmos w=3.55u l=8u ng=1
+XMNC2 X2 VCN F2 VSS sg13_hv_nmos w=3.55u l=8u ng=1
 XMPL1 PL1 X2 VDD VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMPC1 GATE VCP PL1 VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMPL2 PL2 X2 VDD VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMPC2 X2 VCP PL2 VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMPB1 VBN GATE VDD VDD sg13_hv_pmos w=16.35u l=4u ng=2
-XMNB VBN VBN VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
+XMNB VBN VBN VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
 XMPB2 DB2 GATE VDD VDD sg13_hv_pmos w=16.35u l=4u ng=2
 XMCB2 VCN VCP DB2 VDD sg13_hv_pmos w=16.35u l=4u ng=2
-XMNCB1 VCN VCN NCM VSS sg13_hv_nmos w=3.5u l=4u ng=2
-XMNCB2 NCM NCM VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
-XMNS VCP VBN VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
+XMNCB1 VCN VCN NCM VSS sg13_hv_nmos w=7.1u l=8u ng=2
+XMNCB2 NCM NCM VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
+XMNS VCP VBN VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
 XMBP VCP VCP VDD VDD sg13_hv_pmos w=1.35u l=4u ng=1
 XRSU_1 VDD RSU_1 VSS rhigh w=0.5u l=50u b=0
 XRSU_2 RSU_1 RSU_2 VSS rhigh w=0.5u l=50u b=0
@@ -188,349 +194,78 @@ XMSU GATE K VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 XCC_1 GATE VDD cap_cmim w=33.35u l=33.35u
 XCC_2 GATE VDD cap_cmim w=33.35u l=33.35u
 XCC_3 GATE VDD cap_cmim w=33.35u l=33.35u
-XR3_1 VBG R3_1 VSS rppd w=0.5u l=50u b=0
-XR3_2 R3_1 R3_2 VSS rppd w=0.5u l=50u b=0
-XR3_3 R3_2 R3_3 VSS rppd w=0.5u l=50u b=0
-XR3_4 R3_3 R3_4 VSS rppd w=0.5u l=50u b=0
-XR3_5 R3_4 R3_5 VSS rppd w=0.5u l=50u b=0
-XR3_6 R3_5 R3_6 VSS rppd w=0.5u l=50u b=0
-XR3_7 R3_6 R3_7 VSS rppd w=0.5u l=50u b=0
-XR3_8 R3_7 R3_8 VSS rppd w=0.5u l=50u b=0
-XR3_9 R3_8 R3_9 VSS rppd w=0.5u l=50u b=0
-XR3_10 R3_9 R3_10 VSS rppd w=0.5u l=50u b=0
-XR3_11 R3_10 R3_11 VSS rppd w=0.5u l=50u b=0
-XR3_12 R3_11 R3_12 VSS rppd w=0.5u l=50u b=0
-XR3_13 R3_12 R3_13 VSS rppd w=0.5u l=50u b=0
-XR3_14 R3_13 R3_14 VSS rppd w=0.5u l=50u b=0
-XR3_15 R3_14 R3_15 VSS rppd w=0.5u l=50u b=0
-XR3_16 R3_15 R3_16 VSS rppd w=0.5u l=50u b=0
-XR3_17 R3_16 R3_17 VSS rppd w=0.5u l=50u b=0
-XR3_18 R3_17 R3_18 VSS rppd w=0.5u l=50u b=0
-XR3_19 R3_18 R3_19 VSS rppd w=0.5u l=50u b=0
-XR3_20 R3_19 R3_20 VSS rppd w=0.5u l=50u b=0
-XR3_21 R3_20 R3_21 VSS rppd w=0.5u l=50u b=0
-XR3_22 R3_21 R3_22 VSS rppd w=0.5u l=50u b=0
-XR3_23 R3_22 R3_23 VSS rppd w=0.5u l=50u b=0
-XR3_24 R3_23 R3_24 VSS rppd w=0.5u l=50u b=0
-XR3_25 R3_24 R3_25 VSS rppd w=0.5u l=50u b=0
-XR3_26 R3_25 R3_26 VSS rppd w=0.5u l=50u b=0
-XR3_27 R3_26 R3_27 VSS rppd w=0.5u l=50u b=0
-XR3_28 R3_27 R3_28 VSS rppd w=0.5u l=50u b=0
-XR3_29 R3_28 R3_29 VSS rppd w=0.5u l=50u b=0
-XR3_30 R3_29 R3_30 VSS rppd w=0.5u l=50u b=0
-XR3_31 R3_30 R3_31 VSS rppd w=0.5u l=50u b=0
-XR3_32 R3_31 R3_32 VSS rppd w=0.5u l=50u b=0
-XR3_33 R3_32 R3_33 VSS rppd w=0.5u l=50u b=0
-XR3_34 R3_33 R3_34 VSS rppd w=0.5u l=50u b=0
-XR3_35 R3_34 R3_35 VSS rppd w=0.5u l=50u b=0
-XR3_36 R3_35 R3_36 VSS rppd w=0.5u l=50u b=0
-XR3_37 R3_36 R3_37 VSS rppd w=0.5u l=50u b=0
-XR3_38 R3_37 R3_38 VSS rppd w=0.5u l=50u b=0
-XR3_39 R3_38 R3_39 VSS rppd w=0.5u l=50u b=0
-XR3_40 R3_39 R3_40 VSS rppd w=0.5u l=50u b=0
-XR3_41 R3_40 R3_41 VSS rppd w=0.5u l=50u b=0
-XR3_42 R3_41 R3_42 VSS rppd w=0.5u l=50u b=0
-XR3_43 R3_42 R3_43 VSS rppd w=0.5u l=50u b=0
-XR3_44 R3_43 R3_44 VSS rppd w=0.5u l=50u b=0
-XR3_45 R3_44 R3_45 VSS rppd w=0.5u l=50u b=0
-XR3_46 R3_45 R3_46 VSS rppd w=0.5u l=50u b=0
-XR3_47 R3_46 R3_47 VSS rppd w=0.5u l=50u b=0
-XR3_48 R3_47 R3_48 VSS rppd w=0.5u l=50u b=0
-XR3_49 R3_48 R3_49 VSS rppd w=0.5u l=50u b=0
-XR3_50 R3_49 R3_50 VSS rppd w=0.5u l=50u b=0
-XR3_51 R3_50 R3_51 VSS rppd w=0.5u l=50u b=0
-XR3_52 R3_51 R3_52 VSS rppd w=0.5u l=50u b=0
-XR3_53 R3_52 R3_53 VSS rppd w=0.5u l=50u b=0
-XR3_54 R3_53 R3_54 VSS rppd w=0.5u l=50u b=0
-XR3_55 R3_54 R3_55 VSS rppd w=0.5u l=50u b=0
-XR3_56 R3_55 R3_56 VSS rppd w=0.5u l=50u b=0
-XR3_57 R3_56 R3_57 VSS rppd w=0.5u l=50u b=0
-XR3_58 R3_57 R3_58 VSS rppd w=0.5u l=50u b=0
-XR3_59 R3_58 R3_59 VSS rppd w=0.5u l=50u b=0
-XR3_60 R3_59 R3_60 VSS rppd w=0.5u l=50u b=0
-XR3_61 R3_60 R3_61 VSS rppd w=0.5u l=50u b=0
-XR3_62 R3_61 R3_62 VSS rppd w=0.5u l=50u b=0
-XR3_63 R3_62 R3_63 VSS rppd w=0.5u l=50u b=0
-XR3_64 R3_63 R3_64 VSS rppd w=0.5u l=50u b=0
-XR3_65 R3_64 R3_65 VSS rppd w=0.5u l=50u b=0
-XR3_66 R3_65 R3_66 VSS rppd w=0.5u l=50u b=0
-XR3_67 R3_66 R3_67 VSS rppd w=0.5u l=50u b=0
-XR3_68 R3_67 R3_68 VSS rppd w=0.5u l=50u b=0
-XR3_69 R3_68 R3_69 VSS rppd w=0.5u l=50u b=0
-XR3_70 R3_69 R3_70 VSS rppd w=0.5u l=50u b=0
-XR3_71 R3_70 R3_71 VSS rppd w=0.5u l=50u b=0
-XR3_72 R3_71 R3_72 VSS rppd w=0.5u l=50u b=0
-XR3_73 R3_72 R3_73 VSS rppd w=0.5u l=50u b=0
-XR3_74 R3_73 R3_74 VSS rppd w=0.5u l=50u b=0
-XR3_75 R3_74 R3_75 VSS rppd w=0.5u l=50u b=0
-XR3_76 R3_75 R3_76 VSS rppd w=0.5u l=50u b=0
-XR3_77 R3_76 R3_77 VSS rppd w=0.5u l=50u b=0
-XR3_78 R3_77 R3_78 VSS rppd w=0.5u l=50u b=0
-XR3_79 R3_78 R3_79 VSS rppd w=0.5u l=50u b=0
-XR3_80 R3_79 R3_80 VSS rppd w=0.5u l=50u b=0
-XR3_81 R3_80 R3_81 VSS rppd w=0.5u l=50u b=0
-XR3_82 R3_81 R3_82 VSS rppd w=0.5u l=50u b=0
-XR3_83 R3_82 R3_83 VSS rppd w=0.5u l=50u b=0
-XR3_84 R3_83 R3_84 VSS rppd w=0.5u l=50u b=0
-XR3_85 R3_84 R3_85 VSS rppd w=0.5u l=50u b=0
-XR3_86 R3_85 R3_86 VSS rppd w=0.5u l=50u b=0
-XR3_87 R3_86 R3_87 VSS rppd w=0.5u l=50u b=0
-XR3_88 R3_87 R3_88 VSS rppd w=0.5u l=50u b=0
-XR3_89 R3_88 R3_89 VSS rppd w=0.5u l=50u b=0
-XR3_90 R3_89 R3_90 VSS rppd w=0.5u l=50u b=0
-XR3_91 R3_90 R3_91 VSS rppd w=0.5u l=50u b=0
-XR3_92 R3_91 R3_92 VSS rppd w=0.5u l=50u b=0
-XR3_93 R3_92 R3_93 VSS rppd w=0.5u l=50u b=0
-XR3_94 R3_93 R3_94 VSS rppd w=0.5u l=50u b=0
-XR3_95 R3_94 R3_95 VSS rppd w=0.5u l=50u b=0
-XR3_96 R3_95 R3_96 VSS rppd w=0.5u l=50u b=0
-XR3_97 R3_96 R3_97 VSS rppd w=0.5u l=50u b=0
-XR3_98 R3_97 R3_98 VSS rppd w=0.5u l=50u b=0
-XR3_99 R3_98 R3_99 VSS rppd w=0.5u l=50u b=0
-XR3_100 R3_99 R3_100 VSS rppd w=0.5u l=50u b=0
-XR3_101 R3_100 R3_101 VSS rppd w=0.5u l=50u b=0
-XR3_102 R3_101 R3_102 VSS rppd w=0.5u l=50u b=0
-XR3_103 R3_102 R3_103 VSS rppd w=0.5u l=50u b=0
-XR3_104 R3_103 R3_104 VSS rppd w=0.5u l=50u b=0
-XR3_105 R3_104 R3_105 VSS rppd w=0.5u l=50u b=0
-XR3_106 R3_105 R3_106 VSS rppd w=0.5u l=50u b=0
-XR3_107 R3_106 R3_107 VSS rppd w=0.5u l=50u b=0
-XR3_108 R3_107 R3_108 VSS rppd w=0.5u l=50u b=0
-XR3_109 R3_108 R3_109 VSS rppd w=0.5u l=50u b=0
-XR3_110 R3_109 R3_110 VSS rppd w=0.5u l=50u b=0
-XR3_111 R3_110 R3_111 VSS rppd w=0.5u l=50u b=0
-XR3_112 R3_111 R3_112 VSS rppd w=0.5u l=50u b=0
-XR3_113 R3_112 R3_113 VSS rppd w=0.5u l=50u b=0
-XR3_114 R3_113 R3_114 VSS rppd w=0.5u l=50u b=0
-XR3_115 R3_114 R3_115 VSS rppd w=0.5u l=50u b=0
-XR3_116 R3_115 R3_116 VSS rppd w=0.5u l=50u b=0
-XR3_117 R3_116 R3_117 VSS rppd w=0.5u l=50u b=0
-XR3_118 R3_117 R3_118 VSS rppd w=0.5u l=50u b=0
-XR3_119 R3_118 R3_119 VSS rppd w=0.5u l=50u b=0
-XR3_120 R3_119 R3_120 VSS rppd w=0.5u l=50u b=0
-XR3_121 R3_120 R3_121 VSS rppd w=0.5u l=50u b=0
-XR3_122 R3_121 R3_122 VSS rppd w=0.5u l=50u b=0
-XR3_123 R3_122 R3_123 VSS rppd w=0.5u l=50u b=0
-XR3_124 R3_123 R3_124 VSS rppd w=0.5u l=50u b=0
-XR3_125 R3_124 R3_125 VSS rppd w=0.5u l=50u b=0
-XR3_126 R3_125 R3_126 VSS rppd w=0.5u l=50u b=0
-XR3_127 R3_126 R3_127 VSS rppd w=0.5u l=50u b=0
-XR3_128 R3_127 R3_128 VSS rppd w=0.5u l=50u b=0
-XR3_129 R3_128 R3_129 VSS rppd w=0.5u l=50u b=0
-XR3_130 R3_129 R3_130 VSS rppd w=0.5u l=50u b=0
-XR3_131 R3_130 R3_131 VSS rppd w=0.5u l=50u b=0
-XR3_132 R3_131 R3_132 VSS rppd w=0.5u l=50u b=0
-XR3_133 R3_132 R3_133 VSS rppd w=0.5u l=50u b=0
-XR3_134 R3_133 R3_134 VSS rppd w=0.5u l=50u b=0
-XR3_135 R3_134 R3_135 VSS rppd w=0.5u l=50u b=0
-XR3_136 R3_135 R3_136 VSS rppd w=0.5u l=50u b=0
-XR3_137 R3_136 R3_137 VSS rppd w=0.5u l=50u b=0
-XR3_138 R3_137 R3_138 VSS rppd w=0.5u l=50u b=0
-XR3_139 R3_138 R3_139 VSS rppd w=0.5u l=50u b=0
-XR3_140 R3_139 R3_140 VSS rppd w=0.5u l=50u b=0
-XR3_141 R3_140 R3_141 VSS rppd w=0.5u l=50u b=0
-XR3_142 R3_141 R3_142 VSS rppd w=0.5u l=50u b=0
-XR3_143 R3_142 R3_143 VSS rppd w=0.5u l=50u b=0
-XR3_144 R3_143 R3_144 VSS rppd w=0.5u l=50u b=0
-XR3_145 R3_144 R3_145 VSS rppd w=0.5u l=50u b=0
-XR3_146 R3_145 R3_146 VSS rppd w=0.5u l=50u b=0
-XR3_147 R3_146 R3_147 VSS rppd w=0.5u l=50u b=0
-XR3_148 R3_147 R3_148 VSS rppd w=0.5u l=50u b=0
-XR3_149 R3_148 R3_149 VSS rppd w=0.5u l=50u b=0
-XR3_150 R3_149 R3_150 VSS rppd w=0.5u l=50u b=0
-XR3_151 R3_150 R3_151 VSS rppd w=0.5u l=50u b=0
-XR3_152 R3_151 R3_152 VSS rppd w=0.5u l=50u b=0
-XR3_153 R3_152 R3_153 VSS rppd w=0.5u l=50u b=0
-XR3_154 R3_153 R3_154 VSS rppd w=0.5u l=50u b=0
-XR3_155 R3_154 R3_155 VSS rppd w=0.5u l=50u b=0
-XR3_156 R3_155 R3_156 VSS rppd w=0.5u l=50u b=0
-XR3_157 R3_156 R3_157 VSS rppd w=0.5u l=50u b=0
-XR3_158 R3_157 R3_158 VSS rppd w=0.5u l=50u b=0
-XR3_159 R3_158 R3_159 VSS rppd w=0.5u l=50u b=0
-XR3_160 R3_159 R3_160 VSS rppd w=0.5u l=50u b=0
-XR3_161 R3_160 R3_161 VSS rppd w=0.5u l=50u b=0
-XR3_162 R3_161 R3_162 VSS rppd w=0.5u l=50u b=0
-XR3_163 R3_162 R3_163 VSS rppd w=0.5u l=50u b=0
-XR3_164 R3_163 R3_164 VSS rppd w=0.5u l=50u b=0
-XR3_165 R3_164 R3_165 VSS rppd w=0.5u l=50u b=0
-XR3_166 R3_165 R3_166 VSS rppd w=0.5u l=50u b=0
-XR3_167 R3_166 R3_167 VSS rppd w=0.5u l=50u b=0
-XR3_168 R3_167 R3_168 VSS rppd w=0.5u l=50u b=0
-XR3_169 R3_168 R3_169 VSS rppd w=0.5u l=50u b=0
-XR3_170 R3_169 R3_170 VSS rppd w=0.5u l=50u b=0
-XR3_171 R3_170 R3_171 VSS rppd w=0.5u l=50u b=0
-XR3_172 R3_171 R3_172 VSS rppd w=0.5u l=50u b=0
-XR3_173 R3_172 R3_173 VSS rppd w=0.5u l=50u b=0
-XR3_174 R3_173 R3_174 VSS rppd w=0.5u l=50u b=0
-XR3_175 R3_174 R3_175 VSS rppd w=0.5u l=50u b=0
-XR3_176 R3_175 R3_176 VSS rppd w=0.5u l=50u b=0
-XR3_177 R3_176 R3_177 VSS rppd w=0.5u l=50u b=0
-XR3_178 R3_177 R3_178 VSS rppd w=0.5u l=50u b=0
-XR3_179 R3_178 R3_179 VSS rppd w=0.5u l=50u b=0
-XR3_180 R3_179 R3_180 VSS rppd w=0.5u l=50u b=0
-XR3_181 R3_180 R3_181 VSS rppd w=0.5u l=50u b=0
-XR3_182 R3_181 R3_182 VSS rppd w=0.5u l=50u b=0
-XR3_183 R3_182 R3_183 VSS rppd w=0.5u l=50u b=0
-XR3_184 R3_183 VREF VSS rppd w=0.5u l=50u b=0
-XR4_1 VREF R4_1 VSS rppd w=0.5u l=50u b=0
-XR4_2 R4_1 R4_2 VSS rppd w=0.5u l=50u b=0
-XR4_3 R4_2 R4_3 VSS rppd w=0.5u l=50u b=0
-XR4_4 R4_3 R4_4 VSS rppd w=0.5u l=50u b=0
-XR4_5 R4_4 R4_5 VSS rppd w=0.5u l=50u b=0
-XR4_6 R4_5 R4_6 VSS rppd w=0.5u l=50u b=0
-XR4_7 R4_6 R4_7 VSS rppd w=0.5u l=50u b=0
-XR4_8 R4_7 R4_8 VSS rppd w=0.5u l=50u b=0
-XR4_9 R4_8 R4_9 VSS rppd w=0.5u l=50u b=0
-XR4_10 R4_9 R4_10 VSS rppd w=0.5u l=50u b=0
-XR4_11 R4_10 R4_11 VSS rppd w=0.5u l=50u b=0
-XR4_12 R4_11 R4_12 VSS rppd w=0.5u l=50u b=0
-XR4_13 R4_12 R4_13 VSS rppd w=0.5u l=50u b=0
-XR4_14 R4_13 R4_14 VSS rppd w=0.5u l=50u b=0
-XR4_15 R4_14 R4_15 VSS rppd w=0.5u l=50u b=0
-XR4_16 R4_15 R4_16 VSS rppd w=0.5u l=50u b=0
-XR4_17 R4_16 R4_17 VSS rppd w=0.5u l=50u b=0
-XR4_18 R4_17 R4_18 VSS rppd w=0.5u l=50u b=0
-XR4_19 R4_18 R4_19 VSS rppd w=0.5u l=50u b=0
-XR4_20 R4_19 R4_20 VSS rppd w=0.5u l=50u b=0
-XR4_21 R4_20 R4_21 VSS rppd w=0.5u l=50u b=0
-XR4_22 R4_21 R4_22 VSS rppd w=0.5u l=50u b=0
-XR4_23 R4_22 R4_23 VSS rppd w=0.5u l=50u b=0
-XR4_24 R4_23 R4_24 VSS rppd w=0.5u l=50u b=0
-XR4_25 R4_24 R4_25 VSS rppd w=0.5u l=50u b=0
-XR4_26 R4_25 R4_26 VSS rppd w=0.5u l=50u b=0
-XR4_27 R4_26 R4_27 VSS rppd w=0.5u l=50u b=0
-XR4_28 R4_27 R4_28 VSS rppd w=0.5u l=50u b=0
-XR4_29 R4_28 R4_29 VSS rppd w=0.5u l=50u b=0
-XR4_30 R4_29 R4_30 VSS rppd w=0.5u l=50u b=0
-XR4_31 R4_30 R4_31 VSS rppd w=0.5u l=50u b=0
-XR4_32 R4_31 R4_32 VSS rppd w=0.5u l=50u b=0
-XR4_33 R4_32 R4_33 VSS rppd w=0.5u l=50u b=0
-XR4_34 R4_33 R4_34 VSS rppd w=0.5u l=50u b=0
-XR4_35 R4_34 R4_35 VSS rppd w=0.5u l=50u b=0
-XR4_36 R4_35 R4_36 VSS rppd w=0.5u l=50u b=0
-XR4_37 R4_36 R4_37 VSS rppd w=0.5u l=50u b=0
-XR4_38 R4_37 R4_38 VSS rppd w=0.5u l=50u b=0
-XR4_39 R4_38 R4_39 VSS rppd w=0.5u l=50u b=0
-XR4_40 R4_39 R4_40 VSS rppd w=0.5u l=50u b=0
-XR4_41 R4_40 R4_41 VSS rppd w=0.5u l=50u b=0
-XR4_42 R4_41 R4_42 VSS rppd w=0.5u l=50u b=0
-XR4_43 R4_42 R4_43 VSS rppd w=0.5u l=50u b=0
-XR4_44 R4_43 R4_44 VSS rppd w=0.5u l=50u b=0
-XR4_45 R4_44 R4_45 VSS rppd w=0.5u l=50u b=0
-XR4_46 R4_45 R4_46 VSS rppd w=0.5u l=50u b=0
-XR4_47 R4_46 R4_47 VSS rppd w=0.5u l=50u b=0
-XR4_48 R4_47 R4_48 VSS rppd w=0.5u l=50u b=0
-XR4_49 R4_48 R4_49 VSS rppd w=0.5u l=50u b=0
-XR4_50 R4_49 R4_50 VSS rppd w=0.5u l=50u b=0
-XR4_51 R4_50 R4_51 VSS rppd w=0.5u l=50u b=0
-XR4_52 R4_51 R4_52 VSS rppd w=0.5u l=50u b=0
-XR4_53 R4_52 R4_53 VSS rppd w=0.5u l=50u b=0
-XR4_54 R4_53 R4_54 VSS rppd w=0.5u l=50u b=0
-XR4_55 R4_54 R4_55 VSS rppd w=0.5u l=50u b=0
-XR4_56 R4_55 R4_56 VSS rppd w=0.5u l=50u b=0
-XR4_57 R4_56 R4_57 VSS rppd w=0.5u l=50u b=0
-XR4_58 R4_57 R4_58 VSS rppd w=0.5u l=50u b=0
-XR4_59 R4_58 R4_59 VSS rppd w=0.5u l=50u b=0
-XR4_60 R4_59 R4_60 VSS rppd w=0.5u l=50u b=0
-XR4_61 R4_60 R4_61 VSS rppd w=0.5u l=50u b=0
-XR4_62 R4_61 R4_62 VSS rppd w=0.5u l=50u b=0
-XR4_63 R4_62 R4_63 VSS rppd w=0.5u l=50u b=0
-XR4_64 R4_63 R4_64 VSS rppd w=0.5u l=50u b=0
-XR4_65 R4_64 R4_65 VSS rppd w=0.5u l=50u b=0
-XR4_66 R4_65 R4_66 VSS rppd w=0.5u l=50u b=0
-XR4_67 R4_66 R4_67 VSS rppd w=0.5u l=50u b=0
-XR4_68 R4_67 R4_68 VSS rppd w=0.5u l=50u b=0
-XR4_69 R4_68 R4_69 VSS rppd w=0.5u l=50u b=0
-XR4_70 R4_69 R4_70 VSS rppd w=0.5u l=50u b=0
-XR4_71 R4_70 R4_71 VSS rppd w=0.5u l=50u b=0
-XR4_72 R4_71 R4_72 VSS rppd w=0.5u l=50u b=0
-XR4_73 R4_72 R4_73 VSS rppd w=0.5u l=50u b=0
-XR4_74 R4_73 R4_74 VSS rppd w=0.5u l=50u b=0
-XR4_75 R4_74 R4_75 VSS rppd w=0.5u l=50u b=0
-XR4_76 R4_75 R4_76 VSS rppd w=0.5u l=50u b=0
-XR4_77 R4_76 R4_77 VSS rppd w=0.5u l=50u b=0
-XR4_78 R4_77 R4_78 VSS rppd w=0.5u l=50u b=0
-XR4_79 R4_78 R4_79 VSS rppd w=0.5u l=50u b=0
-XR4_80 R4_79 R4_80 VSS rppd w=0.5u l=50u b=0
-XR4_81 R4_80 R4_81 VSS rppd w=0.5u l=50u b=0
-XR4_82 R4_81 R4_82 VSS rppd w=0.5u l=50u b=0
-XR4_83 R4_82 R4_83 VSS rppd w=0.5u l=50u b=0
-XR4_84 R4_83 R4_84 VSS rppd w=0.5u l=50u b=0
-XR4_85 R4_84 R4_85 VSS rppd w=0.5u l=50u b=0
-XR4_86 R4_85 R4_86 VSS rppd w=0.5u l=50u b=0
-XR4_87 R4_86 R4_87 VSS rppd w=0.5u l=50u b=0
-XR4_88 R4_87 R4_88 VSS rppd w=0.5u l=50u b=0
-XR4_89 R4_88 R4_89 VSS rppd w=0.5u l=50u b=0
-XR4_90 R4_89 R4_90 VSS rppd w=0.5u l=50u b=0
-XR4_91 R4_90 R4_91 VSS rppd w=0.5u l=50u b=0
-XR4_92 R4_91 R4_92 VSS rppd w=0.5u l=50u b=0
-XR4_93 R4_92 R4_93 VSS rppd w=0.5u l=50u b=0
-XR4_94 R4_93 R4_94 VSS rppd w=0.5u l=50u b=0
-XR4_95 R4_94 R4_95 VSS rppd w=0.5u l=50u b=0
-XR4_96 R4_95 R4_96 VSS rppd w=0.5u l=50u b=0
-XR4_97 R4_96 R4_97 VSS rppd w=0.5u l=50u b=0
-XR4_98 R4_97 R4_98 VSS rppd w=0.5u l=50u b=0
-XR4_99 R4_98 R4_99 VSS rppd w=0.5u l=50u b=0
-XR4_100 R4_99 R4_100 VSS rppd w=0.5u l=50u b=0
-XR4_101 R4_100 R4_101 VSS rppd w=0.5u l=50u b=0
-XR4_102 R4_101 R4_102 VSS rppd w=0.5u l=50u b=0
-XR4_103 R4_102 R4_103 VSS rppd w=0.5u l=50u b=0
-XR4_104 R4_103 R4_104 VSS rppd w=0.5u l=50u b=0
-XR4_105 R4_104 R4_105 VSS rppd w=0.5u l=50u b=0
-XR4_106 R4_105 R4_106 VSS rppd w=0.5u l=50u b=0
-XR4_107 R4_106 R4_107 VSS rppd w=0.5u l=50u b=0
-XR4_108 R4_107 R4_108 VSS rppd w=0.5u l=50u b=0
-XR4_109 R4_108 R4_109 VSS rppd w=0.5u l=50u b=0
-XR4_110 R4_109 R4_110 VSS rppd w=0.5u l=50u b=0
-XR4_111 R4_110 R4_111 VSS rppd w=0.5u l=50u b=0
-XR4_112 R4_111 R4_112 VSS rppd w=0.5u l=50u b=0
-XR4_113 R4_112 R4_113 VSS rppd w=0.5u l=50u b=0
-XR4_114 R4_113 R4_114 VSS rppd w=0.5u l=50u b=0
-XR4_115 R4_114 R4_115 VSS rppd w=0.5u l=50u b=0
-XR4_116 R4_115 R4_116 VSS rppd w=0.5u l=50u b=0
-XR4_117 R4_116 R4_117 VSS rppd w=0.5u l=50u b=0
-XR4_118 R4_117 R4_118 VSS rppd w=0.5u l=50u b=0
-XR4_119 R4_118 R4_119 VSS rppd w=0.5u l=50u b=0
-XR4_120 R4_119 R4_120 VSS rppd w=0.5u l=50u b=0
-XR4_121 R4_120 R4_121 VSS rppd w=0.5u l=50u b=0
-XR4_122 R4_121 R4_122 VSS rppd w=0.5u l=50u b=0
-XR4_123 R4_122 R4_123 VSS rppd w=0.5u l=50u b=0
-XR4_124 R4_123 R4_124 VSS rppd w=0.5u l=50u b=0
-XR4_125 R4_124 R4_125 VSS rppd w=0.5u l=50u b=0
-XR4_126 R4_125 R4_126 VSS rppd w=0.5u l=50u b=0
-XR4_127 R4_126 R4_127 VSS rppd w=0.5u l=50u b=0
-XR4_128 R4_127 R4_128 VSS rppd w=0.5u l=50u b=0
-XR4_129 R4_128 R4_129 VSS rppd w=0.5u l=50u b=0
-XR4_130 R4_129 R4_130 VSS rppd w=0.5u l=50u b=0
-XR4_131 R4_130 R4_131 VSS rppd w=0.5u l=50u b=0
-XR4_132 R4_131 R4_132 VSS rppd w=0.5u l=50u b=0
-XR4_133 R4_132 R4_133 VSS rppd w=0.5u l=50u b=0
-XR4_134 R4_133 R4_134 VSS rppd w=0.5u l=50u b=0
-XR4_135 R4_134 R4_135 VSS rppd w=0.5u l=50u b=0
-XR4_136 R4_135 R4_136 VSS rppd w=0.5u l=50u b=0
-XR4_137 R4_136 R4_137 VSS rppd w=0.5u l=50u b=0
-XR4_138 R4_137 R4_138 VSS rppd w=0.5u l=50u b=0
-XR4_139 R4_138 VSS VSS rppd w=0.5u l=50u b=0
-XMDS_1 VSS VSS VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
-XMDS_2 VSS VSS VSS VSS sg13_hv_nmos w=1.75u l=4u ng=1
+XR3_1 VBG R3_1 VSS rhigh w=0.5u l=50u b=0
+XR3_2 R3_1 R3_2 VSS rhigh w=0.5u l=50u b=0
+XR3_3 R3_2 R3_3 VSS rhigh w=0.5u l=50u b=0
+XR3_4 R3_3 R3_4 VSS rhigh w=0.5u l=50u b=0
+XR3_5 R3_4 R3_5 VSS rhigh w=0.5u l=50u b=0
+XR3_6 R3_5 R3_6 VSS rhigh w=0.5u l=50u b=0
+XR3_7 R3_6 R3_7 VSS rhigh w=0.5u l=50u b=0
+XR3_8 R3_7 R3_8 VSS rhigh w=0.5u l=50u b=0
+XR3_9 R3_8 R3_9 VSS rhigh w=0.5u l=50u b=0
+XR3_10 R3_9 R3_10 VSS rhigh w=0.5u l=50u b=0
+XR3_11 R3_10 R3_11 VSS rhigh w=0.5u l=50u b=0
+XR3_12 R3_11 R3_12 VSS rhigh w=0.5u l=50u b=0
+XR3_13 R3_12 R3_13 VSS rhigh w=0.5u l=50u b=0
+XR3_14 R3_13 R3_14 VSS rhigh w=0.5u l=50u b=0
+XR3_15 R3_14 R3_15 VSS rhigh w=0.5u l=50u b=0
+XR3_16 R3_15 R3_16 VSS rhigh w=0.5u l=50u b=0
+XR3_17 R3_16 R3_17 VSS rhigh w=0.5u l=50u b=0
+XR3_18 R3_17 R3_18 VSS rhigh w=0.5u l=50u b=0
+XR3_19 R3_18 R3_19 VSS rhigh w=0.5u l=50u b=0
+XR3_20 R3_19 R3_20 VSS rhigh w=0.5u l=50u b=0
+XR3_21 R3_20 R3_21 VSS rhigh w=0.5u l=50u b=0
+XR3_22 R3_21 R3_22 VSS rhigh w=0.5u l=50u b=0
+XR3_23 R3_22 R3_23 VSS rhigh w=0.5u l=50u b=0
+XR3_24 R3_23 R3_24 VSS rhigh w=0.5u l=50u b=0
+XR3_25 R3_24 R3_25 VSS rhigh w=0.5u l=50u b=0
+XR3_26 R3_25 R3_26 VSS rhigh w=0.5u l=50u b=0
+XR3_27 R3_26 R3_27 VSS rhigh w=0.5u l=50u b=0
+XR3_28 R3_27 R3_28 VSS rhigh w=0.5u l=50u b=0
+XR3_29 R3_28 R3_29 VSS rhigh w=0.5u l=50u b=0
+XR3_30 R3_29 R3_30 VSS rhigh w=0.5u l=50u b=0
+XR3_31 R3_30 R3_31 VSS rhigh w=0.5u l=50u b=0
+XR3_32 R3_31 R3_32 VSS rhigh w=0.5u l=50u b=0
+XR3_33 R3_32 R3_33 VSS rhigh w=0.5u l=50u b=0
+XR3_34 R3_33 VREF VSS rhigh w=0.5u l=50u b=0
+XR4_1 VREF R4_1 VSS rhigh w=0.5u l=50u b=0
+XR4_2 R4_1 R4_2 VSS rhigh w=0.5u l=50u b=0
+XR4_3 R4_2 R4_3 VSS rhigh w=0.5u l=50u b=0
+XR4_4 R4_3 R4_4 VSS rhigh w=0.5u l=50u b=0
+XR4_5 R4_4 R4_5 VSS rhigh w=0.5u l=50u b=0
+XR4_6 R4_5 R4_6 VSS rhigh w=0.5u l=50u b=0
+XR4_7 R4_6 R4_7 VSS rhigh w=0.5u l=50u b=0
+XR4_8 R4_7 R4_8 VSS rhigh w=0.5u l=50u b=0
+XR4_9 R4_8 R4_9 VSS rhigh w=0.5u l=50u b=0
+XR4_10 R4_9 R4_10 VSS rhigh w=0.5u l=50u b=0
+XR4_11 R4_10 R4_11 VSS rhigh w=0.5u l=50u b=0
+XR4_12 R4_11 R4_12 VSS rhigh w=0.5u l=50u b=0
+XR4_13 R4_12 R4_13 VSS rhigh w=0.5u l=50u b=0
+XR4_14 R4_13 R4_14 VSS rhigh w=0.5u l=50u b=0
+XR4_15 R4_14 R4_15 VSS rhigh w=0.5u l=50u b=0
+XR4_16 R4_15 R4_16 VSS rhigh w=0.5u l=50u b=0
+XR4_17 R4_16 R4_17 VSS rhigh w=0.5u l=50u b=0
+XR4_18 R4_17 R4_18 VSS rhigh w=0.5u l=50u b=0
+XR4_19 R4_18 R4_19 VSS rhigh w=0.5u l=50u b=0
+XR4_20 R4_19 R4_20 VSS rhigh w=0.5u l=50u b=0
+XR4_21 R4_20 R4_21 VSS rhigh w=0.5u l=50u b=0
+XR4_22 R4_21 R4_22 VSS rhigh w=0.5u l=50u b=0
+XR4_23 R4_22 R4_23 VSS rhigh w=0.5u l=50u b=0
+XR4_24 R4_23 VSS VSS rhigh w=0.5u l=50u b=0
+XMDS_1 VSS VSS VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
+XMDS_2 VSS VSS VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
 XMDE_1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u ng=1
 XMDE_2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u ng=1
-XMDI_1 TAIL TAIL TAIL TAIL sg13_hv_pmos w=9.85u l=2u ng=1
-XMDI_2 TAIL TAIL TAIL TAIL sg13_hv_pmos w=9.85u l=2u ng=1
+XMDI_1 TAIL TAIL TAIL TAIL sg13_hv_pmos w=8.18u l=4u ng=1
+XMDI_2 TAIL TAIL TAIL TAIL sg13_hv_pmos w=8.18u l=4u ng=1
 XMDP_1 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
 XMDP_2 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
 XMDC_1 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
 XMDC_2 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
 XMDL_1 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
 XMDL_2 VDD VDD VDD VDD sg13_hv_pmos w=8.175u l=4u ng=1
-XRD4_1 VSS VSS VSS rppd w=0.5u l=50u b=0
-XRD4_2 VSS VSS VSS rppd w=0.5u l=50u b=0
-XRD4_3 VSS VSS VSS rppd w=0.5u l=50u b=0
-XRD4_4 VSS VSS VSS rppd w=0.5u l=50u b=0
-XRD4_5 VSS VSS VSS rppd w=0.5u l=50u b=0
-XRD4_6 VSS VSS VSS rppd w=0.5u l=50u b=0
-XRD4_7 VSS VSS VSS rppd w=0.5u l=50u b=0
-XRD4_8 VSS VSS VSS rppd w=0.5u l=50u b=0
+XRD4_1 VSS VSS VSS rhigh w=0.5u l=50u b=0
+XRD4_2 VSS VSS VSS rhigh w=0.5u l=50u b=0
 XRDSU_1 VSS VSS VSS rhigh w=0.5u l=50u b=0
 XRDSU_2 VSS VSS VSS rhigh w=0.5u l=50u b=0
 .ends bandgap

@@ -9,7 +9,7 @@ MACRO bandgap_core
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN bandgap_core 0 0 ;
-  SIZE 169.600 BY 96.580 ;
+  SIZE 181.600 BY 96.580 ;
   SYMMETRY X Y ;
   PIN VA
     DIRECTION INOUT ;
@@ -51,7 +51,7 @@ MACRO bandgap_core
       RECT 0.000 55.380 0.800 68.580 ;
       RECT 0.000 68.580 0.800 81.780 ;
       RECT 0.000 81.780 0.800 95.780 ;
-      RECT 0.000 95.780 168.800 96.580 ;
+      RECT 0.000 95.780 180.800 96.580 ;
       RECT 0.800 2.880 4.680 3.180 ;
       RECT 0.800 23.750 4.680 24.050 ;
       RECT 0.800 28.380 42.400 28.980 ;
@@ -69,7 +69,7 @@ MACRO bandgap_core
       RECT 3.770 55.380 3.930 66.380 ;
       RECT 3.770 68.580 3.930 79.580 ;
       RECT 3.770 81.780 3.930 92.780 ;
-      RECT 4.000 0.000 169.600 0.800 ;
+      RECT 4.000 0.000 181.600 0.800 ;
       RECT 4.750 28.980 4.910 39.980 ;
       RECT 4.750 42.180 4.910 53.180 ;
       RECT 4.750 55.380 4.910 66.380 ;
@@ -257,7 +257,7 @@ MACRO bandgap_core
       RECT 39.870 81.780 40.030 92.780 ;
       RECT 41.720 2.880 44.680 3.180 ;
       RECT 43.720 23.750 46.680 24.050 ;
-      RECT 44.800 54.780 168.800 55.380 ;
+      RECT 44.800 54.780 180.800 55.380 ;
       RECT 45.070 66.380 76.370 67.480 ;
       RECT 45.170 55.380 45.330 66.380 ;
       RECT 45.720 2.880 48.680 3.180 ;
@@ -362,10 +362,16 @@ MACRO bandgap_core
       RECT 157.720 2.880 160.680 3.180 ;
       RECT 159.720 23.750 162.680 24.050 ;
       RECT 161.720 2.880 164.680 3.180 ;
-      RECT 163.720 23.750 164.680 24.050 ;
-      RECT 165.720 2.880 168.800 3.180 ;
-      RECT 165.720 23.750 168.800 24.050 ;
-      RECT 168.800 0.800 169.600 96.580 ;
+      RECT 163.720 23.750 166.680 24.050 ;
+      RECT 165.720 2.880 168.680 3.180 ;
+      RECT 167.720 23.750 170.680 24.050 ;
+      RECT 169.720 2.880 172.680 3.180 ;
+      RECT 171.720 23.750 174.680 24.050 ;
+      RECT 173.720 2.880 176.680 3.180 ;
+      RECT 175.720 23.750 176.680 24.050 ;
+      RECT 177.720 2.880 180.800 3.180 ;
+      RECT 177.720 23.750 180.800 24.050 ;
+      RECT 180.800 0.800 181.600 96.580 ;
     LAYER Metal2 ;
       RECT 6.000 1.000 6.400 3.230 ;
       RECT 11.500 53.230 43.100 53.530 ;
@@ -377,7 +383,7 @@ MACRO bandgap_core
       RECT 32.000 1.000 32.400 3.230 ;
       RECT 43.100 25.300 43.500 79.630 ;
       RECT 76.940 66.430 141.020 66.730 ;
-      RECT 141.020 23.700 164.400 24.100 ;
+      RECT 141.020 23.700 176.400 24.100 ;
       RECT 141.020 24.100 141.420 96.580 ;
     LAYER Metal3 ;
       RECT 22.675 66.955 23.125 67.405 ;

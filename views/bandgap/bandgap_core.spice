@@ -110,6 +110,12 @@ XR2_63 R2_62 R2_63 VSS rppd w=1u l=20.31u b=0
 XR2_64 R2_64 R2_63 VSS rppd w=1u l=20.31u b=0
 XR2_65 R2_64 R2_65 VSS rppd w=1u l=20.31u b=0
 XR2_66 R2_66 R2_65 VSS rppd w=1u l=20.31u b=0
-XR2_67 R2_66 VBG VSS rppd w=1u l=20.31u b=0
+XR2_67 R2_66 R2_67 VSS rppd w=1u l=20.31u b=0
+XR2_68 R2_68 R2_67 VSS rppd w=1u l=20.31u b=0
+XR2_69 R2_68 R2_69 VSS rppd w=1u l=20.31u b=0
+XR2_70 R2_70 R2_69 VSS rppd w=1u l=20.31u b=0
+XR2_71 R2_70 R2_71 VSS rppd w=1u l=20.31u b=0
+XR2_72 R2_72 R2_71 VSS rppd w=1u l=20.31u b=0
+XR2_73 R2_72 VBG VSS rppd w=1u l=20.31u b=0
 XRD_2 VSS VSS VSS rppd w=1u l=20.31u b=0
 .ends bandgap_core

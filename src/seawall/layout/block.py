@@ -227,7 +227,7 @@ class BandgapLayout:
         divider = self.instances["R3_1"]
         for index, chains in enumerate(self.divider_chains()):
             self.bank_dummies("RD4", index, divider)
-            bank = ResistorBank(self.layout, self.draw, "rppd", divider["w"], divider["l"],
+            bank = ResistorBank(self.layout, self.draw, divider["device"], divider["w"], divider["l"],
                                 chains, x0, y, "VSS")
             y = self.band(bank.pins, bank.top + BAND_GAP)
 

@@ -953,7 +953,7 @@ def size_block(spec, tables, corners, sheets, run_dir=None):
                              "ohms_equation": core.r1_equation},
             "R2":           {"segments": core.r2_segments, "ohms": core.r2_segments * unit_ohms,
                              "ohms_equation": core.r2_units_equation * unit_ohms},
-            "divider_unit": {"model": "rppd", "w": spec.divider_width.si, "l": core.divider.length,
+            "divider_unit": {"model": spec.divider_model, "w": spec.divider_width.si, "l": core.divider.length,
                              "ohms": divider_ohms},
             "R3":           {"segments": core.r3_segments, "ohms": core.r3_segments * divider_ohms},
             "R4":           {"segments": core.r4_segments, "ohms": core.r4_segments * divider_ohms},
@@ -1050,7 +1050,7 @@ def symbolic_entry(parameters):
 def calibrate_sheets(spec, run_dir):
     try:
         return {"unit":    calibrate("rppd", spec.resistor_width.si, run_dir),
-                "divider": calibrate("rppd", spec.divider_width.si, run_dir),
+                "divider": calibrate(spec.divider_model, spec.divider_width.si, run_dir),
                 "pull_up": calibrate("rhigh", PULL_UP_WIDTH, run_dir)}
     except CalibrationError as error:
         raise quoted(error) from None
@@ -1072,7 +1072,8 @@ def write_sizing(spec, corners, out_dir, tables):
 # ---------------------------------------------------------------------------
 
 MOS_MISMATCH_NAMES = ("delvto", "factuo", "dw", "dl")
-RPPD_MISMATCH      = ("smm_rsh", "smm_w", "smm_l")
+RESISTOR_MISMATCH  = ("smm_rsh", "smm_w", "smm_l")
+RESISTOR_MODELS    = ("rppd", "rhigh")
 SENSITIVITY_SOURCE = "small-signal equations of the closed loop at tt, from the sizing's own figures"
 
 # Each line is a group of sides, and a side is a set of like instances that
@@ -1084,8 +1085,8 @@ MISMATCH_GROUPS = (
     ("loads",    "amplifier loads MPL1, MPL2",  (("MPL1", PMOS), ("MPL2", PMOS))),
     ("mirrors",  "mirrors MP1 to MP3",          (("MP1", PMOS), ("MP2", PMOS), ("MP3", PMOS))),
     ("ctat",     "M3",                          (("M3", NMOS),)),
-    ("branch",   "R1 against R2",               (("R1", "rppd"), ("R2", "rppd"))),
-    ("divider",  "R3 against R4",               (("R3", "rppd"), ("R4", "rppd"))),
+    ("branch",   "R1 against R2",               (("R1", "resistor"), ("R2", "resistor"))),
+    ("divider",  "R3 against R4",               (("R3", "resistor"), ("R4", "resistor"))),
     ("startup",  "start-up MSU and MSD",        (("MSU", NMOS), ("MSD", NMOS))),
 )
 
@@ -1094,7 +1095,8 @@ def mismatch_coefficients(mos_path=None, resistor_path=None):
     """The kit's mismatch coefficients that the budget reads, each with its file and parameter."""
     try:
         return {"mos": mos_coefficients(mos_path, MOS_MISMATCH_NAMES),
-                "rppd": resistor_coefficients("rppd", RPPD_MISMATCH, resistor_path)}
+                **{model: resistor_coefficients(model, RESISTOR_MISMATCH, resistor_path)
+                   for model in RESISTOR_MODELS}}
     except KitError as error:
         raise quoted(error) from None
 
@@ -1158,6 +1160,9 @@ def mos_terms(side, model, size, sensitivity, gm_id, coefficients):
 
 def resistor_terms(side, size, sensitivity, coefficients):
     """Sheet, width and length terms of one resistor side, each as a relative change of its resistance."""
+    model = size.get("model")
+    if model not in coefficients:
+        raise SizingError(f"mismatch: {side} is drawn in {model!r}, for which the kit gives no coefficients")
     units = len(size["instances"])
     width_um, length_um = size["w"] * 1e6, size["l"] * 1e6
     spreads = {"smm_rsh": 0.01 / math.sqrt(width_um * length_um),
@@ -1165,7 +1170,7 @@ def resistor_terms(side, size, sensitivity, coefficients):
                "smm_l":   1 / (math.sqrt(width_um) * length_um)}
     terms = []
     for name, scale in spreads.items():
-        entry = coefficients["rppd"][name]
+        entry = coefficients[model][name]
         sigma = entry["value"] * scale / math.sqrt(units)
         terms.append({"side": side, "devices": size["instances"], "quantity": "resistance", "file": entry["file"],
                       "parameter": entry["parameter"], "coefficient": entry["value"], "sigma": sigma,
@@ -1182,7 +1187,7 @@ def mismatch_budget(figures, sizes, coefficients):
         for side, model in sides:
             if side not in sizes:
                 raise SizingError(f"mismatch: {title} has no size for {side}")
-            if model == "rppd":
+            if model == "resistor":
                 terms += resistor_terms(side, sizes[side], slopes[side], coefficients)
             else:
                 terms += mos_terms(side, model, sizes[side], slopes[side], figures["gm_id"][side], coefficients)
@@ -1202,13 +1207,13 @@ def mismatch_sizes(core, block):
 
     def side(prefix, count, item):
         names = [prefix] if count is None else [f"{prefix}_{index}" for index in range(1, count + 1)]
-        return {"instances": names, "w": item["w"], "l": item["l"]}
+        return {"instances": names, "w": item["w"], "l": item["l"], **({"model": item["model"]} if "model" in item else {})}
 
     unit = {"w": diodes.unit_width * 1e-6, "l": diodes.unit_length}
     large = {"w": diodes.unit_width * 1e-6, "l": diodes.large_length}
     ctat = {"w": diodes.ctat_width * 1e-6, "l": diodes.ctat_length}
-    resistor = {"w": spec.resistor_width.si, "l": core.unit.length}
-    divider = {"w": spec.divider_width.si, "l": core.divider.length}
+    resistor = {"w": spec.resistor_width.si, "l": core.unit.length, "model": "rppd"}
+    divider = {"w": spec.divider_width.si, "l": core.divider.length, "model": spec.divider_model}
     return {
         "MN1": side("MN1", 2, block.sink),   "MN2": side("MN2", 2, block.sink),
         "M1":  side("M1", None, unit),       "M2":  side("M2", diodes.ratio, large),

@@ -21,6 +21,7 @@ from seawall.spec.common import (
 )
 
 BANDGAP_TOPOLOGIES = ("all_mos_bandgap",)
+DIVIDER_MODELS     = ("rppd", "rhigh")
 
 
 @dataclass(frozen=True)
@@ -44,6 +45,7 @@ class BandgapSpec:
     vref:             Quantity = _UNSET
     resistor_width:   Quantity = _UNSET
     r1_segments:      int      = _UNSET
+    divider_model:    str      = _UNSET
     divider_width:    Quantity = _UNSET
     divider_length:   Quantity = _UNSET
     mirror_length:    Quantity = _UNSET
@@ -97,6 +99,7 @@ class BandgapSpec:
         _check_count(self.r1_segments, "r1_segments", 1)
         if self.r1_segments % 2 == 0:
             raise SpecError("r1_segments", f"must be odd, not {self.r1_segments}")
+        _check_choice(self.divider_model, "divider_model", DIVIDER_MODELS)
         _check_positive(self.divider_width, "divider_width", "length")
         _check_positive(self.divider_length, "divider_length", "length")
 
