@@ -141,15 +141,9 @@ class BandgapLayout:
         right = outline.right
         y = self.band([pin for pin in pins if pin.net in ("VA", "NCTAT")], outline.top + BAND_GAP)
 
-        # NMOS rows: sinks, cascodes, biases and the start-up switch, then the sense
+        # NMOS rows: sinks, cascodes, biases and the start-up switch
         sinks = self.row("nmos", SINK_ORDER, y, "VSS", "MDS", interleave=False)
-        y = self.band(sinks.pins, sinks.box.top + BAND_GAP)
-        sense = self.row("nmos", ("MSD",), y, "VSS", "MDE", interleave=False)
-        y = self.band(sense.pins, sense.box.top + BAND_GAP)
-
-        # input pair in its own well, tied to the tail
-        pair = self.row("pmos", PAIR_ORDER, y + WELL_SPACE, "TAIL", "MDI")
-        y = self.band(pair.pins, pair.box.top + WELL_SPACE, extra=("VDD",))
+        y = self.band(sinks.pins, sinks.box.top + BAND_GAP, extra=("VDD",))
         below_ring = self.channels[-1]
 
         # PMOS rows inside one n-well ring on VDD
@@ -164,7 +158,7 @@ class BandgapLayout:
         ring = pya.DBox(0, ring_bottom, ring_right, y + WELL_SPACE + RING_WIDTH)
         self.ntap_ring(ring)
 
-        # the ring reaches VDD on the track just below it, clear of the pair's stubs
+        # the ring reaches VDD on the track just below it, clear of the sinks' stubs
         below_ring.pins.append(Pin("VDD", ring.right - RING_WIDTH / 2, ring.bottom + RING_WIDTH / 2))
         y = ring.top + BAND_GAP
         return max(right, ring.right), y
@@ -241,6 +235,12 @@ class BandgapLayout:
         pins = self.capacitors(x0, y)
         top = max(pin.y for pin in pins) + 2.0
         y = self.band(pins, top + BAND_GAP)
+
+        # start-up sense, then the input pair in its own well, tied to the tail
+        sense = self.row("nmos", ("MSD",), y, "VSS", "MDE", interleave=False, x0=x0)
+        y = self.band(sense.pins, sense.box.top + BAND_GAP)
+        pair = self.row("pmos", PAIR_ORDER, y + WELL_SPACE, "TAIL", "MDI", x0=x0)
+        y = self.band(pair.pins, pair.box.top + WELL_SPACE)
         return y
 
     def capacitors(self, x0, y):
@@ -274,8 +274,8 @@ class BandgapLayout:
     # -----------------------------------------------------------------------
 
     def right_nets(self):
-        """Nets of the divider, the pull-up and the capacitors."""
-        nets = {"VDD", "VSS", "K", "GATE"}
+        """Nets of the divider, the pull-up, the capacitors, the sense and the pair."""
+        nets = {"VDD", "VSS", "K", "GATE", "NCTAT", "TAIL", "F1", "F2", "VA", "VB"}
         nets.update(name for row in self.divider_chains() for chain in row for name in chain[2:])
         return shielded(nets)
 
