@@ -15,7 +15,7 @@ SHUNT        := shunt
 WORKERS      := $(shell nproc)
 DATASHEETS   := doc/datasheets
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet test signoff clean shunt shunt-views-build budget-check
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs area extract extract-signed kpex-corners crossings datasheet test signoff clean shunt shunt-views-build budget-check
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -102,6 +102,10 @@ extract: $(KPEX)/bin/kpex
 # VREF and IDD of the whole block's KLayout extraction, which signoff refuses
 kpex-corners:
 	$(SEAWALL) kpex-corners $(BLOCK)
+
+# area table of the sizing record from the GDS; COMMIT names an older layout
+area:
+	$(SEAWALL) area $(BLOCK) --record doc/$(BLOCK).rst $(if $(COMMIT),--commit $(COMMIT))
 
 # KPEX_CELLS are those whose KLayout extraction signoff takes, extracted again after a fault
 extract-signed: $(KPEX)/bin/kpex

@@ -175,6 +175,9 @@ def main(argv=None):
     stage.add_argument("--kpex", type=Path, default=Path(".kpex/bin/kpex"), help="the kpex command")
     stage.add_argument("--cell", action="append", dest="cells", help="a laid-out cell, every one by default")
     block_stage("kpex-corners", "VREF and IDD of the KLayout extraction at every corner")
+    stage = block_stage("area", "area of each floorplan group, measured on the GDS")
+    stage.add_argument("--record", type=Path, default=None, help="sizing record whose area block is written")
+    stage.add_argument("--commit", default=None, help="the commit of the layout, HEAD by default")
     block_stage("check", "hold the sized block against ngspice and write checks.json")
     stage = block_stage("model", "fit the Verilog-A model to the block and compile it with openvaf")
     stage.add_argument("--workers", type=worker_count, default=1, help="ngspice runs at once")
@@ -238,6 +241,9 @@ def main(argv=None):
             for name, row in rows.items():
                 print(f"{name:{width}} on the KLayout extraction: VREF at 27 C {row['vref_27c_v'] * 1e3:7.2f} mV, "
                       f"VREF {row['vref_v'] * 1e3:7.2f} mV, IDD {row['idd_a'] * 1e6:6.2f} uA")
+        elif args.command == "area":
+            text, record = flow.area(args.block, args.build_dir, args.commit, args.record)
+            print(text if record is None else record, end="" if record is None else "\n")
         elif args.command == "datasheet":
             for path in flow.datasheet(args, datasheet_command(args)):
                 print(path)

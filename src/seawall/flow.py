@@ -191,6 +191,18 @@ def extracted_rows(name, build_dir):
     return rows
 
 
+def area(name, build_dir, commit=None, record=None):
+    from seawall.area import AreaError, layout_commit, measure, render, replace_block
+
+    out = block_dir(build_dir, name)
+    try:
+        named = layout_commit(Path.cwd(), commit, out / f"{name}.lef", f"views/{name}/{name}.lef")
+        text = render(measure(out / f"{name}.gds", out / f"{name}.groups.json"), named)
+        return text, None if record is None else replace_block(record, text)
+    except AreaError as error:
+        raise FlowError(f"area: {error}") from None
+
+
 def datasheet(args, command):
     # matplotlib loads only for this stage
     from seawall.datasheet import DatasheetError, write_datasheet

@@ -7,6 +7,7 @@ import pya
 from core import CoreLayout
 from drawing import Drawing, new_layout
 from pieces import (
+    COLUMN,
     RING_WIDTH,
     TRACK,
     Bus,
@@ -72,6 +73,11 @@ class BandgapLayout:
         self.draw = Drawing(self.layout, self.top)
         self.instances = {item["name"]: item for item in description["instances"]}
         self.channels = []
+        self.groups = {}
+
+    def outline(self, group, box):
+        """Record a drawn box under its area group."""
+        self.groups.setdefault(group, []).append(pya.DBox(box.left, box.bottom, box.right, box.top))
 
     # -----------------------------------------------------------------------
     # Pieces of the left column
@@ -136,6 +142,7 @@ class BandgapLayout:
         lower = Channel(self.draw, ["VB", "VBG", "VSS"], y)
         y = lower.top + BAND_GAP
         outline, pins = self.core(y)
+        self.outline("core", outline)
         lower.pins = [pin for pin in pins if pin.net in ("VB", "VBG", "VSS")]
         self.channels.append(lower)
         right = outline.right
@@ -143,6 +150,7 @@ class BandgapLayout:
 
         # NMOS rows: sinks, cascodes, biases and the start-up switch
         sinks = self.row("nmos", SINK_ORDER, y, "VSS", "MDS", interleave=False)
+        self.outline("rows", sinks.box)
         y = self.band(sinks.pins, sinks.box.top + BAND_GAP, extra=("VDD",))
         below_ring = self.channels[-1]
 
@@ -157,6 +165,7 @@ class BandgapLayout:
         ring_right = max(row.box.right for row in rows) + WELL_SPACE + RING_WIDTH
         ring = pya.DBox(0, ring_bottom, ring_right, y + WELL_SPACE + RING_WIDTH)
         self.ntap_ring(ring)
+        self.outline("rows", ring)
 
         # the ring reaches VDD on the track just below it, clear of the sinks' stubs
         below_ring.pins.append(Pin("VDD", ring.right - RING_WIDTH / 2, ring.bottom + RING_WIDTH / 2))
@@ -223,6 +232,7 @@ class BandgapLayout:
             self.bank_dummies("RD4", index, divider)
             bank = ResistorBank(self.layout, self.draw, divider["device"], divider["w"], divider["l"],
                                 chains, x0, y, "VSS")
+            self.outline("divider", pya.DBox(bank.left, bank.bottom, bank.right, bank.top))
             y = self.band(bank.pins, bank.top + BAND_GAP)
 
         pull_up = self.instances["RSU_1"]
@@ -230,6 +240,7 @@ class BandgapLayout:
         self.bank_dummies("RDSU", 0, pull_up)
         bank = ResistorBank(self.layout, self.draw, "rhigh", pull_up["w"], pull_up["l"],
                             [("RSU", segments, "VDD", "K")], x0, y, "VSS")
+        self.outline("startup", pya.DBox(bank.left, bank.bottom, bank.right, bank.top))
         y = self.band(bank.pins, bank.top + BAND_GAP)
 
         pins = self.capacitors(x0, y)
@@ -238,8 +249,10 @@ class BandgapLayout:
 
         # start-up sense, then the input pair in its own well, tied to the tail
         sense = self.row("nmos", ("MSD",), y, "VSS", "MDE", interleave=False, x0=x0)
+        self.outline("startup", sense.box)
         y = self.band(sense.pins, sense.box.top + BAND_GAP)
         pair = self.row("pmos", PAIR_ORDER, y + WELL_SPACE, "TAIL", "MDI", x0=x0)
+        self.outline("rows", pair.box)
         y = self.band(pair.pins, pair.box.top + WELL_SPACE)
         return y
 
@@ -254,6 +267,7 @@ class BandgapLayout:
         for _ in units:
             origin_x, origin_y = x - extent.left, y - extent.bottom
             self.draw.place(cell, origin_x, origin_y)
+            self.outline("compensation", extent.moved(origin_x, origin_y))
 
             # bottom plate reached on Metal5 at its lower edge, outside the MIM and
             # off the line of the top plate's stub
@@ -283,6 +297,8 @@ class BandgapLayout:
         """Tracks above both columns that join a net's two bus columns."""
         shared = shielded(net for net in left.columns if net in right.columns)
         channel = Channel(self.draw, shared, y)
+        columns = [bus.columns[net] for bus in (left, right) for net in shared]
+        self.outline("wiring", pya.DBox(min(columns), channel.bottom, max(columns), channel.top))
         for net in shared:
             track = channel.tracks[net]
             via_stack(self.draw, left.columns[net], track, "Metal3", "Metal4")
@@ -304,12 +320,19 @@ class BandgapLayout:
         for channel in self.channels:
             for pin in channel.pins:
                 channel.take(pin)
-            channel.draw_tracks(left if channel in left_channels else right)
+            bus = left if channel in left_channels else right
+            channel.draw_tracks(bus)
+            ends = [value for net, span in channel.spans.items() if span[0] is not None
+                    for value in (*span, bus.columns.get(net, span[0]))]
+            if ends:
+                self.outline("wiring", pya.DBox(min(ends), channel.bottom, max(ends), channel.top))
         top = self.bridges(left, right, max(left_top, right_top)) + 2.0
 
         # ports and probes at the top of the left bus
         for bus in (left, right):
             bus.draw_columns(top)
+            drawn = [bus.columns[net] for net, span in bus.spans.items() if span[0] is not None]
+            self.outline("wiring", pya.DBox(min(drawn) - COLUMN / 2, 0.0, max(drawn) + COLUMN / 2, top))
         for net in PORTS:
             x = left.columns[net]
             self.draw.box("Metal4.pin", x - 0.2, top - 1.0, x + 0.2, top)
@@ -319,4 +342,6 @@ class BandgapLayout:
 
         extent = self.top.dbbox()
         self.top.transform(pya.DTrans(-extent.left, -extent.bottom))
+        self.groups = {group: [box.moved(-extent.left, -extent.bottom) for box in boxes]
+                       for group, boxes in self.groups.items()}
         return self.layout

@@ -22,8 +22,18 @@ def main():
     floorplan = FLOORPLANS.get(description["cell"])
     if floorplan is None:
         raise RuntimeError(f"no floorplan for cell {description['cell']}")
-    layout = floorplan(description).build()
+    plan = floorplan(description)
+    layout = plan.build()
     layout.write(gds)
+
+    # outlines of the area groups, for the area table of the sizing record
+    groups = getattr(plan, "groups", None)
+    if groups:
+        outlines = {"cell": description["cell"], "gds": os.path.basename(gds),
+                    "groups": {name: [[box.left, box.bottom, box.right, box.top] for box in boxes]
+                               for name, boxes in groups.items()}}
+        with open(os.path.splitext(gds)[0] + ".groups.json", "w") as handle:
+            json.dump(outlines, handle, indent=1)
 
 
 try:
