@@ -10,6 +10,7 @@ from pieces import (
     COLUMN,
     RING_WIDTH,
     TRACK,
+    WELL_MARGIN,
     Bus,
     Channel,
     DeviceRow,
@@ -31,6 +32,8 @@ BAND_GAP      = 1.2
 COLUMN_GAP    = 4.0
 WELL_SPACE    = 2.0
 CAP_GAP       = 3.0
+CAP_HEAD      = 4.5
+CAP_STRAP     = 0.8
 PORTS         = ("VDD", "VSS", "VREF")
 PROBES        = ("GATE", "VBG", "VA", "VB")
 
@@ -157,15 +160,20 @@ class BandgapLayout:
         # PMOS rows inside one n-well ring on VDD
         ring_bottom = y
         y += RING_WIDTH + WELL_SPACE
-        rows = []
-        for order, dummy in ((MIRROR_ORDER, "MDP"), (CASCODE_ORDER, "MDC"), (LOAD_ORDER, "MDL")):
-            row = self.row("pmos", order, y, "VDD", dummy, x0=RING_WIDTH + WELL_SPACE)
-            rows.append(row)
-            y = self.band(row.pins, row.box.top + BAND_GAP)
+        inside = RING_WIDTH + WELL_SPACE
+        mirrors = self.row("pmos", MIRROR_ORDER, y, "VDD", "MDP", x0=inside)
+        y = self.band(mirrors.pins, mirrors.box.top + BAND_GAP)
+
+        # the short load row stands beside the cascodes and shares their channel
+        cascodes = self.row("pmos", CASCODE_ORDER, y, "VDD", "MDC", x0=inside)
+        loads = self.row("pmos", LOAD_ORDER, y, "VDD", "MDL", x0=cascodes.box.right + WELL_SPACE + WELL_MARGIN)
+        rows = [mirrors, cascodes, loads]
+        y = self.band(cascodes.pins + loads.pins, max(cascodes.box.top, loads.box.top) + BAND_GAP)
         ring_right = max(row.box.right for row in rows) + WELL_SPACE + RING_WIDTH
         ring = pya.DBox(0, ring_bottom, ring_right, y + WELL_SPACE + RING_WIDTH)
         self.ntap_ring(ring)
         self.outline("rows", ring)
+        self.ring = ring
 
         # the ring reaches VDD on the track just below it, clear of the sinks' stubs
         below_ring.pins.append(Pin("VDD", ring.right - RING_WIDTH / 2, ring.bottom + RING_WIDTH / 2))
@@ -243,10 +251,6 @@ class BandgapLayout:
         self.outline("startup", pya.DBox(bank.left, bank.bottom, bank.right, bank.top))
         y = self.band(bank.pins, bank.top + BAND_GAP)
 
-        pins = self.capacitors(x0, y)
-        top = max(pin.y for pin in pins) + 2.0
-        y = self.band(pins, top + BAND_GAP)
-
         # start-up sense, then the input pair in its own well, tied to the tail
         sense = self.row("nmos", ("MSD",), y, "VSS", "MDE", interleave=False, x0=x0)
         self.outline("startup", sense.box)
@@ -256,22 +260,30 @@ class BandgapLayout:
         y = self.band(pair.pins, pair.box.top + WELL_SPACE)
         return y
 
-    def capacitors(self, x0, y):
-        """MIM units in a row, bottom plates on VDD and top plates on the gate line."""
+    def capacitors(self, ring, bus):
+        """MIM units over the PMOS rows, bottom plates on VDD and top plates on the gate line.
+
+        The bottom plates face the mirror rows, whose gates and sources sit on
+        the same two nets, and each plate reaches its bus column on Metal5.
+        """
         units = [item for item in self.description["instances"] if item["device"] == "cmim"]
         side = units[0]["w"] * 1e6
         cell = self.layout.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
         extent = cell.dbbox()
-        pins = []
-        x = x0
+        inside = ring.enlarged(-RING_WIDTH - WELL_SPACE, -RING_WIDTH - WELL_SPACE)
+        x = inside.left
+        y = inside.top - CAP_HEAD - extent.height()
+        if y < inside.bottom or x + len(units) * (extent.width() + CAP_GAP) - CAP_GAP > inside.right:
+            raise RuntimeError(f"{len(units)} MIM units of {side:g} um do not fit over the PMOS rows")
+
+        supply, gate = [], []
         for _ in units:
             origin_x, origin_y = x - extent.left, y - extent.bottom
             self.draw.place(cell, origin_x, origin_y)
             self.outline("compensation", extent.moved(origin_x, origin_y))
 
-            # bottom plate reached on Metal5 at its lower edge, outside the MIM and
-            # off the line of the top plate's stub
-            pins.append(Pin("VDD", origin_x + side / 4, origin_y - 0.3, "Metal5"))
+            # bottom plate taken at its lower edge, outside the MIM
+            supply.append((origin_x + side / 4, origin_y - 0.3))
 
             # top plate brought out upward on TopMetal1 to a Metal5 island
             centre = origin_x + side / 2
@@ -279,17 +291,24 @@ class BandgapLayout:
             self.draw.box("TopMetal1", centre - 1.0, top - 2.0, centre + 1.0, top + 4.0)
             self.draw.box("TopVia1", centre - 0.21, top + 2.79, centre + 0.21, top + 3.21)
             self.draw.box("Metal5", centre - 0.4, top + 2.6, centre + 0.4, top + 3.4)
-            pins.append(Pin("GATE", centre, top + 3.0, "Metal5"))
+            gate.append((centre, top + 3.0))
             x += extent.width() + CAP_GAP
-        return pins
+
+        # one Metal5 strap a net, out over the ring to its column of the bus
+        for net, points in (("VDD", supply), ("GATE", gate)):
+            start, level = points[0]
+            column = bus.columns[net]
+            wire(self.draw, "Metal5", start, level, column, level, CAP_STRAP)
+            via_stack(self.draw, column, level, "Metal4", "Metal5")
+            widen(bus.spans, net, level)
 
     # -----------------------------------------------------------------------
     # Whole cell
     # -----------------------------------------------------------------------
 
     def right_nets(self):
-        """Nets of the divider, the pull-up, the capacitors, the sense and the pair."""
-        nets = {"VDD", "VSS", "K", "GATE", "NCTAT", "TAIL", "F1", "F2", "VA", "VB"}
+        """Nets of the divider, the pull-up, the sense and the pair."""
+        nets = {"VDD", "VSS", "K", "NCTAT", "TAIL", "F1", "F2", "VA", "VB"}
         nets.update(name for row in self.divider_chains() for chain in row for name in chain[2:])
         return shielded(nets)
 
@@ -313,6 +332,7 @@ class BandgapLayout:
         left_channels = list(self.channels)
         left_nets = shielded({pin.net for channel in left_channels for pin in channel.pins} | {"VREF"})
         left = Bus(self.draw, left_nets, left_right + COLUMN_GAP)
+        self.capacitors(self.ring, left)
         right = Bus(self.draw, self.right_nets(), left.right + COLUMN_GAP)
         right_top = self.right_column(right.right + COLUMN_GAP)
 
