@@ -110,8 +110,23 @@ def test_bandgap_holds_the_core_and_its_surroundings(block):
     assert models["sg13_hv_nmos"] == 28 + 4 + 2 + 4 + 2 + 4
     assert models["rhigh"] == resistors["RSU"]["segments"] + 2
     assert models["cap_cmim"] == sizing["capacitors"]["CC"]["units"]
+    # the case's rppd divider of 323 segments is drawn in four banks
     assert models["rppd"] == (resistors["R1"]["segments"] + resistors["R2"]["segments"] + 2
                               + resistors["R3"]["segments"] + resistors["R4"]["segments"] + 8)
+
+
+@pytest.mark.parametrize("upper, lower, banks", [(34, 24, 1), (45, 45, 1), (46, 45, 2), (184, 139, 4)])
+def test_rhigh_divider_takes_one_dummy_pair_a_bank(upper, lower, banks):
+    sizing = json.loads(SIZING_CASE.read_text())
+    sizing["resistors"]["divider_unit"]["model"] = "rhigh"
+    sizing["resistors"]["R3"]["segments"], sizing["resistors"]["R4"]["segments"] = upper, lower
+    whole = build_cells(sizing)[1]
+    divider = [item for item in whole.instances if item.group == "divider"]
+    dummies = [item for item in divider if item.role == "dummy"]
+
+    assert {item.model for item in divider} == {"rhigh"}
+    assert len(divider) == upper + lower + 2 * banks
+    assert sorted(item.name for item in dummies) == sorted(f"RD4_{index}" for index in range(1, 2 * banks + 1))
 
 
 def test_no_net_of_the_bandgap_floats(block):

@@ -5,6 +5,7 @@
 import json
 import math
 import os
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -168,8 +169,6 @@ def replace_block(record, text):
 
 def layout_commit(root, named, built_lef, committed_lef):
     """The commit whose committed abstract is the built one, so that the GDS is of it."""
-    import subprocess
-
     def git(*arguments, text=True):
         try:
             result = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=text)

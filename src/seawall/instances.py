@@ -207,7 +207,7 @@ ROW_DUMMIES = (
 
 # the divider is drawn in banks of at most this many segments, each with a
 # dummy segment at both sides
-DIVIDER_BANK_SEGMENTS = 80
+DIVIDER_BANK_SEGMENTS = 90
 
 def mos(name, kind, unit, drain, gate, source, bulk, group, role):
     return Instance(
