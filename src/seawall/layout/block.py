@@ -260,30 +260,28 @@ class BandgapLayout:
         y = self.band(pair.pins, pair.box.top + WELL_SPACE)
         return y
 
-    def capacitors(self, ring, bus):
-        """MIM units over the PMOS rows, bottom plates on VDD and top plates on the gate line.
+    def capacitors(self, units, inside, bus):
+        """MIM units in a row at the top of a box, bottom plates on VDD.
 
-        The bottom plates face the mirror rows, whose gates and sources sit on
-        the same two nets, and each plate reaches its bus column on Metal5.
+        Each plate reaches its bus column on Metal5, so the units may stand
+        over other circuitry.
         """
-        units = [item for item in self.description["instances"] if item["device"] == "cmim"]
         side = units[0]["w"] * 1e6
         cell = self.layout.create_cell("cmim", "SG13_dev", {"w": f"{side:g}u", "l": f"{side:g}u"})
         extent = cell.dbbox()
-        inside = ring.enlarged(-RING_WIDTH - WELL_SPACE, -RING_WIDTH - WELL_SPACE)
         x = inside.left
         y = inside.top - CAP_HEAD - extent.height()
         if y < inside.bottom or x + len(units) * (extent.width() + CAP_GAP) - CAP_GAP > inside.right:
-            raise RuntimeError(f"{len(units)} MIM units of {side:g} um do not fit over the PMOS rows")
+            raise RuntimeError(f"{len(units)} MIM units of {side:g} um do not fit in their box")
 
-        supply, gate = [], []
-        for _ in units:
+        plates = {"VDD": []}
+        for item in units:
             origin_x, origin_y = x - extent.left, y - extent.bottom
             self.draw.place(cell, origin_x, origin_y)
             self.outline("compensation", extent.moved(origin_x, origin_y))
 
             # bottom plate taken at its lower edge, outside the MIM
-            supply.append((origin_x + side / 4, origin_y - 0.3))
+            plates["VDD"].append((origin_x + side / 4, origin_y - 0.3))
 
             # top plate brought out upward on TopMetal1 to a Metal5 island
             centre = origin_x + side / 2
@@ -291,14 +289,15 @@ class BandgapLayout:
             self.draw.box("TopMetal1", centre - 1.0, top - 2.0, centre + 1.0, top + 4.0)
             self.draw.box("TopVia1", centre - 0.21, top + 2.79, centre + 0.21, top + 3.21)
             self.draw.box("Metal5", centre - 0.4, top + 2.6, centre + 0.4, top + 3.4)
-            gate.append((centre, top + 3.0))
+            plates.setdefault(item["nets"]["p"], []).append((centre, top + 3.0))
             x += extent.width() + CAP_GAP
 
-        # one Metal5 strap a net, out over the ring to its column of the bus
-        for net, points in (("VDD", supply), ("GATE", gate)):
-            start, level = points[0]
+        # one Metal5 strap a net, along its plates and out to its column of the bus
+        for net, points in plates.items():
+            level = points[0][1]
             column = bus.columns[net]
-            wire(self.draw, "Metal5", start, level, column, level, CAP_STRAP)
+            ends = [x for x, _ in points] + [column]
+            wire(self.draw, "Metal5", min(ends), level, max(ends), level, CAP_STRAP)
             via_stack(self.draw, column, level, "Metal4", "Metal5")
             widen(bus.spans, net, level)
 
@@ -332,7 +331,11 @@ class BandgapLayout:
         left_channels = list(self.channels)
         left_nets = shielded({pin.net for channel in left_channels for pin in channel.pins} | {"VREF"})
         left = Bus(self.draw, left_nets, left_right + COLUMN_GAP)
-        self.capacitors(self.ring, left)
+
+        # CC over the PMOS rows, whose gates and sources sit on its two nets
+        compensation = [item for item in self.description["instances"] if item["device"] == "cmim"]
+        inside = self.ring.enlarged(-RING_WIDTH - WELL_SPACE, -RING_WIDTH - WELL_SPACE)
+        self.capacitors(compensation, inside, left)
         right = Bus(self.draw, self.right_nets(), left.right + COLUMN_GAP)
         right_top = self.right_column(right.right + COLUMN_GAP)
 
