@@ -15,7 +15,7 @@ SHUNT        := shunt
 WORKERS      := $(shell nproc)
 DATASHEETS   := doc/datasheets
 
-.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet test signoff clean shunt shunt-views-build budget-check
+.PHONY: all tables plot-tables table-rate size netlist layout lef views-build views model check model-check lvs extract extract-signed kpex-corners crossings datasheet record test signoff clean shunt shunt-views-build budget-check
 
 # ---------------------------------------------------------------------------
 # gm/ID tables
@@ -122,6 +122,15 @@ signoff:
 # one alone. COMMIT names the commit of an older run once the tree has moved on.
 datasheet:
 	$(SEAWALL) datasheet $(BLOCK) --run build/signoff/$(BLOCK) --out $(DATASHEETS) --workers $(WORKERS) $(if $(COMMIT),--commit $(COMMIT))
+
+# ---------------------------------------------------------------------------
+# Sizing record
+# ---------------------------------------------------------------------------
+
+# rewrites the generated tables of doc/BLOCK.rst from the build and the run,
+# and leaves the record as it was when any of them cannot be written
+record:
+	$(SEAWALL) record $(BLOCK) --run build/signoff/$(BLOCK) $(if $(COMMIT),--commit $(COMMIT))
 
 # ---------------------------------------------------------------------------
 # Crossings, outside CI

@@ -190,6 +190,12 @@ def main(argv=None):
     stage.add_argument("--out", type=Path, default=DATASHEET_DEFAULTS["out"], help="folder of the datasheet")
     stage.add_argument("--workers", type=worker_count, default=None, help="ngspice runs at once, one a core by default")
 
+    stage = block_stage("record", "write the generated tables of the sizing record from a sign-off run")
+    stage.add_argument("--run", type=Path, required=True, help="the folder of the signoff run")
+    stage.add_argument("--commit", default=None, help="the commit of the run, HEAD by default")
+    stage.add_argument("--config", type=Path, default=None, help="signoff/BLOCK.toml by default")
+    stage.add_argument("--doc", type=Path, default=None, help="doc/BLOCK.rst by default")
+
     stage = commands.add_parser("tables", help="sweep the gm/ID tables unless they are current")
     table_options(stage)
     stage.add_argument("--force", action="store_true", help="sweep even when the tables are current")
@@ -241,6 +247,9 @@ def main(argv=None):
         elif args.command == "datasheet":
             for path in flow.datasheet(args, datasheet_command(args)):
                 print(path)
+        elif args.command == "record":
+            document, commit = flow.record(args)
+            print(f"{document}: written from the sign-off run of commit {commit}")
         elif args.command == "check":
             result = flow.check(args.block, args.build_dir)
             print(summary(result))

@@ -205,6 +205,24 @@ def datasheet(args, command):
         raise FlowError(f"datasheet: {error}") from None
 
 
+def record(args):
+    # matplotlib loads with the datasheet's readers, only for this stage
+    from seawall.datasheet import DatasheetError
+    from seawall.record import RECORDED, write_record
+
+    if args.block not in RECORDED:
+        raise FlowError(f"record: a sizing record is generated for {', '.join(RECORDED)} only, not for {args.block}")
+    document = args.doc or Path("doc") / f"{args.block}.rst"
+    try:
+        commit = write_record(document, args.run, args.build_dir, args.config or Path(f"signoff/{args.block}.toml"),
+                              args.commit)
+    except DatasheetError as error:
+        raise FlowError(f"record: {error}") from None
+    except OSError as error:
+        raise FlowError(f"record: {document} cannot be written ({error})") from None
+    return document, commit
+
+
 def check(name, build_dir):
     out = block_dir(build_dir, name)
     try:
