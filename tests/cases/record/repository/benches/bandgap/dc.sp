@@ -1,0 +1,2 @@
+* stand-in of the dc bench that the record case's report names
+.end
