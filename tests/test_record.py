@@ -153,10 +153,14 @@ def test_cells_against_hand_values(case):
     assert row_of(sensitivities, "threshold of M3")[3] == "+0.411"
     assert row_of(sensitivities, "rppd sheet, through the branch current")[3] == "-0.747"
 
-    # 10 fF and 20 fF of the stand-in KLayout netlist, against 100 fF of Magic's
+    # 35 fF of the stand-in KLayout netlist against 100 fF of Magic's, and VA alone 10 fF against 40 fF
     netlists = block_of(text, "netlists")
-    assert row_of(netlists, "sum of capacitance")[1:] == ["4 fF", "30 fF", "100 fF"]
-    assert closing(netlists) == "klayout-pex finds 30 % of the capacitance that Magic finds in the whole block."
+    assert row_of(netlists, "sum of capacitance")[1:] == ["4 fF", "35 fF", "100 fF"]
+    assert closing(netlists) == "klayout-pex finds 35 % of the capacitance that Magic finds in the whole block."
+    nets = block_of(text, "nets")
+    assert row_of(nets, "VA")[1:] == ["10.0", "40.0", "4.00"]
+    assert closing(nets).startswith("Magic gives these nets from 1.75 times (VREF) to 10.00 times (VBG)")
+    assert closing(nets).endswith("against 2.86 times over the whole block.")
 
     assert row_of(block_of(text, "resistors"), "R3, R4")[2:] == ["184, 139", "4.70 MOhm, 3.55 MOhm"]
     assert row_of(block_of(text, "worst-rows"), "drift")[2:] == ["3.90 mV", "ss_cold", "8.10 mV", "met"]
@@ -218,8 +222,14 @@ def test_garbled_file_is_refused(case):
 
 def test_garbled_capacitor_is_refused(case):
     path = case.block / "bandgap.kpex.spice"
-    path.write_text(path.read_text().replace("C2 VREF VSS 20f", "C2 VREF VSS 20x"))
+    path.write_text(path.read_text().replace("VSS 20f", "VSS 20x"))
     case.refused("bandgap.kpex.spice:", "capacitor C2")
+
+
+def test_net_without_capacitor_is_refused(case):
+    path = case.block / "bandgap.kpex.spice"
+    path.write_text(path.read_text().replace("C4 VBG VB 1f\n", ""))
+    case.refused("bandgap.kpex.spice: holds no capacitor on the net VBG and VB")
 
 
 def test_garbled_run_value_is_refused(case):
@@ -340,3 +350,11 @@ def test_spread_ends_in_either_order(case, high, low):
     spread = block_of(case.document.read_text(), "spread")
     assert f"between {high} (351.23 mV) and {low} (348.10 mV)" in spread
     assert rows_of(spread)[0][1] == f"Step from {low} to {high}"
+
+
+@pytest.mark.parametrize("vref, least", [("20f", "1.75 times (VREF)"), ("5f", "3.75 times (VDD)")])
+def test_least_net_ratio_in_either_order(case, vref, least):
+    path = case.block / "bandgap.kpex.spice"
+    path.write_text(path.read_text().replace("VSS 20f", f"VSS {vref}"))
+    case.write()
+    assert closing(block_of(case.document.read_text(), "nets")).startswith(f"Magic gives these nets from {least} to")
