@@ -349,12 +349,38 @@ def test_spread_ends_in_either_order(case, high, low):
     case.write()
     spread = block_of(case.document.read_text(), "spread")
     assert f"between {high} (351.23 mV) and {low} (348.10 mV)" in spread
+    assert f"from 348.10 mV at {low} to 351.23 mV at {high}," in block_of(case.document.read_text(), "predictions")
     assert rows_of(spread)[0][1] == f"Step from {low} to {high}"
 
 
-@pytest.mark.parametrize("vref, least", [("20f", "1.75 times (VREF)"), ("5f", "3.75 times (VDD)")])
-def test_least_net_ratio_in_either_order(case, vref, least):
+@pytest.mark.parametrize("vref, text", [("20f", "from 1.75 times (VREF) to 10.00 times (VBG)"),
+                                         ("5f", "from 3.75 times (VDD) to 10.00 times (VBG)"),
+                                         ("2f", "from 3.75 times (VDD) to 17.50 times (VREF)")])
+def test_net_ratios_in_either_order(case, vref, text):
     path = case.block / "bandgap.kpex.spice"
     path.write_text(path.read_text().replace("VSS 20f", f"VSS {vref}"))
     case.write()
-    assert closing(block_of(case.document.read_text(), "nets")).startswith(f"Magic gives these nets from {least} to")
+    assert closing(block_of(case.document.read_text(), "nets")).startswith(f"Magic gives these nets {text} the")
+
+
+@pytest.mark.parametrize("tt, ss_cold, text", [
+    ("351.00", "348.50", "runs from +0.13 mV at tt to +0.55 mV at ss_cold."),
+    ("351.50", "348.00", "runs from +0.05 mV at ss_cold to +0.63 mV at tt."),
+])
+def test_extraction_against_schematic_in_either_order(case, tt, ss_cold, text):
+    path = case.root / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("vref,tt temp=27,351.00", f"vref,tt temp=27,{tt}")
+                    .replace("vref,ss_cold temp=27,348.50", f"vref,ss_cold temp=27,{ss_cold}"))
+    case.write()
+    assert closing(block_of(case.document.read_text(), "after-extraction")).endswith(text)
+
+
+@pytest.mark.parametrize("tt, ss_cold, text", [
+    (0.35114, 0.34866, "runs from +0.14 mV at tt to +0.16 mV at ss_cold,"),
+    (0.35130, 0.34855, "runs from +0.05 mV at ss_cold to +0.30 mV at tt,"),
+])
+def test_klayout_against_magic_in_either_order(case, tt, ss_cold, text):
+    case.edit(case.block / "kpex_corners.json", set_field("corners", "tt", "vref_27c_v", value=tt))
+    case.edit(case.block / "kpex_corners.json", set_field("corners", "ss_cold", "vref_27c_v", value=ss_cold))
+    case.write()
+    assert text in closing(block_of(case.document.read_text(), "extracted-corners"))
