@@ -251,6 +251,11 @@ def list_table(widths, heading, rows):
     return lines
 
 
+def counted(count):
+    words = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine")
+    return words[count] if count < len(words) else str(count)
+
+
 def spoken(names):
     names = list(names)
     return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
@@ -387,7 +392,7 @@ def predictions_block(sources):
 
     closing = (f"The least gm/ID of the core diodes is {least_diode[1]:.2f} per volt, that of "
                f"{least_diode[0]}. VREF at 27 C spans {fixed(high[1] - low[1], 2)} mV over the "
-               f"{len(sources.corners)} locked corners, from {fixed(low[1], 2)} mV at {low[0]} to "
+               f"{counted(len(sources.corners))} locked corners, from {fixed(low[1], 2)} mV at {low[0]} to "
                f"{fixed(high[1], 2)} mV at {high[0]}, around a centre of {fixed((low[1] + high[1]) / 2, 2)} mV, "
                f"and {placed}, {limit_text(window)}. At 27 C and 3.3 V the crossings give "
                f"{spoken(crossing_text)}. The residual slope of VBG at mos_tt and 27 C is "
