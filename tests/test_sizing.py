@@ -173,7 +173,7 @@ def divider_chain(sizing):
     unit = sizing["resistors"]["divider_unit"]
     segments = sizing["resistors"]["R3"]["segments"] + sizing["resistors"]["R4"]["segments"]
     nodes = ["VBG", *[f"d{index}" for index in range(1, segments)], "0"]
-    return [f"XRD{index} {nodes[index]} {nodes[index + 1]} 0 rppd w={unit['w'] * 1e6:g}u "
+    return [f"XRD{index} {nodes[index]} {nodes[index + 1]} 0 {unit['model']} w={unit['w'] * 1e6:g}u "
             f"l={unit['l'] * 1e6:.4f}u b=0" for index in range(segments)]
 
 

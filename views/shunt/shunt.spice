@@ -224,10 +224,7 @@ XR3_27 R3_26 R3_27 VSS rhigh w=0.5u l=50u b=0
 XR3_28 R3_27 R3_28 VSS rhigh w=0.5u l=50u b=0
 XR3_29 R3_28 R3_29 VSS rhigh w=0.5u l=50u b=0
 XR3_30 R3_29 R3_30 VSS rhigh w=0.5u l=50u b=0
-XR3_31 R3_30 R3_31 VSS rhigh w=0.5u l=50u b=0
-XR3_32 R3_31 R3_32 VSS rhigh w=0.5u l=50u b=0
-XR3_33 R3_32 R3_33 VSS rhigh w=0.5u l=50u b=0
-XR3_34 R3_33 VREF VSS rhigh w=0.5u l=50u b=0
+XR3_31 R3_30 VREF VSS rhigh w=0.5u l=50u b=0
 XR4_1 VREF R4_1 VSS rhigh w=0.5u l=50u b=0
 XR4_2 R4_1 R4_2 VSS rhigh w=0.5u l=50u b=0
 XR4_3 R4_2 R4_3 VSS rhigh w=0.5u l=50u b=0
@@ -249,9 +246,7 @@ XR4_18 R4_17 R4_18 VSS rhigh w=0.5u l=50u b=0
 XR4_19 R4_18 R4_19 VSS rhigh w=0.5u l=50u b=0
 XR4_20 R4_19 R4_20 VSS rhigh w=0.5u l=50u b=0
 XR4_21 R4_20 R4_21 VSS rhigh w=0.5u l=50u b=0
-XR4_22 R4_21 R4_22 VSS rhigh w=0.5u l=50u b=0
-XR4_23 R4_22 R4_23 VSS rhigh w=0.5u l=50u b=0
-XR4_24 R4_23 VSS VSS rhigh w=0.5u l=50u b=0
+XR4_22 R4_21 VSS VSS rhigh w=0.5u l=50u b=0
 XMDS_1 VSS VSS VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
 XMDS_2 VSS VSS VSS VSS sg13_hv_nmos w=3.55u l=8u ng=1
 XMDE_1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=2u ng=1

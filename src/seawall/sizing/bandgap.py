@@ -55,6 +55,7 @@ RELEASE_MOST     = 0.8
 SLOPE_STEPS      = 40
 DIODE_PASSES     = 4
 DIVIDER_SEARCH   = 8
+DIVIDER_SPAN     = 0.05
 
 # Start-up switch and pull-up segment. The switch is long so that it starts
 # the block without flooding the gate line, which at 3.6 V and -40 C drew
@@ -263,10 +264,14 @@ class CoreSizing:
 
         One segment of a 300-segment divider moves VREF by about 2.5 mV, so
         totals a few segments either side are tried for the closest centre.
+        The totals stay within DIVIDER_SPAN of the count at the divider's
+        share, since a divider of long rhigh segments has so few that eight
+        of them would move its current by a sixth.
         """
         at_row = [replace(corner, temperature=self.nominal) for corner in self.corners]
         best = None
-        for total in range(self.divider_segments - DIVIDER_SEARCH, self.divider_segments + DIVIDER_SEARCH + 1):
+        search = min(DIVIDER_SEARCH, math.floor(DIVIDER_SPAN * self.divider_segments))
+        for total in range(self.divider_segments - search, self.divider_segments + search + 1):
             vbg = {condition.name: self.solve(condition, divider_units=total)["vbg_v"] for condition in at_row}
             middle = middle_of(vbg)
             lower = self.spec.vref.si / middle * total
