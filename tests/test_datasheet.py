@@ -333,7 +333,7 @@ def test_real_report_reads_whole(tmp_path):
     assert ["KLayout LVS of bandgap", "match in deep mode, 531 devices, 25 nets and 3 pins", "holds"] \
         in check_rows(sheet)
     assert [row[:3] for row in signoff_rows(sheet.report)][-1] == ["faults", "error", "1 of 2"]
-    assert sheet.least[0] == "ff_hot_reswcs" and sheet.least[1] == pytest.approx(79.40732887555099)
+    assert sheet.least[0] == "ff_hot_reswcs" and sheet.least[1] == pytest.approx(77.28747513336252)
 
 
 def test_checks_of_other_views_are_refused():

@@ -108,11 +108,11 @@ def test_bandgap_holds_the_core_and_its_surroundings(block):
     # mirrors, tail, pair, load, biases and row dummies; core, sinks, cascodes, biases, start-up and row dummies
     assert models["sg13_hv_pmos"] == 6 + 4 + 2 + 4 + 4 + 8
     assert models["sg13_hv_nmos"] == 28 + 4 + 2 + 4 + 2 + 4
-    assert models["rhigh"] == resistors["RSU"]["segments"] + 2
     assert models["cap_cmim"] == sizing["capacitors"]["CC"]["units"]
-    # the case's rppd divider of 323 segments is drawn in four banks
-    assert models["rppd"] == (resistors["R1"]["segments"] + resistors["R2"]["segments"] + 2
-                              + resistors["R3"]["segments"] + resistors["R4"]["segments"] + 8)
+    assert models["rppd"] == resistors["R1"]["segments"] + resistors["R2"]["segments"] + 2
+    # the case's rhigh divider of 53 segments is drawn in one bank beside the pull-up
+    assert models["rhigh"] == (resistors["RSU"]["segments"] + 2
+                               + resistors["R3"]["segments"] + resistors["R4"]["segments"] + 2)
 
 
 @pytest.mark.parametrize("upper, lower, banks", [(34, 24, 1), (45, 45, 1), (46, 45, 2), (184, 139, 4)])
@@ -240,7 +240,7 @@ def test_every_drawn_dummy_stands_in_the_whole_cell():
     whole = build_cells(json.loads(SIZING_CASE.read_text()))[1]
     dummies = {item.name: item for item in whole.instances if item.role == "dummy"}
     rows = {f"{prefix}_{index}" for prefix in ("MDS", "MDE", "MDI", "MDP", "MDC", "MDL") for index in (1, 2)}
-    banks = {f"RD4_{index}" for index in range(1, 9)} | {"RDSU_1", "RDSU_2"}
+    banks = {"RD4_1", "RD4_2", "RDSU_1", "RDSU_2"}
     core = {item.name for item in build_cells(json.loads(SIZING_CASE.read_text()))[0].instances
             if item.role == "dummy"}
     assert set(dummies) == rows | banks | core

@@ -197,7 +197,7 @@ def test_empty_log_is_named():
 @pytest.mark.parametrize("change, message", [
     ("drop_row",  "the instance list has no dummy MDS_2"),
     ("wire_row",  "dummy MDP_1 is not a pmos with every terminal on VDD"),
-    ("drop_bank", "the instance list holds 7 divider dummies, not pairs of them"),
+    ("drop_bank", "the instance list holds 1 divider dummy, not pairs of them"),
 ], ids=["row_dummy_missing", "row_dummy_wired", "bank_dummy_missing"])
 def test_whole_cell_refuses_dummies_it_does_not_draw(tmp_path, monkeypatch, change, message):
     block_from_case(tmp_path / "build")
@@ -211,7 +211,7 @@ def test_whole_cell_refuses_dummies_it_does_not_draw(tmp_path, monkeypatch, chan
         elif change == "wire_row":
             next(item for item in whole.instances if item.name == "MDP_1").nets["g"] = "GATE"
         else:
-            whole.instances = [item for item in whole.instances if item.name != "RD4_8"]
+            whole.instances = [item for item in whole.instances if item.name != "RD4_2"]
         return cells
 
     monkeypatch.setattr(flow, "build_cells", changed)

@@ -127,7 +127,7 @@ def test_device_left_out_fails(block, tmp_path):
     assert re.search(r"^MM2_3 .*\n", text, re.M)
     row = run_core(block, tmp_path, re.sub(r"^MM2_3 .*\n", "", text, flags=re.M))
     assert not row["passed"]
-    assert row["schematic_devices"] == 109
+    assert row["schematic_devices"] == 115
 
 
 def test_two_ports_swapped_fails(block, tmp_path):

@@ -151,7 +151,7 @@ def test_cells_against_hand_values(case):
     # 0.4107 V/V times 1 mV, and -37.33 mV per unit times 2 %
     sensitivities = block_of(text, "sensitivities")
     assert row_of(sensitivities, "threshold of M3")[3] == "+0.411"
-    assert row_of(sensitivities, "rppd sheet, through the branch current")[3] == "-0.747"
+    assert row_of(sensitivities, "sheet of R1 and R2, through the branch current")[3] == "-0.747"
 
     # 35 fF of the stand-in KLayout netlist against 100 fF of Magic's, and VA alone 10 fF against 40 fF
     netlists = block_of(text, "netlists")

@@ -118,10 +118,11 @@ def test_sizing_writes_the_sensitivities_of_the_model(emitted):
 
 def test_contributions_make_up_the_spread(emitted):
     spread = emitted[0]["sensitivities"]["spread"]
-    assert spread["high"] == "ss_cold_resbcs" and spread["low"] == "ff_hot_reswcs"
+    assert spread["high"] == "tt" and spread["low"] == "ss_cold_resbcs"
     assert spread["model_v"] == pytest.approx(spread["predicted_v"], abs=0.5e-3)
     assert sum(spread["contributions_v"].values()) == pytest.approx(spread["model_v"], abs=1e-3)
-    assert max(spread["contributions_v"], key=spread["contributions_v"].get) == "threshold_m3"
+    assert max(spread["contributions_v"], key=spread["contributions_v"].get) == "slope_factor"
+    assert min(spread["contributions_v"], key=spread["contributions_v"].get) == "threshold_m3"
 
 
 # ---------------------------------------------------------------------------

@@ -46,18 +46,18 @@ DEVICE_ROWS = (
 )
 
 SENSITIVITY_ROWS = (
-    ("threshold of M3",                        "threshold_m3_v_per_v",     "ratio",  "+1 mV",             THRESHOLD_STEP),
-    ("rppd sheet, through the branch current", "sheet_branch_v_per_unit",  "unit",   "+2 % of R1 and R2", SHEET_STEP),
-    ("rppd sheet, through the divider load",   "sheet_divider_v_per_unit", "unit",   "+2 % of R3 and R4", SHEET_STEP),
-    ("pair difference, n0",                    "slope_factor_v_per_unit",  "unit",   "",                  None),
-    ("amplifier offset across R1",             "offset_v_per_v",           "ratio",  "+1 mV",             OFFSET_STEP),
+    ("threshold of M3",                                 "threshold_m3_v_per_v",      "ratio",  "+1 mV",              THRESHOLD_STEP),
+    ("sheet of R1 and R2, through the branch current",  "sheet_branch_v_per_unit",   "unit",   "+2 % of R1 and R2",  SHEET_STEP),
+    ("sheet of R3 and R4, through the divider load",    "sheet_divider_v_per_unit",  "unit",   "+2 % of R3 and R4",  SHEET_STEP),
+    ("pair difference, n0",                             "slope_factor_v_per_unit",   "unit",   "",                   None),
+    ("amplifier offset across R1",                      "offset_v_per_v",            "ratio",  "+1 mV",              OFFSET_STEP),
 )
 
 SPREAD_ROWS = (
-    ("threshold of M3",                        "threshold_m3",  "threshold_m3_v"),
-    ("rppd sheet, through the branch current", "sheet_branch",  "sheet_ratio"),
-    ("rppd sheet, through the divider load",   "sheet_divider", "divider_ratio"),
-    ("pair difference, n0",                    "slope_factor",  "slope_factor"),
+    ("threshold of M3",                                 "threshold_m3",   "threshold_m3_v"),
+    ("sheet of R1 and R2, through the branch current",  "sheet_branch",   "sheet_ratio"),
+    ("sheet of R3 and R4, through the divider load",    "sheet_divider",  "divider_ratio"),
+    ("pair difference, n0",                             "slope_factor",   "slope_factor"),
 )
 
 

@@ -220,7 +220,8 @@ class BandgapLayout:
         dummies = sorted(name for name, item in self.instances.items()
                          if name.startswith("RD4_") and item["role"] == "dummy")
         if not dummies or len(dummies) % 2:
-            raise RuntimeError(f"the instance list holds {len(dummies)} divider dummies, not pairs of them")
+            counted = f"{len(dummies)} divider dumm{'y' if len(dummies) == 1 else 'ies'}"
+            raise RuntimeError(f"the instance list holds {counted}, not pairs of them")
         return len(dummies) // 2
 
     def bank_dummies(self, prefix, bank, unit):
