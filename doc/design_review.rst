@@ -149,19 +149,19 @@ A review of the loop bench, the mismatch budget and the area plan of the bandgap
    * - DR13
      - An overshoot of VREF cannot show the loop's phase margin
      - VA and VB are labelled in the top cell as probe nets, like GATE and VBG. The step bench benches/bandgap/step.sp steps 5 nA into the gate line and prints the overshoot of v(VB) - v(VA) in per cent of its step, and the row loop_overshoot of signoff/bandgap.toml holds it to at most 28 %, the least overshoot that a margin of 45 degrees gives at any locked corner.
-     - Built on the schematic and the extraction. A Tian probe between the drains of MNC1 and MPC1 and the rest of the gate line gives a margin of 79.4 deg (ff_hot_reswcs) to 82.5 deg (ss_cold_resbcs) at the seven locked corners, and the step bench gives an overshoot under 0.0001 % at every one of them, on the schematic and after extraction. With capacitance added on X2 until the probe reads 45 deg, the step bench gives 28.3 % (ss_cold_resbcs) to 30.1 % (ff_hot_reswcs), and halving the step moves the figure by less than 0.2 % of itself. The planted fault loop_mirror_capacitor adds two MIM units of the size of a CC unit, 3.35 pF in all, from X2 to VDD in the instance writer and the layout writer (tests/test_faults.py::test_loop_mirror_capacitor_reaches_netlist_and_layout). It takes the margin to between 42.0 deg and 42.8 deg and the overshoot to between 32.3 % and 35.9 % on the schematic and between 33.1 % and 37.6 % after extraction, and the step bench at tt tells it from the clean netlist (tests/test_faults.py::test_step_bench_sees_a_capacitor_on_the_load_mirror). With the row made binding in a copy of the configuration, ``signoff run`` caught the fault on the row at all seven corners. The review's 4 pF and 30 deg do not go together on this loop. At tt, 4 pF takes 44 deg off the margin, and a loss of 30 deg takes about 2.5 pF, which leaves a margin of 50 deg that the row passes. The sign-off command plants a fault on binding rows only, so the entry waited for the row to become binding (DR17).
+     - Built on the schematic and the extraction. A Tian probe between the drains of MNC1 and MPC1 and the rest of the gate line gives a margin of 77.3 deg (ff_hot_reswcs) to 81.2 deg (ss_cold_resbcs) at the seven locked corners on the build of commit 86bb509, and the step bench gives an overshoot under 0.0001 % at every one of them, on the schematic and after extraction. With capacitance added on X2 until the probe reads 45 deg, the step bench gives 28.3 % (ss_cold_resbcs) to 30.1 % (ff_hot_reswcs), and halving the step moves the figure by less than 0.2 % of itself. The planted fault loop_mirror_capacitor adds two MIM units of the size of a CC unit, 3.35 pF in all, from X2 to VDD in the instance writer and the layout writer (tests/test_faults.py::test_loop_mirror_capacitor_reaches_netlist_and_layout). It takes the margin to between 42.0 deg and 42.8 deg and the overshoot to between 32.3 % and 35.9 % on the schematic of the design before the attempts on the area, and to between 34.8 % and 38.9 % after extraction in the sign-off run of commit 86bb509, and the step bench at tt tells it from the clean netlist (tests/test_faults.py::test_step_bench_sees_a_capacitor_on_the_load_mirror). With the row made binding in a copy of the configuration, ``signoff run`` caught the fault on the row at all seven corners. The review's 4 pF and 30 deg do not go together on this loop. At tt, 4 pF takes 44 deg off the margin, and a loss of 30 deg takes about 2.5 pF, which leaves a margin of 50 deg that the row passes. The sign-off command plants a fault on binding rows only, so the entry waited for the row to become binding (DR17).
    * - DR14
      - The budget's largest line is the amplifier sinks, not the diodes
      - The sizing writes the sigma of VREF at tt as lines, one a device group, each the kit's mismatch coefficient of the group's devices at their size, read from sg13g2_moshv_mismatch.lib and resistors_mod_mismatch.lib and named in the record, times the sensitivity of VREF to the group. The sinks MN1 and MN2 are the first line and the first place to spend area.
-     - Built. The sizing gives 6.54 mV for the sinks, 68 % of the variance, then M1 against M2 at 2.66 mV and the input pair at 2.51 mV (tests/test_budget.py::test_largest_line_in_either_order, test_stand_in_coefficients_reach_their_lines). ``make budget-check``, run once outside CI on a build of the tree of commit 6e2e58a, gave 6.48 mV on 300 fixed-seed samples at tt with mismatch on the sinks alone (Bandgap sizing record, section 16). The area that pays for smaller sinks comes with the area step.
+     - Built. On the design before the attempts on the area the sizing gave 6.54 mV for the sinks, 68 % of the variance, and on the present design 3.36 mV, 40 %, then M1 against M2 at 2.77 mV and the mirrors at 2.18 mV (tests/test_budget.py::test_largest_line_in_either_order, test_stand_in_coefficients_reach_their_lines). ``make budget-check``, run outside CI on the build of commit 86bb509, gave 3.35 mV on 300 fixed-seed samples at tt with mismatch on the sinks alone (Bandgap sizing record, section 16). The attempts on the area spent part of the area saved on sinks of 8 um instead of 4 um, which brought the line to 3.37 mV and the sum from 7.92 mV to 5.30 mV at commit 8ed0232 (Bandgap sizing record, section 18).
    * - DR15
      - A budget held against 30 samples is decided by the seeds
      - The sum is held within 20 % of a fixed-seed 300-sample dc run at tt on the schematic, with the 30-sample figure of the sign-off run beside it. Each line above 2 % of the variance is held by dc runs that move its group by ten sigma at a reltol of 1e-5, and the smaller lines are listed as computed and not run.
-     - Built as ``make budget-check``, which stays out of CI for its run time. In its run on a build of the tree of commit 6e2e58a the sum of 7.92 mV met 7.90 mV on 300 samples, and the sinks, M1 against M2, the pair, the mirrors and the loads met their ten-sigma runs within 3 %. R1 against R2, M3, R3 against R4 and the start-up lie under 2 % and were not run (Bandgap sizing record, section 16). The bounds are held by tests/test_budget.py::test_sum_against_the_sample_sigma, test_sample_sigma_at_085_of_the_budget_passes and test_line_against_its_moved_runs. One line run at the default and at the tight reltol, which the review asks for, has not been run.
+     - Built as ``make budget-check``, which stays out of CI for its run time. In its run on the build of commit 86bb509 the sum of 5.30 mV met 5.28 mV on 300 samples, and the sinks, M1 against M2, the mirrors, the loads and the pair met their ten-sigma runs within 1.2 %. R3 against R4, R1 against R2, M3 and the start-up lie under 2 % and were not run (Bandgap sizing record, section 16). The bounds are held by tests/test_budget.py::test_sum_against_the_sample_sigma, test_sample_sigma_at_085_of_the_budget_passes and test_line_against_its_moved_runs. One line run at the default and at the tight reltol, which the review asks for, has not been run.
    * - DR16
      - The two-pole prediction leaves out the gate line's capacitance
      - The dominant pole takes CC and every gate and drain on the gate line, the loop transconductance the net loop resistance R1 + 1/gm2 - 1/gm1, and the second pole sits at the load mirror with its right-half-plane zero.
-     - Built. ``make check`` runs the Tian probe at the seven locked corners and holds the prediction at tt within 20 % in frequency and 10 deg in phase. On a build of commit 6e2e58a the probe gave 316.9 kHz and 81.1 deg at tt against 318.8 kHz and 84.5 deg predicted, and a least margin of 79.4 deg at ff_hot_reswcs (Bandgap sizing record, section 17). With VB held the loop reads 90.2 dB at 180 deg, so the path through M1 and MI1 is the positive loop, and with VA held 99.2 dB at 0 deg (tests/test_loop.py::test_prediction_against_a_hand_calculation, test_gate_line_capacitance_against_a_hand_sum, test_check_fails_on_a_miss_at_the_typical_corner).
+     - Built. ``make check`` runs the Tian probe at the seven locked corners and holds the prediction at tt within 20 % in frequency and 10 deg in phase. On the build of commit 86bb509 the probe gave 316.1 kHz and 79.4 deg at tt against 318.9 kHz and 84.4 deg predicted, and a least margin of 77.3 deg at ff_hot_reswcs (Bandgap sizing record, section 17). With VB held the loop reads 97.0 dB at 180 deg, so the path through M1 and MI1 is the positive loop, and with VA held 106.0 dB at 0 deg (tests/test_loop.py::test_prediction_against_a_hand_calculation, test_gate_line_capacitance_against_a_hand_sum, test_check_fails_on_a_miss_at_the_typical_corner).
    * - DR17
      - A missed loop corner has no legal pending row
      - The row loop_overshoot lands with stretch = true and becomes binding in the commit whose sign-off run shows it met at all seven corners.

@@ -23,7 +23,7 @@ Two cells are written. The core, bandgap_core, is laid out. M1 sits at the centr
 | VBG | top of R2, whose foot is M3, the bandgap voltage before the divider |
 | VSS | ground, the guard ring and every dummy device |
 
-The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GATE and VBG are labelled in its top cell for probing. Its layout places the core as a subcell and the other devices in rows of single-finger units beside it: the NMOS sinks, biases and start-up switch, the start-up sense, the input pair as ABBA in its own n-well on TAIL, and three rows of interdigitated PMOS mirrors and cascodes inside an ntap ring on VDD. The divider, the start-up pull-up and the three CC units stand in a second column. Each row has a channel of Metal3 tracks above it, every terminal reaches its track on a Metal2 stub, and a Metal4 bus for each column joins the tracks of one net, with the nodes of high impedance placed away from VDD behind VSS. The placement pieces sit in src/seawall/layout/pieces.py and each cell has one floorplan there (Bandgap sizing record, section 9).
+The whole block, bandgap, has the ports VDD, VSS and VREF, and the gate line GATE, VBG, VA and VB are labelled in its top cell for probing. Its layout places the core as a subcell and, above it, the other devices in rows of single-finger units, the NMOS sinks, biases and start-up switch, then inside an ntap ring on VDD the interdigitated PMOS mirrors and, side by side, the cascodes and the amplifier load. The three MIM units of CC stand over the PMOS rows. A second column holds the divider R3, R4 in one bank of rhigh segments, the start-up pull-up, the start-up sense and the input pair as ABBA in its own n-well on TAIL. Each row has a channel of Metal3 tracks above it, every terminal reaches its track on a Metal2 stub, and a Metal4 bus for each column joins the tracks of one net, with the nodes of high impedance placed away from VDD behind VSS. The placement pieces sit in src/seawall/layout/pieces.py and each cell has one floorplan there (Bandgap sizing record, section 9). The layout writer records the outline of every piece under its group, and `seawall area bandgap` measures each group on the GDS, the core, the divider, the rows, the start-up, CC, the wiring and the empty area, and writes that table into section 9 of the record with `make area`. The block measures 316.52 um by 185.24 um, 58,632 um2, after the three attempts of section 18 of the record.
 
 The benches under benches/bandgap/ measure the rows of the specification on the cell bandgap. `signoff run` holds every row on the R and C extraction of the layout at the seven locked corners, and every binding row is met there. The units of M2 are drawn at 0.6 um against 1 um for M1, so the threshold difference of the pair falls at the slow corners as VGS3 rises, and VREF stays between 347.5 mV and 352.4 mV over all seven corners after extraction, where equal lengths spread it over 45 mV. Three design changes were built and measured to that end, and the record of each stands in the Bandgap sizing record, section 14. `make crossings` runs the dc and tran benches once at the crossings beside the locked corners and writes the crossings report to doc/, outside CI.
 
@@ -35,7 +35,7 @@ The KLayout LVS, also run alone by `seawall lvs bandgap` or `make lvs`, hands th
 
 `make model` writes the Verilog-A view of the block, build/bandgap/bandgap.va, from figures that it measures itself with ngspice on the netlist at mos_tt and res_typ. VREF and the supply current are fitted against temperature and supply, the PSRR is given by its low-frequency value and its first pole, and the start-up by the supply level at which the block starts and the delay and settling after VDD crosses it. The header of the .va names the runs, each deck with its points, and states how closely the fit meets them, and a fit that misses its runs by more than its bound is refused with the figure named. The coefficients are rounded so that the file is the same from run to run. openvaf compiles it for a generic x86-64 into bandgap.osdi, and views/bandgap/bandgap.va is compared with the built one at sign-off. `make model-check` loads the .osdi in ngspice and holds it against the netlist on the same decks at 27 C, 2.85 V and 3.45 V, which the fit did not use. The model's VREF must lie within 1 mV of the netlist's, its slope from -40 C to 120 C within 10 %, its supply current within 5 %, its PSRR at 10 kHz within 3 dB and its settling time within 20 %. It writes build/bandgap/model_check.json and fails when any of these misses or when the model cannot be run (Bandgap sizing record, section 15).
 
-`make extract` runs klayout-pex 0.11.1 on each laid-out cell with its 2.5D engine in RC mode and the MIM capacitors kept as devices, and seawall.extraction converts each netlist into build/bandgap/CELL.kpex.spice. klayout-pex needs Python 3.12 or later, so the Makefile installs it on first use into an environment of its own, .kpex/, on python3.13. The converted netlist has the cell's ports in the schematic's order, the kit devices with their parameters, and the probed nets GATE and VBG under their own names. klayout-pex names a net only from a text label and then makes it a port, so it reads a copy of the GDS with the probe labels on the text datatype too, and the conversion takes them out of the port list again. signoff takes the KLayout extraction of bandgap_core, which signoff/bandgap.toml names, and each planted fault extracts that cell again in its copy. It refuses that of bandgap, whose rows therefore stay measured on Magic's extraction, and `signoff sim` refuses it as well. In their place `make kpex-corners` runs the closed loop of `make check` on the KLayout netlist of the whole block at every locked corner and prints VREF and the supply current, gating nothing (Bandgap sizing record, section 12).
+`make extract` runs klayout-pex 0.11.1 on each laid-out cell with its 2.5D engine in RC mode and the MIM capacitors kept as devices, and seawall.extraction converts each netlist into build/bandgap/CELL.kpex.spice. klayout-pex needs Python 3.12 or later, so the Makefile installs it on first use into an environment of its own, .kpex/, on python3.13. The converted netlist has the cell's ports in the schematic's order, the kit devices with their parameters, and the probed nets GATE and VBG under their own names. klayout-pex names a net only from a text label and then makes it a port, so it reads a copy of the GDS with the probe labels on the text datatype too, and the conversion takes them out of the port list again. signoff takes the KLayout extraction of bandgap_core, which signoff/bandgap.toml names, and each planted fault extracts that cell again in its copy. Since the divider is drawn in rhigh it takes that of bandgap as well, and a whole run with it named met every binding row (Bandgap sizing record, section 12). signoff/bandgap.toml still has signoff extract bandgap with Magic, because on the KLayout netlist the ripple bench takes about 17 minutes a corner, which would take the sign-off run past the hour of CI on two cores, and signoff refuses the netlist of the planted layout fault startup_device_open as not an extraction of the cell. `make kpex-corners` runs the closed loop of `make check` on the KLayout netlist of the whole block at every locked corner in CI and prints VREF and the supply current, gating nothing.
 
 `make datasheet` writes the datasheet of the bandgap, doc/datasheets/bandgap.md, from the sign-off run in build/signoff/bandgap and the build/bandgap/checks.json of `make check`. It gives every row of the specification with its limit, its value at tt, its worst value over the corners and the corner of the worst, reading the values of each corner from the run's spec/values.csv and the status of each row from its spec/table.md, and a row that the run did not measure is printed as not measured. The stretch rows, the own checks with their verdicts, the checks of the run, the items of signoff/pending that bear on the block and the commit and command of the run follow. Two figures beside it draw VREF against temperature and against the supply at each corner. Their curves come from new ngspice runs of the decks that the run left for its temp and line benches, with the run's own netlist, which is Magic's R and C extraction of the layout, and each of these runs must print the same drift or line figure as the run did. A run whose committed inputs differ from its commit, a missing file or field, or a spec/table.md that gives another worst value is refused with the file named, and the datasheet and its figures are moved into place only when all of them are whole. `.ci/run` writes the datasheet of its own run into build/datasheets/ after the sign-off runs and fails when it cannot, so the committed one is never overwritten there.
 
@@ -81,7 +81,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIG
 
 The locked limits under signoff/ are exact copies of the specification of each block and are never edited. A target in specs/bandgap.py that is looser than its locked row is refused before anything is built. The list signoff/pending only narrows, and a row leaves it once its check passes.
 
-On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF PASS, as it did in `.ci/run` at commit 097ce41. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in the run of attempt 3 (Bandgap sizing record, section 14) signoff's LVS matched 531 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row is met after extraction at all seven corners, and both planted faults are caught. The stretch row of area is missed, and it stays in signoff/pending with the project items not yet built, so the project is not released.
+On this tree, `signoff run signoff/bandgap.toml` ends in SIGNOFF PASS, as it did in `.ci/run` at commit 67dadff and in the sign-off run of commit 86bb509 that the sizing record and the datasheet describe. DRC, LVS, extraction with wire resistance, the LEF checks and the rebuilt views pass for both cells, and in the run of attempt 3 on the area (Bandgap sizing record, section 18) signoff's LVS matched 266 devices and 3 ports of the whole block, as the KLayout LVS of `make check` did. Every binding row is met after extraction at all seven corners, and the three planted faults are caught. The stretch row of area is missed, and it stays in signoff/pending with the project items not yet built, so the project is not released.
 
 The shunt module is judged by `signoff run signoff/shunt.toml`, which ends in SIGNOFF OPEN. The module has no layout yet, so drc, lvs, pex and lef have nothing to judge, and the three binding rows are measured on the schematic only, where all three are met. They stay open in signoff/pending until the layout is extracted. The start-up at ss_cold and ff_hot is held by two goals on stretch rows of signoff/shunt.toml, the planted fault divider_resistor_halved is caught on the regulation row, and the committed netlist equals the built one.
 
@@ -101,7 +101,7 @@ The repository is laid out as in the table below.
 | tests/           | the pytest tests |
 | tests/cases/     | inputs written for the tests, such as the refused specifications, a sizing case, a stand-in for run_lvs.py, a stand-in sign-off run for the datasheet and a stand-in build, run and sizing record for seawall record |
 | tests/fixtures/  | files taken from elsewhere, the LVS section of a signoff report.json whose device counts the KLayout LVS is compared with, and the report, tables and checks.json of a bandgap sign-off run that the datasheet reads |
-| tests/faults/    | the planted fault patches, diode_ratio_one and divider_resistor_halved on the instance writer and startup_device_open on the layout writer, and a patch that the tests apply to check the tran bench |
+| tests/faults/    | the planted fault patches, diode_ratio_one and divider_resistor_halved on the instance writer, startup_device_open and loop_mirror_capacitor on the layout writer, the faults of the own checks under tests/faults/checks/, and a patch that the tests apply to check the tran bench |
 | Makefile         | the targets of section 5 |
 | .ci/run          | the CI job |
 
@@ -135,4 +135,5 @@ The Makefile offers the targets in the table below. Each writes only under build
 | signoff     | runs `signoff run` on signoff/bandgap.toml and signoff/shunt.toml |
 | datasheet   | writes doc/datasheets/bandgap.md and its two figures from the sign-off run in build/signoff/bandgap, or into the folder that DATASHEETS names |
 | record      | rewrites the generated tables of doc/bandgap.rst from the build and the sign-off run in build/signoff/bandgap |
+| area        | measures each group of the floorplan on the built GDS and rewrites the area table of doc/bandgap.rst, with COMMIT naming the commit of an older layout |
 | clean       | removes build/ |
