@@ -238,7 +238,7 @@ At 10 uF the output pole lies below the main crossing near 300 Hz, so the margin
 
 Until VREF is valid and VOUT has passed about 1.55 V the hold sinks a copy of the RH current, about 16 uA at 3.3 V, from the gate line, which the error amplifier cannot overcome with its tail of 14 nA. Through CM the gate line then follows VOUT, so VOUT rises at the hold current over CM until the clamp conducts, between 2.0 V at ff_hot_reswcs and 3.1 V at ss_cold_resbcs by the sizing. Once ready, the error amplifier slews VOUT to its set point at its tail current over CM, about 0.7 V a millisecond.
 
-The start-up bench steps the input current from 0 to 1 mA and to 10 mA in 1 us into 10 pF and 10 uF, at ss_cold and ff_hot. Its two stretch rows are held as goals, a peak of VOUT of at most 3.6 V and a final VOUT within 1 % of G times VREF. In the same run the highest peak was 3.553 V at ss_cold, 10 uF and 1 mA, where VOUT overshoots because the error amplifier has pulled the gate line to ground during the 33 ms that the input current takes to charge 10 uF. The final values lay within 0.15 % at every case.
+The start-up bench steps the input current from 0 to 1 mA and to 10 mA in 1 us into 10 pF and 10 uF, at ss_cold and ff_hot. Its two stretch rows are held as goals, a peak of VOUT of at most 3.6 V and a final VOUT within 1 % of G times VREF. In the same run the highest peak was 3.553 V at ss_cold, 10 uF and 1 mA, where VOUT overshoots because the error amplifier has pulled the gate line to ground during the 33 ms that the input current takes to charge 10 uF. The final values lay within 0.15 % at every case. With the bandgap of the attempts on its area (Bandgap sizing record, section 18) the bench integrates by Gear's method, for the reason of section 7. ``signoff sim signoff/shunt.toml startup --schematic`` on the build of commit 2d2e4d6 then gave a highest peak of 3.550 V, again at ss_cold, 10 uF and 1 mA, and final values within 0.15 %.
 
 6 Operating point
 =================
@@ -250,7 +250,7 @@ The start-up bench steps the input current from 0 to 1 mA and to 10 mA in 1 us i
 
 Newton finds the working point of the module only from close by, because the ready logic has states that hold at the wrong VOUT as well. ``seawall nodesets shunt`` therefore starts the module in ngspice from zero with 1 mA into 10 pF at ss_cold, tt and ff_hot, sweeps each on to 10 mA and writes the voltages of every transistor net as nodesets into build/shunt/shunt.nodesets.spice. The benches include that file, whose values the corner's vdd and the bench's input current pick. A plain operating point from zero, which the design review asks for, lands in the wrong state and is not run.
 
-The bandgap's start under a supply that rises over more than about 100 us stops ngspice with a timestep too small, also for the bandgap alone with an ideal ramp, unless the step stays under about 200 ns. The start-up bench and the runs of the nodesets therefore carry a train of breakpoints over the first 100 us and hold the step at 1 us or below over the charge of 10 uF at ss_cold.
+The bandgap's start under a supply that rises over more than about 100 us stops ngspice with a timestep too small, also for the bandgap alone with an ideal ramp, unless the step stays under about 200 ns. The start-up bench and the runs of the nodesets therefore carry a train of breakpoints over the first 100 us and hold the step at 1 us or below over the charge of 10 uF at ss_cold. With the bandgap of commit 86bb509 the trapezoidal rule still lost its step, to 6e-19 s, at VOUT near 1.53 V in the cold run at 10 uF and 10 mA, so the start-up bench integrates by Gear's method. On the build of commit 2d2e4d6 the seven runs that the trapezoidal rule finished give the same peak and final value by either method to within 0.0001 V and 0.001 %, and the cold run at 10 uF and 10 mA gave the same figures by Gear's method and by the trapezoidal rule with the default solver in place of KLU.
 
 8 Not yet done
 ==============

@@ -20,6 +20,11 @@ RSTOP stop 0 1k
 VSTEP step 0 {cload > 1n ? (vdd < 3 ? (iin > 5m ? 0.5u : 1u) : 5u) : 5u}
 RSTEP step 0 1k
 
+* Gear integration, since the trapezoidal rule lost its step to 6e-19 s at
+* VOUT near 1.53 V in the cold 10 uF and 10 mA run, where the bandgap starts
+* inside the module.
+.option method=gear
+
 .control
 let stop_time = @vstop[dc]
 let step_limit = @vstep[dc]
