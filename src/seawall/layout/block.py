@@ -262,7 +262,7 @@ class BandgapLayout:
         return y
 
     def capacitors(self, units, inside, bus):
-        """MIM units in a row at the top of a box, bottom plates on VDD.
+        """MIM units in a row at the top of a box.
 
         Each plate reaches its bus column on Metal5, so the units may stand
         over other circuitry.
@@ -275,14 +275,14 @@ class BandgapLayout:
         if y < inside.bottom or x + len(units) * (extent.width() + CAP_GAP) - CAP_GAP > inside.right:
             raise RuntimeError(f"{len(units)} MIM units of {side:g} um do not fit in their box")
 
-        plates = {"VDD": []}
+        plates = {}
         for item in units:
             origin_x, origin_y = x - extent.left, y - extent.bottom
             self.draw.place(cell, origin_x, origin_y)
             self.outline("compensation", extent.moved(origin_x, origin_y))
 
             # bottom plate taken at its lower edge, outside the MIM
-            plates["VDD"].append((origin_x + side / 4, origin_y - 0.3))
+            plates.setdefault(item["nets"]["n"], []).append((origin_x + side / 4, origin_y - 0.3))
 
             # top plate brought out upward on TopMetal1 to a Metal5 island
             centre = origin_x + side / 2
@@ -297,7 +297,7 @@ class BandgapLayout:
         for net, points in plates.items():
             level = points[0][1]
             column = bus.columns[net]
-            ends = [x for x, _ in points] + [column]
+            ends = [point_x for point_x, _ in points] + [column]
             wire(self.draw, "Metal5", min(ends), level, max(ends), level, CAP_STRAP)
             via_stack(self.draw, column, level, "Metal4", "Metal5")
             widen(bus.spans, net, level)
